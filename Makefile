@@ -1,0 +1,59 @@
+# nushift flow: one rule per built file, so `make -j` shares the cores and a
+# change to one cell rebuilds only that cell (nushift architecture, section 4).
+#
+#   make                 build every view and sign off
+#   make test            the project's tests, then the whole sign-off
+#   make CELL-extracted  stop after `signoff extract` (fault builds use this)
+#   make views           refresh the committed copies in lef/ (never run by CI)
+
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/nushift.toml
+CELLS := nu_lc_tcm
+
+# The generator's own sources: a change to any of them rebuilds every layout.
+GEN := nushift/kit.py nushift/template.py nushift/circuit.py nushift/place.py \
+       nushift/route.py nushift/draw.py nushift/layout.py
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all views-built signoff test views clean check-env $(CELLS:%=%-extracted)
+.DELETE_ON_ERROR:
+# Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
+.SECONDEXPANSION:
+
+all: signoff
+
+check-env:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: the kit ihp-sg13g2 lives under it"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "the sign-off command '$(SIGNOFF)' is not on PATH"; exit 1; }
+
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.toml $(GEN) | check-env
+	$(PYTHON) -m nushift.layout $*
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice nushift/lef.py
+	$(PYTHON) -m nushift.lef $*
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $*
+
+$(CELLS:%=%-extracted): %-extracted: build/extracted/%.spice
+
+views-built: $(GDS) $(LEF) $(EXTRACTED)
+
+# The verdict is signoff's last line; only SIGNOFF PASS is signed off.
+signoff: views-built
+	$(SIGNOFF) run $(CONFIG)
+
+test: views-built
+	$(PYTHON) -m pytest -q
+	$(SIGNOFF) run $(CONFIG)
+
+views: $(LEF)
+	mkdir -p lef
+	cp $(LEF) lef/
+
+clean:
+	rm -rf build

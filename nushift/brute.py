@@ -1,0 +1,383 @@
+"""Exhaustive placement and routing for small models: a second opinion on the CP-SAT optimum.
+
+Feasibility is decided here from positions computed directly (no solver, and no code shared
+with the CP-SAT models beyond the terminal geometry and the input check), so a modelling slip
+in place.py or route.py shows as a different optimum.
+"""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from nushift.place import (Dev, Placed, Placement, Problem, activ_y_nm, check_problem, column_keys,
+                           strip_net, strip_offset_nm, terminal_offset_nm, width_x_nm)
+from nushift.route import Routing, RouteProblem
+
+MAX_DEVICES = 4
+MAX_ROUTE_CASES = 2_000_000
+
+
+@dataclass(frozen=True)
+class BrutePlace:
+    width_sum_nm: int
+    span_sum_nm: int
+    placement: Placement        # one placement achieving the optimum
+    optimal_count: int          # how many enumerated placements achieve it
+
+
+@dataclass(frozen=True)
+class BruteRoute:
+    tracks_used: int
+    wire_nm: int
+    routing: Routing
+    optimal_count: int
+
+
+# ---- placement ----------------------------------------------------------------------------
+
+@dataclass
+class _Laid:
+    """A fully decided placement: per region, devices left to right with flip and join."""
+    x_nm: dict[str, int]
+    extents_nm: dict[str, tuple[int, int]]
+    faults: list[str]
+    width_sum_nm: int = 0
+    span_sum_nm: int = 0
+    columns_nm: dict = None     # (net, band-0 region, band-1 region) -> x
+
+
+def _lay(problem: Problem, rows: dict[str, list[tuple[Dev, bool, str]]], cols=None) -> _Laid:
+    """Positions from order, flips, joins and column x, then every rule checked on the result."""
+    rules = problem.rules
+    sd = rules.sd_nm
+    cols = dict(cols or {})
+    laid = _Laid({}, {}, [], columns_nm=cols)
+    prev = None
+    for r in problem.regions:
+        start = r.x0_nm if prev is None or prev.band != r.band else laid.extents_nm[prev.name][1] + rules.band_sep_nm
+        row = rows[r.name]
+        for i, (dev, flip, join) in enumerate(row):
+            if i == 0:
+                if join != "start":
+                    laid.faults.append(f"{dev.name} is first in {r.name} but joins {join}")
+                laid.x_nm[dev.name] = start
+                continue
+            left, left_flip, _ = row[i - 1]
+            after = laid.x_nm[left.name] + width_x_nm(left, sd)
+            if join == "share":
+                if left.finger_w_nm != dev.finger_w_nm:
+                    laid.faults.append(f"{left.name}/{dev.name} share a strip with unequal widths")
+                if strip_net(left, left.fingers, left_flip) != strip_net(dev, 0, flip):
+                    laid.faults.append(f"{left.name}/{dev.name} share a strip of two nets")
+                laid.x_nm[dev.name] = after - sd
+            elif join in ("gap", "wide_gap"):
+                laid.x_nm[dev.name] = after + (rules.gap_nm if join == "gap" else rules.wide_gap_nm)
+            else:
+                laid.faults.append(f"{dev.name}: unknown join {join}")
+                laid.x_nm[dev.name] = after
+        last = row[-1][0]
+        pins = [p for p in problem.pins if p.region == r.name]
+        mine = [x for key, x in cols.items() if r.name in key[1:]]
+        left_nm = min([start] + [x - rules.pin_margin_nm for x in [p.x_nm for p in pins] + mine])
+        right_nm = max([laid.x_nm[last.name] + width_x_nm(last, sd)]
+                       + [x + rules.pin_margin_nm for x in [p.x_nm for p in pins] + mine])
+        if left_nm < start:
+            laid.faults.append(f"a pin's or column's margin reaches left of {r.name}'s start")
+        if right_nm > r.xmax_nm:
+            laid.faults.append(f"{r.name} ends at {right_nm} past xmax {r.xmax_nm}")
+        laid.extents_nm[r.name] = (left_nm, right_nm)
+        laid.width_sum_nm += right_nm - left_nm
+        prev = r
+    _check_rules(problem, rows, laid)
+    return laid
+
+
+def _strips(problem: Problem, rows, laid: _Laid):
+    """(net, region, centre x, y-span, stub) per S/D strip; a shared strip appears twice, which
+    changes no check and no span."""
+    sd = problem.rules.sd_nm
+    out = []
+    for r in problem.regions:
+        for dev, flip, _ in rows[r.name]:
+            y = activ_y_nm(r, dev)
+            for j in range(dev.fingers + 1):
+                net = strip_net(dev, j, flip)
+                out.append((net, r.name, laid.x_nm[dev.name] + strip_offset_nm(dev, j, sd), y, net != r.supply))
+    return out
+
+
+def _gates(problem: Problem, rows, laid: _Laid):
+    sd = problem.rules.sd_nm
+    return [(dev.g, r.name, laid.x_nm[dev.name] + terminal_offset_nm(dev, k, sd))
+            for r in problem.regions for dev, _, _ in rows[r.name]
+            for k in range(1, 2 * dev.fingers + 1, 2)]
+
+
+def _check_rules(problem: Problem, rows, laid: _Laid) -> None:
+    rules = problem.rules
+    strips = _strips(problem, rows, laid)
+    gates = _gates(problem, rows, laid)
+    stubs = [(net, reg, x) for net, reg, x, _, stub in strips if stub] + gates
+    for p in problem.pins:
+        for net, reg, x in stubs:
+            if reg == p.region and abs(x - p.x_nm) < rules.stub_clear_nm:
+                laid.faults.append(f"stub of {net} at {x} within stub_clear of pin {p.net}")
+    cols = laid.columns_nm or {}
+    if set(cols) != set(column_keys(problem)):
+        laid.faults.append(f"columns {sorted(cols)} should be {column_keys(problem)}")
+    for (cnet, a, b), cx in cols.items():
+        if cx % rules.col_pitch_nm:
+            laid.faults.append(f"column of {cnet} at {cx} is off the column grid")
+        blockers = [(net, x) for net, reg, x in stubs if reg in (a, b)]
+        blockers += [(p.net, p.x_nm) for p in problem.pins if p.region in (a, b)]
+        for net, x in blockers:
+            if abs(x - cx) < rules.stub_clear_nm:
+                laid.faults.append(f"column of {cnet} at {cx} within stub_clear of {net} at {x}")
+    for (k1, x1), (k2, x2) in itertools.combinations(sorted(cols.items()), 2):
+        if abs(x1 - x2) < rules.stub_clear_nm:
+            laid.faults.append(f"columns of {k1[0]} and {k2[0]} closer than stub_clear")
+    half = rules.sd_nm // 2
+    pairs = {frozenset(pair) for pair in problem.sensitive}
+    for (n1, _, x1, y1, _), (n2, _, x2, y2, _) in itertools.combinations(strips, 2):
+        if frozenset((n1, n2)) not in pairs:
+            continue
+        dx = max(0, (x2 - half) - (x1 + half), (x1 - half) - (x2 + half))
+        dy = max(0, y2[0] - y1[1], y1[0] - y2[1])
+        if dx * dx + dy * dy < rules.sens_nm * rules.sens_nm:
+            laid.faults.append(f"diffusions of {n1} at {x1} and {n2} at {x2} closer than sens")
+    supplies = {r.supply for r in problem.regions}
+    points: dict[str, list[int]] = {}
+    for net, _, x in stubs + [(p.net, p.region, p.x_nm) for p in problem.pins] \
+            + [(k[0], k[1], x) for k, x in cols.items()]:
+        points.setdefault(net, []).append(x)
+    laid.span_sum_nm = sum(max(xs) - min(xs) for net, xs in points.items() if net not in supplies)
+
+
+def _region_choices(problem: Problem, region: str):
+    """Every order, flip set and join sequence for one region's row."""
+    devs = [d for d in problem.devices if d.region == region]
+    for order in itertools.permutations(devs):
+        for flips in itertools.product((False, True), repeat=len(order)):
+            for joins in itertools.product(("share", "gap", "wide_gap"), repeat=len(order) - 1):
+                yield list(zip(order, flips, ("start",) + joins))
+
+
+def brute_place(problem: Problem) -> BrutePlace | None:
+    """The lexicographic optimum (width sum, span sum) by enumeration; None when nothing is legal."""
+    check_problem(problem)
+    if len(problem.devices) > MAX_DEVICES:
+        raise ValueError(f"{problem.cell}: brute force takes {MAX_DEVICES} devices or fewer, "
+                         f"not {len(problem.devices)}")
+    names = [r.name for r in problem.regions]
+    keys = column_keys(problem)
+    best, best_rows, count = None, None, 0
+    for combo in itertools.product(*(list(_region_choices(problem, n)) for n in names)):
+        rows = dict(zip(names, combo))
+        for xs in itertools.product(*(_column_grid(problem) for _ in keys)):
+            laid = _lay(problem, rows, dict(zip(keys, xs)))
+            if laid.faults:
+                continue
+            key = (laid.width_sum_nm, laid.span_sum_nm)
+            if best is None or key < best[0]:
+                best, best_rows, count = (key, laid), rows, 1
+            elif key == best[0]:
+                count += 1
+    if best is None:
+        return None
+    (width_nm, span_nm), laid = best
+    return BrutePlace(width_nm, span_nm, _as_placement(problem, best_rows, laid), count)
+
+
+def _column_grid(problem: Problem) -> list[int]:
+    """Every grid x a column could take: inside the widest span any region may reach."""
+    rules = problem.rules
+    lo = min(r.x0_nm for r in problem.regions if r.x0_nm is not None) + rules.pin_margin_nm
+    hi = max(r.xmax_nm for r in problem.regions) - rules.pin_margin_nm
+    first = -(-lo // rules.col_pitch_nm) * rules.col_pitch_nm
+    return list(range(first, hi + 1, rules.col_pitch_nm))
+
+
+def _as_placement(problem: Problem, rows, laid: _Laid) -> Placement:
+    placed = {}
+    for region, row in rows.items():
+        for order, (dev, flip, join) in enumerate(row):
+            placed[dev.name] = Placed(dev.name, region, laid.x_nm[dev.name], flip, order, join)
+    return Placement(problem.cell, tuple(placed[d.name] for d in problem.devices), laid.extents_nm,
+                     laid.width_sum_nm, laid.span_sum_nm, 0.0, 0.0, dict(laid.columns_nm or {}))
+
+
+def check_placement(problem: Problem, placement: Placement) -> list[str]:
+    """Every rule the placement breaks, and any figure it misreports; empty when legal."""
+    devs = {d.name: d for d in problem.devices}
+    rows = {}
+    for r in problem.regions:
+        row = sorted((p for p in placement.devices if p.region == r.name), key=lambda p: p.order)
+        rows[r.name] = [(devs[p.name], p.flip, p.join) for p in row]
+    laid = _lay(problem, rows, placement.columns_nm)
+    faults = list(laid.faults)
+    for p in placement.devices:
+        if laid.x_nm[p.name] != p.x_nm:
+            faults.append(f"{p.name} at {p.x_nm}, its order and joins put it at {laid.x_nm[p.name]}")
+    if laid.extents_nm != placement.extents_nm:
+        faults.append(f"extents {placement.extents_nm} should be {laid.extents_nm}")
+    if (laid.width_sum_nm, laid.span_sum_nm) != (placement.width_sum_nm, placement.span_sum_nm):
+        faults.append(f"objective ({placement.width_sum_nm}, {placement.span_sum_nm}) should be "
+                      f"({laid.width_sum_nm}, {laid.span_sum_nm})")
+    return faults
+
+
+# ---- routing ------------------------------------------------------------------------------
+
+def _route_keys(rp: RouteProblem):
+    """(net, region) pairs that need a track, and (net, band-0 region, band-1 region) columns."""
+    have = {(t.net, t.region) for t in rp.stubs} | {(p.net, p.region) for p in rp.pins}
+    stubbed = {(t.net, t.region) for t in rp.stubs}
+    low = [r for r in rp.bands if rp.bands[r] == 0]
+    high = [r for r in rp.bands if rp.bands[r] == 1]
+    nets = sorted({n for n, _ in stubbed})
+    cols = [(n, a, b) for n in nets for a in low for b in high if (n, a) in stubbed and (n, b) in stubbed]
+    return sorted(have), cols
+
+
+def _candidates(rp: RouteProblem, net: str, a: str, b: str) -> list[int]:
+    rules = rp.rules
+    lo = max(rp.extents_nm[a][0], rp.extents_nm[b][0]) + rules.col_margin_nm
+    hi = min(rp.extents_nm[a][1], rp.extents_nm[b][1]) - rules.col_margin_nm
+    blockers = [t.x_nm for t in rp.stubs if t.region in (a, b)]
+    blockers += [p.x_nm for p in rp.pins if p.region in (a, b)]
+    first = -(-lo // rules.col_pitch_nm) * rules.col_pitch_nm
+    return [x for x in range(first, hi + 1, rules.col_pitch_nm)
+            if all(abs(x - s) >= rules.col_clear_nm for s in blockers)]
+
+
+def _score_route(rp: RouteProblem, tracks: dict, columns: dict):
+    """(faults, tracks_used, wire_nm) for a full assignment, checked directly."""
+    rules = rp.rules
+    chan = {c.region: c for c in rp.channels}
+    faults = []
+    for (net, region), t in tracks.items():
+        if not 0 <= t < chan[region].tracks:
+            faults.append(f"{net} in {region} on track {t} outside the channel")
+    span = {}
+    for key in tracks:
+        xs = [s.x_nm for s in rp.stubs if (s.net, s.region) == key]
+        xs += [p.x_nm for p in rp.pins if (p.net, p.region) == key]
+        xs += [x for (n, a, b), x in columns.items() if n == key[0] and key[1] in (a, b)]
+        span[key] = (min(xs), max(xs))
+    for k1, k2 in itertools.combinations(sorted(tracks), 2):
+        if k1[1] != k2[1] or tracks[k1] != tracks[k2]:
+            continue
+        (lo1, hi1), (lo2, hi2) = span[k1], span[k2]
+        if lo2 - hi1 < rules.track_clear_nm and lo1 - hi2 < rules.track_clear_nm:
+            faults.append(f"{k1[0]} and {k2[0]} on one track of {k1[1]} too close")
+    for (c1, x1), (c2, x2) in itertools.combinations(sorted(columns.items()), 2):
+        if c1[0] != c2[0] and abs(x1 - x2) < rules.col_clear_nm:
+            faults.append(f"columns of {c1[0]} and {c2[0]} too close")
+    for a, b in rp.sensitive:
+        for region in chan:
+            if (a, region) in tracks and (b, region) in tracks:
+                if abs(tracks[a, region] - tracks[b, region]) < 2:
+                    faults.append(f"sensitive {a} and {b} on near tracks in {region}")
+    used = sum(max([tracks[k] + 1 for k in tracks if k[1] == region], default=0) for region in chan)
+
+    def y(net, region):
+        return chan[region].track0_y_nm + tracks[net, region] * chan[region].step_nm
+
+    wire = sum(hi - lo for lo, hi in span.values())
+    for s in rp.stubs:
+        via = chan[s.region].sd_via_y_nm if s.kind == "sd" else chan[s.region].g_via_y_nm
+        wire += abs(y(s.net, s.region) - via)
+    for (net, a, b) in columns:
+        wire += abs(y(net, a) - y(net, b))
+    for p in rp.pins:
+        wire += abs(y(p.net, p.region) - p.edge_y_nm)
+    return faults, used, wire
+
+
+def brute_route(rp: RouteProblem) -> BruteRoute | None:
+    """The lexicographic optimum (tracks used, wire length) over every track and column choice.
+    Columns are the outer loop, so spans and track conflicts are worked out once per column
+    choice; the inner loop over track assignments then checks each rule directly."""
+    rules = rp.rules
+    keys, cols = _route_keys(rp)
+    chan = {c.region: c for c in rp.channels}
+    col_choices = [_candidates(rp, *c) for c in cols]
+    track_choices = [range(chan[region].tracks) for _, region in keys]
+    size = 1
+    for choice in track_choices + col_choices:
+        size *= len(choice)
+    if size > MAX_ROUTE_CASES:
+        raise ValueError(f"{rp.cell}: {size} routing cases exceed the brute-force limit {MAX_ROUTE_CASES}")
+    index = {k: i for i, k in enumerate(keys)}
+
+    def y(i, t):
+        c = chan[keys[i][1]]
+        return c.track0_y_nm + t * c.step_nm
+
+    # Per (net, region) and track: the length of its stubs and pin columns.
+    vertical = [[0] * len(r) for r in track_choices]
+    for s in rp.stubs:
+        i = index[s.net, s.region]
+        via = chan[s.region].sd_via_y_nm if s.kind == "sd" else chan[s.region].g_via_y_nm
+        for t in track_choices[i]:
+            vertical[i][t] += abs(y(i, t) - via)
+    for p in rp.pins:
+        i = index[p.net, p.region]
+        for t in track_choices[i]:
+            vertical[i][t] += abs(y(i, t) - p.edge_y_nm)
+    near = [(index[a, r], index[b, r]) for a, b in rp.sensitive for r in chan
+            if (a, r) in index and (b, r) in index]
+    joins = [(index[n, a], index[n, b]) for n, a, b in cols]
+    regions = sorted(chan)
+    members = [[i for i, k in enumerate(keys) if k[1] == r] for r in regions]
+    static_xs = [[s.x_nm for s in rp.stubs if (s.net, s.region) == k] +
+                 [p.x_nm for p in rp.pins if (p.net, p.region) == k] for k in keys]
+
+    best, count = None, 0
+    for xs in itertools.product(*col_choices):
+        columns = dict(zip(cols, xs))
+        if any(c1[0] != c2[0] and abs(x1 - x2) < rules.col_clear_nm
+               for (c1, x1), (c2, x2) in itertools.combinations(columns.items(), 2)):
+            continue
+        spans = []
+        for i, (net, region) in enumerate(keys):
+            pts = static_xs[i] + [x for (n, a, b), x in columns.items() if n == net and region in (a, b)]
+            spans.append((min(pts), max(pts)))
+        span_nm = sum(hi - lo for lo, hi in spans)
+        clash = [(i, j) for group in members for i, j in itertools.combinations(group, 2)
+                 if spans[j][0] - spans[i][1] < rules.track_clear_nm and spans[i][0] - spans[j][1] < rules.track_clear_nm]
+        for ts in itertools.product(*track_choices):
+            if any(ts[i] == ts[j] for i, j in clash) or any(abs(ts[i] - ts[j]) < 2 for i, j in near):
+                continue
+            used = sum(max((ts[i] + 1 for i in group), default=0) for group in members)
+            wire = span_nm + sum(vertical[i][t] for i, t in enumerate(ts))
+            wire += sum(abs(y(i, ts[i]) - y(j, ts[j])) for i, j in joins)
+            if best is None or (used, wire) < best[0]:
+                best, count = ((used, wire), dict(zip(keys, ts)), columns), 1
+            elif (used, wire) == best[0]:
+                count += 1
+    if best is None:
+        return None
+    (used, wire), tracks, columns = best
+    return BruteRoute(used, wire, Routing(rp.cell, tracks, columns, used, wire, 0.0, 0.0), count)
+
+
+def check_routing(rp: RouteProblem, routing: Routing) -> list[str]:
+    """Every rule the routing breaks, and any figure it misreports; empty when legal."""
+    keys, cols = _route_keys(rp)
+    faults = []
+    if sorted(routing.tracks) != keys:
+        faults.append(f"tracks for {sorted(routing.tracks)}, expected {keys}")
+        return faults
+    if sorted(routing.columns) != sorted(cols):
+        faults.append(f"columns for {sorted(routing.columns)}, expected {sorted(cols)}")
+        return faults
+    for c, x in routing.columns.items():
+        if x not in _candidates(rp, *c):
+            faults.append(f"column {c} at {x} is not a candidate")
+    more, used, wire = _score_route(rp, routing.tracks, routing.columns)
+    faults += more
+    if (used, wire) != (routing.tracks_used, routing.wire_nm):
+        faults.append(f"objective ({routing.tracks_used}, {routing.wire_nm}) should be ({used}, {wire})")
+    return faults

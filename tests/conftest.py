@@ -1,0 +1,22 @@
+"""Shared fixtures: one build of each library cell per test session, in a temporary folder."""
+
+from pathlib import Path
+
+import pytest
+
+from nushift import layout
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["nu_lc_tcm"]
+
+
+@pytest.fixture(scope="session")
+def built_gds(tmp_path_factory) -> dict[str, Path]:
+    """cell -> GDS written by the generator from the committed sources."""
+    out = tmp_path_factory.mktemp("gds")
+    paths = {}
+    for cell in CELLS:
+        lay, _, _ = layout.build(cell, ROOT)
+        paths[cell] = out / f"{cell}.gds"
+        layout.write_gds(lay, paths[cell])
+    return paths

@@ -1,0 +1,57 @@
+"""Reading a cell's schematic and intent: anything unread stops the build with file and line."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nushift import circuit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/circuit"
+
+
+def _cell_copy(tmp_path, spice=None, intent=None):
+    d = tmp_path / "cells/nu_lc_tcm"
+    d.mkdir(parents=True)
+    src = ROOT / "cells/nu_lc_tcm"
+    shutil.copy(spice or src / "nu_lc_tcm.spice", d / "nu_lc_tcm.spice")
+    shutil.copy(intent or src / "nu_lc_tcm.toml", d / "nu_lc_tcm.toml")
+    return tmp_path
+
+
+def test_the_tcm_reads():
+    c = circuit.load("nu_lc_tcm", ROOT)
+    assert c.ports == ("IN", "OUT", "VDDH", "VDDL", "VSS")
+    assert {d.region for d in c.devices} == {"n", "pl", "ph"}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_device.spice", r"nu_lc_tcm.spice:\d+: device line needs D G S B"),
+    ("off_grid.spice", r"off the 5 nm grid"),
+    ("wrong_model.spice", r"model 'sg13_hv_nmos'"),
+    ("no_ends.spice", r"no complete .subckt"),
+])
+def test_a_bad_schematic_fails_naming_file_and_line(tmp_path, case, message):
+    root = _cell_copy(tmp_path, spice=CASES / case)
+    with pytest.raises(circuit.CircuitError, match=message):
+        circuit.load("nu_lc_tcm", root)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_fingers.toml", r"no finger count for XMN4"),
+    ("uneven_fingers.toml", r"does not fold into 3 fingers"),
+    ("garbled.toml", r"garbled.toml|nu_lc_tcm.toml"),
+    ("unknown_sensitive_net.toml", r"sensitive pair \(x, nope\)"),
+])
+def test_a_bad_intent_fails_naming_the_file(tmp_path, case, message):
+    root = _cell_copy(tmp_path, intent=CASES / case)
+    with pytest.raises(circuit.CircuitError, match=message):
+        circuit.load("nu_lc_tcm", root)
+
+
+def test_a_missing_intent_fails(tmp_path):
+    root = _cell_copy(tmp_path)
+    (root / "cells/nu_lc_tcm/nu_lc_tcm.toml").unlink()
+    with pytest.raises(circuit.CircuitError, match=r"nu_lc_tcm.toml: missing"):
+        circuit.load("nu_lc_tcm", root)

@@ -1,0 +1,238 @@
+"""Placement: the CP-SAT optimum against brute force on every committed case, the status gate,
+determinism, and the case reader."""
+
+import random
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+from ortools.sat.python import cp_model
+
+from nushift import brute, place
+from nushift.place import CaseError, Dev, Limit, Pin, Problem, Region, Rules, SolveError
+
+CASES = sorted((Path(__file__).parent / "cases" / "place").glob("*.toml"))
+LARGE = Path(__file__).parent / "cases" / "place" / "large" / "tcm_like.toml"
+NAMES = [c.stem for c in CASES]
+
+
+def expect(path: Path) -> dict:
+    with open(path, "rb") as f:
+        return tomllib.load(f).get("expect", {})
+
+
+def test_cases_are_present():
+    assert len(CASES) >= 6, CASES
+
+
+@pytest.mark.parametrize("path", CASES, ids=NAMES)
+def test_optimum_matches_brute_force(path):
+    problem = place.read_problem(path)
+    want = expect(path)
+    best = brute.brute_place(problem)
+    if want.get("status") == "INFEASIBLE":
+        assert best is None
+        with pytest.raises(SolveError, match=rf"{problem.cell}: place width: .*INFEASIBLE"):
+            place.place(problem)
+        return
+    assert best is not None
+    got = place.place(problem)
+    assert (got.width_sum_nm, got.span_sum_nm) == (best.width_sum_nm, best.span_sum_nm)
+    assert brute.check_placement(problem, got) == []
+    assert brute.check_placement(problem, best.placement) == []
+    for key in ("width_sum_nm", "span_sum_nm"):
+        if key in want:
+            assert getattr(got, key) == want[key]
+
+
+@pytest.mark.parametrize("path", [c for c in CASES if "width_sum_without_sens_nm" in expect(c)],
+                         ids=lambda c: c.stem)
+def test_sensitive_spacing_changes_the_optimum(path):
+    problem = place.read_problem(path)
+    free = replace(problem, sensitive=())
+    with_rule, without = place.place(problem), place.place(free)
+    assert without.width_sum_nm == expect(path)["width_sum_without_sens_nm"]
+    assert (without.width_sum_nm, without.span_sum_nm) == (
+        brute.brute_place(free).width_sum_nm, brute.brute_place(free).span_sum_nm)
+    assert with_rule.width_sum_nm != without.width_sum_nm
+    # the free optimum breaks the rule it ignored
+    assert any("closer than sens" in f for f in brute.check_placement(problem, without))
+
+
+def test_ties_compare_objectives_not_positions():
+    path = next(c for c in CASES if expect(c).get("ties"))
+    problem = place.read_problem(path)
+    best = brute.brute_place(problem)
+    assert best.optimal_count >= 2
+    got = place.place(problem)
+    assert brute.check_placement(problem, got) == []
+    assert (got.width_sum_nm, got.span_sum_nm) == (best.width_sum_nm, best.span_sum_nm)
+
+
+def test_two_bands_region_follows_on():
+    problem = place.read_problem(CASES[NAMES.index("two_bands")])
+    got = place.place(problem)
+    pl_right = got.extents_nm["pl"][1]
+    assert got.extents_nm["ph"][0] == pl_right + problem.rules.band_sep_nm
+    assert got.device("MP2").x_nm == got.extents_nm["ph"][0]
+
+
+def test_chain3_shares_both_inner_strips():
+    problem = place.read_problem(CASES[NAMES.index("chain3")])
+    got = place.place(problem)
+    assert got.row("n") == ("MB", "MC", "MA")
+    assert [got.device(n).join for n in got.row("n")] == ["start", "share", "share"]
+    terms = place.terminals(problem, got)
+    # 3 devices x 3 terminals, less the two shared strips listed once
+    assert len(terms) == 7
+    assert [t.net for t in terms if t.kind == "sd"] == ["VSS", "Y", "X", "VSS"]
+    assert [t.stub for t in terms if t.net == "VSS"] == [False, False]
+    boxes = place.diffusions(problem, got)
+    assert len(boxes) == 4
+    assert all(b.x1_nm - b.x0_nm == problem.rules.sd_nm and (b.y0_nm, b.y1_nm) == (1000, 2000) for b in boxes)
+
+
+@pytest.mark.parametrize("limit", [Limit(conflicts=0), Limit(det_time=1e-9)], ids=["conflicts0", "det1e-9"])
+def test_tiny_limit_raises_unknown(limit):
+    problem = place.read_problem(CASES[NAMES.index("two_bands")])
+    with pytest.raises(SolveError, match=r"two_bands: place width: solver status UNKNOWN"):
+        place.place(problem, limit)
+
+
+def test_unproved_optimum_raises_feasible():
+    # 50 conflicts prove the width but only find, not prove, the least span sum
+    problem = place.read_problem(LARGE)
+    with pytest.raises(SolveError, match=r"tcm_like: place span: solver status FEASIBLE"):
+        place.place(problem, Limit(conflicts=50))
+
+
+def test_library_size_cell_places_legally():
+    problem = place.read_problem(LARGE)
+    got = place.place(problem)
+    assert brute.check_placement(problem, got) == []
+    assert got.det_time < Limit().det_time
+
+
+def test_invalid_model_raises_model_invalid():
+    model = cp_model.CpModel()
+    x, y = model.NewIntVar(0, 10, "x"), model.NewIntVar(0, 10, "y")
+    model.Minimize(2**62 * x + 2**62 * y)       # overflows the objective
+    with pytest.raises(SolveError, match=r"cellname: some stage: solver status MODEL_INVALID"):
+        place.solve_optimal(model, Limit(), "cellname", "some stage")
+
+
+def test_solver_settings_are_counts_and_one_worker():
+    solver = place._solver(Limit(det_time=3.0, conflicts=50, seed=11))
+    p = solver.parameters
+    assert (p.num_workers, p.random_seed, p.max_deterministic_time, p.max_number_of_conflicts) == (1, 11, 3.0, 50)
+    assert p.max_time_in_seconds > 1e300          # never a wall-clock limit
+
+
+@pytest.mark.parametrize("name", ["two_bands", "ties", "fingers"])
+def test_two_runs_are_identical(name):
+    problem = place.read_problem(CASES[NAMES.index(name)])
+    first, second = place.place(problem), place.place(problem)
+    assert first == second                        # wall_s is left out of the comparison
+    assert first.det_time == second.det_time
+
+
+def test_sens_dx_is_euclidean():
+    assert place.sens_dx_nm(1200, 1000) == 664     # sqrt(1200^2 - 1000^2) = 663.3, rounded up
+    assert place.sens_dx_nm(1000, 0) == 1000
+    assert place.sens_dx_nm(1000, 1000) == 0
+    assert place.sens_dx_nm(1000, 600) == 800
+
+
+def test_brute_force_refuses_five_devices():
+    problem = place.read_problem(CASES[NAMES.index("ties")])
+    extra = tuple(replace(problem.devices[0], name=f"MX{i}") for i in range(2))
+    with pytest.raises(ValueError, match="4 devices or fewer"):
+        brute.brute_place(replace(problem, devices=problem.devices + extra))
+
+
+# ---- case files ---------------------------------------------------------------------------
+
+def test_missing_case_file_names_it(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(CaseError, match="absent.toml"):
+        place.read_problem(path)
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda s: s.replace("[rules]", "[rules"), "not valid TOML"),
+    (lambda s: s.replace('l_nm = 130\n', '', 1), "missing key"),
+    (lambda s: s.replace('fingers = 1', 'fingers = "one"', 1), "fingers must be int"),
+    (lambda s: s.replace('grows = -1', 'grows = -1\ncolour = "red"', 1), "unknown key"),
+    (lambda s: s.replace('region = "n"\ns = "VSS"', 'region = "p"\ns = "VSS"', 1), "unknown region"),
+], ids=["syntax", "missing", "type", "unknown", "region"])
+def test_garbled_case_file_names_it(tmp_path, edit, why):
+    text = CASES[NAMES.index("sens_split")].read_text()
+    bad = edit(text)
+    assert bad != text
+    path = tmp_path / "garbled.toml"
+    path.write_text(bad)
+    with pytest.raises(CaseError, match=rf"garbled.toml.*{why}"):
+        place.read_problem(path)
+
+
+# ---- seeded sweep: small random problems against brute force ------------------------------
+
+def random_problem(rng: random.Random, index: int) -> Problem:
+    nets = ["A", "B", "X", "Y"]
+    two = rng.random() < 0.5
+    regions = [Region("n", 0, 0, rng.choice([2500, 5000]), 2000, -1, "VSS")]
+    if two:
+        regions += [Region("pl", 1, 0, 3000, 2000 + rng.choice([300, 2000]), 1, "VDDL"),
+                    Region("ph", 1, None, 8000, 2800, 1, "VDDH")]
+    devices = []
+    for k in range(rng.randint(2, 4)):
+        r = regions[0] if k == 0 or not two else regions[1 + k % 2]
+        pick = lambda: rng.choice(nets + [r.supply])                    # noqa: E731
+        devices.append(Dev(f"M{k}", r.name, pick(), rng.choice(nets), pick(), rng.choice([1, 1, 2, 3]),
+                           rng.choice([500, 1000]), 130))
+    regions = [r for r in regions if any(d.region == r.name for d in devices)]
+    if two and regions[-1].name == "ph" and regions[-2].name != "pl":
+        regions[-1] = replace(regions[-1], x0_nm=0)       # ph alone is the first of its band
+    pins = tuple(Pin(rng.choice(nets), rng.randrange(400, 3000, 50), rng.choice(regions).name)
+                 for _ in range(rng.randint(0, 2)))
+    sensitive = (tuple(rng.sample(nets, 2)),) if rng.random() < 0.6 else ()
+    rules = Rules(300, rng.choice([0, 300]), 900, 1000, 400, rng.choice([0, 400]), rng.choice([500, 1200]))
+    return Problem(f"random{index}", tuple(regions), tuple(devices), pins, sensitive, rules)
+
+
+def test_random_problems_match_brute_force():
+    rng = random.Random(2024)
+    for index in range(40):
+        problem = random_problem(rng, index)
+        best = brute.brute_place(problem)
+        if best is None:
+            with pytest.raises(SolveError, match="INFEASIBLE"):
+                place.place(problem)
+            continue
+        got = place.place(problem)
+        assert (got.width_sum_nm, got.span_sum_nm) == (best.width_sum_nm, best.span_sum_nm), problem
+        assert brute.check_placement(problem, got) == [], problem
+
+
+def test_columns_widen_a_region_that_cannot_hold_them():
+    """With columns modelled, pl grows until both crossing nets have a legal column; without
+    them the optimum is narrower and routing would find no column candidate."""
+    path = CASES[NAMES.index("columns")]
+    problem = place.read_problem(path)
+    got = place.place(problem)
+    assert sorted(got.columns_nm) == [("A", "n", "pl"), ("Y", "n", "pl")]
+    assert brute.check_placement(problem, got) == []
+    free = replace(problem, rules=replace(problem.rules, col_pitch_nm=0))
+    assert place.place(free).width_sum_nm == expect(path)["width_sum_without_columns_nm"]
+    assert brute.brute_place(free).width_sum_nm == expect(path)["width_sum_without_columns_nm"]
+    assert got.width_sum_nm > expect(path)["width_sum_without_columns_nm"]
+
+
+def test_a_column_too_close_is_a_fault():
+    """brute.check_placement sees a column moved onto another net's stub."""
+    problem = place.read_problem(CASES[NAMES.index("columns")])
+    got = place.place(problem)
+    stub_x = next(t.x_nm for t in place.terminals(problem, got) if t.net == "B")
+    moved = replace(got, columns_nm={**got.columns_nm, ("A", "n", "pl"): stub_x})
+    assert any("within stub_clear" in f for f in brute.check_placement(problem, moved))

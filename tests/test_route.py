@@ -1,0 +1,165 @@
+"""Routing: the CP-SAT optimum against brute force on every committed case, the status gate,
+determinism, the problem checks and the case reader."""
+
+import random
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from nushift import brute, place, route
+from nushift.place import CaseError, Limit, SolveError
+
+CASES = sorted((Path(__file__).parent / "cases" / "route").glob("*.toml"))
+NAMES = [c.stem for c in CASES]
+
+
+def expect(path: Path) -> dict:
+    with open(path, "rb") as f:
+        return tomllib.load(f).get("expect", {})
+
+
+def routing_problem(name: str) -> route.RouteProblem:
+    problem, channels, pin_edges, rules = route.read_route_case(CASES[NAMES.index(name)])
+    return route.route_problem(problem, place.place(problem), channels, pin_edges, rules)
+
+
+def test_cases_are_present():
+    assert len(CASES) >= 4, CASES
+
+
+@pytest.mark.parametrize("path", CASES, ids=NAMES)
+def test_optimum_matches_brute_force(path):
+    rp = routing_problem(path.stem)
+    want = expect(path)
+    best = brute.brute_route(rp)
+    if want.get("status") == "INFEASIBLE":
+        assert best is None
+        with pytest.raises(SolveError, match=rf"{rp.cell}: route tracks: solver status INFEASIBLE"):
+            route.route(rp)
+        return
+    assert best is not None
+    got = route.route(rp)
+    assert (got.tracks_used, got.wire_nm) == (best.tracks_used, best.wire_nm)
+    assert brute.check_routing(rp, got) == []
+    assert brute.check_routing(rp, best.routing) == []
+    if "tracks_used" in want:
+        assert got.tracks_used == want["tracks_used"]
+
+
+@pytest.mark.parametrize("path", [c for c in CASES if "tracks_used_without_sens" in expect(c)],
+                         ids=lambda c: c.stem)
+def test_sensitive_pair_changes_the_optimum(path):
+    rp = routing_problem(path.stem)
+    free = replace(rp, sensitive=())
+    with_rule, without = route.route(rp), route.route(free)
+    assert without.tracks_used == expect(path)["tracks_used_without_sens"]
+    assert without.tracks_used == brute.brute_route(free).tracks_used
+    assert with_rule.tracks_used > without.tracks_used
+    assert any("near tracks" in f for f in brute.check_routing(rp, without))
+
+
+def test_two_bands_joins_by_columns():
+    rp = routing_problem("two_bands")
+    got = route.route(rp)
+    assert sorted(got.columns) == [("IN", "n", "pl"), ("INB", "n", "pl"), ("OUT", "n", "ph"), ("X", "n", "ph")]
+    for (net, a, b), x_nm in got.columns.items():
+        assert x_nm % rp.rules.col_pitch_nm == 0
+        assert x_nm in route.column_candidates(rp, net, a, b)
+
+
+@pytest.mark.parametrize("limit", [Limit(conflicts=0), Limit(det_time=1e-9)], ids=["conflicts0", "det1e-9"])
+def test_tiny_limit_raises_unknown(limit):
+    rp = routing_problem("two_bands")
+    with pytest.raises(SolveError, match=r"route_two_bands: route tracks: solver status UNKNOWN"):
+        route.route(rp, limit)
+
+
+def test_no_column_candidate_is_infeasible_before_solving():
+    rp = routing_problem("two_bands")
+    squeezed = replace(rp, rules=replace(rp.rules, col_margin_nm=5000))
+    with pytest.raises(SolveError, match=r"route_two_bands: route: INFEASIBLE before solving: net IN"):
+        route.route(squeezed)
+    assert brute.brute_route(squeezed) is None
+
+
+def test_single_stub_net_is_an_error():
+    rp = routing_problem("one_band")
+    # without its pin, B is one gate stub with nothing to reach
+    lone = replace(rp, pins=tuple(p for p in rp.pins if p.net != "B"))
+    with pytest.raises(ValueError, match="route_one_band: net B has a single stub"):
+        route.route(lone)
+
+
+def test_net_its_columns_cannot_join_is_an_error():
+    rp = routing_problem("two_bands")
+    # IN has stubs in n and pl only; a pin of IN in ph has no column to reach it
+    stray = replace(rp, pins=rp.pins + (route.PinEdge("IN", 2800, "ph", 6000),))
+    with pytest.raises(ValueError, match=r"route_two_bands: net IN in \['n', 'ph', 'pl'\]"):
+        route.route(stray)
+
+
+@pytest.mark.parametrize("name", ["two_bands", "one_band"])
+def test_two_runs_are_identical(name):
+    rp = routing_problem(name)
+    first, second = route.route(rp), route.route(rp)
+    assert first == second
+    assert first.det_time == second.det_time
+
+
+# ---- case files ---------------------------------------------------------------------------
+
+def test_missing_case_file_names_it(tmp_path):
+    with pytest.raises(CaseError, match="nothing_here.toml"):
+        route.read_route_case(tmp_path / "nothing_here.toml")
+
+
+@pytest.mark.parametrize("edit, why", [
+    (lambda s: s.replace("[route_rules]", "[route_rules"), "not valid TOML"),
+    (lambda s: s.replace("[route_rules]", "[route_rulez]"), "unknown key"),
+    (lambda s: s.replace("tracks = 3", 'tracks = "3"'), "tracks must be int"),
+    (lambda s: s.replace("edge_y_nm = 0\n", ""), "edge_y_nm must be int"),
+    (lambda s: s.replace("step_nm = 200\n", ""), "missing key"),
+], ids=["syntax", "unknown", "type", "pin_edge", "missing"])
+def test_garbled_case_file_names_it(tmp_path, edit, why):
+    text = CASES[NAMES.index("one_band")].read_text()
+    bad = edit(text)
+    assert bad != text
+    path = tmp_path / "garbled_route.toml"
+    path.write_text(bad)
+    with pytest.raises(CaseError, match=rf"garbled_route.toml.*{why}"):
+        route.read_route_case(path)
+
+
+# ---- seeded sweep: routes of small random placements against brute force ------------------
+
+def test_random_routes_match_brute_force():
+    from test_place import random_problem      # tests/ is on the path under pytest
+    rng = random.Random(7)
+    checked = 0
+    for index in range(200):
+        problem = random_problem(rng, index)
+        try:
+            placed = place.place(problem)
+        except SolveError:
+            continue
+        channels = [route.Channel(r.name, rng.randint(1, 3), 2300 if r.band == 0 else 3900,
+                                  200 if r.band == 0 else -200, 1500 if r.band == 0 else 4700,
+                                  2150 if r.band == 0 else 4050) for r in problem.regions]
+        edges = [route.PinEdge(p.net, p.x_nm, p.region, rng.choice([0, 6000])) for p in problem.pins]
+        rules = route.RouteRules(rng.choice([0, 200]), rng.choice([100, 300]), rng.choice([0, 100, 300]), 50)
+        try:
+            rp = route.route_problem(problem, placed, channels, edges, rules)
+        except ValueError:
+            continue                # a lone stub: covered above
+        best = brute.brute_route(rp)
+        checked += 1
+        if best is None:
+            with pytest.raises(SolveError, match="INFEASIBLE"):
+                route.route(rp)
+            continue
+        got = route.route(rp)
+        assert (got.tracks_used, got.wire_nm) == (best.tracks_used, best.wire_nm), rp
+        assert brute.check_routing(rp, got) == [], rp
+    assert checked >= 20

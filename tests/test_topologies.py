@@ -1,0 +1,85 @@
+"""Each converter's core keeps the study's device count and wiring.
+
+Counts are Table I of "Level Converters for Ultra Low Power IoT Applications"; the
+reasoning from the study's prose to nets is in docs/study/topologies.md. The VDDH output
+stage that every converter adds (architecture, section 2) is not part of the core.
+"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from nushift.circuit import CircuitError, read_subckt
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+# cell: (Table I "# of trans." of its circuit, devices of the added output stage)
+TABLE_I = {
+    "nu_lc_tcm": (6, {"XMN3", "XMP3", "XMN4", "XMP4"}),
+}
+
+MAX_FINGER_NM = 3000  # project rule: a finger is at most 3.0 um wide
+
+
+def schematic(cell):
+    return CELLS / cell / f"{cell}.spice"
+
+
+def core(cell):
+    _, _, devices = read_subckt(schematic(cell))
+    return [d for d in devices if d["name"] not in TABLE_I[cell][1]]
+
+
+@pytest.mark.parametrize("cell", sorted(TABLE_I))
+def test_core_has_table_i_device_count(cell):
+    assert len(core(cell)) == TABLE_I[cell][0]
+
+
+@pytest.mark.parametrize("cell", sorted(TABLE_I))
+def test_output_stage_is_present(cell):
+    _, _, devices = read_subckt(schematic(cell))
+    assert TABLE_I[cell][1] <= {d["name"] for d in devices}
+
+
+def test_tcm_wiring():
+    """(d, g, s, b) of each TCM core device, as read from section 2 of the study."""
+    wiring = {d["name"]: (d["d"], d["g"], d["s"], d["b"]) for d in core("nu_lc_tcm")}
+    assert wiring == {
+        "XMPI": ("inb", "IN", "VDDL", "VDDL"),   # VDDL inverter makes inb
+        "XMNI": ("inb", "IN", "VSS", "VSS"),
+        "XMN1": ("x", "IN", "VSS", "VSS"),       # MNz1
+        "XMN2": ("y", "inb", "VSS", "VSS"),      # MNz2
+        "XMP1": ("x", "x", "VDDH", "VDDH"),      # MPx1, the mirror's diode
+        "XMP2": ("y", "x", "VDDH", "VDDH"),      # MPx2 copies its current into y
+    }
+
+
+def test_tcm_ports():
+    name, ports, _ = read_subckt(schematic("nu_lc_tcm"))
+    assert (name, ports) == ("nu_lc_tcm", ("IN", "OUT", "VDDH", "VDDL", "VSS"))
+
+
+@pytest.mark.parametrize("cell", sorted(TABLE_I))
+def test_stated_fingers_fold_the_width(cell):
+    """Every device has a 'fingers:' comment whose count folds its width into equal
+    fingers on the 10 nm grid, each at most 3.0 um wide."""
+    path = schematic(cell)
+    stated = dict(re.findall(r"(X\w+) (\d+) x [0-9.]+ um", path.read_text()))
+    _, _, devices = read_subckt(path)
+    for d in devices:
+        assert d["name"] in stated, f"{path}: no finger count stated for {d['name']}"
+        n = int(stated[d["name"]])
+        assert d["w_nm"] % (10 * n) == 0, f"{d['name']}: {d['w_nm']} nm in {n} fingers"
+        assert d["w_nm"] // n <= MAX_FINGER_NM, f"{d['name']}: finger wider than 3.0 um"
+
+
+def test_garbled_device_line_fails_with_file_and_line(tmp_path):
+    lines = schematic("nu_lc_tcm").read_text().splitlines()
+    no = next(i for i, line in enumerate(lines, 1) if line.startswith("XMN2 "))
+    # the bulk is dropped, so the model name lands where the bulk belongs
+    lines[no - 1] = "XMN2 y inb VSS sg13_lv_nmos w=3.00u l=0.13u ng=1 m=1"
+    bad = tmp_path / "nu_lc_tcm.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CircuitError, match=re.escape(f"{bad}:{no}:")):
+        read_subckt(bad)

@@ -1,0 +1,80 @@
+# Converter topologies
+
+Every core below is read from "Level Converters for Ultra Low Power IoT Applications" (the
+study). Its text carries no figures: each topology is reconstructed from its prose and its
+device count in Table I, and the reasoning is written down here. `tests/test_topologies.py`
+checks each core's device count against Table I and the TCM's wiring against this page. Each
+cell adds a VDDH output stage to the core (nushift architecture, section 2); that stage is not
+part of the core.
+
+## TCM: nu_lc_tcm
+
+### Read from the study
+
+| study, where | what the sentence says (paraphrased) | read as |
+|---|---|---|
+| section 2, par. 1, first sentence | the conventional converters are the half-latch and the current-mirror designs, drawn in Fig. 1 (a) and (b) | THL and TCM are the two conventional converters; Fig. 1 (b) is not in the text, so the circuit comes from the sentences below |
+| section 2, par. 2, on THL | the half-latch works at subthreshold inputs only when its NMOS MNz1 and MNz2 are made much wider than its PMOS MPx1 and MPx2 | the converter has two NMOS pull-downs driven from the low-voltage side, MNz1 and MNz2, and two PMOS on VDDH, MPx1 and MPx2 |
+| section 2, par. 2, on TCM | TCM is THL with the PMOS half-latch swapped for a PMOS current-mirror load | TCM keeps MNz1 and MNz2; MPx1 and MPx2 become a current mirror: MPx1 diode-connected (gate = drain), MPx2 on the same gate, both sources on VDDH |
+| section 2, par. 2, last sentence | TCM loses power through a path of one mirror PMOS (MPx1 or MPx2) and one pull-down (MNz1 or MNz2) that is statically on | the two pull-downs take complementary inputs, so one of them is on in each state: MNz1 on IN, MNz2 on its complement, made by an inverter on VDDL |
+| Table I, TCM row | 6 transistors | 2 NMOS + 2 PMOS of the converter + the 2 devices of the VDDL input inverter |
+| section 4, par. 2 | unlike THL, TCM worked with typical device sizes | no sizing rule is given; sizes are our own (`docs/study/tcm_first_sizing.md`) |
+
+Which pull-down carries IN and which branch holds the diode is not stated in the text. The
+choice here, MNz1 on IN with its drain on the diode node x, makes the core non-inverting: with
+IN high, MNz1 draws current through MPx1, MPx2 copies it into y, MNz2 is off, and y rises to
+VDDH; with IN low, MNz2 pulls y to VSS and the mirror carries only leakage. This also matches
+the static path the study names: while IN is high, MNz1 and the diode MPx1 conduct all the time.
+
+### Devices
+
+| nushift | study | role | d g s b |
+|---|---|---|---|
+| XMPI | (input inverter) | VDDL inverter PMOS: inb = not IN | inb IN VDDL VDDL |
+| XMNI | (input inverter) | VDDL inverter NMOS | inb IN VSS VSS |
+| XMN1 | MNz1 | pull-down on IN; pulls the mirror's reference current out of x | x IN VSS VSS |
+| XMN2 | MNz2 | pull-down on inb; pulls y low when IN is low | y inb VSS VSS |
+| XMP1 | MPx1 | mirror diode; x sits one PMOS gate-source drop under VDDH | x x VDDH VDDH |
+| XMP2 | MPx2 | mirror output; sources the copied current into y | y x VDDH VDDH |
+| XMN3, XMP3 | added | VDDH inverter y -> yb | yb y VSS/VDDH |
+| XMN4, XMP4 | added | VDDH inverter yb -> OUT, x1 drive (sg13g2_inv_1 sizes) | OUT yb VSS/VDDH |
+
+Core: the six devices XMPI XMNI XMN1 XMN2 XMP1 XMP2, Table I's count.
+
+### Why two inverters, and OUT = IN
+
+y follows IN (the core does not invert), but y is a weak node: at 250 mV it is charged and
+discharged by subthreshold currents (27 to 37 pA per um of width at ss, -40 C: device probe in
+`docs/study/tcm_first_sizing.md`), so its edges are microseconds long and it
+can load nothing. The first VDDH inverter (XMN3/XMP3, small, to load y lightly) squares y into
+yb; the second (XMN4/XMP4) gives every converter the same x1 output drive, so slews and edge
+matching are set by one known stage. Two inversions after a non-inverting core keep OUT = IN.
+
+### Table I, TCM row (context only, never a gate)
+
+VDDL = 250 mV, VDDH = 1.0 V, 1 MHz input, 45 nm SOI kit (section 4), not SG13G2:
+
+| # of trans. | total width (um) | input cap (fF) | static power (uW) | total energy (fJ) | avg. delay (ns) | EDP (fJ*ps) |
+|---|---|---|---|---|---|---|
+| 6 | 1.2 | 0.27 | 0.21 | 111 | 15.1 | 1.68 |
+
+Our first sizing has 13.4 um in the core (plus 2.46 um in the output stage) and delays of
+0.13 us at tt, 25 C and 31 to 33 us at ss, -40 C, VDDH 1.08 V (`docs/study/tcm_first_sizing.md`).
+
+## Rules for the half-latch cells (nu_lc_ptsm, nu_lc_thl; not built yet)
+
+An NMOS driven from VDDL must overpower a PMOS half-latch on VDDH. Every ss corner slows that
+PMOS and lowers VDDH, which eases the fight, so a latch sized to just flip at ss can stick on
+a die with slow NMOS and fast PMOS ("Cases from a second review of the plan", case 1). These
+cells are therefore sized and judged also at slow n, fast p (the kit's `mos_sf`), -40 C,
+VDDL 0.25 V, VDDH 1.32 V, with the logic, delay, swing and edge-matching rows applied there.
+The TCM converts at that corner in its first sizing (`docs/study/tcm_first_sizing.md`).
+
+## Views the converters carry
+
+Besides delay and slew tables, each converter's Liberty gives min_pulse_width_high and
+min_pulse_width_low on IN at every corner: the shortest IN pulses after which OUT still
+makes a full swing (10 % and 90 % of VDDH). Without them, timing analysis accepts a clock
+whose half period is shorter than the converter's edge ("Cases from a second review of the
+plan", case 3). The datasheet lists the same figures. Not built yet: the Liberty view comes
+with characterisation.
