@@ -7,6 +7,8 @@
 #   make views           refresh the committed copies in lef/ (never run by CI)
 
 PYTHON ?= .venv/bin/python
+# The project venv, made on first use from the pins in pyproject.toml.
+VENV := .venv/installed.stamp
 SIGNOFF ?= signoff
 CONFIG := signoff/nushift.toml
 CELLS := nu_lc_tcm
@@ -19,21 +21,28 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views-built signoff test views clean check-env $(CELLS:%=%-extracted)
+.PHONY: all setup views-built signoff test views clean check-env $(CELLS:%=%-extracted)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
 .SECONDEXPANSION:
 
 all: signoff
 
+setup: $(VENV)
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --no-cache-dir -e .
+	touch $@
+
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: the kit ihp-sg13g2 lives under it"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "the sign-off command '$(SIGNOFF)' is not on PATH"; exit 1; }
 
-build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.toml $(GEN) | check-env
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.toml $(GEN) | check-env $(VENV)
 	$(PYTHON) -m nushift.layout $*
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice nushift/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice nushift/lef.py | $(VENV)
 	$(PYTHON) -m nushift.lef $*
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
@@ -47,7 +56,7 @@ views-built: $(GDS) $(LEF) $(EXTRACTED)
 signoff: views-built
 	$(SIGNOFF) run $(CONFIG)
 
-test: views-built
+test: views-built | $(VENV)
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
 

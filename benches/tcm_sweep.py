@@ -7,7 +7,7 @@ folder under /tmp, one ngspice thread per run, and one table line is printed per
     python benches/tcm_sweep.py                      # the sweep table, tt and ss at 250 mV
     python benches/tcm_sweep.py --chosen --corners ss_m40C_1v08 sf_m40C_1v32 --detail
 
-Needs PDK_ROOT (default /opt/pdk); sets PDK=ihp-sg13g2 for the kit's .spiceinit.
+Needs PDK_ROOT; sets PDK=ihp-sg13g2 for the kit's .spiceinit.
 """
 import argparse
 import concurrent.futures
@@ -101,7 +101,9 @@ def widths_um(cell_text):
 
 def run_one(run_dir, sizing, corner):
     """Run the bench once in run_dir; return the .meas figures (None where failed)."""
-    pdk_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set: the kit ihp-sg13g2 lives under it")
+    pdk_root = pathlib.Path(os.environ["PDK_ROOT"])
     run_dir.mkdir(parents=True)
     spiceinit = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (run_dir / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")

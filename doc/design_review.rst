@@ -2,9 +2,10 @@ Cases from a second review of the plan
 ======================================
 
 Three cases found by reading the plan and the specification (issue "Cases from a second
-review of the plan"). Each was run as the shortest simulation that shows it, on the schematic
-of nu_lc_tcm's first sizing; the commands and tables are in ``docs/study/tcm_first_sizing.md``.
-Figures below name that run.
+review of the plan"). Cases 1 and 2 were run as the shortest simulation that shows them, on the
+schematic of nu_lc_tcm's first sizing (commands and tables in
+``docs/study/tcm_first_sizing.md``), and case 2 also on the extracted layout by ``signoff run``
+(``build/signoff/nushift/spec/values.csv``). Case 3 needs a view not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +29,19 @@ Figures below name that run.
    * - 2
      - The x1 output stage cannot match edges that the core leaves unmatched, and no row
        checks rise/fall matching before release 3.
-     - The case holds in part: with the first sizing the two edges are close at tt (rise
-       126.6 ns, fall 128.3 ns) and at ss, -40 C (31.1 us, 33.0 us, 6 %), because the sizing
-       balanced them; at slow n, fast p, -40 C, 1.32 V they differ by a factor of 2.9
-       (6.56 us against 2.23 us), which no output stage repairs.
+     - The case holds. On the schematic the first sizing balanced the edges at tt (rise
+       126.6 ns, fall 128.3 ns) and at ss, -40 C (31.1 us, 33.0 us), but at slow n, fast p,
+       -40 C, 1.32 V they differ by a factor of 2.9 (6.56 us against 2.23 us). On the
+       extracted layout (``signoff run``) the falling edge is the slower one at the three
+       250 mV corners and at ss, -40 C, 0.50 V: delay mismatch 45.6 % at tt, 53.0 % at ss,
+       -40 C, 40.6 % at ss, 125 C, and 37.6 % at ss, -40 C, 0.50 V. The extraction adds
+       2.9 fF between IN and inb, which slows inb's rise. No output stage repairs that.
      - Still open, listed. A release-1 row now measures delay and slew mismatch at every
        corner on the extracted netlist (``benches/edges.sp``, rows ``delay_mismatch`` and
-       ``slew_mismatch`` in the limits file); each corner that misses stands in
-       ``signoff/pending`` with its figure.
+       ``slew_mismatch`` in the limits file, checked against an ideal stand-in in
+       ``tests/test_edges_bench.py``); the four corners that miss stand in
+       ``signoff/pending`` with their figures. The sizing study sizes the core to these rows
+       on the extracted netlist.
    * - 3
      - Liberty with delay and slew tables only lets timing analysis accept a clock whose half
        period is shorter than the converter's edge, which the converter swallows.

@@ -448,32 +448,38 @@ def _region_extent(model: cp_model.CpModel, v: _Vars, problem: Problem) -> None:
             model.Add(v.start[r.name] <= x - rules.pin_margin_nm)
 
 
+def _keep_stubs_clear(model: cp_model.CpModel, v: _Vars, problem: Problem, regions, x, tag: str) -> None:
+    """Forbids any stub in regions within stub_clear (centre to centre) of a vertical Metal2
+    wire at x (a constant or a variable). A gate always has a stub; an S/D strip has one unless
+    it carries the region's supply, which depends on flip, hence the literal."""
+    rules = problem.rules
+    for dev in (d for d in problem.devices if d.region in regions):
+        supply = region_of(problem, dev.region).supply
+        for k in range(2 * dev.fingers + 1):
+            if k % 2:
+                lit = True
+            else:
+                lit = _strip_on(v, dev, k // 2, {n for n in (dev.s, dev.d) if n != supply})
+            if lit is False:
+                continue
+            ahead = v.x[dev.name] + terminal_offset_nm(dev, k, rules.sd_nm) - x
+            right = model.NewBoolVar(f"{tag}_{dev.name}_{k}")
+            _enforce(model, [lit, right], lambda: model.Add(ahead >= rules.stub_clear_nm))
+            _enforce(model, [lit, right.Not()], lambda: model.Add(-ahead >= rules.stub_clear_nm))
+
+
 def _pin_clearance(model: cp_model.CpModel, v: _Vars, problem: Problem) -> None:
     """Forbids any stub within stub_clear (centre to centre) of a pin's column in the pin's
     region: the column crosses that region's rows, and even a stub of its own net closer than
     that leaves a Metal2 notch under Mn.b."""
-    rules = problem.rules
     for p in problem.pins:
-        supply = region_of(problem, p.region).supply
-        for dev in (d for d in problem.devices if d.region == p.region):
-            for k in range(2 * dev.fingers + 1):
-                if k % 2:
-                    lit = True
-                else:
-                    others = {n for n in (dev.s, dev.d) if n != supply}
-                    lit = _strip_on(v, dev, k // 2, others)
-                if lit is False:
-                    continue
-                ahead = v.x[dev.name] + terminal_offset_nm(dev, k, rules.sd_nm) - p.x_nm
-                right = model.NewBoolVar(f"right_{p.net}_{dev.name}_{k}")
-                _enforce(model, [lit, right], lambda: model.Add(ahead >= rules.stub_clear_nm))
-                _enforce(model, [lit, right.Not()], lambda: model.Add(-ahead >= rules.stub_clear_nm))
+        _keep_stubs_clear(model, v, problem, (p.region,), p.x_nm, f"right_{p.net}")
 
 
 def _column_clearance(model: cp_model.CpModel, v: _Vars, problem: Problem) -> None:
     """Forbids a column within stub_clear (centre to centre) of any stub or pin in either
     region it joins (its own net's too: a nearer one leaves a Metal2 notch under Mn.b), and two
-    columns on one grid point: a column crosses both regions' channels."""
+    columns closer than that: a column crosses both regions' channels."""
     rules = problem.rules
     apart = -(-rules.stub_clear_nm // rules.col_pitch_nm) if v.col else 0   # grid steps
     keys = sorted(v.col_k)
@@ -488,20 +494,7 @@ def _column_clearance(model: cp_model.CpModel, v: _Vars, problem: Problem) -> No
                 right = model.NewBoolVar(f"colpin_{net}_{a}_{b}_{p.net}")
                 model.Add(col - p.x_nm >= rules.stub_clear_nm).OnlyEnforceIf(right)
                 model.Add(p.x_nm - col >= rules.stub_clear_nm).OnlyEnforceIf(right.Not())
-        for dev in (d for d in problem.devices if d.region in (a, b)):
-            supply = region_of(problem, dev.region).supply
-            for k in range(2 * dev.fingers + 1):
-                if k % 2:
-                    lit = True
-                else:
-                    others = {n for n in (dev.s, dev.d) if n != supply}
-                    lit = _strip_on(v, dev, k // 2, others)
-                if lit is False:
-                    continue
-                ahead = v.x[dev.name] + terminal_offset_nm(dev, k, rules.sd_nm) - col
-                right = model.NewBoolVar(f"colright_{net}_{a}_{b}_{dev.name}_{k}")
-                _enforce(model, [lit, right], lambda: model.Add(ahead >= rules.stub_clear_nm))
-                _enforce(model, [lit, right.Not()], lambda: model.Add(-ahead >= rules.stub_clear_nm))
+        _keep_stubs_clear(model, v, problem, (a, b), col, f"colright_{net}_{a}_{b}")
 
 
 def _left_of(model: cp_model.CpModel, v: _Vars, problem: Problem, a: Dev, b: Dev):

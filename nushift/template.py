@@ -184,3 +184,16 @@ def _strap(centre_nm: int, pitch_nm: int) -> tuple[int, int]:
     """A strap centred on the Metal5 track nearest centre_nm."""
     c = round(centre_nm / pitch_nm) * pitch_nm
     return (c - STRAP_W_NM // 2, c + STRAP_W_NM // 2)
+
+
+def main() -> int:
+    """Print the template as name = value lines (um), for docs/template.md."""
+    import dataclasses
+    t = load()
+    for name, value in dataclasses.asdict(t).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,7 +1,7 @@
 """benches/edges.sp measures what it says: checked with an ideal stand-in of known edges.
 
 The stand-in (tests/cases/benches/switch_dut.sp) charges OUT through rup and discharges it
-through rdn into 10 nF, so the delays are R C ln 2 and the slews R C ln 9 by hand. The bench's
+through rdn into 10 nF, so the delays are R C ln 2 and the slews R C ln 9 in closed form. The bench's
 load (10 fF) is a millionth of that and is ignored in the hand figures.
 """
 
@@ -28,7 +28,7 @@ def run_bench(tmp_path, rup, rdn, vdd=1.2, vddl=0.25):
     (tmp_path / "edges.sp").write_text("\n".join(lines) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     run = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
+                         text=True)
     out = run.stdout + run.stderr
     figures = {}
     for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", out, re.M):

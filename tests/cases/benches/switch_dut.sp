@@ -1,6 +1,6 @@
 * case: an ideal stand-in for nu_lc_tcm with known edges, for checking benches/edges.sp.
 * OUT charges to VDDH through RUP and discharges through RDN into CL_DUT while IN is high or
-* low; a 50 % delay is R C ln 2 and a 10-90 % slew is R C ln 9 (hand calculation).
+* low; a 50 % delay is R C ln 2 and a 10-90 % slew is R C ln 9 (closed form).
 .param rup=1k rdn=2k
 .subckt nu_lc_tcm IN OUT VDDH VDDL VSS
 SUP OUT VDDH IN VSS swon

@@ -9,8 +9,9 @@ through cells that drop into a ring of 80 um wide blocks, fed from Metal5 straps
     make          # build every view of every cell, then sign off
     make test     # the project's tests, then the whole sign-off
 
-Both do their own set-up on a fresh machine once `.ci/run` (or the three lines it runs before
-`make`) has made the project venv: `python3 -m venv .venv && .venv/bin/pip install -e .`.
+Both do their own set-up on a fresh machine: the first run makes the project venv `.venv` from
+the pins in `pyproject.toml` (`make setup` alone does just that). `.ci/run` also installs any
+missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make test`.
 
 ## Tools the project needs
 
@@ -34,5 +35,11 @@ The plan is the nushift architecture document; the template's values and their r
 
 ## Benchmark figures
 
-Solver times are printed by `python -m nushift.layout CELL` on every build; they are figures,
-never gates (the solver's limit is a deterministic-time count).
+Figures, never gates: the solvers' limit is a deterministic-time count, and CI has no timed
+test. `python -m nushift.layout CELL` prints the solver times on every build.
+
+| figure | value | run that made it |
+|---|---|---|
+| nu_lc_tcm placement, both stages | 1.1 s wall, 0.17 deterministic | `python -m nushift.layout nu_lc_tcm`, one CP-SAT worker, 2026-12-19 |
+| nu_lc_tcm routing, both stages | 0.04 s wall, 0.002 deterministic | same run |
+| `.ci/run` stages on a clean clone | install 27 s, layouts 3 s, tests and sign-off 92 s | `HOME=$(mktemp -d) bash .ci/run`, 2026-12-19 |

@@ -3,7 +3,7 @@
 Every nushift cell has this frame. Values are read from the kit by `nushift/kit.py` where the kit
 sets them, and are otherwise the project's rules; `nushift/template.py` computes the frame from
 both, and the table below gives what `python -m nushift.template` prints (integer nm in the code,
-um here). Rule names are those of the SG13G2 Layout Rules document (the kit's rule table keys
+um in the table, nm in the printout). Rule names are those of the SG13G2 Layout Rules document (the kit's rule table keys
 them as `Act_a` for Act.a, `Mn_a` for Metal2..Metal5).
 
 ## Outline, straps and pins
@@ -11,7 +11,7 @@ them as `Act_a` for Act.a, `Mn_a` for Metal2..Metal5).
 | item | value | source and reason |
 |---|---|---|
 | width | 80.00 um | kit: SIZE x of every CLASS PAD INPUT/OUTPUT/INOUT macro in the sg13g2_io LEF; the build stops if any differs |
-| height | 30.24 um | project: 8 core rows of 3.78 um, 72 pitches of Metal1/3/5 (0.42 um) and 63 of Metal2/4 (0.48 um), so block pins and straps land on routing tracks; the least such multiple that holds two bands with 3 um fingers and 8 tracks each |
+| height | 30.24 um | project: the least common multiple of the core row (3.78 um) and both routing pitches (Metal1/3/5 0.42 um, Metal2/4 0.48 um), so pins and straps land on routing tracks in any row; it holds two bands with 3 um fingers and 8 tracks each, with 6.2 um to spare at the top |
 | VSS strap | Metal5, y 5.88 to 7.56 um | project: across the full width, over the NMOS band, centred on a Metal5 track |
 | VDDL strap | Metal5, y 14.28 to 15.96 um | project: over the PMOS band's channel |
 | VDDH strap | Metal5, y 19.32 to 21.00 um | project: over the PMOS rows |
@@ -30,7 +30,7 @@ No Metal1 or Metal2 supply reaches a side edge: the rings end 1.30 um inside the
 | guard-ring width | 1.00 um | project, never under the kit's minimum: NBL.a (1.0 um), which signoff's drawn-layout notes name for an ntap1, and room for two contact rows (2 Cnt.a + Cnt.b + 2 Cnt.c = 0.64 um); contacts run the ring's full length, so LU.c/LU.d (6 um) hold |
 | ring outer edge from any cell edge | 1.30 um | project: NWell 0.38 um beyond an ntap1 ring still leaves 0.92 um, over the NWell keep-out of 0.90 um |
 | ring to device Activ | 0.80 um | project: over Act.b, pSD.d (0.18 um), pSD.j (0.30 um from a pSD ring to an NFET gate), and pSD.i (0.30 um around a PFET gate) plus pSD.d1 |
-| NWell beyond an ntap1 ring | 0.38 um | kit NW.e (0.24 um) rounded up so the NWell edge stays on the 5 nm grid with margin |
+| NWell beyond an ntap1 ring | 0.38 um | kit NW.e (0.24 um) plus 0.14 um of margin |
 | PMOS band to NMOS band | 0.62 um from the ptap1 ring to NWell | kit NW.f (0.24 um) and NW.d (0.31 um); 0.62 um taken as the larger NWell width rule NW.a |
 | two PMOS regions side by side | 1.80 um of PWell between their NWells | kit NW.b1: NWells on VDDL and VDDH are different nets |
 | sensitive-node spacing | 2.00 um, edge to edge between the S/D diffusions of a listed pair | project: room for a 1.0 um tap between the two nodes with 0.5 um on each side. Chosen, not derived from a measured charge-collection length; release 2's charge-injection table will judge it |
