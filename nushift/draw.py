@@ -93,10 +93,10 @@ def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, sup
     width = (nf + 1) * sd + nf * L
     if dev.kind == "nmos":
         a1, a2 = t.n_activ_top_nm - fw, t.n_activ_top_nm
-        pad_y, via_y, ring_edge = t.n_pad_y_nm, t.n_activ_top_nm - 145, t.n_ring_y[0][1]
+        pad_y, via_y, ring_edge = t.n_pad_y_nm, t.n_sd_via_y_nm, t.n_ring_y[0][1]
     else:
         a1, a2 = t.p_activ_bot_nm, t.p_activ_bot_nm + fw
-        pad_y, via_y, ring_edge = t.p_pad_y_nm, t.p_activ_bot_nm + 145, t.p_ring_y[1][0]
+        pad_y, via_y, ring_edge = t.p_pad_y_nm, t.p_sd_via_y_nm, t.p_ring_y[1][0]
     c.box("Activ", x, a1, x + width, a2)
     endcap = t.endcap_nm
     hp = t.gate_pad_nm // 2
@@ -126,7 +126,8 @@ def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, sup
                 m1[1] = ring_edge + 100
         else:
             # The stub's Via1 sits at the gate-strip end of the strip.
-            m1 = [min(m1[0], via_y - 145), max(m1[1], via_y + 145)]
+            reach = t.via_nm // 2 + 50  # V1.c1 around the via
+            m1 = [min(m1[0], via_y - reach), max(m1[1], via_y + reach)]
             # M1.d: at least 0.09 um2, grown away from the gate pads.
             short = 350 - (m1[1] - m1[0])
             if short > 0:
@@ -270,9 +271,9 @@ def _draw_routing(c: Canvas, t: Template, cell: Cell, plan: Plan, frames):
             continue
         ty = track_y(t, kinds[region], plan.tracks[(net, region)])
         if kinds[region] == "nmos":
-            vy = t.n_pad_y_nm if kind == "g" else t.n_activ_top_nm - 145
+            vy = t.n_pad_y_nm if kind == "g" else t.n_sd_via_y_nm
         else:
-            vy = t.p_pad_y_nm if kind == "g" else t.p_activ_bot_nm + 145
+            vy = t.p_pad_y_nm if kind == "g" else t.p_sd_via_y_nm
         m2(x, vy, ty)
         _via1(c, t, x, ty)
         xs_on_track.setdefault((net, region), []).append(x)
@@ -284,7 +285,7 @@ def _draw_routing(c: Canvas, t: Template, cell: Cell, plan: Plan, frames):
             _via1(c, t, x, y)
             xs_on_track.setdefault((net, r), []).append(x)
     for pin in cell.pins:
-        region = _pin_region(cell, pin)
+        region = pin_region(cell, pin)
         ty = track_y(t, kinds[region], plan.tracks[(pin.net, region)])
         edge_y = 0 if pin.edge == "bottom" else t.height_nm
         lo, hi = min(edge_y, ty), max(edge_y, ty)
@@ -304,10 +305,6 @@ def _draw_routing(c: Canvas, t: Template, cell: Cell, plan: Plan, frames):
 def pin_region(cell: Cell, pin) -> str:
     """The region a pin's column enters: the bottom band's NMOS region for a
     bottom pin, the top band's region that holds the pin's net otherwise."""
-    return _pin_region(cell, pin)
-
-
-def _pin_region(cell: Cell, pin) -> str:
     if pin.edge == "bottom":
         regions = [r.name for r in cell.regions if r.kind == "nmos"]
     else:

@@ -48,10 +48,10 @@ def channels(t: template.Template, cell: circuit.Cell) -> tuple[route.Channel, .
     for r in cell.regions:
         if r.kind == "nmos":
             out.append(route.Channel(r.name, t.tracks, t.n_track0_y_nm, t.track_pitch_nm,
-                                     t.n_activ_top_nm - 145, t.n_pad_y_nm))
+                                     t.n_sd_via_y_nm, t.n_pad_y_nm))
         else:
             out.append(route.Channel(r.name, t.tracks, t.p_track0_y_nm, -t.track_pitch_nm,
-                                     t.p_activ_bot_nm + 145, t.p_pad_y_nm))
+                                     t.p_sd_via_y_nm, t.p_pad_y_nm))
     return tuple(out)
 
 

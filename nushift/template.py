@@ -71,10 +71,12 @@ class Template:
     n_ring_y: tuple = field(default=())     # (bottom, top) of the NMOS band's ring, outer edges
     n_activ_top_nm: int = 0
     n_pad_y_nm: int = 0
+    n_sd_via_y_nm: int = 0   # Via1 of an NMOS S/D stub, at the gate-strip end of its strip
     n_track0_y_nm: int = 0
     p_ring_y: tuple = field(default=())
     p_activ_bot_nm: int = 0
     p_pad_y_nm: int = 0
+    p_sd_via_y_nm: int = 0
     p_track0_y_nm: int = 0
     nwell_y: tuple = field(default=())
     straps: dict = field(default_factory=dict)  # net -> (y_lo, y_hi)
@@ -112,6 +114,8 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
     # Cnt.e keeps the gate contact off Activ; the pad centre sits above that.
     pad_off = snap(um("Cnt_e") + cont // 2 + 140)
     n_pad_y = n_activ_top + pad_off
+    # The S/D stub's Via1 sits inside Activ, V1.c1 from the strip's gate-strip end.
+    sd_via_off = via // 2 + um("V1_c1")
     n_track0 = snap(n_pad_y + gate_pad // 2 + um("M1_b") + m1_track // 2 + 40)
     n_ring_top_lo = snap(n_track0 + (TRACKS - 1) * track_pitch + m1_track // 2 + 500)
     n_ring_top = (n_ring_top_lo, n_ring_top_lo + RING_NM)
@@ -172,6 +176,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
         m1_track_nm=m1_track, track_pitch_nm=track_pitch, track_end_nm=track_end, m1_space_nm=um("M1_b"), col_pitch_nm=480,
         stub_clear_nm=stub_clear,
         n_ring_y=(n_ring, n_ring_top), n_activ_top_nm=n_activ_top, n_pad_y_nm=n_pad_y,
+        n_sd_via_y_nm=n_activ_top - sd_via_off, p_sd_via_y_nm=p_activ_bot + sd_via_off,
         n_track0_y_nm=n_track0,
         p_ring_y=(p_ring_bot, p_ring_top), p_activ_bot_nm=p_activ_bot, p_pad_y_nm=p_pad_y,
         p_track0_y_nm=p_track0, nwell_y=(nwell_lo, nwell_hi),
