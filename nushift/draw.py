@@ -126,8 +126,7 @@ def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, sup
                 m1[1] = ring_edge + 100
         else:
             # The stub's Via1 sits at the gate-strip end of the strip.
-            reach = t.via_nm // 2 + 50  # V1.c1 around the via
-            m1 = [min(m1[0], via_y - reach), max(m1[1], via_y + reach)]
+            m1 = [min(m1[0], via_y - t.via_reach_nm), max(m1[1], via_y + t.via_reach_nm)]
             # M1.d: at least 0.09 um2, grown away from the gate pads.
             short = 350 - (m1[1] - m1[0])
             if short > 0:
@@ -257,7 +256,7 @@ def track_y(t: Template, kind: str, track: int) -> int:
 def _draw_routing(c: Canvas, t: Template, cell: Cell, plan: Plan, frames):
     hw = t.m2_w_nm // 2
     ht = t.m1_track_nm // 2
-    end = t.via_nm // 2 + 50  # V1.c1 / M2.c1 endcap beyond the outermost via
+    end = t.via_reach_nm      # V1.c1 / M2.c1 endcap beyond the outermost via
     m1_end = t.track_end_nm   # a track with one via still meets M1.d
     kinds = {r.name: r.kind for r in cell.regions}
     xs_on_track: dict = {}

@@ -64,6 +64,7 @@ class Template:
     m1_track_nm: int       # Metal1 track width
     track_pitch_nm: int
     track_end_nm: int      # Metal1 track beyond its outermost via centre
+    via_reach_nm: int      # metal beyond a Via1 centre along a wire: half the via plus V1.c1
     m1_space_nm: int       # M1.b
     col_pitch_nm: int      # Metal2 column grid (the kit's Metal2 routing pitch)
     stub_clear_nm: int     # least centre distance between Metal2 wires of different nets
@@ -103,7 +104,8 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
     m1_track = snap(via + 2 * 35)     # V1.c across, V1.c1 along the track
     track_pitch = snap(m1_track + um("M1_b") + 40)
     # A track piece holding a single via must still reach M1.d's area.
-    track_end = snap(max(via // 2 + um("V1_c1"), -(-um("M1_d") * 1000 // m1_track) // 2))
+    via_reach = via // 2 + um("V1_c1")
+    track_end = snap(max(via_reach, -(-um("M1_d") * 1000 // m1_track) // 2))
     stub_clear = um("Mn_a") + um("Mn_b")
     via_pad = snap(2 * via + um("Vn_b") + 2 * 100)
 
@@ -115,7 +117,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
     pad_off = snap(um("Cnt_e") + cont // 2 + 140)
     n_pad_y = n_activ_top + pad_off
     # The S/D stub's Via1 sits inside Activ, V1.c1 from the strip's gate-strip end.
-    sd_via_off = via // 2 + um("V1_c1")
+    sd_via_off = via_reach
     n_track0 = snap(n_pad_y + gate_pad // 2 + um("M1_b") + m1_track // 2 + 40)
     n_ring_top_lo = snap(n_track0 + (TRACKS - 1) * track_pitch + m1_track // 2 + 500)
     n_ring_top = (n_ring_top_lo, n_ring_top_lo + RING_NM)
@@ -173,7 +175,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
         cont_space_nm=um("Cnt_b"), m1_strip_nm=m1_strip, gate_pad_nm=gate_pad,
         via_nm=via, via_space_nm=um("V1_b"), via_pad_nm=via_pad, m2_w_nm=um("Mn_a"),
         endcap_nm=um("Gat_c"), psd_gate_nm=um("pSD_i"), psd_tie_nm=snap(um("pSD_c1") + 70),
-        m1_track_nm=m1_track, track_pitch_nm=track_pitch, track_end_nm=track_end, m1_space_nm=um("M1_b"), col_pitch_nm=480,
+        m1_track_nm=m1_track, track_pitch_nm=track_pitch, track_end_nm=track_end, via_reach_nm=via_reach, m1_space_nm=um("M1_b"), col_pitch_nm=480,
         stub_clear_nm=stub_clear,
         n_ring_y=(n_ring, n_ring_top), n_activ_top_nm=n_activ_top, n_pad_y_nm=n_pad_y,
         n_sd_via_y_nm=n_activ_top - sd_via_off, p_sd_via_y_nm=p_activ_bot + sd_via_off,
@@ -192,7 +194,7 @@ def _strap(centre_nm: int, pitch_nm: int) -> tuple[int, int]:
 
 
 def main() -> int:
-    """Print the template as name = value lines (um), for docs/template.md."""
+    """Print the template as name = value lines (nm), the source of docs/template.md's table."""
     import dataclasses
     t = load()
     for name, value in dataclasses.asdict(t).items():

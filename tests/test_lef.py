@@ -27,7 +27,7 @@ def test_pins_follow_the_ports_and_the_size_the_template(built_gds, tmp_path):
 
 
 def test_all_metal_is_under_a_pin_or_an_obs(built_gds, tmp_path):
-    """Each Metal1..Metal4 shape of the GDS is covered by the LEF's PIN and OBS rectangles."""
+    """Each Metal1..Metal5 shape of the GDS is covered by the LEF's PIN and OBS rectangles."""
     text = _write(built_gds["nu_lc_tcm"], tmp_path)
     covered: dict[str, kdb.Region] = {}
     layer = None
