@@ -5,6 +5,7 @@
 #   make test            the project's tests, then the whole sign-off
 #   make CELL-extracted  stop after `signoff extract` (fault builds use this)
 #   make views           refresh the committed copies in lef/ (never run by CI)
+#   make bench-times     ngspice time of each bench run of the last sign-off
 
 PYTHON ?= .venv/bin/python
 # The project venv, made on first use from the pins in pyproject.toml.
@@ -21,7 +22,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all setup views-built signoff test views clean check-env $(CELLS:%=%-extracted)
+.PHONY: all setup views-built signoff test views bench-times clean check-env \
+        $(CELLS:%=%-extracted)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
 .SECONDEXPANSION:
@@ -59,6 +61,9 @@ signoff: views-built
 test: views-built | $(VENV)
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+
+bench-times: | $(VENV)
+	$(PYTHON) -m nushift.benchtime build/signoff/nushift/spec
 
 views: $(LEF)
 	mkdir -p lef

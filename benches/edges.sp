@@ -8,14 +8,17 @@ CL out 0 10f
 
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
-* IN: 0 to VDDL with 10 ns edges. The half period, 100 us, is three times the slowest edge
-* of the first sizing (33 us at ss, -40 C, 250 mV), so each edge completes before the next.
+
+* Time-scale reference: 1 um of NMOS and of PMOS with |Vgs| = |Vds| = VDDL. Their currents
+* set the period and the step at each corner (control block below).
+VREFN refn 0 {vddl}
+XREFN refn refn 0 0 sg13_lv_nmos w=1u l=0.13u
+VREFP refp 0 {-vddl}
+XREFP refp refp 0 0 sg13_lv_pmos w=1u l=0.13u
+
+* IN: 0 to VDDL with 10 ns edges. period is replaced per corner before the transient runs.
 .param tr=10n period=200u t0={period/40+period}
 VIN in 0 PULSE(0 {vddl} {period/40} {tr} {tr} {period/2-tr} {period})
-
-* No maximum step: ngspice's truncation-error control shortens the step on each edge, and a
-* fixed step small enough for 0.5 V edges (ns) would cost a million points at 250 mV.
-.tran 1n {t0+period}
 
 * Measured on the second cycle (from t0), after one full cycle from the DC point.
 * delays: IN at 50% of VDDL to OUT at 50% of VDDH (OUT = IN)
@@ -27,5 +30,49 @@ VIN in 0 PULSE(0 {vddl} {period/40} {tr} {tr} {period/2-tr} {period})
 * mismatch, in percent of the mean of the two edges; abs() so either edge may be the slower
 .meas tran delay_mismatch_pct PARAM='100*abs(tpd_rise_s-tpd_fall_s)/(0.5*(tpd_rise_s+tpd_fall_s))'
 .meas tran slew_mismatch_pct PARAM='100*abs(slew_rise_s-slew_fall_s)/(0.5*(slew_rise_s+slew_fall_s))'
+
+* With ngspice's default trtol (7) the step stayed at its maximum across OUT's edges (two
+* points on a 3 ns edge at tt, 250 mV). With trtol 1 and reltol 1e-4 the truncation-error
+* control resolves each edge, so the maximum step only has to follow the slow core.
+.option reltol=1e-4 trtol=1
+
+.control
+* Expected edge: the charge 2 fC delivered by the weaker reference device (nu_lc_tcm's
+* slowest delay times that current is 1.9 to 2.3 fC at the 250 mV corners), and at least two
+* input edges (20 ns) at 0.5 V. Each half period holds ten expected edges, so the cell
+* settles before the next edge, and the step is at most a fiftieth of an edge.
+op
+let iref_n = abs(i(vrefn))
+let iref_p = abs(i(vrefp))
+echo "iref_n_a = $&iref_n"
+echo "iref_p_a = $&iref_p"
+let iref = iref_n
+if iref_p < iref_n
+  let iref = iref_p
+end
+if iref <= 0
+  echo "error: no current in the reference devices, so no time scale (is VDDL 0?)"
+  quit 1
+end
+let edge = 2e-15 / iref
+if edge < 20e-9
+  let edge = 20e-9
+end
+let period = 20 * edge
+let tmax = edge / 50
+let tstop = period / 40 + 2 * period
+set edge_s = $&edge
+set tmax_s = $&tmax
+set tstop_s = $&tstop
+alterparam period = $&period
+reset
+tran $tmax_s $tstop_s 0 $tmax_s
+let points = length(time)
+echo "edge_expected_s = $edge_s"
+echo "tran_max_step_s = $tmax_s"
+echo "tran_points = $&points"
+rusage time
+quit
+.endc
 
 .end
