@@ -1,52 +1,178 @@
-Cases from a second review of the plan
-======================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification (issue "Cases from a second
-review of the plan"). Cases 1 and 2 were run as the shortest simulation that shows them, on the
-schematic of nu_lc_tcm's first sizing (commands and tables in
-``docs/study/tcm_first_sizing.md``), and case 2 also on the extracted layout by ``signoff run``
-(``build/signoff/nushift/spec/values.csv``). Case 3 needs a view not built yet.
+One row per finding of every review of the nushift plan. O, L and B are the first round
+(ordinary operation, limits and budgets), C1 to C3 are the cases of the second review, and
+N1 to N5 are the third round, which read the plan for the converters after the TCM. Issue
+numbers are those of the project's issue list, and what is not built yet also stands in
+``signoff/pending``.
+
+Severity is high for a false pass, or for a sign-off or CI run that cannot finish; medium for a
+failure that shows at once, a gap in coverage or time lost inside the budget; low for churn in
+the repository.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 34 30
+   :widths: 4 30 7 30 29
 
-   * - case
-     - what it says
-     - what the run shows
-     - where it stands
-   * - 1
-     - No corner sets a slow NMOS against a strong pull-up, so a half-latch converter
-       (nu_lc_ptsm, nu_lc_thl) sized to just flip at ss could stick on a die with slow NMOS
-       and fast PMOS at -40 C and a high VDDH.
-     - The kit's corner library has ``mos_sf`` (slow n, fast p). The TCM, whose pull-up is a
-       mirror fed by its own NMOS, still converts there at -40 C, VDDL 0.25 V, VDDH 1.32 V
-       (rise 6.56 us, fall 2.23 us). The half-latch cells are not drawn yet, so the case is
-       not simulated on them.
-     - Not built yet. The rule is written into the planned cells' description
-       (``docs/study/topologies.md``, "Rules for the half-latch cells"): they are sized and
-       judged at ``sf_m40C_1v32_vddl0v25`` too. Listed in ``signoff/pending``.
-   * - 2
-     - The x1 output stage cannot match edges that the core leaves unmatched, and no row
-       checks rise/fall matching before release 3.
-     - The case holds. On the schematic the first sizing balanced the edges at tt (rise
-       126.6 ns, fall 128.3 ns) and at ss, -40 C (31.1 us, 33.0 us), but at slow n, fast p,
-       -40 C, 1.32 V they differ by a factor of 2.9 (6.56 us against 2.23 us). On the
-       extracted layout (``signoff run``) the falling edge is the slower one at the three
-       250 mV corners and at ss, -40 C, 0.50 V: delay mismatch 45.6 % at tt, 53.0 % at ss,
-       -40 C, 40.6 % at ss, 125 C, and 37.6 % at ss, -40 C, 0.50 V. The extraction adds
-       2.9 fF between IN and inb, which slows inb's rise. No output stage repairs that.
-     - Still open, listed. A release-1 row now measures delay and slew mismatch at every
-       corner on the extracted netlist (``benches/edges.sp``, rows ``delay_mismatch`` and
-       ``slew_mismatch`` in the limits file, checked against an ideal stand-in in
-       ``tests/test_edges_bench.py``); the four corners that miss stand in
-       ``signoff/pending`` with their figures. The sizing study sizes the core to these rows
-       on the extracted netlist.
-   * - 3
-     - Liberty with delay and slew tables only lets timing analysis accept a clock whose half
-       period is shorter than the converter's edge, which the converter swallows.
-     - Not simulated: the Liberty view is not built yet.
-     - Not built yet. The rule is written into the Liberty plan of ``docs/study/topologies.md``
-       ("Views the converters carry"): min_pulse_width_high and _low per corner, measured as
-       the shortest IN pulses that give OUT a full swing, also in the datasheet. Listed in
-       ``signoff/pending``.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - O1
+     - The generators wrote the committed views, so ``[[rebuilt]]`` compared a file with itself.
+     - high
+     - Generators write ``build/lef``, ``build/lib`` and ``build/verilog``, and ``[[rebuilt]]``
+       compares the committed copies with them. ``make views`` refreshes the copies.
+     - Check ``rebuilt`` of every ``signoff run`` (``lef/``), and
+       ``tests/test_views.py::test_rebuilt_compares_committed_with_built``. ``lib/`` and
+       ``verilog/`` are not built yet (issue 3, parts 1 and 2).
+   * - O2
+     - The ring segment as a library cell had no Verilog or Liberty, so ``signoff run`` stopped.
+     - high
+     - The ring and the abutment array get their own configuration, ``signoff/ring.toml``, of
+       kind analog.
+     - Not built yet. No issue has been filed for the ring (``brief:ring:nu_ring_r1``).
+   * - O3
+     - ngspice found no PSP model with an empty HOME.
+     - high
+     - Each run folder gets its own ``.spiceinit`` with the kit's ``osdi`` lines and one
+       thread (``nushift/spice.py``, ``run``), so nothing relies on HOME or PDK.
+     - ``tests/test_edges_bench.py`` and ``tests/test_spice.py`` simulate with the kit's models
+       through it in every CI run, whose HOME is empty. The characteriser (issue 3, part 1)
+       is not built yet.
+   * - O4
+     - The rules document writes Act.a where the kit's rule table has ``Act_a``, so no cell was
+       drawn.
+     - medium
+     - The mapping is stated, and every rule the generator reads is resolved by a test.
+     - ``tests/test_kit.py::test_used_rule_resolves``, ``test_unknown_rule_fails``,
+       ``test_dotted_and_table_spelling_agree``;
+       ``tests/test_template.py::test_template_reads_only_listed_rules``.
+   * - L1
+     - At ss, -40 C, 250 mV a cell that never converted passed the 1 MHz energy row.
+     - high
+     - A swing row beside the energy bench needs 10 % and 90 % of VDDH in each half period.
+     - Not built yet (issue 3, part 4).
+   * - L2
+     - A fault build that re-characterised crashed, and signoff counted the crash as no catch.
+     - high
+     - Every ``[[fault]]`` builds with a target that stops after ``signoff extract``.
+     - The Makefile's ``nu_lc_tcm-extracted`` target. The fault ``tcm_in_inb_swapped`` is not
+       built yet (issue 3, part 6).
+   * - L3
+     - A cascode gate cut in the schematic floats in both views, so LVS matched and the fault
+       slipped through.
+     - high
+     - The cut is planted in the layout only, and the fault fails ``lvs``.
+     - Not built yet (issue 9, part 5).
+   * - L4
+     - One ring order leaves most abutments untested, and NWells on different nets need NW.b1.
+     - medium
+     - A side keep-out of half the largest spacing rule per layer, and an abutment array over
+       every (cell, flip) pair.
+     - Keep-out: ``tests/test_template.py::test_keepout_on_drawn_gds`` and
+       ``test_keepout_check_sees_a_shape_one_grid_too_close``. The abutment array is not built
+       yet (``brief:ring:abutment_array``).
+   * - L5
+     - A supply named in the Verilog function reads as logic 0 at every corner.
+     - medium
+     - ``bias = {VDDL = "vddl", VDDH = "vdd"}``, and the Verilog function names signals only.
+     - ``tests/test_views.py::test_bias_names_the_two_supplies``. The Verilog is not built yet
+       (issue 3, part 2).
+   * - B1
+     - The stage budgets summed to about 90 minutes against CI's 60.
+     - high
+     - A budget for the whole library, the step set per corner (see N2), and each stage's time
+       printed by ``.ci/run``.
+     - Every ``.ci/run`` prints its stage times and each bench run's ngspice time. The
+       characterisation budget comes with issue 3.
+   * - B2
+     - Each fault copy re-ran characterisation, about 6 minutes a fault.
+     - medium
+     - As L2: fault builds stop at extraction.
+     - Not built yet (issue 3, part 6).
+   * - B3
+     - The ring as a library cell doubled the model work.
+     - medium
+     - As O2.
+     - Not built yet, as O2.
+   * - B4
+     - A critical-charge search on every node would take about an hour on two cores.
+     - high
+     - Start from C times swing, bisect on log Q in at most five steps, one ngspice process per
+       cell and corner.
+     - Not built yet: release 2's charge-injection table (``brief:release2:charge_injection``).
+   * - B5
+     - Committed plots stamped per run rewrote about 3 MB per landing.
+     - low
+     - Datasheets commit tables only, stamped with the command and input digest; plots go to
+       ``build/``.
+     - Not built yet (issue 3, parts 7 and 8).
+   * - C1
+     - A half-latch converter sized to just flip at ss can stick on a die with slow NMOS, fast
+       PMOS, -40 C and a high VDDH, and no corner had that skew.
+     - high
+     - Half-latch cells are sized and judged at ``sf_m40C_1v32_vddl0v25`` too (N3 makes it a
+       corner of every cell).
+     - The TCM converts there on the schematic (``doc/study/tcm_first_sizing.md``, "Reviewer
+       runs": rise 6.56 us, fall 2.23 us). The half-latch cells and the corner are not built
+       yet.
+   * - C2
+     - The x1 output stage cannot match edges that the core leaves unmatched, and no row checked
+       rise against fall before release 3.
+     - high
+     - Rows ``delay_mismatch`` (10 %) and ``slew_mismatch`` (20 %) at every corner on the
+       extracted netlist. None yet for the misses: the coupling-aware routing of issue 8 and
+       the sizing study of issue 3 (part 3) take them on.
+     - ``signoff run``, check ``spec`` (``benches/edges.sp``), and ``tests/test_edges_bench.py``
+       against a stand-in with closed-form edges. Four corners miss (pending rows with their
+       figures).
+   * - C3
+     - With delay and slew tables only, timing analysis accepts a clock whose half period is
+       shorter than the converter's edge, which the converter swallows.
+     - high
+     - Each converter's Liberty gives min_pulse_width_high and _low on IN at every corner, and
+       the datasheet lists them.
+     - Not built yet: with the Liberty view after issue 3
+       (``brief:liberty:min_pulse_width``).
+   * - N1
+     - The PCCM4 gate-cut fault built through ``signoff extract``, which refuses a layout that
+       does not match, so a correct library failed ``faults``.
+     - high
+     - A fault planted in the layout builds only its GDS (``make build/gds/nu_lc_pccm4.gds``),
+       with fails = "lvs".
+     - Not built yet (issue 9, part 5).
+   * - N2
+     - ``benches/edges.sp`` ran ``.tran 1n`` with no maximum step: 405,032 points and 104 to
+       109 s at each corner.
+     - high
+     - The bench sets its period and step at each corner from the current of a reference
+       device (expected edge 2 fC over it, at least 20 ns), and tightens trtol and reltol so
+       that OUT's edges are resolved.
+     - ``doc/study/edge_bench_step.md`` (``python benches/edges_step.py``): at ss, -40 C,
+       250 mV and the old period the figures agree with the 1 ns run within 0.1 % (delays) and
+       1.6 % (slews). ``tests/test_edges_bench.py::test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm``
+       in every CI run.
+   * - N3
+     - ``signoff`` judges every cell at every corner, so the slow-n, fast-p corner holds for
+       all cells, and the TCM's first sizing is 2.9 times slower rising than falling there.
+     - high
+     - ``sf`` is a library corner: characterisation is budgeted for seven corners, and sizing
+       studies size against ss and sf together.
+     - Not built yet. The corner joins the limits file with nu_lc_ptsm, whose issue is not
+       filed yet; issue 9 sizes PCCM4 against it on the schematic.
+   * - N4
+     - PTSM's NMOS diode on VDDH sits in the VSS region, where the router's supply exemption
+       leaves VDDH unconnected.
+     - high
+     - A supply is routed like a signal in any region whose ring is on another net, with a
+       place-and-route case of an NMOS drain on VDDH.
+     - Not built yet: with nu_lc_ptsm, whose issue is not filed yet.
+   * - N5
+     - Nothing checked min_pulse_width, so swapped _high and _low values would pass.
+     - medium
+     - One corner gets a second simulation at 1.1 and 0.9 times each value in both
+       polarities, and swapped or halved values must fail.
+     - Not built yet: with min_pulse_width (C3).

@@ -15,7 +15,7 @@ from nushift import kit as kitmod
 
 GRID_NM = 5
 
-# Project rules (docs/template.md gives the reason for each).
+# Project rules (doc/template.md gives the reason for each).
 HEIGHT_NM = 30240          # 8 core rows of 3.78 um, 72 Metal1/3/5 and 63 Metal2/4 pitches
 RING_NM = 1000             # ptap1/ntap1 guard ring width: NBL.a's 1.0 um, two contact rows
 SENS_NM = 2000             # complementary sensitive diffusions, edge to edge
@@ -35,7 +35,7 @@ def snap(v_nm: float) -> int:
 
 @dataclass(frozen=True)
 class Template:
-    """One value per attribute; see docs/template.md for the reasons."""
+    """One value per attribute; see doc/template.md for the reasons."""
 
     width_nm: int
     height_nm: int
@@ -194,7 +194,7 @@ def _strap(centre_nm: int, pitch_nm: int) -> tuple[int, int]:
 
 
 def main() -> int:
-    """Print the template as name = value lines (nm), the source of docs/template.md's table."""
+    """Print the template as name = value lines (nm), the source of doc/template.md's table."""
     import dataclasses
     t = load()
     for name, value in dataclasses.asdict(t).items():

@@ -1,7 +1,7 @@
 """Each converter's core keeps the study's device count and wiring.
 
 Counts are Table I of "Level Converters for Ultra Low Power IoT Applications"; the
-reasoning from the study's prose to nets is in docs/study/topologies.md. The VDDH output
+reasoning from the study's prose to nets is in doc/study/topologies.md. The VDDH output
 stage that every converter adds (architecture, section 2) is not part of the core.
 """
 

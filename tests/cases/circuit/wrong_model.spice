@@ -1,10 +1,10 @@
 * case: a device model the library does not use
 * nu_lc_tcm: Traditional Current Mirror level converter (TCM), VDDL -> VDDH, OUT = IN.
 * Topology: "Level Converters for Ultra Low Power IoT Applications", section 2 and Table I
-* (TCM, 6 devices in the core), reconstructed in docs/study/topologies.md; followed by a
+* (TCM, 6 devices in the core), reconstructed in doc/study/topologies.md; followed by a
 * VDDH stage y -> yb -> OUT whose last inverter has the x1 drive of sg13g2_inv_1.
 * Sizes: first sizing, chosen on benches/tcm_convert.sp with benches/tcm_sweep.py at
-* VDDL 0.25 V, tt 25 C 1.20 V and ss -40 C 1.08 V (docs/study/tcm_first_sizing.md).
+* VDDL 0.25 V, tt 25 C 1.20 V and ss -40 C 1.08 V (doc/study/tcm_first_sizing.md).
 * Devices sg13_lv_nmos / sg13_lv_pmos only. Always ng=1 m=1: the layout draws each finger
 * as a separate parallel device (at most 3.0 um wide), which LVS merges.
 .subckt nu_lc_tcm IN OUT VDDH VDDL VSS

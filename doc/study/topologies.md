@@ -18,7 +18,7 @@ part of the core.
 | section 2, par. 2, on TCM | TCM is THL with the PMOS half-latch swapped for a PMOS current-mirror load | TCM keeps MNz1 and MNz2; MPx1 and MPx2 become a current mirror: MPx1 diode-connected (gate = drain), MPx2 on the same gate, both sources on VDDH |
 | section 2, par. 2, last sentence | TCM loses power through a path of one mirror PMOS (MPx1 or MPx2) and one pull-down (MNz1 or MNz2) that is statically on | the two pull-downs take complementary inputs, so one of them is on in each state: MNz1 on IN, MNz2 on its complement, made by an inverter on VDDL |
 | Table I, TCM row | 6 transistors | 2 NMOS + 2 PMOS of the converter + the 2 devices of the VDDL input inverter |
-| section 4, par. 2 | unlike THL, TCM worked with typical device sizes | no sizing rule is given; sizes are our own (`docs/study/tcm_first_sizing.md`) |
+| section 4, par. 2 | unlike THL, TCM worked with typical device sizes | no sizing rule is given; sizes are our own (`doc/study/tcm_first_sizing.md`) |
 
 Which pull-down carries IN and which branch holds the diode is not stated in the text. The
 choice here, MNz1 on IN with its drain on the diode node x, makes the core non-inverting: with
@@ -45,7 +45,7 @@ Core: the six devices XMPI XMNI XMN1 XMN2 XMP1 XMP2, Table I's count.
 
 y follows IN (the core does not invert), but y is a weak node: at 250 mV it is charged and
 discharged by subthreshold currents (27 to 37 pA per um of width at ss, -40 C: device probe in
-`docs/study/tcm_first_sizing.md`), so its edges are microseconds long and it
+`doc/study/tcm_first_sizing.md`), so its edges are microseconds long and it
 can load nothing. The first VDDH inverter (XMN3/XMP3, small, to load y lightly) squares y into
 yb; the second (XMN4/XMP4) gives every converter the same x1 output drive, so slews and edge
 matching are set by one known stage. Two inversions after a non-inverting core keep OUT = IN.
@@ -59,22 +59,23 @@ VDDL = 250 mV, VDDH = 1.0 V, 1 MHz input, 45 nm SOI kit (section 4), not SG13G2:
 | 6 | 1.2 | 0.27 | 0.21 | 111 | 15.1 | 1.68 |
 
 Our first sizing has 13.4 um in the core (plus 2.46 um in the output stage) and delays of
-0.13 us at tt, 25 C and 31 to 33 us at ss, -40 C, VDDH 1.08 V (`docs/study/tcm_first_sizing.md`).
+0.13 us at tt, 25 C and 31 to 33 us at ss, -40 C, VDDH 1.08 V (`doc/study/tcm_first_sizing.md`).
 
 ## Rules for the half-latch cells (nu_lc_ptsm, nu_lc_thl; not built yet)
 
 An NMOS driven from VDDL must overpower a PMOS half-latch on VDDH. Every ss corner slows that
 PMOS and lowers VDDH, which eases the fight, so a latch sized to just flip at ss can stick on
-a die with slow NMOS and fast PMOS ("Cases from a second review of the plan", case 1). These
-cells are therefore sized and judged also at slow n, fast p (the kit's `mos_sf`), -40 C,
-VDDL 0.25 V, VDDH 1.32 V, with the logic, delay, swing and edge-matching rows applied there.
-The TCM converts at that corner in its first sizing (`docs/study/tcm_first_sizing.md`).
+a die with slow NMOS and fast PMOS (design review, case C1). These cells are therefore sized
+and judged also at slow n, fast p (the kit's `mos_sf`), -40 C, VDDL 0.25 V, VDDH 1.32 V, with
+the logic, delay, swing and edge-matching rows applied there. Since signoff judges every cell
+at every corner, that corner will hold for the TCM and PCCM4 too (design review, N3). The TCM
+converts there in its first sizing (`doc/study/tcm_first_sizing.md`).
 
 ## Views the converters carry
 
 Besides delay and slew tables, each converter's Liberty gives min_pulse_width_high and
 min_pulse_width_low on IN at every corner: the shortest IN pulses after which OUT still
 makes a full swing (10 % and 90 % of VDDH). Without them, timing analysis accepts a clock
-whose half period is shorter than the converter's edge ("Cases from a second review of the
-plan", case 3). The datasheet lists the same figures. Not built yet: the Liberty view comes
-with characterisation.
+whose half period is shorter than the converter's edge (design review, case C3). The
+datasheet lists the same figures. Not built yet: the Liberty view comes with
+characterisation.

@@ -2,7 +2,7 @@
 
 A first sizing that converts at VDDL = 0.25 V at tt and at ss, -40 C, with edges as short and as
 even as a few sweeps give. The full sizing study (energy, input load, more corners) comes later.
-Topology and device roles: `docs/study/topologies.md`.
+Topology and device roles: `doc/study/topologies.md`.
 
 ## Bench
 
