@@ -30,16 +30,29 @@ missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make
 | `build/lef/CELL.lef` | `build/lef/%.lef` | `python -m nushift.lef CELL`; committed copy in `lef/` (`make views`) |
 | `build/extracted/CELL.spice` | `build/extracted/%.spice`, or `make CELL-extracted` | `signoff extract signoff/nushift.toml CELL` |
 
-The plan is the nushift architecture document; the template's values and their reasons are in
-`docs/template.md`; what is not met or not built yet is in `signoff/pending`, printed by CI.
+## Documents
+
+Everything the project writes about its design is under `doc/`.
+
+| file | what it holds |
+|---|---|
+| `doc/template.md` | the cell frame's values and the reason for each |
+| `doc/study/` | topologies read from the study, sizings and bench studies, each with the command that made its tables |
+| `doc/design_review.rst` | every finding of every design review, with severity, fix and the test or run that covers it |
+| `doc/datasheets/` | one datasheet per cell (not built yet) |
+
+The plan is the nushift architecture document. What is not met or not built yet is in
+`signoff/pending`, which CI prints.
 
 ## Benchmark figures
 
 Figures, never gates: the solvers' limit is a deterministic-time count, and CI has no timed
-test. `python -m nushift.layout CELL` prints the solver times on every build.
+test. `python -m nushift.layout CELL` prints the solver times on every build, and
+`make bench-times` prints the ngspice time of each bench run of the last sign-off.
 
 | figure | value | run that made it |
 |---|---|---|
 | nu_lc_tcm placement, both stages | 1.1 s wall, 0.17 deterministic | `python -m nushift.layout nu_lc_tcm`, one CP-SAT worker, 2026-12-19 |
 | nu_lc_tcm routing, both stages | 0.04 s wall, 0.002 deterministic | same run |
+| edge bench (`benches/edges.sp`), ngspice analysis time per corner | 0.87 to 1.07 s, 5.6 s for the six corners (105 to 148 s a corner with the former 1 ns step) | `make test` then `make bench-times`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
 | `.ci/run` stages on a clean clone | install 27 s, layouts 3 s, tests and sign-off 92 s | `HOME=$(mktemp -d) bash .ci/run`, 2026-12-19 |
