@@ -55,4 +55,4 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 | nu_lc_tcm placement, both stages | 1.1 s wall, 0.17 deterministic | `python -m nushift.layout nu_lc_tcm`, one CP-SAT worker, 2026-12-19 |
 | nu_lc_tcm routing, both stages | 0.04 s wall, 0.002 deterministic | same run |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 0.87 to 1.07 s, 5.6 s for the six corners (105 to 148 s a corner with the former 1 ns step) | `make test` then `make bench-times`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
-| `.ci/run` stages on a clean clone | install 27 s, layouts 3 s, tests and sign-off 92 s | `HOME=$(mktemp -d) bash .ci/run`, 2026-12-19 |
+| `.ci/run` stages on a clean clone | install 44 s, layouts 6 s, tests and sign-off 57 s | `HOME=$(mktemp -d) bash .ci/run`, 2026-12-20 |
