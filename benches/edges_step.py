@@ -57,16 +57,15 @@ def version(text, name):
         return edit(text, "let period = 20 * edge", "let period = 200e-6")
     if name == "1ns":
         start, end = text.index("\n.option reltol"), text.index(".endc\n") + len(".endc\n")
-        return (text[:start] + "\n.tran 1n {t0+period}\n.control\nrun\nrusage time\nquit\n.endc\n"
-                + text[end:])
+        control = ("\n.tran 1n {t0+period}\n.control\nrun\nlet points = length(time)\n"
+                   "echo \"tran_points = $&points\"\nrusage time\nquit\n.endc\n")
+        return text[:start] + control + text[end:]
     raise ValueError(name)
 
 
 def run_one(folder, text, corner, kit):
     log = spice.run(folder, spice.deck(text, corner, kit, [NETLIST]), kit)
-    figs = spice.figures(log, FIGURES)
-    rows = re.findall(r"(?m)^No\. of Data Rows : (\d+)", log)
-    figs["points"] = int(rows[-1]) if rows else None
+    figs = spice.figures(log, FIGURES + ["tran_points"])
     figs["analysis_s"] = spice.analysis_s(log)
     return figs
 
@@ -100,11 +99,10 @@ def main():
     print("|---|---|---|---|---|---|---|---|---|---|")
     for c, v in jobs:
         f = results[(c, v)]
-        elapsed = f"{f['analysis_s']:.1f}"
         print(f"| {c} | {v} | {f['tpd_rise_s'] * 1e9:.2f} | {f['tpd_fall_s'] * 1e9:.2f} | "
               f"{f['slew_rise_s'] * 1e9:.3f} | {f['slew_fall_s'] * 1e9:.3f} | "
               f"{f['delay_mismatch_pct']:.1f} | {f['slew_mismatch_pct']:.1f} | "
-              f"{f['points']} | {elapsed} |")
+              f"{f['tran_points']:.0f} | {f['analysis_s']:.1f} |")
 
     pairs = [("rule_200u", "1ns"), ("deck", "period_x2"), ("deck", "fine")]
     print("\n| corner | versions | rise delay | fall delay | rise slew | fall slew |")
