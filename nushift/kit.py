@@ -6,6 +6,7 @@ import json
 import os
 import re
 import xml.etree.ElementTree as ET
+from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
@@ -17,6 +18,10 @@ STREAM_MAP = "libs.tech/klayout/tech/sg13g2.map"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
+EXTRACT_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"
+
+# Magic's type groups for the routing layers the generator draws
+MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2"}
 
 # Rules the generator reads; each is a key of the kit's rule table (Mn_*/Vn_* are
 # the table's own names for Metal2..Metal5 and Via2..Via4).
@@ -45,6 +50,16 @@ MACRO_BLOCKS = {"PIN", "OBS", "PORT", "DENSITY"}
 
 class KitError(Exception):
     """A kit fact could not be read; the message names the file, rule or kit."""
+
+
+@dataclass(frozen=True)
+class WireCaps:
+    """One metal's parasitic capacitances as Magic extracts them (nominal variant)."""
+    sidewall_af_um: float       # to a parallel wire of its own layer: value / (spacing + offset)
+    sidewall_offset_um: float
+    area_af_um2: float          # to the substrate
+    perimeter_af_um: float      # fringe to the substrate, per edge
+    halo_um: float              # Magic looks this far for sidewall coupling
 
 
 def load(name: str = KIT_NAME, pdk_root: str | os.PathLike | None = None) -> "Kit":
@@ -168,6 +183,39 @@ class Kit:
                     f"but {mapped[0]}/{mapped[1]} in {self.root / STREAM_MAP}"
                 )
         return ld
+
+    # -- extraction ----------------------------------------------------------
+
+    def wire_caps(self, layer: str) -> WireCaps:
+        """Sidewall, area and fringe capacitance of Metal1 or Metal2 from the nominal
+        section of the kit's Magic extraction rules, the ones signoff's extraction uses."""
+        path = self.root / EXTRACT_TECH
+        if layer not in MAGIC_METALS:
+            raise KitError(f"no Magic type group known for layer {layer!r}")
+        group = MAGIC_METALS[layer]
+        text = _read_text(path)
+        halo = re.findall(r"(?m)^\s*sidehalo\s+(\S+)\s*$", text)
+        # The nominal variant runs from "variants ()" to the next "variants" line.
+        m = re.search(r"(?ms)^\s*variants \(\)\s*$(.*?)(?=^\s*variants\b|\Z)", text)
+        if m is None or len(halo) != 1:
+            raise KitError(f"{path}: no nominal variants () section or not one sidehalo line")
+        found = {}
+        for key in ("defaultsidewall", "defaultareacap", "defaultperimeter"):
+            rows = re.findall(rf"(?m)^\s*{key}\s+{group}\s+\w+\s+(.*?)\s*$", m.group(1))
+            if len(rows) != 1:
+                raise KitError(f"{path}: {len(rows)} lines of {key} {group} in the nominal section")
+            try:
+                found[key] = [float(v) for v in rows[0].split()]
+            except ValueError:
+                raise KitError(f"{path}: cannot read {key} {group} {rows[0]!r}") from None
+        side = found["defaultsidewall"]
+        if len(side) != 2 or len(found["defaultareacap"]) != 1 or len(found["defaultperimeter"]) != 1:
+            raise KitError(f"{path}: unexpected number of values for {group}")
+        try:
+            halo_um = float(halo[0])
+        except ValueError:
+            raise KitError(f"{path}: cannot read sidehalo {halo[0]!r}") from None
+        return WireCaps(side[0], side[1], found["defaultareacap"][0], found["defaultperimeter"][0], halo_um)
 
     # -- pads --------------------------------------------------------------
 

@@ -111,3 +111,85 @@ def test_model_lib_and_osdi(kit):
     assert kit.model_lib().is_file()
     lines = kit.osdi_lines()
     assert lines and all(l.startswith("osdi '/") and "$" not in l for l in lines)
+
+
+# ---- wire capacitances --------------------------------------------------------------------
+
+@pytest.mark.parametrize("layer, expected", [
+    ("Metal1", kitmod.WireCaps(28.735, -0.057, 35.015, 39.585, 8.0)),
+    ("Metal2", kitmod.WireCaps(40.981, -0.033, 18.18, 34.798, 8.0)),
+])
+def test_wire_caps_of_kit(kit, layer, expected):
+    assert kit.wire_caps(layer) == expected
+
+
+def test_wire_caps_of_unknown_layer_fails(kit):
+    with pytest.raises(KitError, match="Metal3"):
+        kit.wire_caps("Metal3")
+
+
+def _nominal_line(lines, key, group):
+    """Index of the one line of key for group between "variants ()" and the next variants line."""
+    start = next(i for i, line in enumerate(lines) if line.split() == ["variants", "()"])
+    end = next(i for i in range(start + 1, len(lines)) if lines[i].split()[:1] == ["variants"])
+    found = [i for i in range(start, end) if lines[i].split()[:2] == [key, group]]
+    assert len(found) == 1
+    return found[0]
+
+
+def _halo_line(lines):
+    return next(i for i, line in enumerate(lines) if line.split()[:1] == ["sidehalo"])
+
+
+def _drop_m2_sidewall(lines):
+    del lines[_nominal_line(lines, "defaultsidewall", "allm2")]
+
+
+def _second_halo(lines):
+    i = _halo_line(lines)
+    lines.insert(i, lines[i])
+
+
+def _sidewall_not_a_number(lines):
+    i = _nominal_line(lines, "defaultsidewall", "allm1")
+    words = lines[i].split()
+    lines[i] = " " + " ".join(words[:3] + ["twenty"] + words[4:])
+
+
+def _no_nominal_section(lines):
+    lines.remove(next(line for line in lines if line.split() == ["variants", "()"]))
+
+
+def _halo_not_a_number(lines):
+    lines[_halo_line(lines)] = " sidehalo eight"
+
+
+def _kit_with_extract(kit, root, edit):
+    """A kit root holding only an edited copy of the kit's Magic extraction rules."""
+    lines = (kit.root / kitmod.EXTRACT_TECH).read_text().splitlines()
+    before = list(lines)
+    edit(lines)
+    assert lines != before
+    path = root / kitmod.EXTRACT_TECH
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join(lines) + "\n")
+    return kitmod.Kit(kitmod.KIT_NAME, root)
+
+
+@pytest.mark.parametrize("edit, layer, why", [
+    (_drop_m2_sidewall, "Metal2", "0 lines of defaultsidewall allm2"),
+    (_second_halo, "Metal1", "not one sidehalo line"),
+    (_sidewall_not_a_number, "Metal1", "cannot read defaultsidewall allm1 'twenty"),
+    (_no_nominal_section, "Metal1", r"no nominal variants \(\) section"),
+    pytest.param(_halo_not_a_number, "Metal1", "sidehalo"),
+], ids=["no_m2_sidewall", "two_halos", "sidewall_word", "no_nominal", "halo_word"])
+def test_garbled_extract_rules_fail_naming_file(kit, tmp_path, edit, layer, why):
+    fake = _kit_with_extract(kit, tmp_path, edit)
+    with pytest.raises(KitError, match=f"{tmp_path.name}/{kitmod.EXTRACT_TECH}: .*{why}"):
+        fake.wire_caps(layer)
+
+
+def test_missing_extract_rules_fail_naming_file(tmp_path):
+    fake = kitmod.Kit(kitmod.KIT_NAME, tmp_path)
+    with pytest.raises(KitError, match=f"cannot read .*{tmp_path.name}/{kitmod.EXTRACT_TECH}"):
+        fake.wire_caps("Metal1")
