@@ -11,7 +11,8 @@ import itertools
 from dataclasses import dataclass
 
 from nushift.place import (Dev, Placed, Placement, Problem, activ_y_nm, check_problem, column_keys,
-                           strip_net, strip_offset_nm, terminal_offset_nm, width_x_nm)
+                           column_hull, column_side_zf, net_weight, pair_weight, side_af_um, strip_net, strip_offset_nm,
+                           terminal_offset_nm, width_x_nm)
 from nushift.route import Routing, RouteProblem
 
 MAX_DEVICES = 4
@@ -24,6 +25,7 @@ class BrutePlace:
     span_sum_nm: int
     placement: Placement        # one placement achieving the optimum
     optimal_count: int          # how many enumerated placements achieve it
+    load_zf: int = 0
 
 
 @dataclass(frozen=True)
@@ -32,6 +34,7 @@ class BruteRoute:
     wire_nm: int
     routing: Routing
     optimal_count: int
+    load_zf: int = 0
 
 
 # ---- placement ----------------------------------------------------------------------------
@@ -45,6 +48,7 @@ class _Laid:
     width_sum_nm: int = 0
     span_sum_nm: int = 0
     columns_nm: dict = None     # (net, band-0 region, band-1 region) -> x
+    load_zf: int = 0
 
 
 def _lay(problem: Problem, rows: dict[str, list[tuple[Dev, bool, str]]], cols=None) -> _Laid:
@@ -151,7 +155,18 @@ def _check_rules(problem: Problem, rows, laid: _Laid) -> None:
     for net, _, x in stubs + [(p.net, p.region, p.x_nm) for p in problem.pins] \
             + [(k[0], k[1], x) for k, x in cols.items()]:
         points.setdefault(net, []).append(x)
-    laid.span_sum_nm = sum(max(xs) - min(xs) for net, xs in points.items() if net not in supplies)
+    spans = {net: max(xs) - min(xs) for net, xs in points.items() if net not in supplies}
+    laid.span_sum_nm = sum(spans.values())
+    c = problem.coupling
+    if c is not None:
+        laid.load_zf = sum(net_weight(c, net) * c.m1_ground_af_um * span for net, span in spans.items())
+        pitch = rules.col_pitch_nm
+        hull = column_hull(c, pitch, _grid_steps(problem)) if cols else []
+        for a, b in c.opposing:
+            for (na, _, _), xa in cols.items():
+                for (nb, _, _), xb in cols.items():
+                    if (na, nb) == (a, b):
+                        laid.load_zf += pair_weight(c, a, b) * column_side_zf(hull, abs(xa - xb) // pitch)
 
 
 def _region_choices(problem: Problem, region: str):
@@ -178,15 +193,22 @@ def brute_place(problem: Problem) -> BrutePlace | None:
             laid = _lay(problem, rows, dict(zip(keys, xs)))
             if laid.faults:
                 continue
-            key = (laid.width_sum_nm, laid.span_sum_nm)
+            key = (laid.load_zf, laid.width_sum_nm, laid.span_sum_nm)
             if best is None or key < best[0]:
                 best, best_rows, count = (key, laid), rows, 1
             elif key == best[0]:
                 count += 1
     if best is None:
         return None
-    (width_nm, span_nm), laid = best
-    return BrutePlace(width_nm, span_nm, _as_placement(problem, best_rows, laid), count)
+    (load_zf, width_nm, span_nm), laid = best
+    return BrutePlace(width_nm, span_nm, _as_placement(problem, best_rows, laid), count, load_zf)
+
+
+def _grid_steps(problem: Problem) -> int:
+    """How many column grid steps the widest row could hold, from x = 0 or the leftmost start."""
+    pitch = problem.rules.col_pitch_nm
+    lo = min([0] + [r.x0_nm for r in problem.regions if r.x0_nm is not None])
+    return max(r.xmax_nm for r in problem.regions) // pitch - -(-lo // pitch)
 
 
 def _column_grid(problem: Problem) -> list[int]:
@@ -204,7 +226,7 @@ def _as_placement(problem: Problem, rows, laid: _Laid) -> Placement:
         for order, (dev, flip, join) in enumerate(row):
             placed[dev.name] = Placed(dev.name, region, laid.x_nm[dev.name], flip, order, join)
     return Placement(problem.cell, tuple(placed[d.name] for d in problem.devices), laid.extents_nm,
-                     laid.width_sum_nm, laid.span_sum_nm, 0.0, 0.0, dict(laid.columns_nm or {}))
+                     laid.width_sum_nm, laid.span_sum_nm, 0.0, 0.0, dict(laid.columns_nm or {}), laid.load_zf)
 
 
 def check_placement(problem: Problem, placement: Placement) -> list[str]:
@@ -221,9 +243,10 @@ def check_placement(problem: Problem, placement: Placement) -> list[str]:
             faults.append(f"{p.name} at {p.x_nm}, its order and joins put it at {laid.x_nm[p.name]}")
     if laid.extents_nm != placement.extents_nm:
         faults.append(f"extents {placement.extents_nm} should be {laid.extents_nm}")
-    if (laid.width_sum_nm, laid.span_sum_nm) != (placement.width_sum_nm, placement.span_sum_nm):
-        faults.append(f"objective ({placement.width_sum_nm}, {placement.span_sum_nm}) should be "
-                      f"({laid.width_sum_nm}, {laid.span_sum_nm})")
+    got = (placement.load_zf, placement.width_sum_nm, placement.span_sum_nm)
+    want = (laid.load_zf, laid.width_sum_nm, laid.span_sum_nm)
+    if got != want:
+        faults.append(f"objective (load, width, span) {got} should be {want}")
     return faults
 
 
@@ -247,8 +270,55 @@ def _candidates(rp: RouteProblem, net: str, a: str, b: str) -> list[int]:
     blockers = [t.x_nm for t in rp.stubs if t.region in (a, b)]
     blockers += [p.x_nm for p in rp.pins if p.region in (a, b)]
     first = -(-lo // rules.col_pitch_nm) * rules.col_pitch_nm
+    fixed = rp.fixed_columns.get((net, a, b)) if rp.fixed_columns else None
     return [x for x in range(first, hi + 1, rules.col_pitch_nm)
-            if all(abs(x - s) >= rules.col_clear_nm for s in blockers)]
+            if all(abs(x - s) >= rules.col_clear_nm for s in blockers) and fixed in (None, x)]
+
+
+def _route_load(rp: RouteProblem, tracks: dict, columns: dict) -> int:
+    """The load estimate of a full assignment: wire to the substrate per net, and each
+    opposing pair's side-by-side runs on Metal1 tracks of one channel and on Metal2."""
+    c = rp.coupling
+    chan = {ch.region: ch for ch in rp.channels}
+
+    def y(net, region):
+        return chan[region].track0_y_nm + tracks[net, region] * chan[region].step_nm
+
+    span = {}
+    for key in tracks:
+        xs = [s.x_nm for s in rp.stubs if (s.net, s.region) == key]
+        xs += [p.x_nm for p in rp.pins if (p.net, p.region) == key]
+        xs += [x for (n, a, b), x in columns.items() if n == key[0] and key[1] in (a, b)]
+        span[key] = (min(xs), max(xs))
+    runs = []   # (net, x, y, y)
+    for s in rp.stubs:
+        via = chan[s.region].sd_via_y_nm if s.kind == "sd" else chan[s.region].g_via_y_nm
+        runs.append((s.net, s.x_nm, via, y(s.net, s.region)))
+    for (net, a, b), x in columns.items():
+        runs.append((net, x, y(net, a), y(net, b)))
+    for p in rp.pins:
+        runs.append((p.net, p.x_nm, p.edge_y_nm, y(p.net, p.region)))
+
+    load = 0
+    for (net, _), (lo, hi) in span.items():
+        if net not in rp.supplies:
+            load += net_weight(c, net) * c.m1_ground_af_um * (hi - lo)
+    for net, _, y1, y2 in runs:
+        if net not in rp.supplies:
+            load += net_weight(c, net) * c.m2_ground_af_um * abs(y1 - y2)
+    for a, b in c.opposing:
+        weight = pair_weight(c, a, b)
+        for region, ch in chan.items():
+            if (a, region) in tracks and (b, region) in tracks:
+                (lo1, hi1), (lo2, hi2) = span[a, region], span[b, region]
+                run = max(0, min(hi1, hi2) - max(lo1, lo2))
+                load += weight * round(side_af_um(c, 1, (tracks[a, region] - tracks[b, region]) * ch.step_nm)) * run
+        for net1, x1, p1, q1 in runs:
+            for net2, x2, p2, q2 in runs:
+                if (net1, net2) == (a, b):
+                    run = max(0, min(max(p1, q1), max(p2, q2)) - max(min(p1, q1), min(p2, q2)))
+                    load += weight * round(side_af_um(c, 2, x1 - x2)) * run
+    return load
 
 
 def _score_route(rp: RouteProblem, tracks: dict, columns: dict):
@@ -292,7 +362,8 @@ def _score_route(rp: RouteProblem, tracks: dict, columns: dict):
         wire += abs(y(net, a) - y(net, b))
     for p in rp.pins:
         wire += abs(y(p.net, p.region) - p.edge_y_nm)
-    return faults, used, wire
+    load = _route_load(rp, tracks, columns) if rp.coupling is not None else 0
+    return faults, used, wire, load
 
 
 def brute_route(rp: RouteProblem) -> BruteRoute | None:
@@ -353,14 +424,19 @@ def brute_route(rp: RouteProblem) -> BruteRoute | None:
             used = sum(max((ts[i] + 1 for i in group), default=0) for group in members)
             wire = span_nm + sum(vertical[i][t] for i, t in enumerate(ts))
             wire += sum(abs(y(i, ts[i]) - y(j, ts[j])) for i, j in joins)
-            if best is None or (used, wire) < best[0]:
-                best, count = ((used, wire), dict(zip(keys, ts)), columns), 1
-            elif (used, wire) == best[0]:
+            # with a coupling model the objectives are (load, wire), and tracks used is reported
+            if rp.coupling is None:
+                key = (0, used, wire)
+            else:
+                key = (_route_load(rp, dict(zip(keys, ts)), columns), 0, wire)
+            if best is None or key < best[0]:
+                best, count = (key, dict(zip(keys, ts)), columns, used), 1
+            elif key == best[0]:
                 count += 1
     if best is None:
         return None
-    (used, wire), tracks, columns = best
-    return BruteRoute(used, wire, Routing(rp.cell, tracks, columns, used, wire, 0.0, 0.0), count)
+    (load, _, wire), tracks, columns, used = best
+    return BruteRoute(used, wire, Routing(rp.cell, tracks, columns, used, wire, 0.0, 0.0, load), count, load)
 
 
 def check_routing(rp: RouteProblem, routing: Routing) -> list[str]:
@@ -376,8 +452,9 @@ def check_routing(rp: RouteProblem, routing: Routing) -> list[str]:
     for c, x in routing.columns.items():
         if x not in _candidates(rp, *c):
             faults.append(f"column {c} at {x} is not a candidate")
-    more, used, wire = _score_route(rp, routing.tracks, routing.columns)
+    more, used, wire, load = _score_route(rp, routing.tracks, routing.columns)
     faults += more
-    if (used, wire) != (routing.tracks_used, routing.wire_nm):
-        faults.append(f"objective ({routing.tracks_used}, {routing.wire_nm}) should be ({used}, {wire})")
+    if (load, used, wire) != (routing.load_zf, routing.tracks_used, routing.wire_nm):
+        faults.append(f"objective (load, tracks, wire) ({routing.load_zf}, {routing.tracks_used}, "
+                      f"{routing.wire_nm}) should be ({load}, {used}, {wire})")
     return faults

@@ -1,4 +1,4 @@
-"""A cell's circuit and layout intent: devices, nets, regions, pins, sensitive pairs.
+"""A cell's circuit and layout intent: devices, nets, regions, pins, sensitive and opposing pairs.
 
 Reads cells/CELL/CELL.spice (the schematic, one .subckt of sg13_lv_nmos and
 sg13_lv_pmos instances) and cells/CELL/CELL.toml (the layout intent), and
@@ -59,6 +59,9 @@ class Cell:
     pins: tuple[Pin, ...]
     sensitive: tuple[tuple[str, str], ...]
     supplies: tuple[str, ...]
+    opposing: tuple[tuple[str, str], ...] = ()
+    weak: tuple[str, ...] = ()
+    coupling: bool = False      # the intent has a [coupling] table
 
 
 def _length_nm(text: str, where: str) -> int:
@@ -124,6 +127,19 @@ def read_subckt(path: Path) -> tuple[str, tuple[str, ...], list[dict]]:
     return name, ports, devices
 
 
+def _coupling(intent: Path, table) -> tuple[tuple[tuple[str, str], ...], tuple[str, ...]]:
+    """Opposing pairs and weak nodes of a [coupling] table, each net a string."""
+    if not isinstance(table, dict) or set(table) != {"opposing", "weak"}:
+        raise CircuitError(f"{intent}: [coupling] must hold exactly opposing and weak")
+    opposing, weak = table["opposing"], table["weak"]
+    if not isinstance(opposing, list) or not all(
+            isinstance(p, list) and len(p) == 2 and all(isinstance(n, str) for n in p) for p in opposing):
+        raise CircuitError(f"{intent}: opposing in [coupling] must be a list of [net, net] pairs")
+    if not isinstance(weak, list) or not all(isinstance(n, str) for n in weak):
+        raise CircuitError(f"{intent}: weak in [coupling] must be a list of nets")
+    return tuple(tuple(p) for p in opposing), tuple(weak)
+
+
 def load(cell: str, root: Path = Path(".")) -> Cell:
     folder = root / "cells" / cell
     spice, intent = folder / f"{cell}.spice", folder / f"{cell}.toml"
@@ -143,6 +159,8 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
         pins = tuple(Pin(n, round(p["x_um"] * 1000), p["edge"]) for n, p in t["pins"].items())
         sensitive = tuple(tuple(p) for p in t.get("sensitive", {}).get("pairs", []))
         supplies = tuple(t["supplies"])
+        coupling = t.get("coupling")
+        opposing, weak = _coupling(intent, coupling) if coupling is not None else ((), ())
     except (KeyError, TypeError) as e:
         raise CircuitError(f"{intent}: missing or malformed key {e}") from e
 
@@ -168,6 +186,15 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
     for a, b in sensitive:
         if a not in nets or b not in nets:
             raise CircuitError(f"{intent}: sensitive pair ({a}, {b}) names a net not in the schematic")
+    for pair in opposing:
+        if pair[0] == pair[1] or not set(pair) <= nets - set(supplies):
+            raise CircuitError(f"{intent}: opposing pair {pair} must be two signal nets of the schematic")
+    if len({frozenset(p) for p in opposing}) != len(opposing):
+        raise CircuitError(f"{intent}: an opposing pair is listed twice")
+    for net in weak:
+        if net not in nets - set(supplies):
+            raise CircuitError(f"{intent}: weak node {net} is not a signal net of the schematic")
     if set(supplies) | {p.net for p in pins} != set(ports):
         raise CircuitError(f"{intent}: supplies and pins must be exactly the ports {ports}")
-    return Cell(name, ports, tuple(devices), regions, pins, sensitive, supplies)
+    return Cell(name, ports, tuple(devices), regions, pins, sensitive, supplies, opposing, weak,
+                coupling is not None)

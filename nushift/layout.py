@@ -14,10 +14,14 @@ from pathlib import Path
 import klayout.db as kdb
 
 from nushift import circuit, draw, place, route, template
+from nushift import kit as kitmod
 
 # The solver budget of every library cell: counts (deterministic time), never seconds.
 LIMIT = place.Limit(det_time=60.0, conflicts=None, seed=7)
 PIN_MARGIN_NM = 500
+# A weak node (driven by subthreshold current) counts its own capacitance this many times in
+# the load estimate; doc/study/tcm_parasitics.md shows the layouts that 1, 4 and 10 give.
+WEAK_FACTOR = 10
 
 
 def place_problem(t: template.Template, cell: circuit.Cell) -> place.Problem:
@@ -40,7 +44,33 @@ def place_problem(t: template.Template, cell: circuit.Cell) -> place.Problem:
     rules = place.Rules(sd_nm=t.sd_nm, gap_nm=t.gap_nm, wide_gap_nm=t.wide_gap_nm,
                         band_sep_nm=t.band_sep_nm, pin_margin_nm=PIN_MARGIN_NM,
                         stub_clear_nm=t.stub_clear_nm, sens_nm=t.sens_nm, col_pitch_nm=t.col_pitch_nm)
-    return place.Problem(cell.name, tuple(regions), devices, pins, cell.sensitive, rules)
+    return place.Problem(cell.name, tuple(regions), devices, pins, cell.sensitive, rules, coupling(t, cell))
+
+
+def coupling(t: template.Template, cell: circuit.Cell) -> place.Coupling | None:
+    """The load model of a cell whose intent lists opposing pairs or weak nodes: Magic's
+    nominal Metal1 and Metal2 capacitances from the kit, at the template's wire widths."""
+    if not cell.coupling:
+        return None
+    k = kitmod.load()
+    m1, m2 = k.wire_caps("Metal1"), k.wire_caps("Metal2")
+    if m1.halo_um != m2.halo_um:
+        raise circuit.CircuitError(f"{cell.name}: Magic's halo differs between Metal1 and Metal2")
+
+    def ground_af_um(caps, width_nm):
+        return round(caps.area_af_um2 * width_nm / 1000 + 2 * caps.perimeter_af_um)
+
+    # A column runs between the two bands' channels; the placer takes it from the middle
+    # track of one to the middle track of the other.
+    middle = (t.tracks - 1) * t.track_pitch_nm // 2
+    column_nm = (t.p_track0_y_nm - middle) - (t.n_track0_y_nm + middle)
+    return place.Coupling(
+        opposing=cell.opposing, weak=cell.weak, weak_factor=WEAK_FACTOR,
+        m1_width_nm=t.m1_track_nm, m1_side_af_um=m1.sidewall_af_um,
+        m1_side_offset_nm=round(m1.sidewall_offset_um * 1000), m1_ground_af_um=ground_af_um(m1, t.m1_track_nm),
+        m2_width_nm=t.m2_w_nm, m2_side_af_um=m2.sidewall_af_um,
+        m2_side_offset_nm=round(m2.sidewall_offset_um * 1000), m2_ground_af_um=ground_af_um(m2, t.m2_w_nm),
+        halo_nm=round(m1.halo_um * 1000), column_nm=column_nm)
 
 
 def channels(t: template.Template, cell: circuit.Cell) -> tuple[route.Channel, ...]:
@@ -102,6 +132,8 @@ def main(argv: list[str]) -> int:
     print(f"{cell}: place width_sum_um = {placement.width_sum_nm / 1000:.3f}, "
           f"span_sum_um = {placement.span_sum_nm / 1000:.3f}, "
           f"det_time = {placement.det_time:.3f}, wall_s = {placement.wall_s:.3f}")
+    if placement.load_zf or routing.load_zf:
+        print(f"{cell}: load estimate, placed {placement.load_zf / 1e6:.3f} fF, routed {routing.load_zf / 1e6:.3f} fF")
     print(f"{cell}: route tracks_used = {routing.tracks_used}, wire_um = {routing.wire_nm / 1000:.3f}, "
           f"det_time = {routing.det_time:.3f}, wall_s = {routing.wall_s:.3f}")
     return 0

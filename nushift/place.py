@@ -62,6 +62,30 @@ class Rules:
 
 
 @dataclass(frozen=True)
+class Coupling:
+    """Magic's nominal wire capacitances, and the nets whose load the objectives weigh.
+
+    A wire's capacitance to a parallel one of its layer is side / (spacing + offset) per um
+    of common run, up to halo; to the substrate it is ground per um. Every signal net's own
+    wire counts once, a weak node's weak_factor times. A pair that swings in opposite
+    directions sees its coupling twice (Miller), on both of its nets.
+    """
+    opposing: tuple[tuple[str, str], ...]
+    weak: tuple[str, ...]
+    weak_factor: int
+    m1_width_nm: int
+    m1_side_af_um: float
+    m1_side_offset_nm: int
+    m1_ground_af_um: int
+    m2_width_nm: int
+    m2_side_af_um: float
+    m2_side_offset_nm: int
+    m2_ground_af_um: int
+    halo_nm: int
+    column_nm: int          # the placer's length of a Metal2 column, band to band
+
+
+@dataclass(frozen=True)
 class Problem:
     cell: str
     regions: tuple[Region, ...]
@@ -69,6 +93,7 @@ class Problem:
     pins: tuple[Pin, ...]
     sensitive: tuple[tuple[str, str], ...]
     rules: Rules
+    coupling: Coupling | None = None
 
 
 @dataclass(frozen=True)
@@ -96,9 +121,10 @@ class Placement:
     extents_nm: dict[str, tuple[int, int]]      # region -> (left, right)
     width_sum_nm: int
     span_sum_nm: int
-    det_time: float                             # both stages, the solver's deterministic time
+    det_time: float                             # every stage, the solver's deterministic time
     wall_s: float = field(compare=False)        # a benchmark figure, never a gate
     columns_nm: dict = field(default_factory=dict)  # (net, band-0 region, band-1 region) -> x
+    load_zf: int = 0                            # the load estimate; 0 without a coupling model
 
     def device(self, name: str) -> Placed:
         return next(p for p in self.devices if p.name == name)
@@ -186,6 +212,90 @@ def steps_nm(rules: Rules) -> dict[str, int]:
     return {"share": -rules.sd_nm, "gap": rules.gap_nm, "wide_gap": rules.wide_gap_nm}
 
 
+def side_af_um(coupling: Coupling, layer: int, centre_nm: int) -> float:
+    """Coupling per um of common run between two parallel wires of Metal1 or Metal2 whose
+    centres are centre_nm apart; 0 past the halo, and 0 for wires that would touch (a legal
+    layout never has them)."""
+    if layer == 1:
+        width, side, offset = coupling.m1_width_nm, coupling.m1_side_af_um, coupling.m1_side_offset_nm
+    elif layer == 2:
+        width, side, offset = coupling.m2_width_nm, coupling.m2_side_af_um, coupling.m2_side_offset_nm
+    else:
+        raise ValueError(f"no coupling model for Metal{layer}")
+    spacing = abs(centre_nm) - width
+    if spacing <= 0 or spacing > coupling.halo_nm:
+        return 0.0
+    if spacing + offset <= 0:
+        raise ValueError(f"Metal{layer} spacing {spacing} nm is inside the model's offset {offset} nm")
+    return 1000 * side / (spacing + offset)
+
+
+def column_hull(coupling: Coupling, pitch_nm: int, steps: int) -> list[tuple[int, int, int, int]]:
+    """The placer's coupling of two columns column_nm long against their distance in grid
+    steps (1 to steps), in zF, as the segments (k1, zF1, k2, zF2) of the lower convex hull of
+    the rounded Magic figures. Convex, so the placer can state it as the greatest of lines; the
+    hull lies a little under the figures just inside the halo, where Magic's coupling stops."""
+    points = [(k, round(side_af_um(coupling, 2, k * pitch_nm) * coupling.column_nm)) for k in range(1, steps + 1)]
+    hull: list[tuple[int, int]] = []
+    for point in points:
+        # drop the last point while it lies on or above the chord to the new one
+        while len(hull) >= 2:
+            (x1, y1), (x2, y2) = hull[-2], hull[-1]
+            if (y2 - y1) * (point[0] - x1) >= (point[1] - y1) * (x2 - x1):
+                hull.pop()
+            else:
+                break
+        hull.append(point)
+    return [(x1, y1, x2, y2) for (x1, y1), (x2, y2) in zip(hull, hull[1:])]
+
+
+def column_side_zf(hull: list[tuple[int, int, int, int]], steps: int) -> int:
+    """The hull at a whole number of steps, rounded up, as the placer's integer variable
+    takes it: the greatest of the segments' lines there."""
+    if not hull:
+        return 0
+    return max(-((-(y1 * (x2 - x1) + (y2 - y1) * (steps - x1))) // (x2 - x1)) for x1, y1, x2, y2 in hull)
+
+
+def net_weight(coupling: Coupling, net: str) -> int:
+    return coupling.weak_factor if net in coupling.weak else 1
+
+
+def pair_weight(coupling: Coupling, a: str, b: str) -> int:
+    """Miller: an opposing pair's coupling counts twice on each of its nets."""
+    return 2 * (net_weight(coupling, a) + net_weight(coupling, b))
+
+
+def check_coupling(cell: str, coupling: Coupling, nets: set[str], least_spacing_nm: dict[int, int]) -> None:
+    """Raise ValueError naming the cell for a coupling model the objectives cannot use. nets are
+    the signal nets; least_spacing_nm gives, per metal, the closest two wires can come (centre
+    to centre), where the model must still hold."""
+    for a, b in coupling.opposing:
+        if a == b:
+            raise ValueError(f"{cell}: opposing pair ({a}, {b}) names one net twice")
+        for net in (a, b):
+            if net not in nets:
+                raise ValueError(f"{cell}: opposing pair ({a}, {b}) names {net}, which is no signal net of a device")
+    if len({frozenset(p) for p in coupling.opposing}) != len(coupling.opposing):
+        raise ValueError(f"{cell}: an opposing pair is listed twice")
+    for net in coupling.weak:
+        if net not in nets:
+            raise ValueError(f"{cell}: weak node {net} is a net no device has")
+    if coupling.weak_factor < 1:
+        raise ValueError(f"{cell}: weak_factor must be 1 or more")
+    for name in ("m1_width_nm", "m2_width_nm", "halo_nm", "column_nm", "m1_ground_af_um", "m2_ground_af_um"):
+        if getattr(coupling, name) <= 0:
+            raise ValueError(f"{cell}: coupling {name} must be positive")
+    for layer in (1, 2):
+        if getattr(coupling, f"m{layer}_side_af_um") <= 0:
+            raise ValueError(f"{cell}: coupling m{layer}_side_af_um must be positive")
+    for layer, centre_nm in least_spacing_nm.items():
+        try:
+            side_af_um(coupling, layer, centre_nm)
+        except ValueError as err:
+            raise ValueError(f"{cell}: {err}") from None
+
+
 def supply_nets(problem: Problem) -> frozenset[str]:
     return frozenset(r.supply for r in problem.regions)
 
@@ -258,6 +368,10 @@ def check_problem(problem: Problem) -> None:
         fail("sd_nm must be positive and even so strip centres fall on whole nm")
     if not 0 <= rules.gap_nm < rules.wide_gap_nm:
         fail("need 0 <= gap_nm < wide_gap_nm")
+    if problem.coupling is not None:
+        signal = {n for d in problem.devices for n in (d.s, d.g, d.d)} - supply_nets(problem)
+        # columns are the closest Metal2 wires the placer sees
+        check_coupling(cell, problem.coupling, signal, {2: rules.col_pitch_nm} if rules.col_pitch_nm else {})
 
 
 # ---- model --------------------------------------------------------------------------------
@@ -345,7 +459,7 @@ def _variables(model: cp_model.CpModel, problem: Problem) -> _Vars:
         v.start[r.name] = r.x0_nm if first else v.right[problem.regions[i - 1].name] + rules.band_sep_nm
     pitch = rules.col_pitch_nm
     for key in column_keys(problem):
-        k = model.NewIntVar(-(-lo_nm // pitch), hi_nm // pitch, "col_" + "_".join(key))
+        k = model.NewIntVar(*_column_steps(problem), "col_" + "_".join(key))
         v.col_k[key] = k
         v.col[key] = k * pitch
     return v
@@ -599,7 +713,7 @@ def _span_sum(model: cp_model.CpModel, v: _Vars, problem: Problem):
         rights.setdefault(net, []).append(x)
     lo_nm = min([0] + [p.x_nm for p in problem.pins] + [r.x0_nm for r in problem.regions if r.x0_nm is not None])
     hi_nm = max([r.xmax_nm for r in problem.regions] + [p.x_nm for p in problem.pins])
-    total = 0
+    spans = {}
     for net in sorted(lefts):
         lo = model.NewIntVar(lo_nm, hi_nm, f"lo_{net}")
         hi = model.NewIntVar(lo_nm, hi_nm, f"hi_{net}")
@@ -608,8 +722,41 @@ def _span_sum(model: cp_model.CpModel, v: _Vars, problem: Problem):
         # Redundant, for the bound: gates of one row never share an x, and two gates stand at
         # least sd + L apart, so n gates of a net in one row span at least (n - 1)(sd + L).
         model.Add(hi - lo >= _gate_span_floor_nm(problem, net))
-        total += hi - lo
-    return total
+        spans[net] = hi - lo
+    return spans
+
+
+def _load(model: cp_model.CpModel, v: _Vars, problem: Problem, spans):
+    """The load estimate in zF (aF per um times nm): each signal net's span as Metal1 to the
+    substrate, and each pair of opposing columns as two Metal2 wires column_nm long."""
+    c = problem.coupling
+    load = sum(net_weight(c, net) * c.m1_ground_af_um * span for net, span in spans.items())
+    if not v.col_k:
+        return load
+    lo, hi = _column_steps(problem)
+    hull = column_hull(c, problem.rules.col_pitch_nm, hi - lo)
+    for a, b in c.opposing:
+        for ka in (k for k in v.col_k if k[0] == a):
+            for kb in (k for k in v.col_k if k[0] == b):
+                if not hull:
+                    continue
+                name = f"{'_'.join(ka)}_{'_'.join(kb)}"
+                apart = model.NewIntVar(0, hi - lo, f"apart_{name}")
+                model.AddAbsEquality(apart, v.col_k[ka] - v.col_k[kb])
+                # The hull is convex, so the least value above all its lines is the hull itself.
+                side = model.NewIntVar(0, hull[0][1] * (hi - lo + 1), f"side_{name}")
+                for x1, y1, x2, y2 in hull:
+                    model.Add((x2 - x1) * side >= y1 * (x2 - x1) + (y2 - y1) * (apart - x1))
+                load += pair_weight(c, a, b) * side
+    return load
+
+
+def _column_steps(problem: Problem) -> tuple[int, int]:
+    """The least and greatest column x, in grid steps, that the model allows."""
+    pitch = problem.rules.col_pitch_nm
+    lo_nm = min([0] + [r.x0_nm for r in problem.regions if r.x0_nm is not None])
+    hi_nm = max(r.xmax_nm for r in problem.regions)
+    return -(-lo_nm // pitch), hi_nm // pitch
 
 
 def _solver(limit: Limit) -> cp_model.CpSolver:
@@ -655,24 +802,45 @@ def _build(problem: Problem) -> tuple[cp_model.CpModel, _Vars]:
 
 
 def place(problem: Problem, limit: Limit = Limit()) -> Placement:
+    """Objectives in priority order: the load estimate (with a coupling model only), the sum
+    of region widths, the sum of net spans. Each stage fixes its optimum and hints the next
+    with its solution, which is a solution of the next stage too."""
     check_problem(problem)
     model, v = _build(problem)
-    # Objective 1: the sum of region widths.
-    width_sum = _width_sum(v, problem)
-    model.Minimize(width_sum)
-    solver, width_nm, wall_1, det_1 = solve_optimal(model, limit, problem.cell, "place width")
-    # Objective 2, with the width fixed at its optimum: the sum of net spans. Stage 1's
-    # placement is a solution of stage 2, so the search starts from it.
-    model.Add(width_sum == width_nm)
-    for var in [*v.x.values(), *v.flip.values(), *v.first.values(), *v.next.values(), *v.join.values(),
-                *v.col_k.values()]:
-        model.AddHint(var, solver.Value(var))
-    model.Minimize(_span_sum(model, v, problem))
-    solver, span_nm, wall_2, det_2 = solve_optimal(model, limit, problem.cell, "place span")
-    return _read_placement(problem, v, solver, width_nm, span_nm, det_1 + det_2, wall_1 + wall_2)
+    spans = {}
+
+    # Built on first use: the span variables slow a width stage that does not need them.
+    def span_sum():
+        if not spans:
+            spans.update(_span_sum(model, v, problem))
+        return sum(spans.values())
+
+    def load():
+        span_sum()
+        return _load(model, v, problem, spans)
+
+    stages = [("place width", lambda: _width_sum(v, problem)), ("place span", span_sum)]
+    if problem.coupling is not None:
+        stages.insert(0, ("place load", load))
+    decisions = [*v.x.values(), *v.flip.values(), *v.first.values(), *v.next.values(), *v.join.values(),
+                 *v.col_k.values()]
+    best, det_time, wall_s = {}, 0.0, 0.0
+    for i, (stage, build) in enumerate(stages):
+        objective = build()
+        model.Minimize(objective)
+        solver, value, wall, det = solve_optimal(model, limit, problem.cell, stage)
+        best[stage] = value
+        det_time, wall_s = det_time + det, wall_s + wall
+        if i + 1 < len(stages):
+            model.Add(objective == value)
+            model.clear_hints()
+            for var in decisions:
+                model.AddHint(var, solver.Value(var))
+    return _read_placement(problem, v, solver, best["place width"], best["place span"], det_time, wall_s,
+                           best.get("place load", 0))
 
 
-def _read_placement(problem, v, solver, width_nm, span_nm, det_time, wall_s) -> Placement:
+def _read_placement(problem, v, solver, width_nm, span_nm, det_time, wall_s, load_zf) -> Placement:
     placed = []
     for r in problem.regions:
         devs = sorted((d for d in problem.devices if d.region == r.name), key=lambda d: solver.Value(v.x[d.name]))
@@ -688,7 +856,7 @@ def _read_placement(problem, v, solver, width_nm, span_nm, det_time, wall_s) -> 
     extents = {r.name: (solver.Value(v.start[r.name]), solver.Value(v.right[r.name])) for r in problem.regions}
     columns = {key: solver.Value(k) * problem.rules.col_pitch_nm for key, k in v.col_k.items()}
     return Placement(problem.cell, tuple(by_name[d.name] for d in problem.devices), extents,
-                     width_nm, span_nm, det_time, wall_s, columns)
+                     width_nm, span_nm, det_time, wall_s, columns, load_zf)
 
 
 # ---- results read back --------------------------------------------------------------------
@@ -767,7 +935,7 @@ def check_table(source, data, keys, where, optional=(), extra=(), typed=True):
 def problem_from_toml(data: dict, source: str, extra_top=(), extra_pin=()) -> Problem:
     """Build a Problem from a parsed case; [expect] is allowed and left to the reader of the case."""
     check_table(source, data, ("cell", "rules", "region", "device"), "top level",
-                extra=("pin", "sensitive", "expect") + tuple(extra_top), typed=False)
+                extra=("pin", "sensitive", "coupling", "expect") + tuple(extra_top), typed=False)
     if type(data["cell"]) is not str:
         raise CaseError(f"{source}: cell must be str")
     rules = Rules(**check_table(source, data["rules"], _RULE_KEYS, "[rules]", optional=("col_pitch_nm",)))
@@ -780,12 +948,38 @@ def problem_from_toml(data: dict, source: str, extra_top=(), extra_pin=()) -> Pr
     if not isinstance(sensitive, list) or not all(
             isinstance(s, list) and len(s) == 2 and all(isinstance(n, str) for n in s) for s in sensitive):
         raise CaseError(f"{source}: sensitive must be a list of [net_a, net_b] pairs")
-    problem = Problem(data["cell"], regions, devices, pins, tuple(tuple(s) for s in sensitive), rules)
+    coupling = _coupling_from_toml(source, data["coupling"]) if "coupling" in data else None
+    problem = Problem(data["cell"], regions, devices, pins, tuple(tuple(s) for s in sensitive), rules, coupling)
     try:
         check_problem(problem)
     except ValueError as err:
         raise CaseError(f"{source}: {err}") from None
     return problem
+
+
+_COUPLING_INTS = ("weak_factor", "m1_width_nm", "m1_side_offset_nm", "m1_ground_af_um", "m2_width_nm",
+                  "m2_side_offset_nm", "m2_ground_af_um", "halo_nm", "column_nm")
+_COUPLING_FLOATS = ("m1_side_af_um", "m2_side_af_um")
+
+
+def _coupling_from_toml(source: str, table) -> Coupling:
+    check_table(source, table, ("opposing", "weak") + _COUPLING_INTS + _COUPLING_FLOATS, "[coupling]",
+                typed=False)
+    for key in _COUPLING_INTS:
+        if type(table[key]) is not int:
+            raise CaseError(f"{source}: [coupling]: {key} must be int")
+    for key in _COUPLING_FLOATS:
+        if type(table[key]) not in (int, float):
+            raise CaseError(f"{source}: [coupling]: {key} must be a number")
+    opposing = table["opposing"]
+    if not isinstance(opposing, list) or not all(
+            isinstance(p, list) and len(p) == 2 and all(isinstance(n, str) for n in p) for p in opposing):
+        raise CaseError(f"{source}: [coupling]: opposing must be a list of [net_a, net_b] pairs")
+    weak = table["weak"]
+    if not isinstance(weak, list) or not all(isinstance(n, str) for n in weak):
+        raise CaseError(f"{source}: [coupling]: weak must be a list of nets")
+    return Coupling(tuple(tuple(p) for p in opposing), tuple(weak),
+                    **{k: table[k] for k in _COUPLING_INTS + _COUPLING_FLOATS})
 
 
 def _tables(source, data, key, keys, optional=(), extra=(), required=True) -> list[dict]:

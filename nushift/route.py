@@ -3,8 +3,8 @@
 Each stub rises on Metal2 to its net's Metal1 track in the region's channel; a net with stubs in
 a band-0 and a band-1 region joins them by a Metal2 column; a pin's Metal2 column runs from the
 cell edge to its net's track. The model reads as place.py does: variables, constraints under a
-comment saying what each forbids, then the objectives in priority order (tracks used, then wire
-length). Only an OPTIMAL status passes.
+comment saying what each forbids, then the objectives in priority order (see _build). Only an
+OPTIMAL status passes.
 """
 
 from __future__ import annotations
@@ -15,8 +15,10 @@ from pathlib import Path
 
 from ortools.sat.python import cp_model
 
-from nushift.place import (CaseError, Limit, Placement, Problem, SolveError, Terminal, check_table,
-                           problem_from_toml, read_toml, solve_optimal, terminals)
+from nushift.place import (CaseError, Coupling, Limit, Placement, Problem, SolveError, Terminal, check_coupling,
+                           check_table,
+                           net_weight, pair_weight, problem_from_toml, read_toml, side_af_um, solve_optimal,
+                           terminals)
 
 
 @dataclass(frozen=True)
@@ -56,6 +58,10 @@ class RouteProblem:
     sensitive: tuple[tuple[str, str], ...]
     supplies: frozenset[str]
     rules: RouteRules
+    coupling: Coupling | None = None
+    # With a coupling model the placer has chosen every column's x (its load estimate weighs
+    # them), and the router keeps them: the router then decides only y.
+    fixed_columns: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -65,8 +71,9 @@ class Routing:
     columns: dict[tuple[str, str, str], int]    # (net, band-0 region, band-1 region) -> x
     tracks_used: int
     wire_nm: int
-    det_time: float                             # both stages
+    det_time: float                             # every stage
     wall_s: float = field(compare=False)        # a benchmark figure, never a gate
+    load_zf: int = 0                            # the load estimate; 0 without a coupling model
 
 
 # ---- the problem ----------------------------------------------------------------------------
@@ -78,9 +85,10 @@ def route_problem(problem: Problem, placement: Placement, channels, pin_edges, r
     if given != placed:
         raise ValueError(f"{problem.cell}: pin edges {given} do not match the pins {placed}")
     stubs = tuple(t for t in terminals(problem, placement) if t.stub)
+    fixed = dict(placement.columns_nm) if problem.coupling is not None else {}
     rp = RouteProblem(problem.cell, {r.name: r.band for r in problem.regions}, dict(placement.extents_nm),
                       stubs, tuple(pin_edges), tuple(channels), problem.sensitive,
-                      frozenset(r.supply for r in problem.regions), rules)
+                      frozenset(r.supply for r in problem.regions), rules, problem.coupling, fixed)
     check_route_problem(rp)
     return rp
 
@@ -109,8 +117,10 @@ def column_candidates(rp: RouteProblem, net: str, a: str, b: str) -> list[int]:
     blockers = [t.x_nm for t in rp.stubs if t.region in (a, b)]
     blockers += [p.x_nm for p in rp.pins if p.region in (a, b)]
     first = -(-lo_nm // rules.col_pitch_nm) * rules.col_pitch_nm
-    return [x for x in range(first, hi_nm + 1, rules.col_pitch_nm)
-            if all(abs(x - s) >= rules.col_clear_nm for s in blockers)]
+    xs = range(first, hi_nm + 1, rules.col_pitch_nm)
+    if rp.fixed_columns:
+        xs = [x for x in xs if x == rp.fixed_columns.get((net, a, b))]
+    return [x for x in xs if all(abs(x - s) >= rules.col_clear_nm for s in blockers)]
 
 
 def check_route_problem(rp: RouteProblem) -> None:
@@ -134,6 +144,17 @@ def check_route_problem(rp: RouteProblem) -> None:
         if n == 1 and net not in pin_nets and net not in rp.supplies:
             raise ValueError(f"{cell}: net {net} has a single stub and nothing else to reach")
     cols = column_keys(rp)
+    if rp.coupling is not None:
+        # the closest wires: neighbouring tracks, and the two nearest Metal2 runs
+        xs = sorted({t.x_nm for t in rp.stubs} | {p.x_nm for p in rp.pins} | set(rp.fixed_columns.values()))
+        least = {1: min(abs(c.step_nm) for c in rp.channels)}
+        if len(xs) > 1:
+            least[2] = min(b - a for a, b in zip(xs, xs[1:]))
+        nets = {t.net for t in rp.stubs} | {p.net for p in rp.pins}
+        check_coupling(cell, rp.coupling, nets - rp.supplies, least)
+    if rp.coupling is not None and sorted(rp.fixed_columns) != sorted(cols):
+        raise ValueError(f"{cell}: a coupling model needs the placer's x of every column {cols}, "
+                         f"not {sorted(rp.fixed_columns)}")
     for net in sorted({n for n, _ in track_keys(rp)} - rp.supplies):
         regions = {r for n, r in track_keys(rp) if n == net}
         if not _joined(regions, [(a, b) for n, a, b in cols if n == net]):
@@ -168,7 +189,8 @@ def _abs(model: cp_model.CpModel, expr, name: str):
 
 def _variables(model: cp_model.CpModel, rp: RouteProblem):
     """A track per (net, region); an x per column, from its candidates; each (net, region)'s
-    span on its track, from its least to its greatest x there (constant without a column)."""
+    span on its track, from its least to its greatest x there (constant without a column, or
+    with the columns fixed)."""
     chan = {c.region: c for c in rp.channels}
     track = {k: model.NewIntVar(0, chan[k[1]].tracks - 1, f"t_{k[0]}_{k[1]}") for k in track_keys(rp)}
     column = {}
@@ -182,7 +204,7 @@ def _variables(model: cp_model.CpModel, rp: RouteProblem):
     for key in track:
         xs = [t.x_nm for t in rp.stubs if (t.net, t.region) == key]
         xs += [p.x_nm for p in rp.pins if (p.net, p.region) == key]
-        xs += [var for (net, a, b), var in column.items() if net == key[0] and key[1] in (a, b)]
+        xs += [rp.fixed_columns.get(c, var) for c, var in column.items() if c[0] == key[0] and key[1] in c[1:]]
         if all(isinstance(x, int) for x in xs):
             span[key] = (min(xs), max(xs))
             continue
@@ -242,20 +264,104 @@ def _tracks_used(model: cp_model.CpModel, rp: RouteProblem, track):
     return used
 
 
-def _wire_length(model: cp_model.CpModel, rp: RouteProblem, track, column, span):
-    """Track spans, plus stubs (via to track), columns (track to track) and pin columns (cell
-    edge to track), all in nm."""
+def _vertical(model: cp_model.CpModel, rp: RouteProblem, track, column):
+    """Every Metal2 run: (net, x, y at one end, y at the other, length). x is an int for a stub
+    or pin, or the column's key; each y is an int or linear in a track."""
     chan = {c.region: c for c in rp.channels}
-    wire = sum(hi - lo for lo, hi in span.values())
+    runs = []
     for t in rp.stubs:
         c = chan[t.region]
         via = c.sd_via_y_nm if t.kind == "sd" else c.g_via_y_nm
-        wire += _abs(model, _track_y(c, track[t.net, t.region]) - via, f"stub_{t.device}_{t.index}")
-    for net, a, b in column:
-        wire += _abs(model, _track_y(chan[a], track[net, a]) - _track_y(chan[b], track[net, b]), f"len_{net}_{a}_{b}")
+        y = _track_y(c, track[t.net, t.region])
+        runs.append((t.net, t.x_nm, via, y, _abs(model, y - via, f"stub_{t.device}_{t.index}")))
+    for key in column:
+        net, a, b = key
+        ya, yb = _track_y(chan[a], track[net, a]), _track_y(chan[b], track[net, b])
+        runs.append((net, key, ya, yb, _abs(model, ya - yb, f"len_{net}_{a}_{b}")))
     for p in rp.pins:
-        wire += _abs(model, _track_y(chan[p.region], track[p.net, p.region]) - p.edge_y_nm, f"pin_{p.net}_{p.x_nm}")
-    return wire
+        y = _track_y(chan[p.region], track[p.net, p.region])
+        runs.append((p.net, p.x_nm, p.edge_y_nm, y, _abs(model, y - p.edge_y_nm, f"pin_{p.net}_{p.x_nm}")))
+    return runs
+
+
+def _wire_length(rp: RouteProblem, span, runs):
+    """Track spans, plus stubs (via to track), columns (track to track) and pin columns (cell
+    edge to track), all in nm."""
+    return sum(hi - lo for lo, hi in span.values()) + sum(run[4] for run in runs)
+
+
+def _bounds(model: cp_model.CpModel, ends, name: str):
+    """(least, greatest) of ints and linear expressions, folded when all are ints."""
+    if all(isinstance(e, int) for e in ends):
+        return min(ends), max(ends)
+    lo = model.NewIntVar(-10**9, 10**9, f"lo_{name}")
+    hi = model.NewIntVar(-10**9, 10**9, f"hi_{name}")
+    model.AddMinEquality(lo, list(ends))
+    model.AddMaxEquality(hi, list(ends))
+    return lo, hi
+
+
+def _common_run(model: cp_model.CpModel, first, second, name: str):
+    """How far two ranges (lo, hi) run side by side: 0 when they do not meet."""
+    if all(isinstance(e, int) for e in (*first, *second)):
+        return max(0, min(first[1], second[1]) - max(first[0], second[0]))
+    top = model.NewIntVar(-10**9, 10**9, f"top_{name}")
+    bottom = model.NewIntVar(-10**9, 10**9, f"bottom_{name}")
+    model.AddMinEquality(top, [first[1], second[1]])
+    model.AddMaxEquality(bottom, [first[0], second[0]])
+    run = model.NewIntVar(0, 10**8, f"run_{name}")
+    model.AddMaxEquality(run, [0, top - bottom])
+    return run
+
+
+def _load(model: cp_model.CpModel, rp: RouteProblem, track, span, runs):
+    """The load estimate in zF (aF per um times nm): every signal net's wire to the substrate,
+    and each opposing pair's common run on Metal1 tracks of one channel and on Metal2, at the
+    coupling their distance gives. Columns are fixed here, so every x and every track span is
+    known and each term is linear in the tracks."""
+    c = rp.coupling
+    load = 0
+    for (net, _), (lo, hi) in span.items():
+        if net not in rp.supplies:
+            load += net_weight(c, net) * c.m1_ground_af_um * (hi - lo)
+    for net, _, _, _, length in runs:
+        if net not in rp.supplies:
+            load += net_weight(c, net) * c.m2_ground_af_um * length
+    n = 0
+    for a, b in c.opposing:
+        weight = pair_weight(c, a, b)
+        for ch in rp.channels:
+            if (a, ch.region) not in track or (b, ch.region) not in track:
+                continue
+            (lo1, hi1), (lo2, hi2) = span[a, ch.region], span[b, ch.region]
+            run = max(0, min(hi1, hi2) - max(lo1, lo2))
+            if run == 0:
+                continue
+            n += 1
+            table = [round(side_af_um(c, 1, (i - j) * ch.step_nm)) * run
+                     for i in range(ch.tracks) for j in range(ch.tracks)]
+            index = model.NewIntVar(0, len(table) - 1, f"tpair_{n}")
+            model.Add(index == ch.tracks * track[a, ch.region] + track[b, ch.region])
+            cost = model.NewIntVar(0, max(table), f"m1_{n}")
+            model.AddElement(index, table, cost)
+            load += weight * cost
+        for net_a, xa, ya1, ya2, _ in runs:
+            for net_b, xb, yb1, yb2, _ in runs:
+                if (net_a, net_b) != (a, b):
+                    continue
+                side = round(side_af_um(c, 2, _x(rp, xa) - _x(rp, xb)))
+                if side == 0:
+                    continue
+                n += 1
+                run = _common_run(model, _bounds(model, (ya1, ya2), f"a{n}"), _bounds(model, (yb1, yb2), f"b{n}"),
+                                  f"m2_{n}")
+                load += weight * side * run
+    return load
+
+
+def _x(rp: RouteProblem, x) -> int:
+    """A Metal2 run's x: its own, or its column's fixed one."""
+    return x if isinstance(x, int) else rp.fixed_columns[x]
 
 
 def _build(rp: RouteProblem):
@@ -266,22 +372,36 @@ def _build(rp: RouteProblem):
     _track_sharing(model, rp, track, span)      # two nets too close on one track
     _column_spacing(model, rp, column)          # two nets' columns too close
     _sensitive_tracks(model, rp, track)         # a sensitive pair on one or adjacent tracks
-    # Objectives, in priority order.
-    tracks_used = _tracks_used(model, rp, track)
-    wire = _wire_length(model, rp, track, column, span)
-    return model, track, column, tracks_used, wire
+    # Objectives, in priority order: tracks used, then wire length; with a coupling model, the
+    # load estimate, then wire length. The channels' height is fixed by the template, so a
+    # track saved gains nothing once the load is weighed; the count is still reported.
+    runs = _vertical(model, rp, track, column)
+    used = _tracks_used(model, rp, track)
+    wire = _wire_length(rp, span, runs)
+    if rp.coupling is None:
+        stages = [("route tracks", used), ("route wire", wire)]
+    else:
+        stages = [("route load", _load(model, rp, track, span, runs)), ("route wire", wire)]
+    return model, track, column, used, stages
 
 
 def route(rp: RouteProblem, limit: Limit = Limit()) -> Routing:
     check_route_problem(rp)
-    model, track, column, tracks_used, wire = _build(rp)
-    model.Minimize(tracks_used)
-    _, used, wall_1, det_1 = solve_optimal(model, limit, rp.cell, "route tracks")
-    model.Add(tracks_used == used)
-    model.Minimize(wire)
-    solver, wire_nm, wall_2, det_2 = solve_optimal(model, limit, rp.cell, "route wire")
+    model, track, column, used, stages = _build(rp)
+    best, det_time, wall_s = {}, 0.0, 0.0
+    for i, (stage, objective) in enumerate(stages):
+        model.Minimize(objective)
+        solver, value, wall, det = solve_optimal(model, limit, rp.cell, stage)
+        best[stage] = value
+        det_time, wall_s = det_time + det, wall_s + wall
+        if i + 1 < len(stages):
+            model.Add(objective == value)
+            model.clear_hints()
+            for var in [*track.values(), *column.values()]:
+                model.AddHint(var, solver.Value(var))
     return Routing(rp.cell, {k: solver.Value(v) for k, v in track.items()},
-                   {k: solver.Value(v) for k, v in column.items()}, used, wire_nm, det_1 + det_2, wall_1 + wall_2)
+                   {k: solver.Value(v) for k, v in column.items()}, solver.Value(used), best["route wire"],
+                   det_time, wall_s, best.get("route load", 0))
 
 
 # ---- case files ---------------------------------------------------------------------------

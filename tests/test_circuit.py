@@ -55,3 +55,37 @@ def test_a_missing_intent_fails(tmp_path):
     (root / "cells/nu_lc_tcm/nu_lc_tcm.toml").unlink()
     with pytest.raises(circuit.CircuitError, match=r"nu_lc_tcm.toml: missing"):
         circuit.load("nu_lc_tcm", root)
+
+
+def test_the_tcm_reads_its_coupling():
+    c = circuit.load("nu_lc_tcm", ROOT)
+    assert c.coupling
+    assert c.weak == ("x", "y")
+    assert ("y", "yb") in c.opposing
+
+
+def _intent_edit(tmp_path, old, new):
+    """A cell folder whose intent is the TCM's with one text edit."""
+    text = (ROOT / "cells/nu_lc_tcm/nu_lc_tcm.toml").read_text()
+    assert text.count(old) == 1
+    intent = tmp_path / "edited.toml"
+    intent.write_text(text.replace(old, new))
+    return _cell_copy(tmp_path, intent=intent)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('["y", "yb"]', '["y", "VSS"]', r"opposing pair \W*y\W+VSS\W"),
+    ('["y", "yb"]', '["y", "nope"]', r"opposing pair \W*y\W+nope\W"),
+    ('["y", "yb"]', '["y", "y"]', r"opposing pair \W*y\W+y\W"),
+    ('weak = ["x", "y"]', 'weak = ["x", "VDDH"]', r"weak node VDDH\b"),
+    ('weak = ["x", "y"]', 'weak = ["x", "nope"]', r"weak node nope\b"),
+    pytest.param('["y", "yb"]', '"xy"', r"opposing"),
+    pytest.param('weak = ["x", "y"]', 'weak = "xy"', r"weak"),
+    pytest.param('["y", "yb"]', '["y", ["yb"]]', r"opposing"),
+    pytest.param('weak = ["x", "y"]', 'weak = [["x"], "y"]', r"weak"),
+], ids=["pair_supply", "pair_unknown", "pair_twice", "weak_supply", "weak_unknown",
+        "pair_string", "weak_string", "pair_nested", "weak_nested"])
+def test_a_bad_coupling_intent_fails(tmp_path, old, new, message):
+    root = _intent_edit(tmp_path, old, new)
+    with pytest.raises(circuit.CircuitError, match=rf"nu_lc_tcm\.toml: {message}"):
+        circuit.load("nu_lc_tcm", root)

@@ -11,11 +11,10 @@ from nushift import kit as kitmod, layout, place, template
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_two_builds_give_byte_identical_gds(tmp_path):
-    a, b = tmp_path / "a.gds", tmp_path / "b.gds"
-    layout.write_gds(layout.build("nu_lc_tcm", ROOT)[0], a)
-    layout.write_gds(layout.build("nu_lc_tcm", ROOT)[0], b)
-    assert a.read_bytes() == b.read_bytes()
+def test_two_builds_give_byte_identical_gds(tmp_path, built_gds):
+    again = tmp_path / "again.gds"
+    layout.write_gds(layout.build("nu_lc_tcm", ROOT)[0], again)
+    assert again.read_bytes() == built_gds["nu_lc_tcm"].read_bytes()
 
 
 def test_a_tiny_solver_limit_stops_the_build():

@@ -38,7 +38,7 @@ def test_optimum_matches_brute_force(path):
         return
     assert best is not None
     got = place.place(problem)
-    assert (got.width_sum_nm, got.span_sum_nm) == (best.width_sum_nm, best.span_sum_nm)
+    assert (got.load_zf, got.width_sum_nm, got.span_sum_nm) == (best.load_zf, best.width_sum_nm, best.span_sum_nm)
     assert brute.check_placement(problem, got) == []
     assert brute.check_placement(problem, best.placement) == []
     for key in ("width_sum_nm", "span_sum_nm"):
@@ -201,18 +201,71 @@ def random_problem(rng: random.Random, index: int) -> Problem:
     return Problem(f"random{index}", tuple(regions), tuple(devices), pins, sensitive, rules)
 
 
+def with_coupling(rng: random.Random, problem: Problem) -> Problem:
+    """The problem with a coupling model on two of its signal nets and a weak node."""
+    supplies = place.supply_nets(problem)
+    nets = sorted({n for d in problem.devices for n in (d.s, d.g, d.d)} - supplies)
+    if len(nets) < 2:
+        return problem
+    coupling = place.Coupling((tuple(rng.sample(nets, 2)),), (rng.choice(nets),), rng.choice([1, 4, 10]),
+                              100, 28.735, -57, 88, 100, 40.981, -33, 73, 3000, 1500)
+    return replace(problem, coupling=coupling)
+
+
 def test_random_problems_match_brute_force():
     rng = random.Random(2024)
     for index in range(40):
         problem = random_problem(rng, index)
+        if index % 2:
+            problem = with_coupling(rng, problem)
         best = brute.brute_place(problem)
         if best is None:
             with pytest.raises(SolveError, match="INFEASIBLE"):
                 place.place(problem)
             continue
         got = place.place(problem)
-        assert (got.width_sum_nm, got.span_sum_nm) == (best.width_sum_nm, best.span_sum_nm), problem
+        assert (got.load_zf, got.width_sum_nm, got.span_sum_nm) == (
+            best.load_zf, best.width_sum_nm, best.span_sum_nm), problem
         assert brute.check_placement(problem, got) == [], problem
+
+
+def test_coupling_parts_opposing_columns():
+    """The narrowest placement holds A's and Y's columns one grid step apart; with the load
+    estimate first, the columns part and the regions grow."""
+    path = CASES[NAMES.index("coupling_columns")]
+    problem = place.read_problem(path)
+    got, plain = place.place(problem), place.place(replace(problem, coupling=None))
+    apart = abs(got.columns_nm["A", "n", "pl"] - got.columns_nm["Y", "n", "pl"])
+    plain_apart = abs(plain.columns_nm["A", "n", "pl"] - plain.columns_nm["Y", "n", "pl"])
+    assert plain_apart == problem.rules.col_pitch_nm
+    assert apart == expect(path)["columns_apart_nm"] > plain_apart
+    assert plain.width_sum_nm == expect(path)["width_sum_without_coupling_nm"] < got.width_sum_nm
+    assert brute.check_placement(problem, got) == []
+
+
+def test_column_hull_is_convex_and_below_the_figures():
+    problem = place.read_problem(CASES[NAMES.index("coupling_columns")])
+    c, pitch = problem.coupling, problem.rules.col_pitch_nm
+    hull = place.column_hull(c, pitch, 8)
+    values = [place.column_side_zf(hull, k) for k in range(1, 9)]
+    slopes = [b - a for a, b in zip(values, values[1:])]
+    assert slopes == sorted(slopes)                     # convex
+    figures = [round(place.side_af_um(c, 2, k * pitch) * c.column_nm) for k in range(1, 9)]
+    assert all(v <= f + 1 for v, f in zip(values, figures))
+    assert values[0] == figures[0] and values[-1] == 0  # one step: the figure; past the halo: 0
+
+
+def test_side_coupling_matches_magic_by_hand():
+    """Magic's sidewall law, side / (spacing + offset) aF per um: Metal2 0.2 um wide at a
+    0.48 um pitch is 40.981 / (0.28 - 0.033) = 165.9 aF/um; past the halo it is 0."""
+    c = place.read_problem(CASES[NAMES.index("coupling_columns")]).coupling
+    c = replace(c, m2_width_nm=200, halo_nm=8000)
+    assert place.side_af_um(c, 2, 480) == pytest.approx(165.915, abs=0.01)
+    assert place.side_af_um(c, 2, -480) == place.side_af_um(c, 2, 480)
+    assert place.side_af_um(c, 2, 200 + 8000) > 0
+    assert place.side_af_um(c, 2, 200 + 8001) == 0
+    with pytest.raises(ValueError, match="Metal3"):
+        place.side_af_um(c, 3, 480)
 
 
 def test_columns_widen_a_region_that_cannot_hold_them():
@@ -236,3 +289,55 @@ def test_a_column_too_close_is_a_fault():
     stub_x = next(t.x_nm for t in place.terminals(problem, got) if t.net == "B")
     moved = replace(got, columns_nm={**got.columns_nm, ("A", "n", "pl"): stub_x})
     assert any("within stub_clear" in f for f in brute.check_placement(problem, moved))
+
+
+# ---- coupling model -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, why", [
+    ("column_nm = 4000\n", "", r"missing key\(s\) \['column_nm'\]"),
+    ("halo_nm = 2000", "halo_nm = 2000.0", "halo_nm must be int"),
+    ("m2_side_af_um = 40.981", 'm2_side_af_um = "40.981"', "m2_side_af_um must be a number"),
+    ('opposing = [["A", "Y"]]', 'opposing = ["A", "Y"]', "opposing must be a list of"),
+    ('opposing = [["A", "Y"]]', 'opposing = [["A", "Y", "B"]]', "opposing must be a list of"),
+    ('weak = ["Y"]', 'weak = "Y"', "weak must be a list of nets"),
+    ('weak = ["Y"]', 'weak = [["Y"]]', "weak must be a list of nets"),
+    ("weak_factor = 4", "weak_factor = 4\nfactor = 4", r"unknown key\(s\) \['factor'\]"),
+], ids=["missing", "float_halo", "string_side", "flat_pair", "three_nets", "weak_string", "weak_nested",
+        "unknown"])
+def test_garbled_coupling_table_names_the_file(tmp_path, old, new, why):
+    text = CASES[NAMES.index("coupling_columns")].read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "garbled.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CaseError, match=rf"garbled\.toml: \[coupling\]: {why}"):
+        place.read_problem(path)
+
+
+@pytest.mark.parametrize("change, why", [
+    (dict(weak_factor=0), "weak_factor must be 1 or more"),
+    (dict(opposing=(("A", "Z"),)), r"opposing pair \(A, Z\) names Z, which is no signal net of a device"),
+    (dict(opposing=(("A", "A"),)), r"opposing pair \(A, A\) names one net twice"),
+    (dict(weak=("Z",)), "weak node Z is a net no device has"),
+    (dict(halo_nm=0), "coupling halo_nm must be positive"),
+    (dict(m1_side_af_um=0.0), "coupling m1_side_af_um must be positive"),
+], ids=["weak_factor", "unknown_net", "one_net_twice", "unknown_weak", "halo", "side"])
+def test_unusable_coupling_model_names_the_cell(change, why):
+    problem = place.read_problem(CASES[NAMES.index("coupling_columns")])
+    bad = replace(problem, coupling=replace(problem.coupling, **change))
+    with pytest.raises(ValueError, match=rf"^coupling_columns: {why}"):
+        place.place(bad)
+
+
+def test_side_coupling_inside_the_offset_fails():
+    """A 200 nm Metal2 pair 480 nm apart is 280 nm apart edge to edge, inside a -300 nm offset."""
+    c = place.read_problem(CASES[NAMES.index("coupling_columns")]).coupling
+    c = replace(c, m2_width_nm=200, m2_side_offset_nm=-300)
+    with pytest.raises(ValueError, match=r"Metal2 spacing 280 nm is inside the model's offset -300 nm"):
+        place.side_af_um(c, 2, 480)
+
+
+def test_offset_past_the_column_spacing_names_the_cell():
+    problem = place.read_problem(CASES[NAMES.index("coupling_columns")])
+    bad = replace(problem, coupling=replace(problem.coupling, m2_side_offset_nm=-300))
+    with pytest.raises(ValueError, match=r"^coupling_columns: "):
+        place.place(bad)

@@ -41,11 +41,48 @@ def test_optimum_matches_brute_force(path):
         return
     assert best is not None
     got = route.route(rp)
-    assert (got.tracks_used, got.wire_nm) == (best.tracks_used, best.wire_nm)
+    assert objectives(rp, got) == objectives(rp, best.routing)
     assert brute.check_routing(rp, got) == []
     assert brute.check_routing(rp, best.routing) == []
     if "tracks_used" in want:
         assert got.tracks_used == want["tracks_used"]
+
+
+def objectives(rp: route.RouteProblem, routing: route.Routing) -> tuple:
+    """What the router minimises, in order: with a coupling model the load estimate and the
+    wire; without, the tracks used and the wire."""
+    if rp.coupling is not None:
+        return routing.load_zf, routing.wire_nm
+    return routing.tracks_used, routing.wire_nm
+
+
+def test_coupling_parts_an_opposing_pair_the_shortest_routing_puts_side_by_side():
+    path = CASES[NAMES.index("coupling_tracks")]
+    rp = routing_problem(path.stem)
+    chosen, shortest = route.route(rp), route.route(replace(rp, coupling=None))
+    gap = abs(chosen.tracks["X", "n"] - chosen.tracks["XB", "n"])
+    shortest_gap = abs(shortest.tracks["X", "n"] - shortest.tracks["XB", "n"])
+    assert (gap, shortest_gap) == (expect(path)["track_gap"], expect(path)["track_gap_without_coupling"])
+    assert chosen.wire_nm > shortest.wire_nm
+    plain = brute.brute_route(replace(rp, coupling=None)).routing
+    assert abs(plain.tracks["X", "n"] - plain.tracks["XB", "n"]) == shortest_gap
+    # scored as a routing of the coupled problem, the shortest one carries more load
+    faults = brute.check_routing(rp, replace(shortest, load_zf=chosen.load_zf))
+    assert any("objective" in f for f in faults)
+
+
+def test_coupling_keeps_the_placer_columns():
+    rp = routing_problem("coupling_two_bands")
+    got = route.route(rp)
+    assert rp.fixed_columns and got.columns == rp.fixed_columns
+    for key, x_nm in got.columns.items():
+        assert route.column_candidates(rp, *key) == [x_nm]
+
+
+def test_coupling_without_the_placer_columns_is_an_error():
+    rp = routing_problem("coupling_two_bands")
+    with pytest.raises(ValueError, match="needs the placer's x of every column"):
+        route.check_route_problem(replace(rp, fixed_columns={}))
 
 
 @pytest.mark.parametrize("path", [c for c in CASES if "tracks_used_without_sens" in expect(c)],
@@ -135,9 +172,9 @@ def test_garbled_case_file_names_it(tmp_path, edit, why):
 # ---- seeded sweep: routes of small random placements against brute force ------------------
 
 def test_random_routes_match_brute_force():
-    from test_place import random_problem      # tests/ is on the path under pytest
+    from test_place import random_problem, with_coupling      # tests/ is on the path under pytest
     rng = random.Random(7)
-    checked = 0
+    checked = coupled = 0
     for index in range(200):
         problem = random_problem(rng, index)
         try:
@@ -153,13 +190,17 @@ def test_random_routes_match_brute_force():
             rp = route.route_problem(problem, placed, channels, edges, rules)
         except ValueError:
             continue                # a lone stub: covered above
+        if index % 2 and set(rp.bands.values()) == {0}:
+            # one band has no column, so the coupling model needs nothing from the placer
+            rp = replace(rp, coupling=with_coupling(rng, problem).coupling)
         best = brute.brute_route(rp)
         checked += 1
+        coupled += rp.coupling is not None
         if best is None:
             with pytest.raises(SolveError, match="INFEASIBLE"):
                 route.route(rp)
             continue
         got = route.route(rp)
-        assert (got.tracks_used, got.wire_nm) == (best.tracks_used, best.wire_nm), rp
+        assert objectives(rp, got) == objectives(rp, best.routing), rp
         assert brute.check_routing(rp, got) == [], rp
-    assert checked >= 20
+    assert checked >= 20 and coupled >= 5

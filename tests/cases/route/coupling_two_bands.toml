@@ -1,0 +1,140 @@
+# The two_bands case with a coupling model: IN against INB and X against OUT swing in
+# opposite directions, X is a weak node. The placer chooses every column's x with its load
+# estimate and the router keeps them; the router then chooses tracks for the least load.
+# Capacitances are Magic's nominal Metal1 and Metal2 figures for the kit, at this case's
+# narrower wires.
+cell = "route_coupling_two_bands"
+sensitive = [["INB", "OUT"]]
+
+[rules]
+sd_nm = 300
+gap_nm = 300
+wide_gap_nm = 900
+band_sep_nm = 1000
+pin_margin_nm = 400
+stub_clear_nm = 300
+col_pitch_nm = 400
+sens_nm = 1200
+
+[[region]]
+name = "n"
+band = 0
+x0_nm = 0
+xmax_nm = 6000
+activ_edge_y_nm = 2000
+grows = -1
+supply = "VSS"
+
+[[region]]
+name = "pl"
+band = 1
+x0_nm = 0
+xmax_nm = 2400
+activ_edge_y_nm = 4200
+grows = 1
+supply = "VDDL"
+
+[[region]]
+name = "ph"
+band = 1
+xmax_nm = 6000
+activ_edge_y_nm = 4200
+grows = 1
+supply = "VDDH"
+
+[[device]]
+name = "MN1"
+region = "n"
+s = "VSS"
+g = "IN"
+d = "X"
+fingers = 1
+finger_w_nm = 1000
+l_nm = 130
+
+[[device]]
+name = "MN2"
+region = "n"
+s = "X"
+g = "INB"
+d = "OUT"
+fingers = 1
+finger_w_nm = 1000
+l_nm = 130
+
+[[device]]
+name = "MP1"
+region = "pl"
+s = "VDDL"
+g = "IN"
+d = "INB"
+fingers = 1
+finger_w_nm = 1000
+l_nm = 130
+
+[[device]]
+name = "MP2"
+region = "ph"
+s = "VDDH"
+g = "X"
+d = "OUT"
+fingers = 1
+finger_w_nm = 1000
+l_nm = 130
+
+[[pin]]
+net = "IN"
+x_nm = 2600
+region = "n"
+edge_y_nm = 0
+
+[[pin]]
+net = "OUT"
+x_nm = 4400
+region = "ph"
+edge_y_nm = 6000
+
+[route_rules]
+track_clear_nm = 200
+col_pitch_nm = 400
+col_clear_nm = 100
+col_margin_nm = 50
+
+[[channel]]
+region = "n"
+tracks = 4
+track0_y_nm = 2300
+step_nm = 200
+sd_via_y_nm = 1500
+g_via_y_nm = 2150
+
+[[channel]]
+region = "pl"
+tracks = 2
+track0_y_nm = 3900
+step_nm = -200
+sd_via_y_nm = 4700
+g_via_y_nm = 4050
+
+[[channel]]
+region = "ph"
+tracks = 2
+track0_y_nm = 3900
+step_nm = -200
+sd_via_y_nm = 4700
+g_via_y_nm = 4050
+
+[coupling]
+opposing = [["IN", "INB"], ["X", "OUT"]]
+weak = ["X"]
+weak_factor = 4
+m1_width_nm = 100
+m1_side_af_um = 28.735
+m1_side_offset_nm = -57
+m1_ground_af_um = 88
+m2_width_nm = 100
+m2_side_af_um = 40.981
+m2_side_offset_nm = -33
+m2_ground_af_um = 73
+halo_nm = 3000
+column_nm = 1500
