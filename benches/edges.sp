@@ -32,9 +32,11 @@ VIN in 0 PULSE(0 {vddl} {period/40} {tr} {tr} {period/2-tr} {period})
 .meas tran slew_mismatch_pct PARAM='100*abs(slew_rise_s-slew_fall_s)/(0.5*(slew_rise_s+slew_fall_s))'
 
 * With ngspice's default trtol (7) the step stayed at its maximum across OUT's edges (two
-* points on a 3 ns edge at tt, 250 mV). With trtol 1 and reltol 1e-4 the truncation-error
-* control resolves each edge, so the maximum step only has to follow the slow core.
-.option reltol=1e-4 trtol=1
+* points on a 3 ns edge at tt, 250 mV). trtol 1 and reltol 1e-4 let the truncation-error
+* control resolve each edge, but only once chgtol and abstol sit below the cell's own charges
+* (fC) and currents (pA at ss, -40 C): with their defaults (1e-14 C, 1e-12 A) OUT's 4.7 ns
+* edge at ss, -40 C read as a 97 ns slew. So the maximum step only has to follow the slow core.
+.option reltol=1e-4 trtol=1 chgtol=1e-18 abstol=1e-15
 
 .control
 * Expected edge: the charge 2 fC delivered by the weaker reference device (nu_lc_tcm's

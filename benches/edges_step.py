@@ -1,14 +1,16 @@
 """Step check of benches/edges.sp on the extracted nu_lc_tcm, at chosen corners.
 
-Runs four versions of the bench at each corner, each in its own folder under /tmp with one
+Runs versions of the bench at each corner, each in its own folder under /tmp with one
 ngspice thread, and prints one table line per run:
 
-  1ns        the bench as it ran before the step was set per corner: period 200 us,
-             .tran 1n with no maximum step, ngspice's default tolerances
-  rule_200u  the per-corner step rule and tolerances, with the period held at 200 us
-  deck       benches/edges.sp as committed
-  period_x2  the deck with twice its period, to show the cell settles within one
-  fine       the deck with a step 200 times shorter (10000 steps per expected edge)
+  1ns          the bench as it ran before the step was set per corner: period 200 us,
+               .tran 1n with no maximum step, ngspice's default tolerances
+  rule_200u    the per-corner step rule and tolerances, with the period held at 200 us
+  deck         benches/edges.sp as committed
+  period_x2    the deck with twice its period, to show the cell settles within one
+  fine         the deck with a step 200 times shorter (10000 steps per expected edge)
+  default_tol  the deck with ngspice's default chgtol and abstol, as it ran until the
+               coupling-aware layout
 
     python benches/edges_step.py                             # ss, -40 C, 250 mV
     python benches/edges_step.py --corners tt_025C_1v20_vddl0v25 ss_125C_1v08_vddl0v50
@@ -35,7 +37,7 @@ NETLIST = REPO / "build" / "extracted" / "nu_lc_tcm.spice"
 LIMITS = REPO / "signoff" / "nushift.limits.toml"
 FIGURES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s",
            "delay_mismatch_pct", "slew_mismatch_pct"]
-VERSIONS = ["1ns", "rule_200u", "deck", "period_x2", "fine"]
+VERSIONS = ["1ns", "rule_200u", "deck", "period_x2", "fine", "default_tol"]
 
 
 def edit(text, old, new):
@@ -53,6 +55,8 @@ def version(text, name):
         return edit(text, "let tmax = edge / 50", "let tmax = edge / 10000")
     if name == "period_x2":
         return edit(text, "let period = 20 * edge", "let period = 40 * edge")
+    if name == "default_tol":
+        return edit(text, ".option reltol=1e-4 trtol=1 chgtol=1e-18 abstol=1e-15", ".option reltol=1e-4 trtol=1")
     if name == "rule_200u":
         return edit(text, "let period = 20 * edge", "let period = 200e-6")
     if name == "1ns":

@@ -21,6 +21,8 @@ STUB = ROOT / "tests" / "cases" / "benches" / "switch_dut.sp"
 NETLIST = ROOT / "build" / "extracted" / "nu_lc_tcm.spice"
 C_F = 100e-12
 TT = {"process": "tt", "temp": 25, "vdd": 1.2, "vddl": 0.25}
+COLD = {"process": "ss", "temp": -40, "vdd": 1.08, "vddl": 0.25}
+HOT = {"process": "ss", "temp": 125, "vdd": 1.08, "vddl": 0.25}
 EDGES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s"]
 SCALE = ["iref_n_a", "iref_p_a", "edge_expected_s", "tran_max_step_s"]
 
@@ -95,8 +97,10 @@ def test_expected_edge_is_at_least_two_input_edges(tmp_path, kit):
     assert f["edge_expected_s"] == pytest.approx(20e-9, rel=1e-4)
 
 
-def test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm(tmp_path, kit):
-    """The stated tolerance of the step rule: delays within 0.5 %, slews within 2 %."""
+@pytest.mark.parametrize("corner", [TT, COLD, HOT], ids=["tt", "ss_m40C", "ss_125C"])
+def test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm(tmp_path, kit, corner):
+    """The stated tolerance of the step rule: delays within 0.5 %, slews within 2 %, at each
+    250 mV corner (at ss, -40 C the default chgtol and abstol once let a 4 ns edge read 97 ns)."""
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: make nu_lc_tcm-extracted builds it")
     bench = BENCH.read_text()
@@ -104,7 +108,7 @@ def test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm(tmp
     assert n == 1
     runs = {}
     for name, text in [("rule", bench), ("short", short)]:
-        deck = spice.deck(text, TT, kit, [NETLIST])
+        deck = spice.deck(text, corner, kit, [NETLIST])
         runs[name] = spice.figures(spice.run(tmp_path / name, deck, kit), EDGES)
     for key, tol in [("tpd_rise_s", 0.005), ("tpd_fall_s", 0.005),
                      ("slew_rise_s", 0.02), ("slew_fall_s", 0.02)]:

@@ -60,16 +60,18 @@ has at least 70 points on each output edge and can serve as the reference for th
 The stated tolerance of the step rule is 0.5 % on delays and 2 % on slews. At the same period
 the rule agrees with the 1 ns run within it, with 505 points instead of 405,032. The test
 `test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm` holds the rule to
-the same tolerance at tt, 25 C, 250 mV in every CI run.
+the same tolerance at the three 250 mV corners in every CI run.
 
 The 200 us period itself was too short at this corner. Its half period was 1.4 times the
 settled falling delay, so the cell had not settled before the next edge, and the 1 ns run read the
 rising delay 14 % short (37.4 us against 43.7 us). With the deck's period, doubling it moves
 no figure by more than 0.15 %.
 
-## Every corner
+## Every corner, first layout
 
-Command (about 260 s on 8 cores, 8 runs at a time):
+These runs were made on the first layout, before the coupling-aware one, with the tolerances
+as they were then (trtol 1, reltol 1e-4, ngspice's default chgtol and abstol). Command (about
+260 s on 8 cores, 8 runs at a time):
 
     python benches/edges_step.py --all --versions 1ns deck fine
 
@@ -115,3 +117,49 @@ from its bound.
 before the change and 4.4 s after it, and the spec check of `signoff run` took 3.7 s.
 `make bench-times` prints each corner's ngspice analysis time after a sign-off, and `.ci/run`
 calls it.
+
+## Charge and current tolerances, coupling-aware layout
+
+On the coupling-aware layout (`doc/study/tcm_parasitics.md`) OUT's edges at ss, -40 C,
+250 mV are 4.7 and 6.5 ns long against delays of 31 and 51 us. There the deck with ngspice's
+default chgtol (1e-14 C) and abstol (1e-12 A) read the rising slew as 97 ns and the slew
+mismatch as 20 %, because both defaults lie above the charges and currents of the cell at that
+corner, so the truncation-error control never shortened the step on OUT's edge. The bench now
+sets chgtol to 1e-18 and abstol to 1e-15. Command (about 140 s on 8 cores):
+
+    python benches/edges_step.py --all --versions default_tol deck fine
+
+| corner | version | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) | delay mismatch (%) | slew mismatch (%) | points | analysis time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_125C_1v08_vddl0v25 | default_tol | 48.74 | 75.41 | 0.739 | 1.187 | 43.0 | 46.5 | 2162 | 1.1 |
+| ss_125C_1v08_vddl0v25 | deck | 48.96 | 75.51 | 0.728 | 1.181 | 42.7 | 47.4 | 3002 | 1.3 |
+| ss_125C_1v08_vddl0v25 | fine | 48.99 | 75.53 | 0.727 | 1.179 | 42.6 | 47.4 | 405076 | 128.8 |
+| ss_125C_1v08_vddl0v50 | default_tol | 4.78 | 4.79 | 0.213 | 0.219 | 0.2 | 2.8 | 2169 | 0.9 |
+| ss_125C_1v08_vddl0v50 | deck | 4.78 | 4.79 | 0.210 | 0.215 | 0.2 | 2.5 | 2990 | 1.4 |
+| ss_125C_1v08_vddl0v50 | fine | 4.78 | 4.79 | 0.209 | 0.215 | 0.2 | 2.5 | 405066 | 129.5 |
+| ss_m40C_1v08_vddl0v25 | default_tol | 29019.05 | 50035.35 | 97.094 | 79.362 | 53.2 | 20.1 | 2209 | 1.0 |
+| ss_m40C_1v08_vddl0v25 | deck | 30672.84 | 50698.30 | 4.680 | 6.506 | 49.2 | 32.6 | 3331 | 2.0 |
+| ss_m40C_1v08_vddl0v25 | fine | 30672.27 | 50699.80 | 4.680 | 6.505 | 49.2 | 32.6 | 405801 | 126.4 |
+| ss_m40C_1v08_vddl0v50 | default_tol | 9.78 | 15.57 | 0.248 | 0.339 | 45.7 | 31.0 | 2150 | 0.8 |
+| ss_m40C_1v08_vddl0v50 | deck | 9.81 | 15.59 | 0.242 | 0.335 | 45.5 | 32.1 | 3037 | 1.5 |
+| ss_m40C_1v08_vddl0v50 | fine | 9.81 | 15.60 | 0.241 | 0.334 | 45.5 | 32.2 | 405065 | 129.5 |
+| tt_025C_1v20_vddl0v25 | default_tol | 122.99 | 200.36 | 0.584 | 0.988 | 47.9 | 51.4 | 2216 | 1.0 |
+| tt_025C_1v20_vddl0v25 | deck | 123.84 | 200.72 | 0.578 | 0.983 | 47.4 | 51.9 | 3170 | 1.5 |
+| tt_025C_1v20_vddl0v25 | fine | 123.88 | 200.76 | 0.578 | 0.982 | 47.4 | 51.9 | 405209 | 129.4 |
+| tt_025C_1v20_vddl0v50 | default_tol | 4.76 | 4.91 | 0.143 | 0.146 | 3.1 | 2.3 | 2181 | 0.9 |
+| tt_025C_1v20_vddl0v50 | deck | 4.77 | 4.92 | 0.142 | 0.144 | 3.1 | 1.6 | 3034 | 1.4 |
+| tt_025C_1v20_vddl0v50 | fine | 4.77 | 4.92 | 0.141 | 0.144 | 3.1 | 1.4 | 405063 | 128.2 |
+
+| corner | deck against fine: rise delay | fall delay | rise slew | fall slew |
+|---|---|---|---|---|
+| ss_125C_1v08_vddl0v25 | -0.06 % | -0.02 % | +0.15 % | +0.12 % |
+| ss_125C_1v08_vddl0v50 | -0.01 % | -0.00 % | +0.16 % | +0.16 % |
+| ss_m40C_1v08_vddl0v25 | +0.00 % | -0.00 % | +0.01 % | +0.01 % |
+| ss_m40C_1v08_vddl0v50 | -0.03 % | -0.03 % | +0.33 % | +0.20 % |
+| tt_025C_1v20_vddl0v25 | -0.04 % | -0.02 % | +0.07 % | +0.05 % |
+| tt_025C_1v20_vddl0v50 | -0.01 % | -0.00 % | +0.09 % | +0.25 % |
+
+With the tighter tolerances the deck agrees with the fine run within 0.33 % at every corner,
+with about 3,000 points a corner. The "fine" run uses the same tolerances, so the
+`default_tol` row at ss, -40 C, 250 mV is wrong by the step alone: its fall slew, 79 ns, is
+twelve times the fine run's.
