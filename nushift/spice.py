@@ -1,4 +1,4 @@
-"""ngspice runs outside signoff: a corner's deck header, one run folder per run, its figures."""
+"""ngspice runs of the project's scripts: a deck header, one run folder per run, its figures."""
 
 from __future__ import annotations
 
@@ -50,14 +50,23 @@ def deck(bench_text: str, corner: dict, kit: Kit, includes: list[Path]) -> str:
     section = SECTIONS.get(corner["process"])
     if section is None:
         raise SpiceError(f"no model section for process {corner['process']!r}")
+    return _after_title(bench_text, [f".lib {kit.model_lib()} {section}",
+                                     f".temp {corner['temp']:g}",
+                                     f".param vdd={corner['vdd']:g} vddl={corner['vddl']:g}"],
+                        includes)
+
+
+def deck_with_header(bench_text: str, header: Path, includes: list[Path]) -> str:
+    """As deck, with the models, temperature, vdd and vddl taken from a header file instead
+    (signoff's $SIGNOFF_HEADER, for a command bench)."""
+    return _after_title(bench_text, [f".include {header}"], includes)
+
+
+def _after_title(bench_text: str, head: list[str], includes: list[Path]) -> str:
     lines = bench_text.splitlines()
     if not lines or lines[0].startswith((".", "*")) or not lines[0].strip():
         raise SpiceError("the bench has no title line")
-    head = [lines[0],
-            f".lib {kit.model_lib()} {section}",
-            f".temp {corner['temp']:g}",
-            f".param vdd={corner['vdd']:g} vddl={corner['vddl']:g}"]
-    head += [f".include {path}" for path in includes]
+    head = [lines[0]] + head + [f".include {path}" for path in includes]
     return "\n".join(head + lines[1:]) + "\n"
 
 

@@ -1,0 +1,302 @@
+"""Schematic against extracted nu_lc_tcm at 1 MHz, in one run of benches/tcm_parasitics.sp."""
+import argparse
+import hashlib
+import os
+import re
+import shlex
+import shutil
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from nushift import kit as kitmod  # noqa: E402
+from nushift import spice  # noqa: E402
+from nushift.kit import KitError  # noqa: E402
+from nushift.spice import SpiceError  # noqa: E402
+
+BENCH = REPO / "benches" / "tcm_parasitics.sp"
+SCHEMATIC = REPO / "cells" / "nu_lc_tcm" / "nu_lc_tcm.spice"
+NETLIST = REPO / "build" / "extracted" / "nu_lc_tcm.spice"
+FOLDER = REPO / "build" / "study" / "tcm_parasitics"
+LIMITS = REPO / "signoff" / "nushift.limits.toml"
+CORNER = "tt_025C_1v20_vddl0v25"
+CELL = "nu_lc_tcm"
+RENAMED = "nu_lc_tcm_schematic"
+SUPPLIES = ("VDDH", "VDDL", "VSS")
+FIGURES = ["energy_sch_j", "energy_ext_j", "tpd_rise_sch_s", "tpd_fall_sch_s",
+           "tpd_rise_ext_s", "tpd_fall_ext_s", "tpd_mean_sch_s", "tpd_mean_ext_s",
+           "energy_ratio", "delay_ratio"]
+# extracted over schematic, at most
+ENERGY_RATIO_MAX = 1.25
+DELAY_RATIO_MAX = 1.3
+# what a run leaves in its folder; a folder holding anything else is not emptied
+OWN_ENTRIES = {f"{RENAMED}.spice", f"{CELL}.spice", "run"}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
+
+
+class StudyError(Exception):
+    pass
+
+
+# netlists
+
+def read(path: Path) -> str:
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise StudyError(f"{path} is missing") from None
+    except OSError as err:
+        raise StudyError(f"cannot read {path}: {err.strerror}") from None
+
+
+def renamed_schematic(text: str) -> str:
+    """The schematic with its subckt renamed, so it can sit beside the extracted cell."""
+    text, opened = re.subn(rf"(?im)^(\.subckt\s+){CELL}(?=\s)", rf"\g<1>{RENAMED}", text)
+    text = re.sub(rf"(?im)^(\.ends\s+){CELL}\s*$", rf"\g<1>{RENAMED}", text)
+    if opened != 1:
+        raise StudyError(f"the schematic holds {opened} lines '.subckt {CELL}', expected 1")
+    return text
+
+
+def farads(text: str) -> float:
+    m = VALUE.fullmatch(text)
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def capacitors(path: Path) -> list[tuple[str, str, float]]:
+    """(net, net, F) of every C line of a netlist; a C line that does not read as
+    'Cname net net value' is an error."""
+    lines = []
+    for line in read(path).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError(line)
+            out.append((words[1], words[2], farads(words[3])))
+        except ValueError:
+            raise StudyError(f"{path}: capacitor line not understood: {line.strip()!r}") from None
+    if not out:
+        raise StudyError(f"{path}: no capacitor lines")
+    return out
+
+
+def is_supply(net: str) -> bool:
+    return net.upper() in SUPPLIES
+
+
+def coupling(caps: list[tuple[str, str, float]]) -> list[tuple[tuple[str, str], float]]:
+    """Capacitance between each pair of signal nets, every C of the pair summed whatever
+    its node order, largest first."""
+    pairs: dict[tuple[str, str], float] = {}
+    for a, b, value in caps:
+        if is_supply(a) or is_supply(b):
+            continue
+        key = tuple(sorted((a, b)))
+        pairs[key] = pairs.get(key, 0.0) + value
+    return sorted(pairs.items(), key=lambda item: item[1], reverse=True)
+
+
+def to_supplies(caps: list[tuple[str, str, float]]) -> dict[str, dict[str, float]]:
+    """net -> {supply: F} for each signal net with capacitance to a supply."""
+    out: dict[str, dict[str, float]] = {}
+    for a, b, value in caps:
+        if is_supply(a) == is_supply(b):
+            continue
+        net, supply = (b, a.upper()) if is_supply(a) else (a, b.upper())
+        out.setdefault(net, dict.fromkeys(SUPPLIES, 0.0))[supply] += value
+    return out
+
+
+def without(text: str, pairs: list[tuple[str, str]]) -> str:
+    """The netlist with every capacitor between each named pair of nets left out; a pair
+    that no capacitor joins is an error."""
+    out, dropped = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        pair = frozenset(words[1:3]) if len(words) == 4 and words[0][0] in "Cc" else None
+        if pair in {frozenset(p) for p in pairs}:
+            dropped.add(pair)
+            continue
+        out.append(line)
+    missing = [p for p in pairs if frozenset(p) not in dropped]
+    if missing:
+        raise StudyError(f"no capacitor joins {', '.join('/'.join(p) for p in missing)}")
+    return "\n".join(out) + "\n"
+
+
+def pair_argument(text: str) -> tuple[str, str]:
+    nets = tuple(text.split(","))
+    if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two nets, as in y,yb")
+    return nets
+
+
+def sha(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
+# the run
+
+def bench_text(max_step: float | None = None) -> str:
+    text = read(BENCH)
+    if max_step is None:
+        return text
+    text, n = re.subn(r"(?m)^(\.param .*\btmax=)\S+", rf"\g<1>{max_step:g}", text)
+    if n != 1:
+        raise StudyError(f"{BENCH}: {n} lines set tmax, expected 1")
+    return text
+
+
+def measure(folder: Path, deck_text: str, kit) -> dict[str, float]:
+    """Run the deck in its own folder; every figure must be printed, and each energy be
+    positive (a supply that delivers charge reads negative in ngspice)."""
+    log = spice.run(folder, deck_text, kit)
+    figures = spice.figures(log, FIGURES + ["tran_max_step_s", "tran_points"])
+    for name in ("energy_sch_j", "energy_ext_j"):
+        if figures[name] <= 0:
+            raise StudyError(f"{name} is {figures[name]:g}: no energy drawn, see {folder}/run.log")
+    return figures
+
+
+def prepare(folder: Path) -> None:
+    """Empty the folder if it holds only a previous run; refuse one that holds other files."""
+    if folder.exists():
+        if not folder.is_dir():
+            raise StudyError(f"{folder} is not a folder")
+        foreign = sorted(p.name for p in folder.iterdir() if p.name not in OWN_ENTRIES)
+        if foreign:
+            raise StudyError(f"{folder} holds {', '.join(foreign)}: give a new or empty folder")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+
+def study(schematic: Path, netlist: Path, folder: Path, corner: dict, kit,
+          max_step: float | None = None, drop: list[tuple[str, str]] = ()) -> dict[str, float]:
+    """Both netlists in one run, in folder: the renamed schematic and a copy of the netlist
+    (less the capacitors of the pairs in drop) sit beside the run's own folder."""
+    if not Path(netlist).is_file():
+        raise StudyError(f"{netlist} is missing (make {CELL}-extracted builds it)")
+    text = bench_text(max_step)
+    prepare(folder)
+    schematic_copy = folder / f"{RENAMED}.spice"
+    schematic_copy.write_text(renamed_schematic(read(schematic)))
+    netlist_copy = folder / f"{CELL}.spice"
+    netlist_copy.write_text(without(read(netlist), list(drop)))
+    deck_text = spice.deck(text, corner, kit, [schematic_copy, netlist_copy])
+    return measure(folder / "run", deck_text, kit)
+
+
+def under_signoff(kit) -> dict[str, float]:
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise StudyError(f"--signoff needs {', '.join(missing)}, which signoff sets")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    schematic_copy = folder / f"{RENAMED}.spice"
+    schematic_copy.write_text(renamed_schematic(read(SCHEMATIC)))
+    deck_text = spice.deck_with_header(bench_text(), header, [schematic_copy, netlist])
+    return measure(folder / "run", deck_text, kit)
+
+
+# report
+
+def shown(path: Path) -> str:
+    path = Path(path).resolve()
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
+def report(figures: dict, caps: list, corner: dict, netlist: Path, folder: Path, drop) -> None:
+    command = ["python", shown(Path(sys.argv[0]))] + sys.argv[1:]
+    print(f"command: {shlex.join(command)}")
+    print(f"bench: {shown(BENCH)}, sha256 {sha(BENCH)}")
+    print(f"schematic: {shown(SCHEMATIC)}, sha256 {sha(SCHEMATIC)}")
+    print(f"extracted: {shown(netlist)}, sha256 {sha(netlist)}")
+    if drop:
+        print(f"left out of the extracted netlist: every capacitor of {', '.join('/'.join(p) for p in drop)}")
+    print(f"corner {CORNER}: {corner['process']}, {corner['temp']:g} C, "
+          f"VDDH {corner['vdd']:g} V, VDDL {corner['vddl']:g} V; "
+          f"maximum step {figures['tran_max_step_s'] * 1e9:g} ns, "
+          f"{figures['tran_points']:.0f} points")
+    print(f"run folder: {shown(folder)}")
+
+    print("\n| netlist | energy per cycle (fJ) | rise delay (ns) | fall delay (ns) | "
+          "mean delay (ns) |")
+    print("|---|---|---|---|---|")
+    for label, tag in [("schematic", "sch"), ("extracted", "ext")]:
+        print(f"| {label} | {figures[f'energy_{tag}_j'] * 1e15:.1f} | "
+              f"{figures[f'tpd_rise_{tag}_s'] * 1e9:.1f} | "
+              f"{figures[f'tpd_fall_{tag}_s'] * 1e9:.1f} | "
+              f"{figures[f'tpd_mean_{tag}_s'] * 1e9:.1f} |")
+
+    print("\n| extracted over schematic | ratio | target | met |")
+    print("|---|---|---|---|")
+    for label, name, limit in [("energy per cycle", "energy_ratio", ENERGY_RATIO_MAX),
+                               ("mean delay", "delay_ratio", DELAY_RATIO_MAX)]:
+        met = "yes" if figures[name] <= limit else "no"
+        print(f"| {label} | {figures[name]:.3f} | at most {limit:g} | {met} |")
+
+    print("\nLargest coupling between signal nets (every C of a pair summed):\n")
+    print("| nets | C (fF) |")
+    print("|---|---|")
+    for (a, b), value in coupling(caps)[:8]:
+        print(f"| {a}, {b} | {value * 1e15:.3f} |")
+
+    print("\nSignal nets to the supplies (fF):\n")
+    print("| net | " + " | ".join(SUPPLIES) + " | total |")
+    print("|---|" + "---|" * (len(SUPPLIES) + 1))
+    nets = to_supplies(caps)
+    for net in sorted(nets, key=lambda n: sum(nets[n].values()), reverse=True):
+        values = [nets[net][s] for s in SUPPLIES]
+        print(f"| {net} | " + " | ".join(f"{v * 1e15:.3f}" for v in values)
+              + f" | {sum(values) * 1e15:.3f} |")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--netlist", type=Path, default=NETLIST, help="extracted nu_lc_tcm")
+    ap.add_argument("--folder", type=Path, default=FOLDER,
+                    help="run folder, new or a previous run's")
+    ap.add_argument("--max-step", type=float, help="transient maximum step in s "
+                    "(default: the deck's tmax)")
+    ap.add_argument("--without", type=pair_argument, action="append", default=[], metavar="NET,NET",
+                    help="leave out every capacitor between two nets (repeatable), to see what it costs")
+    ap.add_argument("--signoff", action="store_true",
+                    help="signoff's command bench: header, netlist and folder from "
+                         "$SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; prints only figures")
+    args = ap.parse_args(argv)
+
+    try:
+        kit = kitmod.load()
+        if args.signoff:
+            for name, value in under_signoff(kit).items():
+                print(f"{name} = {value:.6e}")
+            return 0
+        caps = capacitors(args.netlist)
+        corner = spice.corners(LIMITS).get(CORNER)
+        if corner is None:
+            raise StudyError(f"{LIMITS}: no corner {CORNER}")
+        figures = study(SCHEMATIC, args.netlist, args.folder, corner, kit, args.max_step, args.without)
+        report(figures, caps, corner, args.netlist, args.folder, args.without)
+    except (StudyError, SpiceError, KitError) as err:
+        print(f"tcm_parasitics: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
