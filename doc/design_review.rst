@@ -124,8 +124,9 @@ the repository.
        rise against fall before release 3.
      - high
      - Rows ``delay_mismatch`` (10 %) and ``slew_mismatch`` (20 %) at every corner on the
-       extracted netlist. None yet for the misses: the coupling-aware routing of issue 8 and
-       the sizing study of issue 3 (part 3) take them on.
+       extracted netlist. The coupling-aware layout (``doc/study/tcm_parasitics.md``) met its
+       energy and delay targets but left the edges unbalanced (falling delay about 1.5 times
+       the rising one); the sizing study of issue 3 (part 3) sizes on the extracted netlist.
      - ``signoff run``, check ``spec`` (``benches/edges.sp``), and ``tests/test_edges_bench.py``
        against a stand-in with closed-form edges. Four corners miss (pending rows with their
        figures).
@@ -153,8 +154,11 @@ the repository.
        that OUT's edges are resolved.
      - ``doc/study/edge_bench_step.md`` (``python benches/edges_step.py``): at ss, -40 C,
        250 mV and the old period the figures agree with the 1 ns run within 0.1 % (delays) and
-       1.6 % (slews). ``tests/test_edges_bench.py::test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm``
-       in every CI run.
+       1.6 % (slews). On the coupling-aware layout the default chgtol and abstol let a 4.7 ns
+       edge at ss, -40 C, 250 mV read 97 ns; with both tightened the deck is within 0.33 % of
+       a 200 times shorter step at every corner.
+       ``tests/test_edges_bench.py::test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm``
+       at the three 250 mV corners in every CI run.
    * - N3
      - ``signoff`` judges every cell at every corner, so the slow-n, fast-p corner holds for
        all cells, and the TCM's first sizing is 2.9 times slower rising than falling there.

@@ -18,7 +18,7 @@ missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make
 | tool | what for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, and later logic, Liberty and arcs. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending` |
-| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | layer map, rule table, pad LEF, ngspice models; read by `nushift/kit.py`, never copied |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | layer map, rule table, pad LEF, ngspice models, Magic's nominal wire capacitances; read by `nushift/kit.py`, never copied |
 | Python 3.11 with the packages pinned in `pyproject.toml` | the generator: OR-Tools CP-SAT for placement and routing, klayout.db for drawing |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` and by the benches |
 
@@ -52,7 +52,7 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 
 | figure | value | run that made it |
 |---|---|---|
-| nu_lc_tcm placement, both stages | 1.1 s wall, 0.17 deterministic | `python -m nushift.layout nu_lc_tcm`, one CP-SAT worker, 2026-12-19 |
-| nu_lc_tcm routing, both stages | 0.04 s wall, 0.002 deterministic | same run |
-| edge bench (`benches/edges.sp`), ngspice analysis time per corner | 0.87 to 1.07 s, 5.6 s for the six corners (105 to 148 s a corner with the former 1 ns step) | `make test` then `make bench-times`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
+| nu_lc_tcm placement, three stages (load estimate, width, span) | 19.4 s wall, 2.94 deterministic | `python -m nushift.layout nu_lc_tcm` (run by `make views-built`), one CP-SAT worker, 2026-12-20 |
+| nu_lc_tcm routing, two stages (load estimate, wire) | 7.6 s wall, 0.82 deterministic | same run |
+| edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
 | `.ci/run` stages on a clean clone | install 44 s, layouts 6 s, tests and sign-off 57 s | `HOME=$(mktemp -d) bash .ci/run`, 2026-12-20 |
