@@ -53,6 +53,7 @@ VIN in 0 PULSE(0 {vddl} 10n {tr} {tr} {period/2-tr} {period})
 run
 let points = length(time)
 echo "tran_points = $&points"
+rusage time
 quit
 .endc
 

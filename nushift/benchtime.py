@@ -13,20 +13,28 @@ from nushift.spice import SpiceError
 
 
 def times(spec_dir: str | Path) -> list[tuple[str, str, float]]:
-    """(bench, corner, seconds) for each run folder spec_dir/BENCH/CORNER/run.log."""
+    """(bench, corner, seconds) for each run folder spec_dir/BENCH/CORNER: signoff's own run
+    of a deck leaves run.log there, and a command bench run through nushift.spice leaves it
+    in run/. A run folder with neither is an error."""
     spec_dir = Path(spec_dir)
     if not spec_dir.is_dir():
         raise SpiceError(f"{spec_dir}: no such folder")
-    logs = sorted(spec_dir.glob("*/*/run.log"))
-    if not logs:
+    folders = sorted(p for p in spec_dir.glob("*/*") if p.is_dir())
+    if not folders:
         raise SpiceError(f"{spec_dir}: no bench run")
+    logs = []
+    for folder in folders:
+        found = [p for p in (folder / "run.log", folder / "run" / "run.log") if p.is_file()]
+        if len(found) != 1:
+            raise SpiceError(f"{folder}: {len(found)} ngspice logs (run.log or run/run.log), expected 1")
+        logs.append((folder, found[0]))
     out = []
-    for path in logs:
+    for folder, path in logs:
         try:
             seconds = spice.analysis_s(path.read_text())
         except SpiceError as err:
             raise SpiceError(f"{path}: {err}") from None
-        out.append((path.parent.parent.name, path.parent.name, seconds))
+        out.append((folder.parent.name, folder.name, seconds))
     return out
 
 

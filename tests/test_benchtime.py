@@ -48,3 +48,19 @@ def test_an_empty_or_missing_folder_fails(tmp_path):
         benchtime.times(tmp_path / "spec")
     with pytest.raises(SpiceError, match="no such folder"):
         benchtime.times(tmp_path / "nothing")
+
+
+def test_a_command_bench_log_one_folder_down_is_read(tmp_path):
+    spec = spec_folder(tmp_path, {"tt_025C_1v20_vddl0v25": "tt_1v25s.txt"})
+    folder = spec / "tcm_parasitics" / "tt_025C_1v20_vddl0v25" / "run"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "ss_0v75s.txt", folder / "run.log")
+    assert benchtime.times(spec) == [("edges", "tt_025C_1v20_vddl0v25", 1.25),
+                                     ("tcm_parasitics", "tt_025C_1v20_vddl0v25", 0.75)]
+
+
+def test_a_run_folder_without_a_log_fails(tmp_path):
+    spec = spec_folder(tmp_path, {"tt_025C_1v20_vddl0v25": "tt_1v25s.txt"})
+    (spec / "tcm_parasitics" / "tt_025C_1v20_vddl0v25").mkdir(parents=True)
+    with pytest.raises(SpiceError, match="tcm_parasitics/tt_025C_1v20_vddl0v25: 0 ngspice logs"):
+        benchtime.times(spec)

@@ -68,15 +68,19 @@ judges with the same script (`--signoff`).
 
 ## Results
 
-Each row is one run of `python benches/tcm_parasitics.py` (bench digest 7c581f1ab034,
-schematic 4fe14b8b1bf7). The earlier layout is that of commit 5b6b37a (extracted netlist
-207c68675187), the new one that of this change (04f866d88383).
+Each pair of rows is one run of `python benches/tcm_parasitics.py` (schematic digest
+4fe14b8b1bf7), so the schematic appears once for each layout; its figures move by a few
+less than 0.1 % between runs because the two netlists share one time step. The earlier
+layout is that of commit 5b6b37a (extracted netlist 207c68675187, bench digest 7c581f1ab034);
+the new one is that of this change (extracted netlist 04f866d88383, bench digest
+dfd163f470f0, which adds only `rusage time` to the earlier bench).
 
-| netlist | energy per cycle | rise delay | fall delay | mean delay | energy ratio | delay ratio |
-|---|---|---|---|---|---|---|
-| schematic | 512.1 fJ | 125.4 ns | 122.4 ns | 123.9 ns | | |
-| extracted, earlier layout | 1319.5 fJ | 167.9 ns | 280.4 ns | 224.2 ns | 2.576 | 1.810 |
-| extracted, new layout | 340.4 fJ | 122.0 ns | 185.1 ns | 153.5 ns | 0.664 | 1.240 |
+| run | netlist | energy per cycle | rise delay | fall delay | mean delay | energy ratio | delay ratio |
+|---|---|---|---|---|---|---|---|
+| earlier layout | schematic | 512.1 fJ | 125.4 ns | 122.4 ns | 123.9 ns | | |
+| earlier layout | extracted | 1319.5 fJ | 167.9 ns | 280.4 ns | 224.2 ns | 2.576 | 1.810 |
+| new layout | schematic | 512.4 fJ | 125.3 ns | 122.4 ns | 123.8 ns | | |
+| new layout | extracted | 340.4 fJ | 122.0 ns | 185.1 ns | 153.5 ns | 0.664 | 1.240 |
 
 Both targets are met. The largest couplings between signal nets, every capacitor of a pair
 summed, from the same two runs:
@@ -134,7 +138,8 @@ rise delay, and y against yb adds 72 fJ.
 
 The factor that multiplies a weak node's own load was tried at 1, 4 and 10. Each build set
 `WEAK_FACTOR` in `nushift/layout.py`, then ran `python -m nushift.layout nu_lc_tcm`, `signoff
-extract signoff/nushift.toml nu_lc_tcm` and `python benches/tcm_parasitics.py`:
+extract signoff/nushift.toml nu_lc_tcm` and `python benches/tcm_parasitics.py` (bench digest
+7c581f1ab034):
 
 | factor | placement | routing | energy per cycle | rise delay | fall delay | energy ratio | delay ratio |
 |---|---|---|---|---|---|---|---|
