@@ -1,8 +1,8 @@
 """Exhaustive placement and routing for small models: a second opinion on the CP-SAT optimum.
 
 Feasibility is decided here from positions computed directly (no solver, and no code shared
-with the CP-SAT models beyond the terminal geometry and the input check), so a modelling slip
-in place.py or route.py shows as a different optimum.
+with the CP-SAT models beyond the terminal geometry, the coupling law and the input check), so
+a modelling slip in place.py or route.py shows as a different optimum.
 """
 
 from __future__ import annotations
@@ -367,7 +367,8 @@ def _score_route(rp: RouteProblem, tracks: dict, columns: dict):
 
 
 def brute_route(rp: RouteProblem) -> BruteRoute | None:
-    """The lexicographic optimum (tracks used, wire length) over every track and column choice.
+    """The lexicographic optimum over every track and column choice: (tracks used, wire
+    length), or (load estimate, wire length) with a coupling model.
     Columns are the outer loop, so spans and track conflicts are worked out once per column
     choice; the inner loop over track assignments then checks each rule directly."""
     rules = rp.rules

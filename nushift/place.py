@@ -2,8 +2,9 @@
 
 A cell is bands of regions; a region is one row of folded devices inside a guard ring. The
 model below reads as LibreCell's SMT placer does: variables, then each constraint under a
-comment saying what it forbids, then the objectives in priority order (region width, then net
-spans). Only an OPTIMAL status passes; every other status raises SolveError.
+comment saying what it forbids, then the objectives in priority order (a load estimate when
+the cell has a coupling model, region width, net spans). Only an OPTIMAL status passes; every
+other status raises SolveError.
 """
 
 from __future__ import annotations

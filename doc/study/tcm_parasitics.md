@@ -28,8 +28,8 @@ nominal capacitances for Metal1 and Metal2 (read from the kit's extraction rules
 `nushift/kit.py`): a parallel wire of the same metal couples by `side / (spacing + offset)` aF
 per um of common run up to Magic's halo of 8 um, and a wire couples to the substrate by its
 area and both fringes. The estimate counts every signal net's wire once and a weak node's wire
-ten times, and an opposing pair's coupling twice on each of its nets. The unit is zF, and the
-layout build prints it. We checked the law against Magic on two parallel 10 um Metal2 wires: at
+ten times, and an opposing pair's coupling twice on each of its nets. The unit is zF; the
+layout build prints the estimate in fF. We checked the law against Magic on two parallel 10 um Metal2 wires: at
 0.28, 0.76 and 1.24 um spacing Magic extracted 1.639, 0.561 and 0.339 fF, where the law gives
 1.659, 0.564 and 0.340 fF (`tests/test_coupling_magic.py` repeats this in every CI run, with
 two Metal1 spacings).
@@ -58,8 +58,10 @@ ngspice deck: the schematic (its subckt renamed) and the extracted netlist, each
 supplies, on one IN source. IN is pulsed from 0 to 250 mV at 1 MHz with 1 ns edges, OUT carries
 5 fF, and the corner is tt, 25 C, VDDH 1.2 V. The energy per cycle is VDDH times the charge from
 VDDH plus VDDL times the charge from VDDL over the second period. Delays run from IN at 50 % of
-VDDL to OUT at 50 % of VDDH. Halving the 1 ns maximum step moved no figure by more than 0.04 %,
-and measuring the third period instead of the second moved none by more than 0.2 %.
+VDDL to OUT at 50 % of VDDH. On the earlier layout, halving the 1 ns maximum step moved no
+figure by more than 0.04 %, and measuring the third period instead of the second moved none
+by more than 0.2 %. The test `test_halving_the_step_moves_no_figure_by_more_than_one_percent`
+repeats the first check on the current layout in every CI run.
 
 The targets are the project's: at tt, 25 C, 250 mV the extracted cell needs at most 1.25 times
 the schematic's energy per cycle and at most 1.3 times its mean delay. They are the rows
@@ -69,8 +71,8 @@ judges with the same script (`--signoff`).
 ## Results
 
 Each pair of rows is one run of `python benches/tcm_parasitics.py` (schematic digest
-4fe14b8b1bf7), so the schematic appears once for each layout; its figures move by a few
-less than 0.1 % between runs because the two netlists share one time step. The earlier
+4fe14b8b1bf7), so the schematic appears once for each layout; its figures move by less than 0.1 % between runs
+because the two netlists share one time step. The earlier
 layout is that of commit 5b6b37a (extracted netlist 207c68675187, bench digest 7c581f1ab034);
 the new one is that of this change (extracted netlist 04f866d88383, bench digest
 dfd163f470f0, which adds only `rusage time` to the earlier bench).
@@ -109,8 +111,8 @@ The layouts differ as follows:
 | placement, deterministic time and wall time | 0.17, 2.1 s | 2.94, 19.4 s |
 | routing, deterministic time and wall time | 0.002, 0.06 s | 0.82, 7.6 s |
 
-The earlier layout stacked the four n-to-ph columns on neighbouring grid points, so y ran
-beside yb and x over the whole 8 um between the bands. In the new one, y's column stands
+The earlier layout put the n-to-ph columns of yb, y and x on neighbouring grid points, so y
+ran beside yb and x over the whole 8 um between the bands. In the new one, y's column stands
 8.6 um from yb's and 7.2 um from x's, and the regions are 9.4 um wider to make room. The cell's
 outline does not change, because its width is the pad pitch.
 
@@ -161,8 +163,7 @@ extracted netlist.
 
 While re-measuring these rows we found that the edge bench's tolerances did not hold on the new
 layout at ss, -40 C, 250 mV, where OUT's edges are now 4.7 and 6.5 ns against delays of 31
-and 51 us.
-With ngspice's default chgtol (1e-14 C) and abstol (1e-12 A), both above the cell's own charges
+and 51 us. With ngspice's default chgtol (1e-14 C) and abstol (1e-12 A), both above the cell's own charges
 and currents there, the step did not shorten on those edges, and the bench read a 4.7 ns
 rise slew as 97 ns. The bench now sets chgtol to 1e-18 and abstol to 1e-15
 (`doc/study/edge_bench_step.md`).
