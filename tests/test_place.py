@@ -255,7 +255,7 @@ def test_column_hull_is_convex_and_below_the_figures():
     assert values[0] == figures[0] and values[-1] == 0  # one step: the figure; past the halo: 0
 
 
-def test_side_coupling_matches_magic_by_hand():
+def test_side_coupling_law_by_hand():
     """Magic's sidewall law, side / (spacing + offset) aF per um: Metal2 0.2 um wide at a
     0.48 um pitch is 40.981 / (0.28 - 0.033) = 165.9 aF/um; past the halo it is 0."""
     c = place.read_problem(CASES[NAMES.index("coupling_columns")]).coupling
