@@ -1,8 +1,8 @@
 """Exhaustive placement and routing for small models: a second opinion on the CP-SAT optimum.
 
 Feasibility is decided here from positions computed directly (no solver, and no code shared
-with the CP-SAT models beyond the terminal geometry, the coupling law and the input check), so
-a modelling slip in place.py or route.py shows as a different optimum.
+with the CP-SAT models beyond the terminal geometry, the coupling law with its column grid and
+the input check), so a modelling slip in place.py or route.py shows as a different optimum.
 """
 
 from __future__ import annotations
@@ -11,7 +11,7 @@ import itertools
 from dataclasses import dataclass
 
 from nushift.place import (Dev, Placed, Placement, Problem, activ_y_nm, check_problem, column_keys,
-                           column_hull, column_side_zf, net_weight, pair_weight, side_af_um, strip_net, strip_offset_nm,
+                           column_hull, column_side_zf, column_steps, net_weight, pair_weight, side_af_um, strip_net, strip_offset_nm,
                            terminal_offset_nm, width_x_nm)
 from nushift.route import Routing, RouteProblem
 
@@ -161,7 +161,8 @@ def _check_rules(problem: Problem, rows, laid: _Laid) -> None:
     if c is not None:
         laid.load_zf = sum(net_weight(c, net) * c.m1_ground_af_um * span for net, span in spans.items())
         pitch = rules.col_pitch_nm
-        hull = column_hull(c, pitch, _grid_steps(problem)) if cols else []
+        lo, hi = column_steps(problem) if cols else (0, 0)
+        hull = column_hull(c, pitch, hi - lo) if cols else []
         for a, b in c.opposing:
             for (na, _, _), xa in cols.items():
                 for (nb, _, _), xb in cols.items():
@@ -202,13 +203,6 @@ def brute_place(problem: Problem) -> BrutePlace | None:
         return None
     (load_zf, width_nm, span_nm), laid = best
     return BrutePlace(width_nm, span_nm, _as_placement(problem, best_rows, laid), count, load_zf)
-
-
-def _grid_steps(problem: Problem) -> int:
-    """How many column grid steps the widest row could hold, from x = 0 or the leftmost start."""
-    pitch = problem.rules.col_pitch_nm
-    lo = min([0] + [r.x0_nm for r in problem.regions if r.x0_nm is not None])
-    return max(r.xmax_nm for r in problem.regions) // pitch - -(-lo // pitch)
 
 
 def _column_grid(problem: Problem) -> list[int]:
@@ -275,7 +269,18 @@ def _candidates(rp: RouteProblem, net: str, a: str, b: str) -> list[int]:
             if all(abs(x - s) >= rules.col_clear_nm for s in blockers) and fixed in (None, x)]
 
 
-def _route_load(rp: RouteProblem, tracks: dict, columns: dict) -> int:
+def _track_spans(rp: RouteProblem, tracks: dict, columns: dict) -> dict:
+    """(net, region) -> (least, greatest) x of its stubs, pins and columns there."""
+    span = {}
+    for key in tracks:
+        xs = [s.x_nm for s in rp.stubs if (s.net, s.region) == key]
+        xs += [p.x_nm for p in rp.pins if (p.net, p.region) == key]
+        xs += [x for (n, a, b), x in columns.items() if n == key[0] and key[1] in (a, b)]
+        span[key] = (min(xs), max(xs))
+    return span
+
+
+def _route_load(rp: RouteProblem, tracks: dict, columns: dict, span: dict) -> int:
     """The load estimate of a full assignment: wire to the substrate per net, and each
     opposing pair's side-by-side runs on Metal1 tracks of one channel and on Metal2."""
     c = rp.coupling
@@ -284,12 +289,6 @@ def _route_load(rp: RouteProblem, tracks: dict, columns: dict) -> int:
     def y(net, region):
         return chan[region].track0_y_nm + tracks[net, region] * chan[region].step_nm
 
-    span = {}
-    for key in tracks:
-        xs = [s.x_nm for s in rp.stubs if (s.net, s.region) == key]
-        xs += [p.x_nm for p in rp.pins if (p.net, p.region) == key]
-        xs += [x for (n, a, b), x in columns.items() if n == key[0] and key[1] in (a, b)]
-        span[key] = (min(xs), max(xs))
     runs = []   # (net, x, y, y)
     for s in rp.stubs:
         via = chan[s.region].sd_via_y_nm if s.kind == "sd" else chan[s.region].g_via_y_nm
@@ -322,19 +321,14 @@ def _route_load(rp: RouteProblem, tracks: dict, columns: dict) -> int:
 
 
 def _score_route(rp: RouteProblem, tracks: dict, columns: dict):
-    """(faults, tracks_used, wire_nm) for a full assignment, checked directly."""
+    """(faults, tracks_used, wire_nm, load_zf) for a full assignment, checked directly."""
     rules = rp.rules
     chan = {c.region: c for c in rp.channels}
     faults = []
     for (net, region), t in tracks.items():
         if not 0 <= t < chan[region].tracks:
             faults.append(f"{net} in {region} on track {t} outside the channel")
-    span = {}
-    for key in tracks:
-        xs = [s.x_nm for s in rp.stubs if (s.net, s.region) == key]
-        xs += [p.x_nm for p in rp.pins if (p.net, p.region) == key]
-        xs += [x for (n, a, b), x in columns.items() if n == key[0] and key[1] in (a, b)]
-        span[key] = (min(xs), max(xs))
+    span = _track_spans(rp, tracks, columns)
     for k1, k2 in itertools.combinations(sorted(tracks), 2):
         if k1[1] != k2[1] or tracks[k1] != tracks[k2]:
             continue
@@ -362,7 +356,7 @@ def _score_route(rp: RouteProblem, tracks: dict, columns: dict):
         wire += abs(y(net, a) - y(net, b))
     for p in rp.pins:
         wire += abs(y(p.net, p.region) - p.edge_y_nm)
-    load = _route_load(rp, tracks, columns) if rp.coupling is not None else 0
+    load = _route_load(rp, tracks, columns, span) if rp.coupling is not None else 0
     return faults, used, wire, load
 
 
@@ -429,7 +423,7 @@ def brute_route(rp: RouteProblem) -> BruteRoute | None:
             if rp.coupling is None:
                 key = (0, used, wire)
             else:
-                key = (_route_load(rp, dict(zip(keys, ts)), columns), 0, wire)
+                key = (_route_load(rp, dict(zip(keys, ts)), columns, dict(zip(keys, spans))), 0, wire)
             if best is None or key < best[0]:
                 best, count = (key, dict(zip(keys, ts)), columns, used), 1
             elif key == best[0]:

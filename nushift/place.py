@@ -460,7 +460,7 @@ def _variables(model: cp_model.CpModel, problem: Problem) -> _Vars:
         v.start[r.name] = r.x0_nm if first else v.right[problem.regions[i - 1].name] + rules.band_sep_nm
     pitch = rules.col_pitch_nm
     for key in column_keys(problem):
-        k = model.NewIntVar(*_column_steps(problem), "col_" + "_".join(key))
+        k = model.NewIntVar(*column_steps(problem), "col_" + "_".join(key))
         v.col_k[key] = k
         v.col[key] = k * pitch
     return v
@@ -734,7 +734,7 @@ def _load(model: cp_model.CpModel, v: _Vars, problem: Problem, spans):
     load = sum(net_weight(c, net) * c.m1_ground_af_um * span for net, span in spans.items())
     if not v.col_k:
         return load
-    lo, hi = _column_steps(problem)
+    lo, hi = column_steps(problem)
     hull = column_hull(c, problem.rules.col_pitch_nm, hi - lo)
     for a, b in c.opposing:
         for ka in (k for k in v.col_k if k[0] == a):
@@ -752,7 +752,7 @@ def _load(model: cp_model.CpModel, v: _Vars, problem: Problem, spans):
     return load
 
 
-def _column_steps(problem: Problem) -> tuple[int, int]:
+def column_steps(problem: Problem) -> tuple[int, int]:
     """The least and greatest column x, in grid steps, that the model allows."""
     pitch = problem.rules.col_pitch_nm
     lo_nm = min([0] + [r.x0_nm for r in problem.regions if r.x0_nm is not None])
@@ -782,6 +782,25 @@ def solve_optimal(model: cp_model.CpModel, limit: Limit, cell: str, stage: str):
         raise SolveError(f"{cell}: {stage}: solver status {solver.StatusName(status)}{why}")
     value = int(round(solver.ObjectiveValue()))
     return solver, value, solver.wall_time, solver.response_proto.deterministic_time
+
+
+def solve_in_stages(model: cp_model.CpModel, stages, decisions, limit: Limit, cell: str):
+    """Lexicographic optimum: each (stage, build) in turn builds its objective, is solved to
+    OPTIMAL, and is then held at its value while the next stage starts from its solution.
+    Returns (solver, stage -> value, deterministic time, wall time) over every stage."""
+    best, det_time, wall_s = {}, 0.0, 0.0
+    for i, (stage, build) in enumerate(stages):
+        objective = build()
+        model.Minimize(objective)
+        solver, value, wall, det = solve_optimal(model, limit, cell, stage)
+        best[stage] = value
+        det_time, wall_s = det_time + det, wall_s + wall
+        if i + 1 < len(stages):
+            model.Add(objective == value)
+            model.clear_hints()
+            for var in decisions:
+                model.AddHint(var, solver.Value(var))
+    return solver, best, det_time, wall_s
 
 
 def _build(problem: Problem) -> tuple[cp_model.CpModel, _Vars]:
@@ -825,18 +844,7 @@ def place(problem: Problem, limit: Limit = Limit()) -> Placement:
         stages.insert(0, ("place load", load))
     decisions = [*v.x.values(), *v.flip.values(), *v.first.values(), *v.next.values(), *v.join.values(),
                  *v.col_k.values()]
-    best, det_time, wall_s = {}, 0.0, 0.0
-    for i, (stage, build) in enumerate(stages):
-        objective = build()
-        model.Minimize(objective)
-        solver, value, wall, det = solve_optimal(model, limit, problem.cell, stage)
-        best[stage] = value
-        det_time, wall_s = det_time + det, wall_s + wall
-        if i + 1 < len(stages):
-            model.Add(objective == value)
-            model.clear_hints()
-            for var in decisions:
-                model.AddHint(var, solver.Value(var))
+    solver, best, det_time, wall_s = solve_in_stages(model, stages, decisions, limit, problem.cell)
     return _read_placement(problem, v, solver, best["place width"], best["place span"], det_time, wall_s,
                            best.get("place load", 0))
 

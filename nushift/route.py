@@ -16,9 +16,8 @@ from pathlib import Path
 from ortools.sat.python import cp_model
 
 from nushift.place import (CaseError, Coupling, Limit, Placement, Problem, SolveError, Terminal, check_coupling,
-                           check_table,
-                           net_weight, pair_weight, problem_from_toml, read_toml, side_af_um, solve_optimal,
-                           terminals)
+                           check_table, net_weight, pair_weight, problem_from_toml, read_toml, side_af_um,
+                           solve_in_stages, terminals)
 
 
 @dataclass(frozen=True)
@@ -379,26 +378,17 @@ def _build(rp: RouteProblem):
     used = _tracks_used(model, rp, track)
     wire = _wire_length(rp, span, runs)
     if rp.coupling is None:
-        stages = [("route tracks", used), ("route wire", wire)]
+        stages = [("route tracks", lambda: used), ("route wire", lambda: wire)]
     else:
-        stages = [("route load", _load(model, rp, track, span, runs)), ("route wire", wire)]
+        stages = [("route load", lambda: _load(model, rp, track, span, runs)), ("route wire", lambda: wire)]
     return model, track, column, used, stages
 
 
 def route(rp: RouteProblem, limit: Limit = Limit()) -> Routing:
     check_route_problem(rp)
     model, track, column, used, stages = _build(rp)
-    best, det_time, wall_s = {}, 0.0, 0.0
-    for i, (stage, objective) in enumerate(stages):
-        model.Minimize(objective)
-        solver, value, wall, det = solve_optimal(model, limit, rp.cell, stage)
-        best[stage] = value
-        det_time, wall_s = det_time + det, wall_s + wall
-        if i + 1 < len(stages):
-            model.Add(objective == value)
-            model.clear_hints()
-            for var in [*track.values(), *column.values()]:
-                model.AddHint(var, solver.Value(var))
+    solver, best, det_time, wall_s = solve_in_stages(model, stages, [*track.values(), *column.values()], limit,
+                                                     rp.cell)
     return Routing(rp.cell, {k: solver.Value(v) for k, v in track.items()},
                    {k: solver.Value(v) for k, v in column.items()}, solver.Value(used), best["route wire"],
                    det_time, wall_s, best.get("route load", 0))

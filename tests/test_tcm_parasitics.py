@@ -105,7 +105,7 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
     assert not (tmp_path / "run").exists()
 
 
-# energy and delays by hand
+# energy and delays against closed-form figures
 
 @pytest.mark.parametrize("rup, rdn", [(1e3, 2e3), (2e3, 1e3)])
 def test_energy_and_delays_match_the_hand_figures(tmp_path, kit, corner, rup, rdn):
