@@ -4,7 +4,7 @@
 #   make                 build every view and sign off
 #   make test            the project's tests, then the whole sign-off
 #   make CELL-extracted  stop after `signoff extract` (fault builds use this)
-#   make views           refresh the committed copies in lef/ (never run by CI)
+#   make views           refresh the committed copies in lef/, lib/ and verilog/ (never run by CI)
 #   make bench-times     ngspice time of each bench run of the last sign-off
 
 PYTHON ?= .venv/bin/python
@@ -18,9 +18,17 @@ CELLS := nu_lc_tcm
 GEN := nushift/kit.py nushift/template.py nushift/circuit.py nushift/place.py \
        nushift/route.py nushift/draw.py nushift/layout.py
 
+# ngspice runs of the characteriser at once
+JOBS ?= $(shell nproc)
+# The corners of the limits file, one Liberty each
+CORNERS := $(shell sed -n 's/^name = "\(.*_vddl[0-9v]*\)"$$/\1/p' signoff/nushift.limits.toml)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHAR := $(CELLS:%=build/char/%.json)
+LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all setup views-built signoff test views bench-times clean check-env \
         $(CELLS:%=%-extracted)
@@ -52,7 +60,15 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
 
 $(CELLS:%=%-extracted): %-extracted: build/extracted/%.spice
 
-views-built: $(GDS) $(LEF) $(EXTRACTED)
+build/char/%.json: build/extracted/%.spice build/lef/%.lef nushift/characterise.py \
+                   nushift/spice.py signoff/nushift.limits.toml | $(VENV)
+	$(PYTHON) -m nushift.characterise $* -j $(JOBS)
+
+# One run writes every corner's Liberty and every cell's Verilog.
+$(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py
+	$(PYTHON) -m nushift.liberty $(CELLS)
+
+views-built: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: views-built
@@ -65,9 +81,11 @@ test: views-built | $(VENV)
 bench-times: | $(VENV)
 	$(PYTHON) -m nushift.benchtime build/signoff/nushift/spec
 
-views: $(LEF)
-	mkdir -p lef
+views: $(LEF) $(LIBS) $(VERILOG)
+	mkdir -p lef lib verilog
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 clean:
 	rm -rf build

@@ -15,8 +15,9 @@ from nushift.kit import Kit
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
-# A measure that cannot trigger prints its own line ending in "failed!" instead of a value.
-FAILED_MEASURE = re.compile(r"^\s*\.meas\w* \w+ (\w+) .*failed!\s*$", re.M | re.I)
+# A measure that cannot trigger prints its own line ending in "failed!" instead of a value
+# (".meas" from the deck, "meas" from a .control block).
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\w* \w+ (\w+) .*failed!\s*$", re.M | re.I)
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
 

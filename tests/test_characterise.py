@@ -1,0 +1,132 @@
+"""nushift.characterise against an ideal converter with closed-form tables, and its own
+checks on runs, pulses and inputs."""
+
+import concurrent.futures
+import math
+from pathlib import Path
+
+import pytest
+
+from nushift import characterise as char
+from nushift import kit as kitmod
+from nushift import spice
+from nushift.characterise import CharError
+
+ROOT = Path(__file__).resolve().parents[1]
+STAND_IN = ROOT / "tests" / "cases" / "characterise" / "rc_converter.sp"
+CORNER = "tt_025C_1v20_vddl0v25"
+# the stand-in's own values
+RUP, RDN, COUT, CVDDL = 1e3, 2e3, 20e-12, 100e-12
+
+
+@pytest.fixture(scope="module")
+def stand_in(tmp_path_factory):
+    corner = spice.corners(ROOT / char.LIMITS)[CORNER]
+    folder = tmp_path_factory.mktemp("rc_converter")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = char.characterise_corner("nu_lc_tcm", CORNER, corner, kitmod.load(), STAND_IN,
+                                         folder / CORNER, pool)
+    return corner, found
+
+
+@pytest.mark.parametrize("edge, resistance", [("rise", RUP), ("fall", RDN)])
+def test_delay_and_slew_tables_follow_the_rc_of_each_edge(stand_in, edge, resistance):
+    _, found = stand_in
+    for i in range(len(found["slews_s"])):
+        for j, load in enumerate(found["loads_f"]):
+            tau = resistance * (COUT + load)
+            assert found[f"delay_{edge}_s"][i][j] == pytest.approx(tau * math.log(2), rel=5e-3)
+            assert found[f"slew_{edge}_s"][i][j] == pytest.approx(tau * math.log(9), rel=5e-3)
+
+
+def test_internal_energy_is_the_supplies_less_the_load(stand_in):
+    corner, found = stand_in
+    for row in found["energy_rise_j"]:
+        for value in row:
+            assert value == pytest.approx(COUT * corner["vdd"] ** 2, rel=5e-3)
+    for row in found["energy_fall_j"]:
+        for value in row:
+            assert value == pytest.approx(CVDDL * corner["vddl"] ** 2, rel=5e-3)
+
+
+def test_min_pulse_is_rc_ln10_of_each_level(stand_in):
+    _, found = stand_in
+    load = found["pulse_load_f"]
+    assert found["min_pulse_high_s"] == pytest.approx(RUP * (COUT + load) * math.log(10),
+                                                      rel=5e-3)
+    assert found["min_pulse_low_s"] == pytest.approx(RDN * (COUT + load) * math.log(10),
+                                                     rel=5e-3)
+
+
+def test_grid_spans_the_expected_edge(stand_in):
+    _, found = stand_in
+    slews = found["slews_s"]
+    assert len(slews) >= 5 and len(found["loads_f"]) >= 5
+    assert slews[0] < found["edge_s"] < slews[-1]
+
+
+# the straight ramp and the pulse search
+
+def test_ramp_of_a_slew_spends_it_between_10_and_90_percent():
+    start, v0, end, v1 = char.ramp_points(0.0, 1.0, 1e-6, 8e-9)
+    assert (start, v0, v1) == (1e-6, 0.0, 1.0)
+    assert (end - start) * (0.9 - 0.1) == pytest.approx(8e-9)
+
+
+def test_bisection_finds_the_threshold_from_either_side():
+    for threshold in (0.3e-6, 0.7e-6):
+        found = char.bisect_width(lambda w: w >= threshold, 0.0, 1e-6)
+        assert threshold <= found <= threshold + 1e-6 / 2 ** char.PULSE_STEPS
+
+
+def test_bisection_refuses_a_bracket_that_does_not_hold():
+    with pytest.raises(CharError, match="already gives"):
+        char.bisect_width(lambda w: True, 0.0, 1e-6)
+    with pytest.raises(CharError, match="no full swing"):
+        char.bisect_width(lambda w: False, 0.0, 1e-6)
+
+
+@pytest.mark.parametrize("level, extreme, end, expected", [
+    ("high", 1.081, 0.0, True), ("high", 1.079, 0.0, False),
+    ("low", 0.119, 1.2, True), ("low", 0.121, 1.2, False)])
+def test_full_swing_just_either_side_of_the_limit(level, extreme, end, expected):
+    assert char.full_swing(level, 1.2, {"out_extreme": extreme, "out_end": end}) is expected
+
+
+@pytest.mark.parametrize("level, end", [("high", 0.03), ("low", 1.17)])
+def test_out_not_back_at_its_rail_is_an_error(level, end):
+    with pytest.raises(CharError, match="settles"):
+        char.full_swing(level, 1.2, {"out_extreme": 0.6, "out_end": end})
+
+
+# inputs
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError):
+        char.check_netlist(tmp_path / "nu_lc_tcm.spice", "nu_lc_tcm")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    path = tmp_path / "nu_lc_tcm.spice"
+    path.write_text(".subckt nu_lc_tcm IN OUT VDDH VSS\n.ends\n")
+    with pytest.raises(CharError, match="subckt"):
+        char.check_netlist(path, "nu_lc_tcm")
+
+
+def test_lef_area_and_a_garbled_lef(tmp_path):
+    path = tmp_path / "a.lef"
+    path.write_text("MACRO a\n  SIZE 80.000 BY 30.240 ;\nEND a\n")
+    assert char.lef_area_um2(path) == pytest.approx(2419.2)
+    path.write_text("MACRO a\n  SIZE 80.000 BY ;\nEND a\n")
+    with pytest.raises(CharError, match="SIZE"):
+        char.lef_area_um2(path)
+    with pytest.raises(CharError):
+        char.lef_area_um2(tmp_path / "missing.lef")
+
+
+def test_failed_measure_in_a_control_block_is_an_error():
+    log = ("d_0_0 = 1.2e-07 targ= 2e-07 trig= 8e-08\n"
+           " meas tran s_0_0 trig v(out) val=0.12 rise=1 targ v(out) val=1.08 rise=1 failed!\n")
+    assert spice.figures(log, ["d_0_0"]) == {"d_0_0": 1.2e-07}
+    with pytest.raises(spice.SpiceError, match="s_0_0 failed"):
+        spice.figures(log, ["s_0_0"])

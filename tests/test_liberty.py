@@ -1,0 +1,186 @@
+"""Liberty and Verilog views: the writer's own checks, which table entry the Verilog delays
+are, and second simulations of a delay and of min_pulse_width."""
+
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from nushift import confirm
+from nushift import kit as kitmod
+from nushift import liberty, spice
+from nushift.confirm import ConfirmError
+from nushift.liberty import LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "build" / "char" / "nu_lc_tcm.json"
+NETLIST = ROOT / "build" / "extracted" / "nu_lc_tcm.spice"
+CORNER = "tt_025C_1v20_vddl0v25"
+LIB = ROOT / "build" / "lib" / f"nushift_{CORNER}.lib"
+VERILOG = ROOT / "build" / "verilog" / "nu_lc_tcm.v"
+EDGES = ROOT / "benches" / "edges.sp"
+
+
+@pytest.fixture(scope="module")
+def characterised():
+    return json.loads(CHAR.read_text())
+
+
+@pytest.fixture(scope="module")
+def cell_text():
+    return confirm.cell_text(LIB.read_text(), "nu_lc_tcm")
+
+
+# the writer
+
+def small_table(values=((1.0, 2.0), (3.0, 4.0))):
+    return liberty.Table([0.1, 1.0], [0.001, 0.01], [list(row) for row in values])
+
+
+def test_a_table_that_is_not_increasing_or_not_finite_fails():
+    with pytest.raises(LibertyError, match="increasing"):
+        liberty.Table([1.0, 0.1], [0.001, 0.01], [[1, 2], [3, 4]]).check("t")
+    with pytest.raises(LibertyError, match="finite"):
+        small_table(((1.0, float("nan")), (3.0, 4.0))).check("t")
+    with pytest.raises(LibertyError, match="2 by 2"):
+        liberty.Table([0.1, 1.0], [0.001, 0.01], [[1.0, 2.0]]).check("t")
+
+
+def test_a_characterisation_lacking_a_table_fails(characterised):
+    broken = copy.deepcopy(characterised)
+    del broken["corners"][CORNER]["slew_fall_s"]
+    with pytest.raises(LibertyError, match="slew_fall_s"):
+        liberty.converter(broken, CORNER)
+
+
+def test_written_tables_read_back_as_characterised(characterised, cell_text):
+    data = characterised["corners"][CORNER]
+    for kind, key, scale in (("cell_rise", "delay_rise_s", 1e-9),
+                             ("fall_transition", "slew_fall_s", 1e-9),
+                             ("rise_power", "energy_rise_j", 1e-12)):
+        table = confirm.table(cell_text, kind)
+        assert table.slews == pytest.approx([s * 1e9 for s in data["slews_s"]], rel=1e-5)
+        assert table.loads == pytest.approx([c * 1e12 for c in data["loads_f"]], rel=1e-5)
+        for row, expected in zip(table.values, data[key]):
+            assert row == pytest.approx([v / scale for v in expected], rel=1e-5)
+
+
+def test_level_shifter_pins_and_supplies(cell_text):
+    assert "is_level_shifter : true;" in cell_text
+    assert "level_shifter_type : LH;" in cell_text
+    pins = dict(re.findall(r"pin \((\w+)\) \{\s*direction : \w+;\s*(?:function : \S+;\s*)?"
+                           r"related_power_pin : (\w+);", cell_text))
+    assert pins == {"IN": "VDDL", "OUT": "VDDH"}
+
+
+# the Verilog's delays
+
+def test_verilog_delays_are_the_typical_tables_at_the_second_slew_and_middle_load(cell_text):
+    m = re.search(r"\(IN => OUT\) = \(([\d.e+-]+), ([\d.e+-]+)\);", VERILOG.read_text())
+    assert m, "no specify delay IN => OUT"
+    i, j = 1, 2
+    assert liberty.SPECIFY_CORNER == CORNER and liberty.SPECIFY_POINT == (i, j)
+    rise = confirm.table(cell_text, "cell_rise")
+    fall = confirm.table(cell_text, "cell_fall")
+    assert float(m.group(1)) == pytest.approx(rise.values[i][j], rel=1e-5)
+    assert float(m.group(2)) == pytest.approx(fall.values[i][j], rel=1e-5)
+    assert rise.loads[j] == pytest.approx(0.010)
+
+
+def test_verilog_without_a_delay_fails(characterised):
+    cell = liberty.converter(characterised, CORNER)
+    with pytest.raises(LibertyError, match="fall"):
+        liberty.verilog(cell, ["t"], {"rise": 1.0})
+
+
+# reading Liberty back
+
+def test_interpolation_between_points_and_outside_the_table():
+    table = confirm.Table([1.0, 3.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 6.0]])
+    assert table.at(2.0, 15.0) == pytest.approx((1.5 + 4.5) / 2)
+    assert table.at(3.0, 20.0) == pytest.approx(6.0)
+    with pytest.raises(ConfirmError, match="outside"):
+        table.at(0.5, 15.0)
+    with pytest.raises(ConfirmError, match="outside"):
+        table.at(2.0, 25.0)
+
+
+def test_garbled_tables_and_attributes_fail(cell_text):
+    with pytest.raises(ConfirmError, match="values for"):
+        confirm.table(cell_text.replace('index_2 ("', 'index_2 ("0.0005, ', 1), "cell_rise")
+    with pytest.raises(ConfirmError, match="0 tables"):
+        confirm.table(cell_text, "cell_rize")
+    with pytest.raises(ConfirmError, match="not a number"):
+        confirm.attribute(re.sub(r"min_pulse_width_high : [^;]+;",
+                                 "min_pulse_width_high : fast;", cell_text),
+                          "min_pulse_width_high")
+    with pytest.raises(ConfirmError, match="no cell"):
+        confirm.cell_text("library (x) { }", "nu_lc_tcm")
+
+
+# second simulation of a delay: the edge bench's own deck and driver
+
+def test_characterised_delays_agree_with_the_edge_bench(cell_text, tmp_path):
+    """benches/edges.sp, with its PULSE edge set to the table's fastest slew, drives 10 fF and
+    measures on its second cycle; the tables' entries there agree within 2 %."""
+    corner = spice.corners(ROOT / "signoff" / "nushift.limits.toml")[CORNER]
+    kit = kitmod.load()
+    rise = confirm.table(cell_text, "cell_rise")
+    fall = confirm.table(cell_text, "cell_fall")
+    slew_ns, load_pf = rise.slews[0], 0.010
+    bench, n = re.subn(r"(?m)^\.param tr=10n ", f".param tr={slew_ns / 0.8:.6g}n ",
+                       EDGES.read_text())
+    assert n == 1 and re.search(r"(?m)^CL out 0 10f$", bench)
+    deck = spice.deck(bench, corner, kit, [NETLIST])
+    found = spice.figures(spice.run(tmp_path / "edges", deck, kit),
+                          ["tpd_rise_s", "tpd_fall_s"])
+    assert rise.at(slew_ns, load_pf) == pytest.approx(found["tpd_rise_s"] * 1e9, rel=0.02)
+    assert fall.at(slew_ns, load_pf) == pytest.approx(found["tpd_fall_s"] * 1e9, rel=0.02)
+
+
+# second simulation of min_pulse_width (nushift architecture, section 6)
+
+def lib_with(tmp_path, cell_text_changes):
+    text = LIB.read_text()
+    for old, new in cell_text_changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / LIB.name
+    path.write_text(text)
+    return path
+
+
+def pulse_values(cell_text):
+    return (confirm.attribute(cell_text, "min_pulse_width_high"),
+            confirm.attribute(cell_text, "min_pulse_width_low"))
+
+
+def test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9(tmp_path):
+    misses = confirm.confirm_min_pulse(LIB, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
+                                       ROOT)
+    assert misses == []
+
+
+def test_swapped_min_pulse_widths_are_caught(cell_text, tmp_path):
+    high, low = pulse_values(cell_text)
+    assert abs(high - low) > 0.25 * min(high, low), "too close to tell a swap at this corner"
+    path = lib_with(tmp_path, [
+        (f"min_pulse_width_high : {liberty._num(high)};", "min_pulse_width_high : SWAP;"),
+        (f"min_pulse_width_low : {liberty._num(low)};",
+         f"min_pulse_width_low : {liberty._num(high)};"),
+        ("min_pulse_width_high : SWAP;", f"min_pulse_width_high : {liberty._num(low)};")])
+    misses = confirm.confirm_min_pulse(path, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
+                                       ROOT)
+    assert misses
+
+
+@pytest.mark.parametrize("which", ["high", "low"])
+def test_a_halved_min_pulse_width_is_caught(cell_text, tmp_path, which):
+    value = dict(zip(("high", "low"), pulse_values(cell_text)))[which]
+    path = lib_with(tmp_path, [(f"min_pulse_width_{which} : {liberty._num(value)};",
+                                f"min_pulse_width_{which} : {liberty._num(value / 2)};")])
+    misses = confirm.confirm_min_pulse(path, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
+                                       ROOT)
+    assert len(misses) == 1 and misses[0].startswith(which)
