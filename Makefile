@@ -30,7 +30,7 @@ CHAR := $(CELLS:%=build/char/%.json)
 LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all setup views-built signoff test views bench-times clean check-env \
+.PHONY: all setup layouts views-built signoff test views bench-times clean check-env \
         $(CELLS:%=%-extracted)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
@@ -68,7 +68,9 @@ build/char/%.json: build/extracted/%.spice build/lef/%.lef nushift/characterise.
 $(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py
 	$(PYTHON) -m nushift.liberty $(CELLS)
 
-views-built: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
+layouts: $(GDS) $(LEF) $(EXTRACTED)
+
+views-built: layouts $(LIBS) $(VERILOG)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: views-built

@@ -17,6 +17,7 @@ import os
 import re
 import shutil
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -366,6 +367,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     root = Path(".")
+    started = time.monotonic()
     try:
         result = characterise(args.cell, root, args.jobs)
     except (CharError, SpiceError, kitmod.KitError) as err:
@@ -373,7 +375,8 @@ def main(argv: list[str]) -> int:
         return 1
     out = root / OUT_FOLDER / f"{args.cell}.json"
     out.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    print(f"wrote {out}")
+    print(f"wrote {out}: {len(result['corners'])} corners in "
+          f"{time.monotonic() - started:.1f} s wall, {args.jobs} ngspice runs at once")
     return 0
 
 

@@ -17,7 +17,7 @@ missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make
 
 | tool | what for |
 |---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, and later logic, Liberty and arcs. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification's bench rows, committed views and planted faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending` |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | layer map, rule table, pad LEF, ngspice models, Magic's nominal wire capacitances; read by `nushift/kit.py`, never copied |
 | Python 3.11 with the packages pinned in `pyproject.toml` | the generator: OR-Tools CP-SAT for placement and routing, klayout.db for drawing |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` and by the benches |
@@ -29,6 +29,8 @@ missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make
 | `build/gds/CELL.gds` | `build/gds/%.gds` | `python -m nushift.layout CELL` (place, route, draw) |
 | `build/lef/CELL.lef` | `build/lef/%.lef` | `python -m nushift.lef CELL`; committed copy in `lef/` (`make views`) |
 | `build/extracted/CELL.spice` | `build/extracted/%.spice`, or `make CELL-extracted` | `signoff extract signoff/nushift.toml CELL` |
+| `build/char/CELL.json` | `build/char/%.json` | `python -m nushift.characterise CELL` on the extracted netlist, every corner (`doc/characterisation.md`) |
+| `build/lib/nushift_CORNER.lib`, `build/verilog/CELL.v` | one grouped rule | `python -m nushift.liberty CELL ...`; committed copies in `lib/` and `verilog/` (`make views`) |
 
 ## Documents
 
@@ -37,6 +39,7 @@ Everything the project writes about its design is under `doc/`.
 | file | what it holds |
 |---|---|
 | `doc/template.md` | the cell frame's values and the reason for each |
+| `doc/characterisation.md` | how the Liberty and Verilog views are measured, and the checks on them |
 | `doc/study/` | topologies read from the study, sizings and bench studies, each with the command that made its tables |
 | `doc/design_review.rst` | every finding of every design review, with severity, fix and the test or run that covers it |
 | `doc/datasheets/` | one datasheet per cell (not built yet) |
