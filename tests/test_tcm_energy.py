@@ -1,0 +1,256 @@
+"""The energy and static benches against ideal stand-ins, and one point on the extracted TCM."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from nushift import kit as kitmod
+from nushift import spice
+from nushift.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+ENERGY = ROOT / "benches" / "tcm_energy.sp"
+STATIC = ROOT / "benches" / "tcm_static.sp"
+CASES = ROOT / "tests" / "cases" / "benches"
+SWITCH = CASES / "tcm_switch_dut.sp"
+SHAPE = CASES / "tcm_shape_dut.sp"
+RESISTORS = CASES / "tcm_resistor_dut.sp"
+STATIC_TRAN = CASES / "tcm_static_tran.sp"
+NETLIST = ROOT / "build" / "extracted" / "nu_lc_tcm.spice"
+LIMITS = ROOT / "signoff" / "nushift.limits.toml"
+TT = "tt_025C_1v20_vddl0v25"
+COLD_HIGH = "ss_m40C_1v08_vddl0v50"
+
+ENERGY_FIGURES = ["energy_per_cycle_fj", "q_vddh_fc", "q_vddl_fc", "swing_high_pct",
+                  "swing_low_pct"]
+STATIC_FIGURES = ["static_power_in_low_nw", "static_power_in_high_nw"]
+# the bench's own load on OUT, and the switch stand-in's VDDL capacitor
+LOAD_F = 5e-15
+CVDDL_F = 100e-12
+# both swing rows are minimums of 90 %
+SWING_MIN_PCT = 90
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitmod.load()
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return spice.corners(LIMITS)
+
+
+def run(folder, bench, corner, kit, cell):
+    return spice.run(folder, spice.deck(bench.read_text() if isinstance(bench, Path) else bench,
+                                        corner, kit, [cell]), kit)
+
+
+def switch_dut(path, cout="20p", switch_at="{vddl/2}"):
+    text, n = re.subn(r"cout=20p", f"cout={cout}", SWITCH.read_text())
+    assert n == 1
+    path.write_text(text.replace("vt={vddl/2}", f"vt={switch_at}"))
+    return path
+
+
+def shape_dut(path, shape):
+    """OUT at s0..s5 of VDDH, as tcm_shape_dut.sp describes."""
+    values = " ".join(f"s{i}={v:g}" for i, v in enumerate(shape))
+    text, n = re.subn(r"(?m)^(\.subckt nu_lc_tcm IN OUT VDDH VDDL VSS) s0=.*$",
+                      rf"\1 {values}", SHAPE.read_text())
+    assert n == 1
+    path.write_text(text)
+    return path
+
+
+# energy per cycle
+
+@pytest.mark.parametrize("name", [TT, COLD_HIGH])
+@pytest.mark.parametrize("cout", [2e-12, 30e-12])
+def test_energy_is_the_load_cv2_plus_the_vddl_charge(tmp_path, kit, corners, name, cout):
+    """VDDH charges COUT and the bench's load once a period, VDDL the stand-in's 100 pF. The
+    two charges differ by at least 40 % in every case, so a swapped supply or voltage shows."""
+    corner = corners[name]
+    vdd, vddl = corner["vdd"], corner["vddl"]
+    f = spice.figures(run(tmp_path / "run", ENERGY, corner, kit,
+                          switch_dut(tmp_path / "dut.sp", f"{cout:g}")), ENERGY_FIGURES)
+    c = cout + LOAD_F
+    assert f["q_vddh_fc"] == pytest.approx(1e15 * c * vdd, rel=0.01)
+    assert f["q_vddl_fc"] == pytest.approx(1e15 * CVDDL_F * vddl, rel=0.01)
+    assert f["energy_per_cycle_fj"] == pytest.approx(1e15 * (c * vdd**2 + CVDDL_F * vddl**2),
+                                                     rel=0.01)
+    assert f["swing_high_pct"] == pytest.approx(100, abs=0.1)
+    assert f["swing_low_pct"] == pytest.approx(100, abs=0.1)
+
+
+# swing
+
+# s0..s5 (tcm_shape_dut.sp), then the hand figures swing_high_pct and swing_low_pct
+SHAPES = {
+    "follows": ([0, 0, 1, 1, 1, 0], 100, 100),
+    "stuck_high": ([1, 1, 1, 1, 1, 1], 100, 0),
+    "stuck_low": ([0, 0, 0, 0, 0, 0], 0, 100),
+    # rises late: 89 % by the end of the IN-high half, 95 % only after IN has fallen
+    "high_half_peaks_at_89": ([0, 0, 0.85, 0.89, 0.95, 0], 89, 100),
+    "high_half_peaks_at_91": ([0, 0, 0.85, 0.91, 0.95, 0], 91, 100),
+    # sags: 95 % early in the IN-high half, 89 % from its end into the IN-low half
+    "low_half_peaks_at_89": ([0, 0.95, 0.95, 0.89, 0.89, 0], 89, 100),
+    "low_half_peaks_at_91": ([0, 0.95, 0.95, 0.91, 0.91, 0], 91, 100),
+    # falls late: 11 % by the end of the IN-low half, 5 % only after IN has risen
+    "low_half_dips_to_11": ([0.11, 0.05, 1, 1, 1, 0.15], 100, 89),
+    "low_half_dips_to_9": ([0.09, 0.05, 1, 1, 1, 0.15], 100, 91),
+    # creeps up: 5 % in the IN-low half, 11 % at the end and through the IN-high half's start
+    "high_half_dips_to_11": ([0.11, 0.11, 1, 1, 1, 0.05], 100, 89),
+    "high_half_dips_to_9": ([0.09, 0.09, 1, 1, 1, 0.05], 100, 91),
+}
+
+
+@pytest.mark.parametrize("case", SHAPES)
+def test_swing_is_the_worse_half_period(tmp_path, kit, corners, case):
+    shape, high, low = SHAPES[case]
+    f = spice.figures(run(tmp_path / "run", ENERGY, corners[TT], kit,
+                          shape_dut(tmp_path / "dut.sp", shape)), ENERGY_FIGURES)
+    assert f["swing_high_pct"] == pytest.approx(high, abs=0.05)
+    assert f["swing_low_pct"] == pytest.approx(low, abs=0.05)
+    assert (f["swing_high_pct"] >= SWING_MIN_PCT) == (high >= SWING_MIN_PCT)
+    assert (f["swing_low_pct"] >= SWING_MIN_PCT) == (low >= SWING_MIN_PCT)
+
+
+def test_a_cell_that_never_switches_fails_the_high_swing(tmp_path, kit, corners):
+    """IN never reaches the switch stand-in's threshold, so OUT stays at 0 and the energy is
+    next to nothing. Only the swing row catches that."""
+    dut = switch_dut(tmp_path / "dut.sp", switch_at="{2*vddl}")
+    f = spice.figures(run(tmp_path / "run", ENERGY, corners[TT], kit, dut), ENERGY_FIGURES)
+    assert f["swing_high_pct"] == pytest.approx(0, abs=0.1)
+    assert f["swing_low_pct"] == pytest.approx(100, abs=0.1)
+    assert abs(f["energy_per_cycle_fj"]) < 1
+
+
+# static power
+
+@pytest.mark.parametrize("low, high", [(("10meg", "1meg"), ("4meg", "500k")),
+                                       (("4meg", "500k"), ("10meg", "1meg"))])
+def test_static_power_is_v2_over_r_in_each_state(tmp_path, kit, corners, low, high):
+    """VDDH^2/R + VDDL^2/R of the state's two resistors, with the states in both orders."""
+    text = RESISTORS.read_text().replace(
+        "rhl=10meg rll=1meg rhh=4meg rlh=500k",
+        f"rhl={low[0]} rll={low[1]} rhh={high[0]} rlh={high[1]}")
+    dut = tmp_path / "dut.sp"
+    dut.write_text(text)
+    corner = corners[TT]
+    ohms = {"10meg": 10e6, "1meg": 1e6, "4meg": 4e6, "500k": 500e3}
+
+    def hand(pair):
+        return 1e9 * (corner["vdd"]**2 / ohms[pair[0]] + corner["vddl"]**2 / ohms[pair[1]])
+
+    f = spice.figures(run(tmp_path / "run", STATIC, corner, kit, dut), STATIC_FIGURES)
+    assert f["static_power_in_low_nw"] == pytest.approx(hand(low), rel=0.001)
+    assert f["static_power_in_high_nw"] == pytest.approx(hand(high), rel=0.001)
+
+
+# failures
+
+def test_a_transient_that_ends_early_stops_the_run(tmp_path, kit, corners):
+    """The transient stops at t0. ngspice would integrate and search the period it never
+    reached up to its last point and print zeros."""
+    bench, n = re.subn(r"(?m)^\.tran \{tmax\} \{t0\+period\} ", ".tran {tmax} {t0} ",
+                       ENERGY.read_text())
+    assert n == 1
+    with pytest.raises(SpiceError, match="exited with 1"):
+        run(tmp_path / "run", bench, corners[TT], kit, switch_dut(tmp_path / "dut.sp"))
+    assert "error: the transient ended at" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_a_failed_measure_fails_the_figures_that_use_it(tmp_path, kit, corners):
+    """A measure of a node the bench lacks."""
+    bench, n = re.subn(r"out_max_in_low_v MAX v\(out\)", "out_max_in_low_v MAX v(outx)",
+                       ENERGY.read_text())
+    assert n == 1
+    log = run(tmp_path / "run", bench, corners[TT], kit, switch_dut(tmp_path / "dut.sp"))
+    for name in ("out_max_in_low_v", "swing_high_pct"):
+        with pytest.raises(SpiceError, match=f"measure {name} failed"):
+            spice.figures(log, [name])
+    assert spice.figures(log, ["swing_low_pct"])["swing_low_pct"] == pytest.approx(100, abs=0.1)
+
+
+@pytest.mark.parametrize("bench", [ENERGY, STATIC], ids=["energy", "static"])
+def test_a_cell_with_no_solution_stops_the_run(tmp_path, kit, corners, bench):
+    """Two sources fight on VDDH inside the cell, and ngspice would carry on and print nothing."""
+    dut = tmp_path / "dut.sp"
+    dut.write_text(".subckt nu_lc_tcm IN OUT VDDH VDDL VSS\nV1 VDDH VSS 1\nV2 VDDH VSS 2\n"
+                   "ROUT OUT VSS 1meg\n.ends\n")
+    with pytest.raises(SpiceError, match="exited with 1"):
+        run(tmp_path / "run", bench, corners[TT], kit, dut)
+    assert "error:" in (tmp_path / "run" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("bench", [ENERGY, STATIC], ids=["energy", "static"])
+def test_a_missing_cell_stops_the_run(tmp_path, kit, corners, bench):
+    with pytest.raises(SpiceError, match="exited with 1"):
+        run(tmp_path / "run", bench, corners[TT], kit, tmp_path / "none.spice")
+
+
+def test_a_figure_the_static_bench_no_longer_prints_is_an_error(tmp_path, kit, corners):
+    bench, n = re.subn(r'(?m)^echo "static_power_in_high_nw = .*\n', "", STATIC.read_text())
+    assert n == 1
+    log = run(tmp_path / "run", bench, corners[TT], kit, RESISTORS)
+    with pytest.raises(SpiceError, match="static_power_in_high_nw was not printed"):
+        spice.figures(log, STATIC_FIGURES)
+
+
+# the extracted TCM
+
+def extracted():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: make nu_lc_tcm-extracted builds it")
+    return NETLIST
+
+
+def test_a_capacitor_on_out_adds_its_cv2_on_the_extracted_tcm(tmp_path, kit, corners):
+    """100 fF more on OUT must cost 100 fF * VDDH^2 = 144 fJ per cycle, all from VDDH. The
+    output inverter's input edge is unchanged, so only its short-circuit current and the
+    coupling from OUT back into the core can add or take away. On the extracted netlist of
+    sha256 04f866d88383 they took 0.8 % (143 fJ). We allow 3 %, far from a factor of 2."""
+    corner = corners[TT]
+    added = 100e-15
+    bench = ENERGY.read_text()
+    loaded, n = re.subn(r"(?m)^CL out 0 5f$", f"CL out 0 {LOAD_F + added:g}", bench)
+    assert n == 1
+    base = spice.figures(run(tmp_path / "base", bench, corner, kit, extracted()),
+                         ENERGY_FIGURES)
+    more = spice.figures(run(tmp_path / "loaded", loaded, corner, kit, extracted()),
+                         ENERGY_FIGURES)
+    hand_fj = 1e15 * added * corner["vdd"]**2
+    hand_fc = 1e15 * added * corner["vdd"]
+    assert more["energy_per_cycle_fj"] - base["energy_per_cycle_fj"] == pytest.approx(hand_fj,
+                                                                                       rel=0.03)
+    assert more["q_vddh_fc"] - base["q_vddh_fc"] == pytest.approx(hand_fc, rel=0.03)
+    assert abs(more["q_vddl_fc"] - base["q_vddl_fc"]) < 0.01 * hand_fc
+
+
+def test_static_power_agrees_with_a_transient_on_the_extracted_tcm(tmp_path, kit, corners):
+    """The operating point against the power 100 us after an edge, in both states. The two
+    states differ a hundredfold at tt, 25 C, 250 mV, so a swapped state fails too."""
+    corner = corners[TT]
+    op = spice.figures(run(tmp_path / "op", STATIC, corner, kit, extracted()), STATIC_FIGURES)
+    tran = spice.figures(run(tmp_path / "tran", STATIC_TRAN, corner, kit, extracted()),
+                         STATIC_FIGURES)
+    for name in STATIC_FIGURES:
+        assert op[name] == pytest.approx(tran[name], rel=0.01), name
+
+
+def test_the_step_agrees_with_a_ten_times_shorter_one_on_the_extracted_tcm(tmp_path, kit,
+                                                                            corners):
+    """At tt, 25 C, 250 mV every figure with the deck's step lies within 0.5 % of its value
+    with a tenth of that step."""
+    bench = ENERGY.read_text()
+    short, n = re.subn(r"(?m)^(\.param .*\btmax=)(\S+)", r"\g<1>{\2/10}", bench)
+    assert n == 1
+    deck = spice.figures(run(tmp_path / "deck", bench, corners[TT], kit, extracted()),
+                         ENERGY_FIGURES + ["tran_max_step_s"])
+    fine = spice.figures(run(tmp_path / "fine", short, corners[TT], kit, extracted()),
+                         ENERGY_FIGURES + ["tran_max_step_s"])
+    assert fine["tran_max_step_s"] == pytest.approx(deck["tran_max_step_s"] / 10)
+    for name in ENERGY_FIGURES:
+        assert deck[name] == pytest.approx(fine[name], rel=0.005), name
