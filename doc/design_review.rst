@@ -25,9 +25,8 @@ the repository.
      - high
      - Generators write ``build/lef``, ``build/lib`` and ``build/verilog``, and ``[[rebuilt]]``
        compares the committed copies with them. ``make views`` refreshes the copies.
-     - Check ``rebuilt`` of every ``signoff run`` (``lef/``), and
-       ``tests/test_views.py::test_rebuilt_compares_committed_with_built``. ``lib/`` and
-       ``verilog/`` are not built yet (issue 3, parts 1 and 2).
+     - Check ``rebuilt`` of every ``signoff run`` (``lef/``, ``lib/``, ``verilog/``), and
+       ``tests/test_views.py::test_rebuilt_compares_committed_with_built``.
    * - O2
      - The ring segment as a library cell had no Verilog or Liberty, so ``signoff run`` stopped.
      - high
@@ -39,9 +38,9 @@ the repository.
      - high
      - Each run folder gets its own ``.spiceinit`` with the kit's ``osdi`` lines and one
        thread (``nushift/spice.py``, ``run``), so nothing relies on HOME or PDK.
-     - ``tests/test_edges_bench.py`` and ``tests/test_spice.py`` simulate with the kit's models
-       through it in every CI run, whose HOME is empty. The characteriser (issue 3, part 1)
-       is not built yet.
+     - ``tests/test_edges_bench.py``, ``tests/test_spice.py`` and ``tests/test_liberty.py``
+       simulate with the kit's models through it, and ``nushift/characterise.py`` runs every
+       characterisation through it, in every CI run, whose HOME is empty.
    * - O4
      - The rules document writes Act.a where the kit's rule table has ``Act_a``, so no cell was
        drawn.
@@ -54,13 +53,16 @@ the repository.
      - At ss, -40 C, 250 mV a cell that never converted passed the 1 MHz energy row.
      - high
      - A swing row beside the energy bench needs 10 % and 90 % of VDDH in each half period.
-     - Not built yet (issue 3, part 4).
+     - ``benches/tcm_energy.sp`` with rows ``swing_1mhz_high`` and ``swing_1mhz_low`` at every
+       corner in ``signoff run``. At ss, -40 C, 250 mV the energy row passes on 0.06 fJ and
+       ``swing_1mhz_high`` fails at 0.003 %, a listed miss. ``tests/test_tcm_energy.py`` holds
+       stand-ins that reach 89 % and 91 % in either half period, and ones that stick.
    * - L2
      - A fault build that re-characterised crashed, and signoff counted the crash as no catch.
      - high
      - Every ``[[fault]]`` builds with a target that stops after ``signoff extract``.
-     - The Makefile's ``nu_lc_tcm-extracted`` target. The fault ``tcm_in_inb_swapped`` is not
-       built yet (issue 3, part 6).
+     - The fault ``tcm_in_inb_swapped`` builds with ``make nu_lc_tcm-extracted`` and is
+       caught by ``logic`` (check ``faults`` of every ``signoff run``).
    * - L3
      - A cascode gate cut in the schematic floats in both views, so LVS matched and the fault
        slipped through.
@@ -79,20 +81,21 @@ the repository.
      - A supply named in the Verilog function reads as logic 0 at every corner.
      - medium
      - ``bias = {VDDL = "vddl", VDDH = "vdd"}``, and the Verilog function names signals only.
-     - ``tests/test_views.py::test_bias_names_the_two_supplies``. The Verilog is not built yet
-       (issue 3, part 2).
+     - ``tests/test_views.py::test_bias_names_the_two_supplies``, and check ``logic`` of every
+       ``signoff run`` on ``build/verilog/nu_lc_tcm.v``, whose function is ``buf (OUT, IN)``.
    * - B1
      - The stage budgets summed to about 90 minutes against CI's 60.
      - high
      - A budget for the whole library, the step set per corner (see N2), and each stage's time
        printed by ``.ci/run``.
-     - Every ``.ci/run`` prints its stage times and each bench run's ngspice time. The
-       characterisation budget comes with issue 3.
+     - Every ``.ci/run`` prints its stage times, characterisation among them, and each bench
+       run's ngspice time. The characteriser prints its own wall time; the README records it.
    * - B2
      - Each fault copy re-ran characterisation, about 6 minutes a fault.
      - medium
      - As L2: fault builds stop at extraction.
-     - Not built yet (issue 3, part 6).
+     - ``tcm_in_inb_swapped`` builds the layout and extraction only; its whole fault run took
+       22 s (``signoff run signoff/nushift.toml --only faults``).
    * - B3
      - The ring as a library cell doubled the model work.
      - medium
@@ -136,8 +139,8 @@ the repository.
      - high
      - Each converter's Liberty gives min_pulse_width_high and _low on IN at every corner, and
        the datasheet lists them.
-     - Not built yet: with the Liberty view after issue 3
-       (``brief:liberty:min_pulse_width``).
+     - ``lib/nushift_CORNER.lib`` at every corner (``doc/characterisation.md``). signoff notes
+       that it does not simulate min_pulse_width; N5 covers it.
    * - N1
      - The PCCM4 gate-cut fault built through ``signoff extract``, which refuses a layout that
        does not match, so a correct library failed ``faults``.
@@ -179,4 +182,7 @@ the repository.
      - medium
      - One corner gets a second simulation at 1.1 and 0.9 times each value in both
        polarities, and swapped or halved values must fail.
-     - Not built yet: with min_pulse_width (C3).
+     - ``tests/test_liberty.py``: ``test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9``,
+       ``test_swapped_min_pulse_widths_are_caught`` and
+       ``test_a_halved_min_pulse_width_is_caught``, at tt, 25 C, 250 mV with
+       ``benches/min_pulse.sp`` (``python -m nushift.confirm``).

@@ -103,9 +103,13 @@ def reference_edge_s(corner: dict, kit, folder: Path) -> float:
         ".endc",
         ".end", ""])
     found, _ = _run(Job(folder, deck, ["iref_n_a", "iref_p_a"]), kit)
-    iref = min(found.values())
+    return expected_edge_s(found["iref_n_a"], found["iref_p_a"])
+
+
+def expected_edge_s(iref_n: float, iref_p: float) -> float:
+    iref = min(iref_n, iref_p)
     if not iref > 0:
-        raise CharError(f"{folder}: no current in the reference devices")
+        raise CharError("no current in a reference device, so no time scale (is VDDL 0?)")
     return max(EDGE_CHARGE_C / iref, EDGE_MIN_S)
 
 

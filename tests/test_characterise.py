@@ -130,3 +130,21 @@ def test_failed_measure_in_a_control_block_is_an_error():
     assert spice.figures(log, ["d_0_0"]) == {"d_0_0": 1.2e-07}
     with pytest.raises(spice.SpiceError, match="s_0_0 failed"):
         spice.figures(log, ["s_0_0"])
+
+
+# the time scale
+
+def test_expected_edge_follows_the_weaker_device_in_either_order():
+    assert char.expected_edge_s(10e-9, 5e-9) == pytest.approx(2e-15 / 5e-9)
+    assert char.expected_edge_s(5e-9, 10e-9) == pytest.approx(2e-15 / 5e-9)
+
+
+def test_expected_edge_is_never_under_20_ns():
+    just_over = 2e-15 / 20e-9 * 1.01
+    assert char.expected_edge_s(just_over, 1.0) == pytest.approx(20e-9)
+    assert char.expected_edge_s(just_over / 1.02, 1.0) > 20e-9
+
+
+def test_no_reference_current_is_an_error():
+    with pytest.raises(CharError, match="reference"):
+        char.expected_edge_s(0.0, 1e-9)

@@ -184,3 +184,13 @@ def test_a_halved_min_pulse_width_is_caught(cell_text, tmp_path, which):
     misses = confirm.confirm_min_pulse(path, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
                                        ROOT)
     assert len(misses) == 1 and misses[0].startswith(which)
+
+
+def test_pin_capacitance_is_the_larger_edge_in_either_order(characterised):
+    for rise, fall in ((0.020, 0.019), (0.019, 0.020)):
+        cell = liberty.converter(characterised, CORNER)
+        cell.input_cap_rise_pf, cell.input_cap_fall_pf = rise, fall
+        corner = liberty.Corner(CORNER, "tt", 25, 1.2, 0.25, cells=[cell])
+        text = liberty.write(corner, ["t"])
+        assert "      capacitance : 0.02;" in text
+        assert f"rise_capacitance : {rise:g};" in text and f"fall_capacitance : {fall:g};" in text
