@@ -4,7 +4,8 @@
 #   make                 build every view and sign off
 #   make test            the project's tests, then the whole sign-off
 #   make CELL-extracted  stop after `signoff extract` (fault builds use this)
-#   make views           refresh the committed copies in lef/, lib/ and verilog/ (never run by CI)
+#   make views           refresh the committed copies in lef/, lib/, verilog/ and doc/datasheets/ (never run by CI)
+#   make datasheets      every cell's datasheet with its plots and layout picture, in build/datasheets/
 #   make bench-times     ngspice time of each bench run of the last sign-off
 
 PYTHON ?= .venv/bin/python
@@ -29,9 +30,12 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHAR := $(CELLS:%=build/char/%.json)
 LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+# The benches a datasheet runs at every corner
+DATASHEET_BENCHES := benches/tcm_energy.sp benches/tcm_static.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean check-env \
-        $(CELLS:%=%-extracted)
+        $(CELLS:%=%-extracted) datasheets $(CELLS:%=%-datasheet)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
 .SECONDEXPANSION:
@@ -70,7 +74,19 @@ $(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py
 
 layouts: $(GDS) $(LEF) $(EXTRACTED)
 
-views-built: layouts $(LIBS) $(VERILOG)
+build/datasheets/%.md: build/char/%.json build/extracted/%.spice build/lef/%.lef \
+                       cells/$$*/$$*.spice cells/$$*/$$*.toml $(DATASHEET_BENCHES) \
+                       signoff/nushift.limits.toml nushift/datasheet.py nushift/spice.py \
+                       nushift/liberty.py nushift/template.py nushift/circuit.py | $(VENV)
+	$(PYTHON) -m nushift.datasheet $* -j $(JOBS)
+
+# The plots sweep VDDL with runs of their own, so they are made on request only.
+$(CELLS:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds benches/edges.sp
+	$(PYTHON) -m nushift.datasheet $* --plots -j $(JOBS)
+
+datasheets: $(CELLS:%=%-datasheet)
+
+views-built: layouts $(LIBS) $(VERILOG) $(DATASHEETS)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: views-built
@@ -83,11 +99,12 @@ test: views-built | $(VENV)
 bench-times: | $(VENV)
 	$(PYTHON) -m nushift.benchtime build/signoff/nushift/spec
 
-views: $(LEF) $(LIBS) $(VERILOG)
-	mkdir -p lef lib verilog
+views: $(LEF) $(LIBS) $(VERILOG) $(DATASHEETS)
+	mkdir -p lef lib verilog doc/datasheets
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 clean:
 	rm -rf build

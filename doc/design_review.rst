@@ -112,7 +112,9 @@ the repository.
      - low
      - Datasheets commit tables only, stamped with the command and input digest; plots go to
        ``build/``.
-     - Not built yet (issue 3, parts 7 and 8).
+     - ``tests/test_datasheet.py::test_rebuild_gives_identical_bytes`` and
+       ``test_plots_are_byte_stable``, and check ``rebuilt`` of every ``signoff run``, which
+       compares ``doc/datasheets/nu_lc_tcm.md`` with the one just built.
    * - C1
      - A half-latch converter sized to just flip at ss can stick on a die with slow NMOS, fast
        PMOS, -40 C and a high VDDH, and no corner had that skew.

@@ -1,0 +1,739 @@
+"""Datasheet of a level converter, from its views, its characterisation and its own bench runs.
+
+    python -m nushift.datasheet CELL [--plots] [-j JOBS] [--out DIR]
+
+writes DIR/CELL.md (default build/datasheets), and with --plots the PNG plots beside it.
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import sys
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+from nushift import circuit
+from nushift import kit as kitmod
+from nushift import spice
+from nushift import template as templatemod
+from nushift.liberty import SPECIFY_CORNER, SPECIFY_POINT
+from nushift.spice import SpiceError
+
+COMMAND = "python -m nushift.datasheet"
+LIMITS = Path("signoff/nushift.limits.toml")
+OUT_FOLDER = Path("build/datasheets")
+EDGE_BENCH = Path("benches/edges.sp")
+
+# The energy bench's swing rows: OUT must pass 90 % of VDDH and 10 % of VDDH in each half
+# period, or the cell does not follow 1 MHz and its energy figure means nothing.
+SWING_MIN_PCT = 90.0
+
+ENERGY_FIGURES = ["energy_per_cycle_fj", "swing_high_pct", "swing_low_pct"]
+STATIC_FIGURES = ["static_power_in_low_nw", "static_power_in_high_nw"]
+EDGE_FIGURES = ["tpd_rise_s", "tpd_fall_s"]
+
+# VDDL sweep of the plots
+PLOT_CORNERS = ("tt_025C_1v20_vddl0v25", "ss_m40C_1v08_vddl0v25")
+SWEEP_VDDL = tuple(round(0.25 + 0.05 * i, 2) for i in range(6))
+
+CORNER_KEYS = ("process", "temp", "vdd", "vddl", "edge_s", "slews_s", "loads_f",
+               "delay_rise_s", "delay_fall_s", "slew_rise_s", "slew_fall_s",
+               "input_cap_rise_f", "input_cap_fall_f", "leakage_low_w", "leakage_high_w",
+               "min_pulse_high_s", "min_pulse_low_s", "pulse_slew_s", "pulse_load_f")
+TABLE_KEYS = ("delay_rise_s", "delay_fall_s", "slew_rise_s", "slew_fall_s")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class StudyRow:
+    """One row of Table I of "Level Converters for Ultra Low Power IoT Applications"."""
+    circuit: str
+    conditions: str
+    transistors: int
+    total_width_um: float
+    input_cap_ff: float
+    static_power_uw: float
+    energy_fj: float
+    delay_ns: float
+
+
+@dataclass(frozen=True)
+class Sheet:
+    description: str
+    energy_bench: Path
+    static_bench: Path
+    # device -> (stage, role); every device of the schematic needs one
+    roles: dict
+    study: StudyRow
+    # the corner whose figures stand beside the study's row
+    study_corner: str
+
+
+SHEETS = {
+    "nu_lc_tcm": Sheet(
+        description="Current-mirror level converter (TCM) from the VDDL domain to VDDH, "
+                    "non-inverting, with an x1 VDDH output stage.",
+        energy_bench=Path("benches/tcm_energy.sp"),
+        static_bench=Path("benches/tcm_static.sp"),
+        roles={
+            "XMPI": ("core", "input inverter pull-up, on VDDL"),
+            "XMNI": ("core", "input inverter pull-down, IN to inb"),
+            "XMN1": ("core", "pull-down of x, gate IN"),
+            "XMN2": ("core", "pull-down of y, gate inb"),
+            "XMP1": ("core", "mirror diode on x"),
+            "XMP2": ("core", "mirror output, x to y"),
+            "XMN3": ("output stage", "VDDH inverter y to yb, pull-down"),
+            "XMP3": ("output stage", "VDDH inverter y to yb, pull-up"),
+            "XMN4": ("output stage", "x1 output inverter yb to OUT, pull-down"),
+            "XMP4": ("output stage", "x1 output inverter yb to OUT, pull-up"),
+        },
+        study=StudyRow("TCM", "VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm", 6, 1.2, 0.27, 0.21,
+                       111, 15.1),
+        study_corner="tt_025C_1v20_vddl0v25",
+    ),
+}
+
+
+# numbers
+
+PREFIXES = {-18: "a", -15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M"}
+
+
+def _finite(value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"not a finite number: {value!r}")
+    return float(value)
+
+
+def sig3(value: float) -> str:
+    """Three significant figures, never in exponent form."""
+    rounded = Decimal(f"{_finite(value):.3g}")
+    if rounded == 0:
+        return "0"
+    places = max(0, 2 - rounded.adjusted())
+    return f"{rounded:.{places}f}"
+
+
+def si(value: float, unit: str) -> str:
+    """Three significant figures with an SI prefix, such as 129 ns or 31.4 us."""
+    rounded = Decimal(f"{_finite(value):.3g}")
+    if rounded == 0:
+        return f"0 {unit}"
+    power = 3 * math.floor(rounded.adjusted() / 3)
+    if power not in PREFIXES:
+        raise DatasheetError(f"{value!r} {unit} is out of the prefix range")
+    scaled = rounded.scaleb(-power)
+    places = max(0, 2 - scaled.adjusted())
+    return f"{scaled:.{places}f} {PREFIXES[power]}{unit}"
+
+
+def um(value_nm: int) -> str:
+    """Microns to the nm grid, with at least two decimals (6.62, 8.555, 80.00)."""
+    text = f"{value_nm / 1000:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def mismatch_pct(a: float, b: float) -> float:
+    """|a - b| over their mean, in percent, as the edge bench computes it."""
+    mean = (a + b) / 2
+    if not mean > 0:
+        raise DatasheetError(f"no mismatch of {a!r} and {b!r}")
+    return 100 * abs(a - b) / mean
+
+
+def converts(energy_figures: dict[str, float]) -> bool:
+    return min(energy_figures["swing_high_pct"], energy_figures["swing_low_pct"]) >= SWING_MIN_PCT
+
+
+def digest(path: Path) -> str:
+    try:
+        return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+    except OSError as err:
+        raise DatasheetError(f"{path}: {err.strerror}") from None
+
+
+# inputs
+
+def read_char(path: Path, cell: str, corners: dict[str, dict], netlist_sha256: str) -> dict:
+    """The characterisation, checked against the limits file's corners and the netlist."""
+    try:
+        char = json.loads(path.read_text())
+    except OSError as err:
+        raise DatasheetError(f"{path}: {err.strerror}; run python -m nushift.characterise "
+                             f"{cell}") from None
+    except ValueError as err:
+        raise DatasheetError(f"{path}: not JSON: {err}") from None
+    if not isinstance(char, dict):
+        raise DatasheetError(f"{path}: not a characterisation")
+    for key in ("cell", "netlist_sha256", "max_load_f", "corners"):
+        if key not in char:
+            raise DatasheetError(f"{path}: lacks {key}")
+    if char["cell"] != cell:
+        raise DatasheetError(f"{path}: characterises {char['cell']!r}, not {cell!r}")
+    if char["netlist_sha256"] != netlist_sha256:
+        raise DatasheetError(f"{path}: made from another extracted netlist than the one in "
+                             "build/extracted; characterise again")
+    _finite(char["max_load_f"])
+    if not isinstance(char["corners"], dict) or set(char["corners"]) != set(corners):
+        raise DatasheetError(f"{path}: corners {sorted(char['corners'])} are not those of "
+                             f"the limits file {sorted(corners)}")
+    for name, corner in corners.items():
+        data = char["corners"][name]
+        if not isinstance(data, dict):
+            raise DatasheetError(f"{path}: corner {name} is not a table of figures")
+        for key in CORNER_KEYS:
+            if key not in data:
+                raise DatasheetError(f"{path}: corner {name} lacks {key}")
+        for key in ("process", "temp", "vdd", "vddl"):
+            if data[key] != corner[key]:
+                raise DatasheetError(f"{path}: corner {name} has {key} {data[key]!r}, the "
+                                     f"limits file {corner[key]!r}")
+        rows, columns = len(data["slews_s"]), len(data["loads_f"])
+        for key in TABLE_KEYS:
+            table = data[key]
+            if (not isinstance(table, list) or len(table) != rows
+                    or any(not isinstance(r, list) or len(r) != columns for r in table)):
+                raise DatasheetError(f"{path}: corner {name} {key} is not {rows} by {columns}")
+            for row in table:
+                for value in row:
+                    _checked(path, name, key, value)
+        i, j = SPECIFY_POINT
+        if i >= rows or j >= columns:
+            raise DatasheetError(f"{path}: corner {name} has no table entry {SPECIFY_POINT}")
+        for key in CORNER_KEYS[4:]:
+            if key not in TABLE_KEYS:
+                values = data[key] if isinstance(data[key], list) else [data[key]]
+                for value in values:
+                    _checked(path, name, key, value)
+    return char
+
+
+def _checked(path: Path, corner: str, key: str, value) -> float:
+    try:
+        return _finite(value)
+    except DatasheetError:
+        raise DatasheetError(f"{path}: corner {corner} {key} holds {value!r}") from None
+
+
+@dataclass(frozen=True)
+class LefPin:
+    direction: str
+    use: str
+    layer: str
+    rect_nm: tuple[int, int, int, int]
+
+
+@dataclass(frozen=True)
+class Lef:
+    width_nm: int
+    height_nm: int
+    symmetry: str
+    pins: dict
+
+
+def _nm(text: str) -> int:
+    return round(float(text) * 1000)
+
+
+def read_lef(path: Path, cell: str) -> Lef:
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise DatasheetError(f"{path}: {err.strerror}") from None
+    macro = re.search(rf"(?ms)^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text)
+    if macro is None:
+        raise DatasheetError(f"{path}: no MACRO {cell}")
+    body = macro.group(1)
+    size = re.findall(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body)
+    symmetry = re.findall(r"(?m)^\s*SYMMETRY\s+([^;]*);", body)
+    if len(size) != 1 or len(symmetry) != 1:
+        raise DatasheetError(f"{path}: MACRO {cell} needs one SIZE and one SYMMETRY")
+    pins = {}
+    for m in re.finditer(r"(?ms)^\s*PIN (\w+)\s*$(.*?)^\s*END \1\s*$", body):
+        name, pin = m.groups()
+        found = [re.findall(rf"(?m)^\s*{key}\s+(\w+)\s*;", pin) for key in ("DIRECTION", "USE",
+                                                                           "LAYER")]
+        rects = re.findall(r"(?m)^\s*RECT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*;", pin)
+        if any(len(f) != 1 for f in found) or len(rects) != 1:
+            raise DatasheetError(f"{path}: pin {name} needs one DIRECTION, USE, LAYER and RECT")
+        pins[name] = LefPin(found[0][0], found[1][0], found[2][0],
+                            tuple(_nm(v) for v in rects[0]))
+    return Lef(_nm(size[0][0]), _nm(size[0][1]), " ".join(symmetry[0].split()), pins)
+
+
+def check_frame(lef: Lef, frame: templatemod.Template, cell: circuit.Cell, lef_path: Path) -> None:
+    """The LEF must show the template's outline and straps and the intent file's pins."""
+    if (lef.width_nm, lef.height_nm) != (frame.width_nm, frame.height_nm):
+        raise DatasheetError(f"{lef_path}: SIZE {um(lef.width_nm)} BY {um(lef.height_nm)}, the "
+                             f"template {um(frame.width_nm)} by {um(frame.height_nm)}")
+    if set(lef.pins) != set(cell.ports):
+        raise DatasheetError(f"{lef_path}: pins {sorted(lef.pins)}, ports {sorted(cell.ports)}")
+    for net, (low, high) in frame.straps.items():
+        rect = lef.pins[net].rect_nm
+        if rect != (0, low, frame.width_nm, high):
+            raise DatasheetError(f"{lef_path}: {net} at {rect}, the template's strap "
+                                 f"(0, {low}, {frame.width_nm}, {high})")
+    for pin in cell.pins:
+        x0, y0, x1, y1 = lef.pins[pin.net].rect_nm
+        edge_y = 0 if pin.edge == "bottom" else frame.height_nm
+        if x0 + x1 != 2 * pin.x_nm or edge_y not in (y0, y1):
+            raise DatasheetError(f"{lef_path}: pin {pin.net} at {lef.pins[pin.net].rect_nm}, "
+                                 f"the intent's x {um(pin.x_nm)} um on the {pin.edge} edge")
+
+
+def sizing_rows(cell: circuit.Cell, roles: dict) -> list[tuple]:
+    names = [d.name for d in cell.devices]
+    if set(names) != set(roles):
+        raise DatasheetError(f"{cell.name}: devices {sorted(names)}, roles for {sorted(roles)}")
+    return [(d, *roles[d.name]) for d in cell.devices]
+
+
+# bench runs
+
+@dataclass
+class Run:
+    folder: Path
+    deck: str
+    names: list[str]
+
+
+def run_all(runs: dict, kit, jobs: int) -> dict:
+    """Every run in its own folder, at most jobs at once; key -> figures."""
+    def one(run: Run) -> dict[str, float]:
+        return spice.figures(spice.run(run.folder, run.deck, kit), run.names)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(one, run) for key, run in runs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def _fresh(folder: Path) -> Path:
+    if folder.exists():
+        shutil.rmtree(folder)
+    return folder
+
+
+def bench_runs(sheet: Sheet, corners: dict[str, dict], netlist: Path, folder: Path,
+               kit, root: Path) -> dict:
+    energy = _read(root / sheet.energy_bench)
+    static = _read(root / sheet.static_bench)
+    runs = {}
+    for name, corner in corners.items():
+        runs[name, "energy"] = Run(folder / name / "energy",
+                                   spice.deck(energy, corner, kit, [netlist]), ENERGY_FIGURES)
+        runs[name, "static"] = Run(folder / name / "static",
+                                   spice.deck(static, corner, kit, [netlist]), STATIC_FIGURES)
+    return runs
+
+
+def sweep_runs(sheet: Sheet, corners: dict[str, dict], netlist: Path, folder: Path, kit,
+               root: Path, points=None) -> dict:
+    """The edge bench and the energy bench at each VDDL of the sweep, for each plot corner."""
+    edges = _read(root / EDGE_BENCH)
+    energy = _read(root / sheet.energy_bench)
+    runs = {}
+    for base in PLOT_CORNERS:
+        for vddl in points or SWEEP_VDDL:
+            corner = dict(corners[base], vddl=vddl)
+            where = folder / f"{base.rsplit('_vddl', 1)[0]}_vddl{vddl:.2f}".replace(".", "v")
+            runs[base, vddl, "edges"] = Run(where / "edges",
+                                            spice.deck(edges, corner, kit, [netlist]),
+                                            EDGE_FIGURES)
+            runs[base, vddl, "energy"] = Run(where / "energy",
+                                             spice.deck(energy, corner, kit, [netlist]),
+                                             ENERGY_FIGURES)
+    return runs
+
+
+def _read(path: Path) -> str:
+    try:
+        return path.read_text()
+    except OSError as err:
+        raise DatasheetError(f"{path}: {err.strerror}") from None
+
+
+# the document
+
+def md_table(header: list[str], rows: list[list[str]]) -> list[str]:
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def greatest_input_cap(char: dict) -> tuple[float, str]:
+    """The largest input capacitance over every corner and both edges, and where it is."""
+    best = None
+    for name, data in char["corners"].items():
+        for edge in ("rise", "fall"):
+            value = data[f"input_cap_{edge}_f"]
+            if best is None or value > best[0]:
+                best = (value, name)
+    return best
+
+
+def supply_range(corners: dict[str, dict], key: str) -> str:
+    values = [c[key] for c in corners.values()]
+    low, high = min(values), max(values)
+    return f"{low:.2f} V" if low == high else f"{low:.2f} to {high:.2f} V"
+
+
+def table_point(data: dict) -> dict[str, float]:
+    i, j = SPECIFY_POINT
+    out = {key: data[key][i][j] for key in TABLE_KEYS}
+    out["slew_in_s"] = data["slews_s"][i]
+    out["load_f"] = data["loads_f"][j]
+    return out
+
+
+def render(cell: str, sheet: Sheet, char: dict, lef: Lef, frame: templatemod.Template,
+           circ: circuit.Cell, benches: dict, corners: dict[str, dict],
+           digests: dict[str, str]) -> str:
+    def source(*keys: str) -> str:
+        return ", ".join(f"`{key}` ({digests[key]})" for key in keys)
+
+    char_path = f"build/char/{cell}.json"
+    lef_path = f"build/lef/{cell}.lef"
+    netlist_path = f"build/extracted/{cell}.spice"
+    schematic_path = f"cells/{cell}/{cell}.spice"
+    intent_path = f"cells/{cell}/{cell}.toml"
+    energy_path, static_path = str(sheet.energy_bench), str(sheet.static_bench)
+
+    out = [f"# {cell}", "",
+           f"Generated by `{COMMAND} {cell}` (nushift/datasheet.py). Do not edit: `make views` "
+           "copies it from build/datasheets/. Each table names its inputs with the first 16 "
+           "hex digits of their sha256.", "",
+           sheet.description, ""]
+
+    # function and pins
+    out += ["## Function", "",
+            "OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell "
+            "needs both supplies and has no enable.", ""]
+
+    cap, cap_corner = greatest_input_cap(char)
+    caps = {"IN": f"{si(cap, 'F')} (greatest, at {cap_corner})",
+            "OUT": f"{si(char['max_load_f'], 'F')} (max load)"}
+    domains = {"IN": "VDDL", "OUT": "VDDH"}
+    out += ["## Pins", ""]
+    rows = []
+    for name in circ.ports:
+        pin = lef.pins[name]
+        x0, y0, x1, y1 = pin.rect_nm
+        place = (f"x {um(x0)} to {um(x1)} um, y {um(y0)} to {um(y1)} um")
+        rows.append([name, pin.direction.lower(), pin.use.lower(),
+                     domains.get(name, "-"), f"{pin.layer}, {place}", caps.get(name, "-")])
+    out += md_table(["pin", "direction", "use", "domain", "shape", "capacitance"], rows)
+    out += ["", f"From {source(lef_path, char_path)}.", ""]
+
+    # supplies
+    out += ["## Supplies", "",
+            "Each supply is a Metal5 strap across the full width, so abutted cells continue "
+            "the buses. The ranges are those the cell is characterised over.", ""]
+    ranges = {"VDDH": supply_range(corners, "vdd"), "VDDL": supply_range(corners, "vddl"),
+              "VSS": "0 V"}
+    rows = []
+    for name in ("VDDH", "VDDL", "VSS"):
+        _, y0, _, y1 = lef.pins[name].rect_nm
+        rows.append([name, f"{um(y0)} to {um(y1)} um", ranges[name]])
+    out += md_table(["supply", "strap, y", "range"], rows)
+    out += ["", f"From {source(lef_path)} and the corners of `{LIMITS}`.", ""]
+
+    # frame
+    out += ["## Area and frame", "",
+            "The outline and straps are the library's cell template, and the pins sit where "
+            "the cell's intent file puts them.", ""]
+    rows = [["size", f"{um(lef.width_nm)} x {um(lef.height_nm)} um"],
+            ["area", f"{lef.width_nm * lef.height_nm / 1e6:.2f} um²"],
+            ["width", "the pad pitch of the kit's sg13g2_io pads"],
+            ["symmetry", lef.symmetry],
+            ["guard rings", f"{um(frame.ring_nm)} um wide, outer edge {um(frame.edge_nm)} um "
+                            "from every cell edge"]]
+    for pin in circ.pins:
+        rows.append([f"{pin.net} pin", f"Metal2 at x {um(pin.x_nm)} um, {pin.edge} edge"])
+    out += md_table(["item", "value"], rows)
+    out += ["", f"From {source(lef_path, intent_path)} and the cell template.", ""]
+
+    # timing
+    i, j = SPECIFY_POINT
+    out += ["## Timing", "",
+            f"Delays and slews are the Liberty's table entry {SPECIFY_POINT} at every corner "
+            "(input slew index "
+            f"{i}, load index {j}), the entry whose {SPECIFY_CORNER} values the Verilog's "
+            "specify block carries. Delays run from 50 % of VDDL at IN to 50 % of VDDH at OUT, "
+            "slews from 10 % to 90 % of VDDH, and a mismatch is the difference of rise and "
+            "fall over their mean.", ""]
+    rows = []
+    for name in corners:
+        p = table_point(char["corners"][name])
+        rows.append([name, si(p["slew_in_s"], "s"), si(p["load_f"], "F"),
+                     si(p["delay_rise_s"], "s"), si(p["delay_fall_s"], "s"),
+                     sig3(mismatch_pct(p["delay_rise_s"], p["delay_fall_s"])) + " %",
+                     si(p["slew_rise_s"], "s"), si(p["slew_fall_s"], "s"),
+                     sig3(mismatch_pct(p["slew_rise_s"], p["slew_fall_s"])) + " %"])
+    out += md_table(["corner", "input slew", "load", "rise delay", "fall delay",
+                     "delay mismatch", "rise slew", "fall slew", "slew mismatch"], rows)
+    out += ["", f"From {source(char_path)}.", ""]
+
+    out += ["## Input capacitance and pulse width", "",
+            "Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest "
+            "load. The minimum pulse widths, between IN's 50 % points, are the shortest after "
+            "which OUT still makes a full swing into the pulse load.", ""]
+    rows = []
+    for name in corners:
+        data = char["corners"][name]
+        rows.append([name, si(data["input_cap_rise_f"], "F"), si(data["input_cap_fall_f"], "F"),
+                     si(data["min_pulse_high_s"], "s"), si(data["min_pulse_low_s"], "s"),
+                     f"{si(data['pulse_slew_s'], 's')}, {si(data['pulse_load_f'], 'F')}"])
+    out += md_table(["corner", "IN cap, rise", "IN cap, fall", "min pulse, high",
+                     "min pulse, low", "pulse slew and load"], rows)
+    out += ["", f"From {source(char_path)}.", ""]
+
+    # power
+    out += ["## Energy and static power", "",
+            "Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz "
+            "input, as in the study. The swing figures give how far OUT passes "
+            "its rails in each half period, in percent of VDDH. Where either is below "
+            f"{SWING_MIN_PCT:g} % the cell does not follow 1 MHz, and no energy is given. "
+            "Static power is drawn from both supplies with IN held low and held high.", ""]
+    rows = []
+    for name in corners:
+        energy, static = benches[name, "energy"], benches[name, "static"]
+        joules = (si(energy["energy_per_cycle_fj"] * 1e-15, "J") if converts(energy)
+                  else "does not follow 1 MHz")
+        rows.append([name, joules, sig3(energy["swing_high_pct"]) + " %",
+                     sig3(energy["swing_low_pct"]) + " %",
+                     si(static["static_power_in_low_nw"] * 1e-9, "W"),
+                     si(static["static_power_in_high_nw"] * 1e-9, "W")])
+    out += md_table(["corner", "energy per cycle", "swing high", "swing low",
+                     "static, IN low", "static, IN high"], rows)
+    out += ["", f"ngspice runs of {source(energy_path, static_path)} on "
+            f"{source(netlist_path)}, one run folder each under build/datasheets/runs/.", ""]
+
+    # sizing
+    devices = sizing_rows(circ, sheet.roles)
+    out += ["## Sizing", "",
+            "Every device is sg13_lv_nmos or sg13_lv_pmos. A device wider than one finger is "
+            "drawn as parallel fingers of equal width.", ""]
+    rows = [[d.name, stage, role, d.kind, um(d.w_nm), um(d.l_nm), str(d.fingers),
+             um(d.finger_w_nm)] for d, stage, role in devices]
+    out += md_table(["device", "stage", "role", "type", "W (um)", "L (um)", "fingers",
+                     "finger W (um)"], rows)
+    out += ["", f"From {source(schematic_path, intent_path)}.", ""]
+
+    # the study's row
+    row = sheet.study
+    name = sheet.study_corner
+    data = char["corners"][name]
+    core = [d for d, stage, _ in devices if stage == "core"]
+    point = table_point(data)
+    energy, static = benches[name, "energy"], benches[name, "static"]
+    cell_energy = (si(energy["energy_per_cycle_fj"] * 1e-15, "J") if converts(energy)
+                   else "does not follow 1 MHz")
+    cell_cap = max(data["input_cap_rise_f"], data["input_cap_fall_f"])
+    out += ["## Beside the study", "",
+            f"Table I of \"Level Converters for Ultra Low Power IoT Applications\" gives the "
+            f"{row.circuit} at {row.conditions}. The cell is built in another process and "
+            f"runs from a higher VDDH, so the row is context for the {name} figures and sets "
+            "no limit. The cell's core is the study's circuit and its output stage is added.", ""]
+    rows = [["transistors", str(row.transistors),
+             f"{len(core)} in the core, {len(devices)} in the cell"],
+            ["total width", f"{row.total_width_um:g} um",
+             f"{sig3(sum(d.w_nm for d in core) / 1000)} um in the core, "
+             f"{sig3(sum(d.w_nm for d, _, _ in devices) / 1000)} um in the cell"],
+            ["input capacitance", f"{row.input_cap_ff:g} fF",
+             f"{si(cell_cap, 'F')} (greater of rise and fall)"],
+            ["static power", f"{row.static_power_uw:g} uW",
+             f"{si(static['static_power_in_low_nw'] * 1e-9, 'W')} with IN low, "
+             f"{si(static['static_power_in_high_nw'] * 1e-9, 'W')} with IN high"],
+            ["total energy per 1 MHz cycle", f"{row.energy_fj:g} fJ", cell_energy],
+            ["average delay", f"{row.delay_ns:g} ns",
+             f"{si((point['delay_rise_s'] + point['delay_fall_s']) / 2, 's')} (mean of rise "
+             f"and fall at table entry {SPECIFY_POINT})"]]
+    out += md_table(["figure", f"study, {row.circuit}", f"{cell}, {name}"], rows)
+    out += ["", f"From the tables above: {source(char_path, energy_path, static_path)} and "
+            f"{source(schematic_path)}.", ""]
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+# plots
+
+def energy_points(sweep: dict, base: str) -> tuple[list[tuple[float, float]], list[float]]:
+    """(VDDL, fJ) where OUT follows 1 MHz, and the VDDL values where it does not."""
+    good, bad = [], []
+    for vddl in SWEEP_VDDL:
+        figures = sweep[base, vddl, "energy"]
+        if converts(figures):
+            good.append((vddl, figures["energy_per_cycle_fj"]))
+        else:
+            bad.append(vddl)
+    return good, bad
+
+
+def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], energy_bench: Path,
+               out: Path) -> list[Path]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.transforms import blended_transform_factory
+
+    styles = {PLOT_CORNERS[0]: "tab:blue", PLOT_CORNERS[1]: "tab:red"}
+    written = []
+
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for base in PLOT_CORNERS:
+        label = f"{corners[base]['process']}, {corners[base]['temp']:g} C, " \
+                f"VDDH {corners[base]['vdd']:.2f} V"
+        for key, marker, dash in (("tpd_rise_s", "o", "-"), ("tpd_fall_s", "s", "--")):
+            values = [sweep[base, v, "edges"][key] * 1e9 for v in SWEEP_VDDL]
+            edge = "rise" if key == "tpd_rise_s" else "fall"
+            ax.plot(SWEEP_VDDL, values, dash, marker=marker, color=styles[base],
+                    label=f"{label}, {edge}")
+    ax.set_yscale("log")
+    ax.set_xlabel("VDDL (V)")
+    ax.set_ylabel("delay, IN 50 % to OUT 50 % (ns)")
+    ax.set_title(f"{cell}: delay against VDDL, {EDGE_BENCH}")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    written.append(_save(fig, out / f"{cell}_delay.png"))
+    plt.close(fig)
+
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    stuck = blended_transform_factory(ax.transData, ax.transAxes)
+    for base in PLOT_CORNERS:
+        label = f"{corners[base]['process']}, {corners[base]['temp']:g} C, " \
+                f"VDDH {corners[base]['vdd']:.2f} V"
+        good, bad = energy_points(sweep, base)
+        if good:
+            ax.plot(*zip(*good), "-o", color=styles[base], label=label)
+        if bad:
+            ax.plot(bad, [0.04] * len(bad), "x", color=styles[base], markersize=10,
+                    markeredgewidth=2, transform=stuck,
+                    label=f"{label}: OUT does not follow 1 MHz")
+    ax.set_yscale("log")
+    ax.set_xlabel("VDDL (V)")
+    ax.set_ylabel("energy per cycle, VDDH and VDDL (fJ)")
+    ax.set_title(f"{cell}: energy per 1 MHz cycle against VDDL, {energy_bench}")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    written.append(_save(fig, out / f"{cell}_energy.png"))
+    plt.close(fig)
+    return written
+
+
+def _save(fig, path: Path) -> Path:
+    # no Software or date chunk, so an unchanged sweep gives the same bytes
+    fig.savefig(path, dpi=120, metadata={"Software": None})
+    return path
+
+
+def plot_layout(cell: str, gds: Path, kit, out: Path) -> Path:
+    import klayout.db as kdb
+    import klayout.lay as klay
+
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: missing; run make build/gds/{cell}.gds")
+    view = klay.LayoutView()
+    # the kit's layer colours are chosen for KLayout's dark background
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(kit.root / kitmod.LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    path = out / f"{cell}_layout.png"
+    view.save_image_with_options(str(path), 2400, 960, 0, 0, 0, kdb.DBox(), False)
+    return path
+
+
+def sweep_table(sweep: dict) -> list[str]:
+    rows = []
+    for base in PLOT_CORNERS:
+        for v in SWEEP_VDDL:
+            edges, energy = sweep[base, v, "edges"], sweep[base, v, "energy"]
+            rows.append([base.rsplit("_vddl", 1)[0], f"{v:.2f}", si(edges["tpd_rise_s"], "s"),
+                         si(edges["tpd_fall_s"], "s"),
+                         si(energy["energy_per_cycle_fj"] * 1e-15, "J"),
+                         sig3(energy["swing_high_pct"]), sig3(energy["swing_low_pct"]),
+                         "yes" if converts(energy) else "no"])
+    return md_table(["corner", "VDDL (V)", "rise delay", "fall delay", "energy per cycle",
+                     "swing high (%)", "swing low (%)", "follows 1 MHz"], rows)
+
+
+# command
+
+def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path]:
+    sheet = SHEETS.get(cell)
+    if sheet is None:
+        raise DatasheetError(f"no datasheet is set up for {cell}; cells: {sorted(SHEETS)}")
+    corners = spice.corners(root / LIMITS)
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    netlist_sha256 = _full_digest(netlist)
+    char = read_char(root / "build" / "char" / f"{cell}.json", cell, corners, netlist_sha256)
+    lef_path = root / "build" / "lef" / f"{cell}.lef"
+    lef = read_lef(lef_path, cell)
+    circ = circuit.load(cell, root)
+    kit = kitmod.load()
+    frame = templatemod.load()
+    check_frame(lef, frame, circ, lef_path)
+    sizing_rows(circ, sheet.roles)
+
+    inputs = [f"build/char/{cell}.json", f"build/extracted/{cell}.spice",
+              f"build/lef/{cell}.lef", f"cells/{cell}/{cell}.spice", f"cells/{cell}/{cell}.toml",
+              str(sheet.energy_bench), str(sheet.static_bench)]
+    digests = {path: digest(root / path) for path in inputs}
+
+    runs_folder = out / "runs" / cell
+    runs = bench_runs(sheet, corners, netlist.resolve(), _fresh(runs_folder / "corners"), kit,
+                      root)
+    benches = run_all(runs, kit, jobs)
+    out.mkdir(parents=True, exist_ok=True)
+    sheet_path = out / f"{cell}.md"
+    sheet_path.write_text(render(cell, sheet, char, lef, frame, circ, benches, corners, digests))
+    written = [sheet_path]
+
+    if plots:
+        runs = sweep_runs(sheet, corners, netlist.resolve(), _fresh(runs_folder / "sweep"), kit,
+                          root)
+        sweep = run_all(runs, kit, jobs)
+        print("\n".join(sweep_table(sweep)))
+        written += plot_sweep(cell, sweep, corners, sheet.energy_bench, out)
+        written.append(plot_layout(cell, root / "build" / "gds" / f"{cell}.gds", kit, out))
+    return written
+
+
+def _full_digest(path: Path) -> str:
+    # the characteriser hashes the netlist's text
+    return hashlib.sha256(_read(path).encode()).hexdigest()
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(description="write a cell's datasheet")
+    parser.add_argument("cell")
+    parser.add_argument("--plots", action="store_true",
+                        help="also the VDDL sweep plots and the layout picture")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", type=Path, default=OUT_FOLDER)
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("-j needs at least 1")
+    try:
+        written = build(args.cell, Path("."), args.out, args.jobs, args.plots)
+    except (DatasheetError, SpiceError, kitmod.KitError, circuit.CircuitError) as err:
+        print(f"datasheet: {err}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
