@@ -49,7 +49,7 @@ EDGE_CHARGE_C = 2e-15
 EDGE_MIN_S = 20e-9
 SETTLE_EDGES = 12
 STEP_PER_EDGE = 1 / 50
-OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-18 abstol=1e-15"
+OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-18 abstol=1e-15 seed=1"
 
 # Pulse-width search: halvings of the bracket, and OUT's settled level at the end of a run,
 # in percent of VDDH from the rail it should be on.
