@@ -2,25 +2,31 @@
 
 Each row of SIZINGS overrides device widths of cells/nu_lc_tcm/nu_lc_tcm.spice (the row
 "chosen" is the committed schematic as it stands); each row runs at each corner in its own
-folder under /tmp, one ngspice thread per run, and one table line is printed per row.
+folder under /tmp through nushift.spice (the kit's osdi lines and one ngspice thread per
+run, three runs at a time), and one table line is printed per row.
 
     python benches/tcm_sweep.py                      # the sweep table, tt and ss at 250 mV
     python benches/tcm_sweep.py --chosen --corners ss_m40C_1v08 sf_m40C_1v32 --detail
 
-Needs PDK_ROOT; sets PDK=ihp-sg13g2 for the kit's .spiceinit.
+Needs PDK_ROOT.
 """
 import argparse
-import concurrent.futures
-import os
 import pathlib
 import re
-import subprocess
+import sys
 import tempfile
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from nushift import kit as kitmod  # noqa: E402
+from nushift import spice  # noqa: E402
+
 BENCH = REPO / "benches" / "tcm_convert.sp"
 CELL = REPO / "cells" / "nu_lc_tcm" / "nu_lc_tcm.spice"
 VDDL_V = 0.25
+FIGURES = ["tpd_rise", "tpd_fall", "slew_rise", "slew_fall", "out_min_hi", "out_max_hi",
+           "out_min_lo", "out_max_lo"]
 
 # name: (section of cornerMOSlv.lib, temperature C, VDDH V, period s, max time step s).
 # The period scales with the corner's current at 250 mV (ss, -40 C: about 1/280 of tt, 25 C);
@@ -76,11 +82,11 @@ def cell_variant(text, widths_um):
     return "\n".join(out) + "\n"
 
 
-def bench_variant(text, corner, cell_path):
+def bench_variant(text, corner, cell_path, model_lib):
     """The bench with its corner block and DUT include pointed at this run."""
     section, temp_c, vddh_v, period_s, tmax_s = CORNERS[corner]
     for pattern, line in [
-        (r"^\.lib cornerMOSlv\.lib \S+$", ".lib cornerMOSlv.lib " + section),
+        (r"^\.lib cornerMOSlv\.lib \S+$", ".lib %s %s" % (model_lib, section)),
         (r"^\.temp \S+$", ".temp %g" % temp_c),
         (r"^\.param vddh_v=\S+ vddl_v=\S+$", ".param vddh_v=%.2f vddl_v=%.2f" % (vddh_v, VDDL_V)),
         (r"^\.param period_s=\S+ tmax_s=\S+$", ".param period_s=%g tmax_s=%g" % (period_s, tmax_s)),
@@ -99,30 +105,13 @@ def widths_um(cell_text):
             for m in re.finditer(r"(?m)^(X\w+) .*\bw=([0-9.]+)u\b", cell_text)}
 
 
-def run_one(run_dir, sizing, corner):
-    """Run the bench once in run_dir; return the .meas figures (None where failed)."""
-    if not os.environ.get("PDK_ROOT"):
-        raise SystemExit("PDK_ROOT is not set: the kit ihp-sg13g2 lives under it")
-    pdk_root = pathlib.Path(os.environ["PDK_ROOT"])
-    run_dir.mkdir(parents=True)
-    spiceinit = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (run_dir / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
-    cell_path = run_dir / "nu_lc_tcm.spice"
-    cell_path.write_text(cell_variant(CELL.read_text(), SIZINGS[sizing]))
-    (run_dir / "bench.sp").write_text(bench_variant(BENCH.read_text(), corner, cell_path))
-    env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run_dir, env=env,
-                         capture_output=True, text=True)
-    log = run.stdout
-    (run_dir / "bench.log").write_text(log + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError("ngspice failed in %s, see bench.log" % run_dir)
-    figs = dict.fromkeys(["tpd_rise", "tpd_fall", "slew_rise", "slew_fall", "out_min_hi",
-                          "out_max_hi", "out_min_lo", "out_max_lo"])
-    for m in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)", log):
-        if m.group(1) in figs:
-            figs[m.group(1)] = float(m.group(2))
-    return figs
+def deck_job(top, sizing, corner, kit):
+    """Run folder and deck of one run; the cell variant sits beside the run folders."""
+    cell_path = top / ("%s.spice" % sizing.replace("/", "_"))
+    if not cell_path.exists():
+        cell_path.write_text(cell_variant(CELL.read_text(), SIZINGS[sizing]))
+    folder = top / ("%s_%s" % (sizing.replace("/", "_"), corner))
+    return folder, bench_variant(BENCH.read_text(), corner, cell_path, kit.model_lib())
 
 
 def converted(figs, corner):
@@ -147,13 +136,14 @@ def main():
     ap.add_argument("--corners", nargs="+", default=["tt_025C_1v20", "ss_m40C_1v08"],
                     choices=sorted(CORNERS))
     ap.add_argument("--detail", action="store_true", help="print every figure of every run")
+    ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time")
     args = ap.parse_args()
     sizings = ["chosen"] if args.chosen else list(SIZINGS)
+    kit = kitmod.load()
     top = pathlib.Path(tempfile.mkdtemp(prefix="nushift_tcm_sweep_", dir="/tmp"))
-    jobs = [(s, c) for s in sizings for c in args.corners]
-    with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
-        futs = {job: pool.submit(run_one, top / ("%s_%s" % job), *job) for job in jobs}
-        results = {job: f.result() for job, f in futs.items()}
+    jobs = {(s, c): deck_job(top, s, c, kit) for s in sizings for c in args.corners}
+    logs = spice.run_all(jobs, kit, args.jobs)
+    results = {job: spice.figures_or_failed(log, FIGURES) for job, log in logs.items()}
 
     cell = CELL.read_text()
     head = ["sizing"] + DEVICES + ["%s %s" % (c, k) for c in args.corners

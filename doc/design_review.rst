@@ -131,18 +131,12 @@ the repository.
      - Rows ``delay_mismatch`` (10 %) and ``slew_mismatch`` (20 %) at every corner on the
        extracted netlist. The coupling-aware layout (``doc/study/tcm_parasitics.md``) met its
        energy and delay targets but left the edges unbalanced (falling delay about 1.5 times
-       the rising one); the sizing study of issue 3 (part 3) sizes on the extracted netlist.
+       the rising one). The sizing study (``doc/study/tcm_sizing.md``) then sized the cell on
+       its extracted netlist over 107 candidate layouts.
      - ``signoff run``, check ``spec`` (``benches/edges.sp``), and ``tests/test_edges_bench.py``
-       against a stand-in with closed-form edges. Four corners miss (pending rows with their
-       figures).
-   * - C3
-     - With delay and slew tables only, timing analysis accepts a clock whose half period is
-       shorter than the converter's edge, which the converter swallows.
-     - high
-     - Each converter's Liberty gives min_pulse_width_high and _low on IN at every corner, and
-       the datasheet lists them.
-     - ``lib/nushift_CORNER.lib`` at every corner (``doc/characterisation.md``). signoff notes
-       that it does not simulate min_pulse_width; N5 covers it.
+       against a stand-in with closed-form edges. The sized cell meets both rows at the three
+       250 mV corners and the slew row at every corner; ``delay_mismatch`` misses at ss,
+       -40 C, 0.50 V (19.0 %) and ss, 125 C, 0.50 V (14.7 %), listed with their figures.
    * - N1
      - The PCCM4 gate-cut fault built through ``signoff extract``, which refuses a layout that
        does not match, so a correct library failed ``faults``.

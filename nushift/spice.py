@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import concurrent.futures
 import os
 import re
 import shutil
@@ -122,3 +123,28 @@ def analysis_s(log: str) -> float:
         return float(found[0])
     except ValueError:
         raise SpiceError(f"analysis time is not a number: {found[0]!r}") from None
+
+
+def figures_or_failed(log: str, names: list[str]) -> dict[str, float | None]:
+    """As figures, but a measure that failed reads None, for sweeps that print such a run as
+    failed; a PARAM measure of a failed one prints 'name = failed'. A figure that was never
+    printed, or printed as a value and as failed, is an error."""
+    failed = {m.group(1).lower() for m in FAILED_MEASURE.finditer(log)}
+    valued = set()
+    for m in FIGURE.finditer(log):
+        (failed if m.group(2).lower() == "failed" else valued).add(m.group(1).lower())
+    both = sorted(failed & valued & set(names))
+    if both:
+        raise SpiceError(f"figure {both[0]} was printed as a value and as failed")
+    found = figures(log, [name for name in names if name not in failed])
+    return {name: found.get(name) for name in names}
+
+
+def run_all(jobs: dict, kit: Kit, workers: int) -> dict[object, str]:
+    """Run each job (key -> (folder, deck text)) as run does, at most workers at a time;
+    key -> log. The first error, in the order of jobs, is raised once every run has ended."""
+    if workers < 1:
+        raise SpiceError(f"{workers} workers: at least one is needed")
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {key: pool.submit(run, folder, text, kit) for key, (folder, text) in jobs.items()}
+    return {key: future.result() for key, future in futures.items()}

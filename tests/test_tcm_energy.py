@@ -208,10 +208,12 @@ def extracted():
 
 
 def test_a_capacitor_on_out_adds_its_cv2_on_the_extracted_tcm(tmp_path, kit, corners):
-    """100 fF more on OUT must cost 100 fF * VDDH^2 = 144 fJ per cycle, all from VDDH. The
-    output inverter's input edge is unchanged, so only its short-circuit current and the
-    coupling from OUT back into the core can add or take away. On the extracted netlist of
-    sha256 04f866d88383 they took 0.8 % (143 fJ). We allow 3 %, far from a factor of 2."""
+    """100 fF more on OUT must cost at least 100 fF * VDDH^2 = 144 fJ per cycle, all from
+    VDDH. The slower OUT edge adds short-circuit current and coupling back into the core: on
+    the first sizing's netlist (sha256 04f866d88383) the step was 143 fJ, on the sized cell
+    (sha256 e5d21a3c28d9) 151 fJ, and adding 200 fF gave
+    1.04 times C VDDH^2. So the bound is C VDDH^2 less 2 % up to 10 % over it, which a factor
+    of 2, VDDL in place of VDDH or a lost load still fail."""
     corner = corners[TT]
     added = 100e-15
     bench = ENERGY.read_text()
@@ -223,9 +225,10 @@ def test_a_capacitor_on_out_adds_its_cv2_on_the_extracted_tcm(tmp_path, kit, cor
                          ENERGY_FIGURES)
     hand_fj = 1e15 * added * corner["vdd"]**2
     hand_fc = 1e15 * added * corner["vdd"]
-    assert more["energy_per_cycle_fj"] - base["energy_per_cycle_fj"] == pytest.approx(hand_fj,
-                                                                                       rel=0.03)
-    assert more["q_vddh_fc"] - base["q_vddh_fc"] == pytest.approx(hand_fc, rel=0.03)
+    step_fj = more["energy_per_cycle_fj"] - base["energy_per_cycle_fj"]
+    step_fc = more["q_vddh_fc"] - base["q_vddh_fc"]
+    assert 0.98 * hand_fj <= step_fj <= 1.10 * hand_fj
+    assert 0.98 * hand_fc <= step_fc <= 1.10 * hand_fc
     assert abs(more["q_vddl_fc"] - base["q_vddl_fc"]) < 0.01 * hand_fc
 
 

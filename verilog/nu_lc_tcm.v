@@ -8,7 +8,7 @@ module nu_lc_tcm (IN, OUT);
   buf (OUT, IN);
 
   specify
-    (IN => OUT) = (128.827, 208.369);
+    (IN => OUT) = (188.52, 182.379);
   endspecify
 endmodule
 `endcelldefine

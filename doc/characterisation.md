@@ -74,8 +74,9 @@ grid points. Two kinds of figure are checked by the project itself:
 - min_pulse_width, which signoff does not simulate: `python -m nushift.confirm CELL CORNER`
   runs `benches/min_pulse.sp` with pulses of 1.1 and 0.9 times each value in both polarities.
   The longer pulses must give a full swing and the shorter ones must not. In CI this runs at
-  tt_025C_1v20_vddl0v25, where the two values differ by about 30 %, together with copies of
-  the Liberty whose values are swapped or halved, which must fail.
+  tt_025C_1v20_vddl0v25, together with copies of the Liberty whose values are swapped or
+  halved, which must fail. A swap can only be seen where the two values differ by more than
+  the 10 % margins, so the test first requires them to differ by a quarter there.
 
 The characteriser itself is tested against an ideal switched-RC converter
 (`tests/cases/characterise/rc_converter.sp`) whose delays are R C ln 2, slews R C ln 9,

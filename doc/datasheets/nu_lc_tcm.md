@@ -12,13 +12,13 @@ OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell nee
 
 | pin | direction | use | domain | shape | capacitance |
 |---|---|---|---|---|---|
-| IN | input | signal | VDDL | Metal2, x 6.62 to 6.82 um, y 0.00 to 8.555 um | 20.1 fF (greatest, at tt_025C_1v20_vddl0v50) |
+| IN | input | signal | VDDL | Metal2, x 6.62 to 6.82 um, y 0.00 to 8.555 um | 24.5 fF (greatest, at ss_m40C_1v08_vddl0v25) |
 | OUT | output | signal | VDDH | Metal2, x 14.30 to 14.50 um, y 17.325 to 30.24 um | 50.0 fF (max load) |
 | VDDH | inout | power | - | Metal5, x 0.00 to 80.00 um, y 19.32 to 21.00 um | - |
 | VDDL | inout | power | - | Metal5, x 0.00 to 80.00 um, y 14.28 to 15.96 um | - |
 | VSS | inout | ground | - | Metal5, x 0.00 to 80.00 um, y 5.88 to 7.56 um | - |
 
-From `build/lef/nu_lc_tcm.lef` (7fc891c4e53d4e8a), `build/char/nu_lc_tcm.json` (12e78fc66894e321).
+From `build/lef/nu_lc_tcm.lef` (85f53e4604e8eaf4), `build/char/nu_lc_tcm.json` (1ff52a7edd2e42cd).
 
 ## Supplies
 
@@ -30,7 +30,7 @@ Each supply is a Metal5 strap across the full width, so abutted cells continue t
 | VDDL | 14.28 to 15.96 um | 0.25 to 0.50 V |
 | VSS | 5.88 to 7.56 um | 0 V |
 
-From `build/lef/nu_lc_tcm.lef` (7fc891c4e53d4e8a) and the corners of `signoff/nushift.limits.toml`.
+From `build/lef/nu_lc_tcm.lef` (85f53e4604e8eaf4) and the corners of `signoff/nushift.limits.toml`.
 
 ## Area and frame
 
@@ -46,7 +46,7 @@ The outline and straps are the library's cell template, and the pins sit where t
 | IN pin | Metal2 at x 6.72 um, bottom edge |
 | OUT pin | Metal2 at x 14.40 um, top edge |
 
-From `build/lef/nu_lc_tcm.lef` (7fc891c4e53d4e8a), `cells/nu_lc_tcm/nu_lc_tcm.toml` (d836d4140feb8682) and the cell template.
+From `build/lef/nu_lc_tcm.lef` (85f53e4604e8eaf4), `cells/nu_lc_tcm/nu_lc_tcm.toml` (7ef9a63d7731dfdb) and the cell template.
 
 ## Timing
 
@@ -54,14 +54,14 @@ Delays and slews are the Liberty's table entry (1, 2) at every corner (input sle
 
 | corner | input slew | load | rise delay | fall delay | delay mismatch | rise slew | fall slew | slew mismatch |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 26.8 ns | 10.0 fF | 129 ns | 208 ns | 47.2 % | 576 ps | 983 ps | 52.1 % |
-| tt_025C_1v20_vddl0v50 | 2.00 ns | 10.0 fF | 1.94 ns | 2.22 ns | 13.2 % | 134 ps | 143 ps | 6.13 % |
-| ss_m40C_1v08_vddl0v25 | 7.48 us | 10.0 fF | 33.2 us | 54.1 us | 47.9 % | 4.68 ns | 6.51 ns | 32.7 % |
-| ss_m40C_1v08_vddl0v50 | 2.00 ns | 10.0 fF | 6.75 ns | 12.3 ns | 58.4 % | 241 ps | 335 ps | 32.6 % |
-| ss_125C_1v08_vddl0v25 | 9.46 ns | 10.0 fF | 49.5 ns | 76.0 ns | 42.3 % | 727 ps | 1.18 ns | 47.4 % |
-| ss_125C_1v08_vddl0v50 | 2.00 ns | 10.0 fF | 2.09 ns | 2.35 ns | 11.3 % | 203 ps | 214 ps | 5.29 % |
+| tt_025C_1v20_vddl0v25 | 26.8 ns | 10.0 fF | 189 ns | 182 ns | 3.31 % | 506 ps | 607 ps | 18.1 % |
+| tt_025C_1v20_vddl0v50 | 2.00 ns | 10.0 fF | 2.14 ns | 2.02 ns | 5.78 % | 146 ps | 129 ps | 11.9 % |
+| ss_m40C_1v08_vddl0v25 | 7.48 us | 10.0 fF | 46.0 us | 48.8 us | 6.01 % | 2.72 ns | 2.95 ns | 8.25 % |
+| ss_m40C_1v08_vddl0v50 | 2.00 ns | 10.0 fF | 8.35 ns | 10.6 ns | 23.5 % | 276 ps | 288 ps | 3.99 % |
+| ss_125C_1v08_vddl0v25 | 9.46 ns | 10.0 fF | 70.0 ns | 65.8 ns | 6.20 % | 711 ps | 826 ps | 15.0 % |
+| ss_125C_1v08_vddl0v50 | 2.00 ns | 10.0 fF | 2.31 ns | 2.11 ns | 9.07 % | 218 ps | 194 ps | 11.8 % |
 
-From `build/char/nu_lc_tcm.json` (12e78fc66894e321).
+From `build/char/nu_lc_tcm.json` (1ff52a7edd2e42cd).
 
 ## Input capacitance and pulse width
 
@@ -69,14 +69,14 @@ Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest
 
 | corner | IN cap, rise | IN cap, fall | min pulse, high | min pulse, low | pulse slew and load |
 |---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 19.1 fF | 19.1 fF | 99.8 ns | 129 ns | 8.05 ns, 10.0 fF |
-| tt_025C_1v20_vddl0v50 | 20.1 fF | 19.8 fF | 1.13 ns | 1.07 ns | 600 ps, 10.0 fF |
-| ss_m40C_1v08_vddl0v25 | 18.8 fF | 19.4 fF | 24.9 us | 33.7 us | 2.24 us, 10.0 fF |
-| ss_m40C_1v08_vddl0v50 | 19.4 fF | 18.9 fF | 4.37 ns | 7.38 ns | 600 ps, 10.0 fF |
-| ss_125C_1v08_vddl0v25 | 18.8 fF | 18.9 fF | 37.6 ns | 47.3 ns | 2.84 ns, 10.0 fF |
-| ss_125C_1v08_vddl0v50 | 19.8 fF | 19.6 fF | 1.20 ns | 1.12 ns | 600 ps, 10.0 fF |
+| tt_025C_1v20_vddl0v25 | 24.2 fF | 24.2 fF | 164 ns | 100 ns | 8.05 ns, 10.0 fF |
+| tt_025C_1v20_vddl0v50 | 24.5 fF | 24.2 fF | 1.32 ns | 953 ps | 600 ps, 10.0 fF |
+| ss_m40C_1v08_vddl0v25 | 23.7 fF | 24.5 fF | 38.8 us | 26.8 us | 2.24 us, 10.0 fF |
+| ss_m40C_1v08_vddl0v50 | 23.6 fF | 23.0 fF | 5.90 ns | 5.63 ns | 600 ps, 10.0 fF |
+| ss_125C_1v08_vddl0v25 | 23.5 fF | 23.6 fF | 59.5 ns | 35.5 ns | 2.84 ns, 10.0 fF |
+| ss_125C_1v08_vddl0v50 | 23.9 fF | 23.8 fF | 1.39 ns | 960 ps | 600 ps, 10.0 fF |
 
-From `build/char/nu_lc_tcm.json` (12e78fc66894e321).
+From `build/char/nu_lc_tcm.json` (1ff52a7edd2e42cd).
 
 ## Energy and static power
 
@@ -84,14 +84,14 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 
 | corner | energy per cycle | swing high | swing low | static, IN low | static, IN high |
 |---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 340 fJ | 100 % | 100 % | 549 pW | 53.9 nW |
-| tt_025C_1v20_vddl0v50 | 6.50 pJ | 100 % | 100 % | 558 pW | 12.9 uW |
-| ss_m40C_1v08_vddl0v25 | does not follow 1 MHz | 0.00308 % | 100 % | 3.51 pW | 190 pW |
-| ss_m40C_1v08_vddl0v50 | 733 fJ | 100 % | 100 % | 3.77 pW | 1.36 uW |
-| ss_125C_1v08_vddl0v25 | 152 fJ | 100 % | 100 % | 3.43 nW | 116 nW |
-| ss_125C_1v08_vddl0v50 | 5.21 pJ | 100 % | 100 % | 3.49 nW | 10.3 uW |
+| tt_025C_1v20_vddl0v25 | 411 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
+| tt_025C_1v20_vddl0v50 | 6.50 pJ | 100 % | 100 % | 462 pW | 12.9 uW |
+| ss_m40C_1v08_vddl0v25 | does not follow 1 MHz | 0.00262 % | 100 % | 3.55 pW | 190 pW |
+| ss_m40C_1v08_vddl0v50 | 735 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
+| ss_125C_1v08_vddl0v25 | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
+| ss_125C_1v08_vddl0v50 | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) on `build/extracted/nu_lc_tcm.spice` (04f866d8838377d4), one run folder each under build/datasheets/runs/.
+ngspice runs of `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) on `build/extracted/nu_lc_tcm.spice` (e5d21a3c28d90f89), one run folder each under build/datasheets/runs/.
 
 ## Sizing
 
@@ -99,18 +99,18 @@ Every device is sg13_lv_nmos or sg13_lv_pmos. A device wider than one finger is 
 
 | device | stage | role | type | W (um) | L (um) | fingers | finger W (um) |
 |---|---|---|---|---|---|---|---|
-| XMPI | core | input inverter pull-up, on VDDL | pmos | 6.00 | 0.13 | 2 | 3.00 |
+| XMPI | core | input inverter pull-up, on VDDL | pmos | 9.00 | 0.13 | 3 | 3.00 |
 | XMNI | core | input inverter pull-down, IN to inb | nmos | 1.50 | 0.13 | 1 | 1.50 |
 | XMN1 | core | pull-down of x, gate IN | nmos | 2.00 | 0.13 | 1 | 2.00 |
-| XMN2 | core | pull-down of y, gate inb | nmos | 3.00 | 0.13 | 1 | 3.00 |
+| XMN2 | core | pull-down of y, gate inb | nmos | 3.60 | 0.13 | 2 | 1.80 |
 | XMP1 | core | mirror diode on x | pmos | 0.30 | 0.13 | 1 | 0.30 |
-| XMP2 | core | mirror output, x to y | pmos | 0.60 | 0.13 | 1 | 0.60 |
+| XMP2 | core | mirror output, x to y | pmos | 0.45 | 0.13 | 1 | 0.45 |
 | XMN3 | output stage | VDDH inverter y to yb, pull-down | nmos | 0.30 | 0.13 | 1 | 0.30 |
-| XMP3 | output stage | VDDH inverter y to yb, pull-up | pmos | 0.30 | 0.13 | 1 | 0.30 |
+| XMP3 | output stage | VDDH inverter y to yb, pull-up | pmos | 0.45 | 0.13 | 1 | 0.45 |
 | XMN4 | output stage | x1 output inverter yb to OUT, pull-down | nmos | 0.74 | 0.13 | 1 | 0.74 |
 | XMP4 | output stage | x1 output inverter yb to OUT, pull-up | pmos | 1.12 | 0.13 | 1 | 1.12 |
 
-From `cells/nu_lc_tcm/nu_lc_tcm.spice` (4fe14b8b1bf7db2d), `cells/nu_lc_tcm/nu_lc_tcm.toml` (d836d4140feb8682).
+From `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e), `cells/nu_lc_tcm/nu_lc_tcm.toml` (7ef9a63d7731dfdb).
 
 ## Beside the study
 
@@ -119,10 +119,10 @@ Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM
 | figure | study, TCM | nu_lc_tcm, tt_025C_1v20_vddl0v25 |
 |---|---|---|
 | transistors | 6 | 6 in the core, 10 in the cell |
-| total width | 1.2 um | 13.4 um in the core, 15.9 um in the cell |
-| input capacitance | 0.27 fF | 19.1 fF (greater of rise and fall) |
-| static power | 0.21 uW | 549 pW with IN low, 53.9 nW with IN high |
-| total energy per 1 MHz cycle | 111 fJ | 340 fJ |
-| average delay | 15.1 ns | 169 ns (mean of rise and fall at table entry (1, 2)) |
+| total width | 1.2 um | 16.9 um in the core, 19.5 um in the cell |
+| input capacitance | 0.27 fF | 24.2 fF (greater of rise and fall) |
+| static power | 0.21 uW | 453 pW with IN low, 53.9 nW with IN high |
+| total energy per 1 MHz cycle | 111 fJ | 411 fJ |
+| average delay | 15.1 ns | 185 ns (mean of rise and fall at table entry (1, 2)) |
 
-From the tables above: `build/char/nu_lc_tcm.json` (12e78fc66894e321), `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) and `cells/nu_lc_tcm/nu_lc_tcm.spice` (4fe14b8b1bf7db2d).
+From the tables above: `build/char/nu_lc_tcm.json` (1ff52a7edd2e42cd), `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) and `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e).

@@ -163,3 +163,11 @@ With the tighter tolerances the deck agrees with the fine run within 0.33 % at e
 with about 3,000 points a corner. The "fine" run uses the same tolerances, so the
 `default_tol` row at ss, -40 C, 250 mV is wrong by the step alone: its fall slew, 79 ns, is
 twelve times the fine run's.
+
+## A known weakness
+
+The sizing study (`doc/study/tcm_sizing.md`, "Sweep") found five candidate layouts whose
+falling slew at ss, -40 C, 250 mV this deck read as 22 to 28 ns, where a step twenty times
+shorter gave 3 to 6.5 ns. The step rule therefore does not hold for every netlist at that
+corner. For the committed cell it does: `tests/test_edges_bench.py` compares the deck with a
+ten times shorter step at the three 250 mV corners in every CI run.

@@ -10,8 +10,11 @@ Topology and device roles: `doc/study/topologies.md`.
 everything is measured on the second cycle. Delay runs from IN at 50 % of VDDL to OUT at 50 % of
 VDDH. A run counts as converted when OUT passes 10 % and 90 % of VDDH in each half period and
 both delays are shorter than the half period (so OUT = IN). `benches/tcm_sweep.py` writes a copy
-of the bench and the cell into its own folder under /tmp for each run (kit `.spiceinit` plus
-`set num_threads=1`, PDK=ihp-sg13g2) and runs all jobs in parallel, one per core.
+of the bench and the cell variant into its own folder under /tmp for each run and runs them
+through `nushift.spice`, which gives each run folder a `.spiceinit` with the kit's `osdi` lines
+and one ngspice thread; three runs go at a time (`--jobs`). When the sweep was first run, each
+folder took the kit's own `.spiceinit` and the runs went one per core; the table below is the
+same under both.
 
 | corner (sweep name) | section of cornerMOSlv.lib | temp | VDDH | period | max step |
 |---|---|---|---|---|---|
@@ -25,7 +28,7 @@ moved by less than 0.01 % and its slews by less than 0.4 % (132.2 / 137.7 ns aga
 
 ## Sweep, VDDL 0.25 V
 
-Command, from the repository root (about 85 s on 8 cores):
+Command, from the repository root (about 85 s on 8 cores when one run went per core):
 
     python3 benches/tcm_sweep.py
 

@@ -168,6 +168,10 @@ and currents there, the step did not shorten on those edges, and the bench read 
 rise slew as 97 ns. The bench now sets chgtol to 1e-18 and abstol to 1e-15
 (`doc/study/edge_bench_step.md`).
 
+The figures above are those of the first sizing. The cell has since been sized on its
+extracted netlist (`doc/study/tcm_sizing.md`); with those sizes the same bench gives an energy
+ratio of 0.608 and a delay ratio of 1.174 (`signoff run signoff/nushift.toml`, 2026-12-20).
+
 ## Limits of the estimate
 
 The estimate counts coupling whether or not another wire stands between the two nets, so it
