@@ -14,6 +14,9 @@ VENV := .venv/installed.stamp
 SIGNOFF ?= signoff
 CONFIG := signoff/nushift.toml
 CELLS := nu_lc_tcm
+# The cells the characteriser runs on; Liberty, Verilog and datasheets follow them. A cell
+# in CELLS alone gets its layout, LEF and extraction only.
+CHARACTERISED := nu_lc_tcm
 
 # The generator's own sources: a change to any of them rebuilds every layout.
 GEN := nushift/kit.py nushift/template.py nushift/circuit.py nushift/place.py \
@@ -27,15 +30,15 @@ CORNERS := $(shell sed -n 's/^name = "\(.*_vddl[0-9v]*\)"$$/\1/p' signoff/nushif
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-CHAR := $(CELLS:%=build/char/%.json)
+CHAR := $(CHARACTERISED:%=build/char/%.json)
 LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
-DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 # The benches a datasheet runs at every corner
 DATASHEET_BENCHES := benches/tcm_energy.sp benches/tcm_static.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean check-env \
-        $(CELLS:%=%-extracted) datasheets $(CELLS:%=%-datasheet)
+        $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
 .SECONDEXPANSION:
@@ -70,7 +73,7 @@ build/char/%.json: build/extracted/%.spice build/lef/%.lef nushift/characterise.
 
 # One run writes every corner's Liberty and every cell's Verilog.
 $(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py
-	$(PYTHON) -m nushift.liberty $(CELLS)
+	$(PYTHON) -m nushift.liberty $(CHARACTERISED)
 
 layouts: $(GDS) $(LEF) $(EXTRACTED)
 
@@ -81,10 +84,10 @@ build/datasheets/%.md: build/char/%.json build/extracted/%.spice build/lef/%.lef
 	$(PYTHON) -m nushift.datasheet $* -j $(JOBS)
 
 # The plots sweep VDDL with runs of their own, so they are made on request only.
-$(CELLS:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds benches/edges.sp
+$(CHARACTERISED:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds benches/edges.sp
 	$(PYTHON) -m nushift.datasheet $* --plots -j $(JOBS)
 
-datasheets: $(CELLS:%=%-datasheet)
+datasheets: $(CHARACTERISED:%=%-datasheet)
 
 views-built: layouts $(LIBS) $(VERILOG) $(DATASHEETS)
 

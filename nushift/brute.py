@@ -10,9 +10,9 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
-from nushift.place import (Dev, Placed, Placement, Problem, activ_y_nm, check_problem, column_keys,
-                           column_hull, column_side_zf, column_steps, net_weight, pair_weight, side_af_um, strip_net, strip_offset_nm,
-                           terminal_offset_nm, width_x_nm)
+from nushift.place import (Dev, Placed, Placement, Problem, activ_y_nm, bare_nets, check_problem, column_keys,
+                           column_hull, column_side_zf, column_steps, gate_net, net_weight, pair_weight, side_af_um,
+                           strip_net, strip_offset_nm, stub_strip, terminal_offset_nm, width_x_nm)
 from nushift.route import Routing, RouteProblem
 
 MAX_DEVICES = 4
@@ -99,22 +99,24 @@ def _lay(problem: Problem, rows: dict[str, list[tuple[Dev, bool, str]]], cols=No
 
 def _strips(problem: Problem, rows, laid: _Laid):
     """(net, region, centre x, y-span, stub) per S/D strip; a shared strip appears twice, which
-    changes no check and no span."""
+    changes no check and no span. A stack's bare inner strip is a diffusion without a stub."""
     sd = problem.rules.sd_nm
+    bare = bare_nets(problem)
     out = []
     for r in problem.regions:
         for dev, flip, _ in rows[r.name]:
             y = activ_y_nm(r, dev)
             for j in range(dev.fingers + 1):
                 net = strip_net(dev, j, flip)
-                out.append((net, r.name, laid.x_nm[dev.name] + strip_offset_nm(dev, j, sd), y, net != r.supply))
+                out.append((net, r.name, laid.x_nm[dev.name] + strip_offset_nm(dev, j, sd), y,
+                            stub_strip(net, r.supply, bare)))
     return out
 
 
 def _gates(problem: Problem, rows, laid: _Laid):
     sd = problem.rules.sd_nm
-    return [(dev.g, r.name, laid.x_nm[dev.name] + terminal_offset_nm(dev, k, sd))
-            for r in problem.regions for dev, _, _ in rows[r.name]
+    return [(gate_net(dev, k // 2, flip), r.name, laid.x_nm[dev.name] + terminal_offset_nm(dev, k, sd))
+            for r in problem.regions for dev, flip, _ in rows[r.name]
             for k in range(1, 2 * dev.fingers + 1, 2)]
 
 

@@ -1,4 +1,4 @@
-"""A cell's circuit and layout intent: devices, nets, regions, pins, sensitive and opposing pairs.
+"""A cell's circuit and layout intent: devices, stacks, nets, regions, pins, sensitive and opposing pairs.
 
 Reads cells/CELL/CELL.spice (the schematic, one .subckt of sg13_lv_nmos and
 sg13_lv_pmos instances) and cells/CELL/CELL.toml (the layout intent), and
@@ -44,6 +44,20 @@ class Region:
 
 
 @dataclass(frozen=True)
+class Stack:
+    """Devices in series on one Activ strip: strips[i] and strips[i + 1] are the S/D of
+    devices[i], whose gate is gates[i]."""
+    name: str
+    devices: tuple[str, ...]
+    kind: str
+    region: str
+    strips: tuple[str, ...]
+    gates: tuple[str, ...]
+    w_nm: int
+    l_nm: int
+
+
+@dataclass(frozen=True)
 class Pin:
     net: str
     x_nm: int
@@ -62,6 +76,7 @@ class Cell:
     opposing: tuple[tuple[str, str], ...] = ()
     weak: tuple[str, ...] = ()
     coupling: bool = False      # the intent has a [coupling] table
+    stacks: tuple[Stack, ...] = ()
 
 
 def _length_nm(text: str, where: str) -> int:
@@ -140,6 +155,61 @@ def _coupling(intent: Path, table) -> tuple[tuple[tuple[str, str], ...], tuple[s
     return tuple(tuple(p) for p in opposing), tuple(weak)
 
 
+def _stack_lists(intent: Path, table) -> dict[str, list[str]]:
+    if not isinstance(table, dict) or not all(
+            isinstance(m, list) and all(isinstance(n, str) for n in m) for m in table.values()):
+        raise CircuitError(f"{intent}: [stacks] must map each stack name to a list of device names")
+    for name, members in table.items():
+        if len(members) < 2:
+            raise CircuitError(f"{intent}: stack {name}: needs two or more devices")
+        if len(set(members)) != len(members):
+            raise CircuitError(f"{intent}: stack {name}: lists a device twice")
+    return table
+
+
+def _stack(intent: Path, name: str, members: list[str], devices: dict[str, Device],
+           supply: dict[str, str]) -> Stack:
+    """A listed stack checked against the schematic: same kind, region, W and L, one finger
+    each, each device joined to the next by its drain or source, inner nodes off the supply."""
+    def refuse(why: str):
+        raise CircuitError(f"{intent}: stack {name}: {why}")
+
+    unknown = [m for m in members if m not in devices]
+    if unknown:
+        refuse(f"{', '.join(unknown)} not in the schematic")
+    chain = [devices[m] for m in members]
+    first = chain[0]
+    for d in chain[1:]:
+        for what, label, unit in (("kind", "kind", ""), ("region", "region", ""), ("w_nm", "W", " nm"),
+                                  ("l_nm", "L", " nm")):
+            if getattr(d, what) != getattr(first, what):
+                refuse(f"{d.name} has {label} {getattr(d, what)}{unit}, {first.name} "
+                       f"{getattr(first, what)}{unit}; a stack's devices are alike")
+    for d in chain:
+        if d.fingers != 1:
+            refuse(f"{d.name} has {d.fingers} fingers; a stack's devices have one each")
+    joins = []
+    for a, b in zip(chain, chain[1:]):
+        common = {a.d, a.s} & {b.d, b.s}
+        if len(common) != 1:
+            refuse(f"{a.name} and {b.name} are not a chain: they share {len(common)} S/D nets, not one")
+        joins.append(common.pop())
+    for i, d in enumerate(chain[1:-1], 1):
+        if {d.d, d.s} != {joins[i - 1], joins[i]} or joins[i - 1] == joins[i]:
+            refuse(f"{d.name} is not a chain link: its S/D are {d.s} and {d.d}, "
+                   f"its neighbours meet it on {joins[i - 1]} and {joins[i]}")
+    ends = []
+    for d, inner in ((first, joins[0]), (chain[-1], joins[-1])):
+        rest = [n for n in (d.s, d.d) if n != inner]
+        if len(rest) != 1:
+            refuse(f"{d.name} has both S/D on {inner}, so the chain has no end there")
+        ends.append(rest[0])
+    if supply[first.region] in joins:
+        refuse(f"an inner node is the region's supply {supply[first.region]}")
+    return Stack(name, tuple(members), first.kind, first.region, (ends[0], *joins, ends[1]),
+                 tuple(d.g for d in chain), first.w_nm, first.l_nm)
+
+
 def load(cell: str, root: Path = Path(".")) -> Cell:
     folder = root / "cells" / cell
     spice, intent = folder / f"{cell}.spice", folder / f"{cell}.toml"
@@ -161,8 +231,10 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
         supplies = tuple(t["supplies"])
         coupling = t.get("coupling")
         opposing, weak = _coupling(intent, coupling) if coupling is not None else ((), ())
+        lists = _stack_lists(intent, t.get("stacks", {}))
     except (KeyError, TypeError) as e:
         raise CircuitError(f"{intent}: missing or malformed key {e}") from e
+    in_stack = {m for members in lists.values() for m in members}
 
     by_supply = {(r.kind, r.supply): r.name for r in regions}
     devices = []
@@ -170,7 +242,8 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
         region = by_supply.get((d["kind"], d["b"]))
         if region is None:
             raise CircuitError(f"{intent}: no {d['kind']} region on {d['b']} for {d['name']}")
-        nf = fingers.get(d["name"])
+        # a stack's devices have one finger each, so they may go without a count
+        nf = fingers.get(d["name"], 1 if d["name"] in in_stack else None)
         if not isinstance(nf, int) or nf < 1:
             raise CircuitError(f"{intent}: no finger count for {d['name']}")
         if d["w_nm"] % (nf * 5):
@@ -179,6 +252,16 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
     extra = set(fingers) - {d.name for d in devices}
     if extra:
         raise CircuitError(f"{intent}: fingers for devices not in the schematic: {sorted(extra)}")
+    by_name = {d.name: d for d in devices}
+    supply = {r.name: r.supply for r in regions}
+    stacks = tuple(_stack(intent, name, members, by_name, supply) for name, members in lists.items())
+    taken = [m for s in stacks for m in s.devices]
+    twice = sorted({m for m in taken if taken.count(m) > 1})
+    if twice:
+        raise CircuitError(f"{intent}: {', '.join(twice)} in two stacks")
+    clash = sorted({s.name for s in stacks} & set(by_name))
+    if clash:
+        raise CircuitError(f"{intent}: stack name {', '.join(clash)} is also a device name")
     for p in pins:
         if p.net not in ports or p.edge not in ("bottom", "top"):
             raise CircuitError(f"{intent}: pin {p.net} is no port or has edge '{p.edge}'")
@@ -197,4 +280,4 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
     if set(supplies) | {p.net for p in pins} != set(ports):
         raise CircuitError(f"{intent}: supplies and pins must be exactly the ports {ports}")
     return Cell(name, ports, tuple(devices), regions, pins, sensitive, supplies, opposing, weak,
-                coupling is not None)
+                coupling is not None, stacks)

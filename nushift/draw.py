@@ -37,6 +37,7 @@ class Plan:
     terminals: tuple       # (net, region, x_nm, kind 'sd'|'g', stub) each
     tracks: dict           # (net, region) -> track index
     columns: dict          # (net, region_a, region_b) -> x_nm
+    bare: frozenset = frozenset()   # nets of stacks' inner strips that get no contact
 
 
 class Canvas:
@@ -87,11 +88,13 @@ def _contact_column(c: Canvas, t: Template, xc: int, y1: int, y2: int):
     return y, y + used
 
 
-def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, supply: str):
-    """One device: Activ strip, gates with their pads, contacted S/D strips."""
-    nf, L, fw, sd = dev.fingers, dev.l_nm, dev.finger_w_nm, t.sd_nm
+def draw_device(c: Canvas, t: Template, kind: str, strips, fw: int, L: int, x: int, supply: str,
+                bare=frozenset()):
+    """One device or stack: Activ strip, gates with their pads, and S/D strips (nets left to
+    right, as placed), each contacted unless its net is bare."""
+    nf, sd = len(strips) - 1, t.sd_nm
     width = (nf + 1) * sd + nf * L
-    if dev.kind == "nmos":
+    if kind == "nmos":
         a1, a2 = t.n_activ_top_nm - fw, t.n_activ_top_nm
         pad_y, via_y, ring_edge = t.n_pad_y_nm, t.n_sd_via_y_nm, t.n_ring_y[0][1]
     else:
@@ -103,7 +106,7 @@ def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, sup
     for j in range(nf):
         gx = x + sd + j * (sd + L)
         gc = gx + L // 2
-        if dev.kind == "nmos":
+        if kind == "nmos":
             c.box("GatPoly", gx, a1 - endcap, gx + L, pad_y)
         else:
             c.box("GatPoly", gx, pad_y, gx + L, a2 + endcap)
@@ -113,14 +116,15 @@ def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, sup
         c.box("Metal1", gc - hp, pad_y - hp, gc + hp, pad_y + hp)
         _via1(c, t, gc, pad_y)
     hs = t.m1_strip_nm // 2
-    for j in range(nf + 1):
+    for j, net in enumerate(strips):
+        if net in bare:
+            continue
         xc = x + j * (sd + L) + sd // 2
-        net = dev.s if (j % 2 == 0) != flip else dev.d
         cy1, cy2 = _contact_column(c, t, xc, a1 + 70, a2 - 70)
         m1 = [cy1 - 50, cy2 + 50]
         if net == supply:
             # Straight down (NMOS) or up (PMOS) onto the ring's Metal1.
-            if dev.kind == "nmos":
+            if kind == "nmos":
                 m1[0] = ring_edge - 100
             else:
                 m1[1] = ring_edge + 100
@@ -130,13 +134,13 @@ def draw_device(c: Canvas, t: Template, cell: Cell, dev, x: int, flip: bool, sup
             # M1.d: at least 0.09 um2, grown away from the gate pads.
             short = 350 - (m1[1] - m1[0])
             if short > 0:
-                if dev.kind == "nmos":
+                if kind == "nmos":
                     m1[0] -= short
                 else:
                     m1[1] += short
             _via1(c, t, xc, via_y)
         c.box("Metal1", xc - hs, m1[0], xc + hs, m1[1])
-    if dev.kind == "pmos":
+    if kind == "pmos":
         # pSD.i around the PFET gate, which also covers pSD.c around P+ Activ.
         e = t.psd_gate_nm
         c.box("pSD", x - e, a1 - e, x + width + e, a2 + e)
@@ -202,9 +206,18 @@ def draw(t: Template, cell: Cell, plan: Plan, kit=None) -> kdb.Layout:
     kit = kit or kitmod.load()
     c = Canvas(cell.name, kit)
     regions = {r.name: r for r in cell.regions}
+    stack_of = {name: stack for stack in cell.stacks for name in stack.devices}
     for dev in cell.devices:
-        x, flip = plan.devices[dev.name]
-        draw_device(c, t, cell, dev, x, flip, regions[dev.region].supply)
+        supply = regions[dev.region].supply
+        stack = stack_of.get(dev.name)
+        if stack is None:
+            x, flip = plan.devices[dev.name]
+            strips = [dev.s if (j % 2 == 0) != flip else dev.d for j in range(dev.fingers + 1)]
+            draw_device(c, t, dev.kind, strips, dev.finger_w_nm, dev.l_nm, x, supply, plan.bare)
+        elif dev.name == stack.devices[0]:
+            x, flip = plan.devices[stack.name]
+            strips = stack.strips[::-1] if flip else stack.strips
+            draw_device(c, t, stack.kind, strips, stack.w_nm, stack.l_nm, x, supply, plan.bare)
 
     frames = {}
     for r in cell.regions:

@@ -34,8 +34,7 @@ def place_problem(t: template.Template, cell: circuit.Cell) -> place.Problem:
         edge, grows = (t.n_activ_top_nm, -1) if r.kind == "nmos" else (t.p_activ_bot_nm, +1)
         regions.append(place.Region(r.name, band, t.x0_nm if first else None, t.xmax_nm,
                                     edge, grows, r.supply))
-    devices = tuple(place.Dev(d.name, d.region, d.s, d.g, d.d, d.fingers, d.finger_w_nm, d.l_nm)
-                    for d in cell.devices)
+    devices = tuple(units(cell).values())
     for d in cell.devices:
         if d.finger_w_nm > t.finger_max_nm:
             raise circuit.CircuitError(f"{cell.name}: {d.name} finger {d.finger_w_nm} nm is over "
@@ -45,6 +44,21 @@ def place_problem(t: template.Template, cell: circuit.Cell) -> place.Problem:
                         band_sep_nm=t.band_sep_nm, pin_margin_nm=PIN_MARGIN_NM,
                         stub_clear_nm=t.stub_clear_nm, sens_nm=t.sens_nm, col_pitch_nm=t.col_pitch_nm)
     return place.Problem(cell.name, tuple(regions), devices, pins, cell.sensitive, rules, coupling(t, cell))
+
+
+def units(cell: circuit.Cell) -> dict[str, place.Dev]:
+    """The placer's units in schematic order: each device outside a stack, and each stack
+    where its first device stands."""
+    stack_of = {name: stack for stack in cell.stacks for name in stack.devices}
+    out = {}
+    for d in cell.devices:
+        stack = stack_of.get(d.name)
+        if stack is None:
+            out[d.name] = place.device(d.name, d.region, d.s, d.g, d.d, d.fingers, d.finger_w_nm, d.l_nm)
+        elif stack.name not in out:
+            out[stack.name] = place.Dev(stack.name, stack.region, stack.strips, stack.gates, stack.w_nm,
+                                        stack.l_nm, stack=True)
+    return out
 
 
 def coupling(t: template.Template, cell: circuit.Cell) -> place.Coupling | None:
@@ -105,7 +119,7 @@ def build(cell_name: str, root: Path = Path("."), limit: place.Limit = LIMIT):
     terms = tuple((x.net, x.region, x.x_nm, x.kind, x.stub) for x in place.terminals(problem, placement))
     plan = draw.Plan(devices={p.name: (p.x_nm, p.flip) for p in placement.devices},
                      extents=dict(placement.extents_nm), terminals=terms,
-                     tracks=dict(routing.tracks), columns=dict(routing.columns))
+                     tracks=dict(routing.tracks), columns=dict(routing.columns), bare=place.bare_nets(problem))
     return draw.draw(t, cell, plan), placement, routing
 
 

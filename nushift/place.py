@@ -1,6 +1,7 @@
 """Device placement by CP-SAT: order, flip, diffusion sharing and hardening spacing per region.
 
-A cell is bands of regions; a region is one row of folded devices inside a guard ring. The
+A cell is bands of regions; a region is one row of units inside a guard ring, each unit a
+folded device or a series stack. The
 model below reads as LibreCell's SMT placer does: variables, then each constraint under a
 comment saying what it forbids, then the objectives in priority order (a load estimate when
 the cell has a coupling model, region width, net spans). Only an OPTIMAL status passes; every
@@ -10,6 +11,7 @@ other status raises SolveError.
 from __future__ import annotations
 
 import math
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,14 +21,26 @@ from ortools.sat.python import cp_model
 
 @dataclass(frozen=True)
 class Dev:
+    """A placement unit: S/D strips and gates on one Activ strip, unflipped, left to right.
+    A plain device's strips alternate S and D and flip swaps them; a series stack's strips
+    run along its chain and flip mirrors it as a whole."""
     name: str
     region: str
-    s: str
-    g: str
-    d: str
-    fingers: int
+    strips: tuple[str, ...]
+    gates: tuple[str, ...]
     finger_w_nm: int
     l_nm: int
+    stack: bool = False
+
+    @property
+    def fingers(self) -> int:
+        return len(self.gates)
+
+
+def device(name: str, region: str, s: str, g: str, d: str, fingers: int, finger_w_nm: int, l_nm: int) -> Dev:
+    """A plain device of one or more fingers as a unit."""
+    return Dev(name, region, tuple(s if j % 2 == 0 else d for j in range(fingers + 1)), (g,) * fingers,
+               finger_w_nm, l_nm)
 
 
 @dataclass(frozen=True)
@@ -141,7 +155,7 @@ class Terminal:
     region: str
     x_nm: int       # centre
     kind: str       # "sd" or "g"
-    stub: bool      # False only for an S/D on the region's supply (it meets the ring)
+    stub: bool      # False for an S/D on the region's supply (it meets the ring) or a bare inner strip
     device: str     # a shared strip is listed once, under its left device
     index: int      # k = 0..2*fingers from the left; odd k is a gate
 
@@ -186,12 +200,37 @@ def terminal_offset_nm(dev: Dev, k: int, sd_nm: int) -> int:
     return gate_offset_nm(dev, (k - 1) // 2, sd_nm) if k % 2 else strip_offset_nm(dev, k // 2, sd_nm)
 
 
-def strip_is_source(j: int, flip: bool) -> bool:
-    return (j % 2 == 0) != flip
-
-
 def strip_net(dev: Dev, j: int, flip: bool) -> str:
-    return dev.s if strip_is_source(j, flip) else dev.d
+    if not flip:
+        return dev.strips[j]
+    if dev.stack:
+        return dev.strips[-1 - j]
+    return dev.strips[(j + 1) % 2]
+
+
+def gate_net(dev: Dev, i: int, flip: bool) -> str:
+    return dev.gates[-1 - i] if flip and dev.stack else dev.gates[i]
+
+
+def unit_nets(dev: Dev) -> set[str]:
+    return set(dev.strips) | set(dev.gates)
+
+
+def bare_nets(problem: Problem) -> frozenset[str]:
+    """Nets on an inner strip of a stack and nowhere else (no other strip, gate or pin): such
+    a strip gets no contact, no stub and no route."""
+    count: dict[str, int] = {}
+    for d in problem.devices:
+        for net in d.strips + d.gates:
+            count[net] = count.get(net, 0) + 1
+    pins = {p.net for p in problem.pins}
+    inner = {net for d in problem.devices if d.stack for net in d.strips[1:-1]}
+    return frozenset(net for net in inner if count[net] == 1 and net not in pins)
+
+
+def stub_strip(net: str, supply: str, bare: frozenset[str]) -> bool:
+    """Whether an S/D strip of net has a Metal2 stub: not on the ring's supply, and contacted."""
+    return net != supply and net not in bare
 
 
 def activ_y_nm(region: Region, dev: Dev) -> tuple[int, int]:
@@ -308,11 +347,13 @@ def column_keys(problem: Problem) -> list[tuple[str, str, str]]:
     if not problem.rules.col_pitch_nm:
         return []
     supply = {r.name: r.supply for r in problem.regions}
+    bare = bare_nets(problem)
     present = set()
     for d in problem.devices:
-        present.add((d.g, d.region))
-        for net in (d.s, d.d):
-            if net != supply[d.region]:
+        for net in d.gates:
+            present.add((net, d.region))
+        for net in d.strips:
+            if stub_strip(net, supply[d.region], bare):
                 present.add((net, d.region))
     low = [r.name for r in problem.regions if r.band == 0]
     high = [r.name for r in problem.regions if r.band == 1]
@@ -352,6 +393,7 @@ def check_problem(problem: Problem) -> None:
     dev_names = [d.name for d in problem.devices]
     if len(set(dev_names)) != len(dev_names):
         fail("two devices share a name")
+    supply = {r.name: r.supply for r in problem.regions}
     for d in problem.devices:
         if d.region not in names:
             fail(f"device {d.name} is in unknown region {d.region}")
@@ -359,6 +401,15 @@ def check_problem(problem: Problem) -> None:
             fail(f"device {d.name}: fingers, finger_w_nm and l_nm must be positive")
         if d.l_nm % 2:
             fail(f"device {d.name}: l_nm must be even so gate centres fall on whole nm")
+        if len(d.strips) != d.fingers + 1:
+            fail(f"device {d.name}: {d.fingers} gates need {d.fingers + 1} strips, not {len(d.strips)}")
+        if d.stack:
+            if d.fingers < 2:
+                fail(f"stack {d.name}: needs two or more gates")
+            if supply[d.region] in d.strips[1:-1]:
+                fail(f"stack {d.name}: an inner strip is on the region's supply {supply[d.region]}")
+        elif any(net != d.strips[j % 2] for j, net in enumerate(d.strips)) or len(set(d.gates)) != 1:
+            fail(f"device {d.name}: a plain device's strips alternate S and D under one gate net")
     for p in problem.pins:
         if p.region not in names:
             fail(f"pin {p.net} is in unknown region {p.region}")
@@ -370,7 +421,7 @@ def check_problem(problem: Problem) -> None:
     if not 0 <= rules.gap_nm < rules.wide_gap_nm:
         fail("need 0 <= gap_nm < wide_gap_nm")
     if problem.coupling is not None:
-        signal = {n for d in problem.devices for n in (d.s, d.g, d.d)} - supply_nets(problem)
+        signal = {n for d in problem.devices for n in unit_nets(d)} - supply_nets(problem)
         # columns are the closest Metal2 wires the placer sees
         check_coupling(cell, problem.coupling, signal, {2: rules.col_pitch_nm} if rules.col_pitch_nm else {})
 
@@ -417,21 +468,15 @@ def _forbid(model: cp_model.CpModel, lits) -> None:
     model.AddBoolOr([_neg(lit) for lit in lits if lit is not True])
 
 
-def _source_lit(v: _Vars, dev: Dev, j: int):
-    """True exactly when strip j of dev carries its S net."""
-    flip = v.flip[dev.name]
-    return flip.Not() if j % 2 == 0 else flip
-
-
 def _strip_on(v: _Vars, dev: Dev, j: int, nets) -> object:
     """Literal: strip j of dev carries one of nets."""
-    s, d = dev.s in nets, dev.d in nets
-    if s and d:
+    unflipped, flipped = strip_net(dev, j, False) in nets, strip_net(dev, j, True) in nets
+    if unflipped and flipped:
         return True
-    if not s and not d:
+    if not unflipped and not flipped:
         return False
-    src = _source_lit(v, dev, j)
-    return src if s else src.Not()
+    flip = v.flip[dev.name]
+    return flip.Not() if unflipped else flip
 
 
 def _variables(model: cp_model.CpModel, problem: Problem) -> _Vars:
@@ -484,10 +529,14 @@ def _row_chain(model: cp_model.CpModel, v: _Vars, problem: Problem) -> None:
 
 def _twins_in_order(model: cp_model.CpModel, v: _Vars, problem: Problem) -> None:
     """Forbids two interchangeable devices (one region, one gate net, the same S/D nets in
-    either order, the same fingers and sizes) standing in the opposite order to their listing:
-    swapping them (and flipping both) gives the same cell, so only one order need be searched."""
+    either order, the same fingers and sizes; or two stacks alike in either direction) standing
+    in the opposite order to their listing: swapping them (and flipping both) gives the same
+    cell, so only one order need be searched."""
     def shape(d: Dev):
-        return d.region, d.g, frozenset((d.s, d.d)), d.fingers, d.finger_w_nm, d.l_nm
+        if d.stack:
+            ahead, back = (d.strips, d.gates), (d.strips[::-1], d.gates[::-1])
+            return d.region, min(ahead, back), d.finger_w_nm, d.l_nm
+        return d.region, d.gates[0], frozenset(d.strips[:2]), d.fingers, d.finger_w_nm, d.l_nm
     seen: dict[tuple, Dev] = {}
     for d in problem.devices:
         key = shape(d)
@@ -566,15 +615,17 @@ def _region_extent(model: cp_model.CpModel, v: _Vars, problem: Problem) -> None:
 def _keep_stubs_clear(model: cp_model.CpModel, v: _Vars, problem: Problem, regions, x, tag: str) -> None:
     """Forbids any stub in regions within stub_clear (centre to centre) of a vertical Metal2
     wire at x (a constant or a variable). A gate always has a stub; an S/D strip has one unless
-    it carries the region's supply, which depends on flip, hence the literal."""
+    it carries the region's supply or is a bare inner strip, which depends on flip, hence the
+    literal."""
     rules = problem.rules
+    bare = bare_nets(problem)
     for dev in (d for d in problem.devices if d.region in regions):
         supply = region_of(problem, dev.region).supply
         for k in range(2 * dev.fingers + 1):
             if k % 2:
                 lit = True
             else:
-                lit = _strip_on(v, dev, k // 2, {n for n in (dev.s, dev.d) if n != supply})
+                lit = _strip_on(v, dev, k // 2, {n for n in dev.strips if stub_strip(n, supply, bare)})
             if lit is False:
                 continue
             ahead = v.x[dev.name] + terminal_offset_nm(dev, k, rules.sd_nm) - x
@@ -667,15 +718,23 @@ def _width_sum(v: _Vars, problem: Problem):
     return sum(v.right[r.name] - v.start[r.name] for r in problem.regions)
 
 
-def _net_ends(v: _Vars, dev: Dev, net: str, sd_nm: int):
-    """The leftmost and rightmost x of dev's terminals on net, each linear in x and flip:
-    whichever way the device flips, one strip parity carries the net, so no point is
+def _net_ends(v: _Vars, dev: Dev, net: str, sd_nm: int, bare: frozenset[str]):
+    """The leftmost and rightmost x of dev's stub terminals on net, each linear in x and flip:
+    whichever way the device flips, some strip (or gate) carries the net, so no point is
     conditional and the spans below need no enforcement literal."""
     x, flip = v.x[dev.name], v.flip[dev.name]
     ends = []
-    if dev.g == net:
-        ends.append((x + gate_offset_nm(dev, 0, sd_nm), x + gate_offset_nm(dev, dev.fingers - 1, sd_nm)))
-    if net in (dev.s, dev.d):
+    if net in dev.gates:
+        left, right = [], []
+        for f in (False, True):
+            gates = [i for i in range(dev.fingers) if gate_net(dev, i, f) == net]
+            left.append(gate_offset_nm(dev, gates[0], sd_nm))
+            right.append(gate_offset_nm(dev, gates[-1], sd_nm))
+        if left[0] == left[1] and right[0] == right[1]:
+            ends.append((x + left[0], x + right[0]))
+        else:
+            ends.append((x + left[0] + (left[1] - left[0]) * flip, x + right[0] + (right[1] - right[0]) * flip))
+    if net in dev.strips and net not in bare:
         left, right = [], []
         for f in (False, True):
             js = [j for j in range(dev.fingers + 1) if strip_net(dev, j, f) == net]
@@ -688,9 +747,9 @@ def _net_ends(v: _Vars, dev: Dev, net: str, sd_nm: int):
 def _gate_span_floor_nm(problem: Problem, net: str) -> int:
     floor = 0
     for r in problem.regions:
-        devs = [d for d in problem.devices if d.region == r.name and d.g == net]
+        devs = [d for d in problem.devices if d.region == r.name and net in d.gates]
         if devs:
-            gates = sum(d.fingers for d in devs)
+            gates = sum(d.gates.count(net) for d in devs)
             floor = max(floor, (gates - 1) * (problem.rules.sd_nm + min(d.l_nm for d in devs)))
     return floor
 
@@ -698,11 +757,12 @@ def _gate_span_floor_nm(problem: Problem, net: str) -> int:
 def _span_sum(model: cp_model.CpModel, v: _Vars, problem: Problem):
     """Sum over signal nets of (max - min) x over their stub terminals and pins, all regions."""
     supplies = supply_nets(problem)
+    bare = bare_nets(problem)
     lefts: dict[str, list] = {}
     rights: dict[str, list] = {}
     for dev in problem.devices:
-        for net in {dev.s, dev.g, dev.d} - supplies:
-            for left, right in _net_ends(v, dev, net, problem.rules.sd_nm):
+        for net in unit_nets(dev) - supplies:
+            for left, right in _net_ends(v, dev, net, problem.rules.sd_nm, bare):
                 lefts.setdefault(net, []).append(left)
                 rights.setdefault(net, []).append(right)
     for p in problem.pins:
@@ -874,6 +934,7 @@ def terminals(problem: Problem, placement: Placement) -> list[Terminal]:
     """Every terminal, left to right per region; a shared strip once, under its left device."""
     sd = problem.rules.sd_nm
     devs = {d.name: d for d in problem.devices}
+    bare = bare_nets(problem)
     out = []
     for r in problem.regions:
         row = [placement.device(name) for name in placement.row(r.name)]
@@ -885,10 +946,10 @@ def terminals(problem: Problem, placement: Placement) -> list[Terminal]:
                     continue
                 x_nm = p.x_nm + terminal_offset_nm(dev, k, sd)
                 if k % 2:
-                    out.append(Terminal(dev.g, r.name, x_nm, "g", True, dev.name, k))
+                    out.append(Terminal(gate_net(dev, k // 2, p.flip), r.name, x_nm, "g", True, dev.name, k))
                 else:
                     net = strip_net(dev, k // 2, p.flip)
-                    out.append(Terminal(net, r.name, x_nm, "sd", net != r.supply, dev.name, k))
+                    out.append(Terminal(net, r.name, x_nm, "sd", stub_strip(net, r.supply, bare), dev.name, k))
     return out
 
 
@@ -910,6 +971,7 @@ def diffusions(problem: Problem, placement: Placement) -> list[Diffusion]:
 _RULE_KEYS = ("sd_nm", "gap_nm", "wide_gap_nm", "band_sep_nm", "pin_margin_nm", "stub_clear_nm", "sens_nm")
 _REGION_KEYS = ("name", "band", "xmax_nm", "activ_edge_y_nm", "grows", "supply")
 _DEV_KEYS = ("name", "region", "s", "g", "d", "fingers", "finger_w_nm", "l_nm")
+_STACK_KEYS = ("name", "region", "strips", "gates", "finger_w_nm", "l_nm")
 _PIN_KEYS = ("net", "x_nm", "region")
 
 
@@ -943,14 +1005,16 @@ def check_table(source, data, keys, where, optional=(), extra=(), typed=True):
 
 def problem_from_toml(data: dict, source: str, extra_top=(), extra_pin=()) -> Problem:
     """Build a Problem from a parsed case; [expect] is allowed and left to the reader of the case."""
-    check_table(source, data, ("cell", "rules", "region", "device"), "top level",
-                extra=("pin", "sensitive", "coupling", "expect") + tuple(extra_top), typed=False)
+    check_table(source, data, ("cell", "rules", "region"), "top level",
+                extra=("device", "stack", "pin", "sensitive", "coupling", "expect") + tuple(extra_top), typed=False)
     if type(data["cell"]) is not str:
         raise CaseError(f"{source}: cell must be str")
     rules = Rules(**check_table(source, data["rules"], _RULE_KEYS, "[rules]", optional=("col_pitch_nm",)))
     regions = tuple(Region(x0_nm=r.get("x0_nm"), **{k: r[k] for k in _REGION_KEYS})
                     for r in _tables(source, data, "region", _REGION_KEYS, optional=("x0_nm",)))
-    devices = tuple(Dev(**d) for d in _tables(source, data, "device", _DEV_KEYS))
+    devices = tuple(device(**d) for d in _tables(source, data, "device", _DEV_KEYS, required="stack" not in data))
+    devices += tuple(_stack_from_toml(source, i, t)
+                     for i, t in enumerate(_tables(source, data, "stack", _STACK_KEYS, required=False)))
     pins = tuple(Pin(**{k: p[k] for k in _PIN_KEYS})
                  for p in _tables(source, data, "pin", _PIN_KEYS, extra=extra_pin, required=False))
     sensitive = data.get("sensitive", [])
@@ -964,6 +1028,15 @@ def problem_from_toml(data: dict, source: str, extra_top=(), extra_pin=()) -> Pr
     except ValueError as err:
         raise CaseError(f"{source}: {err}") from None
     return problem
+
+
+def _stack_from_toml(source: str, index: int, table: dict) -> Dev:
+    for key in ("strips", "gates"):
+        nets = table[key]
+        if not isinstance(nets, list) or not all(isinstance(n, str) for n in nets):
+            raise CaseError(f"{source}: [[stack]] {index + 1}: {key} must be a list of nets")
+    return Dev(table["name"], table["region"], tuple(table["strips"]), tuple(table["gates"]),
+               table["finger_w_nm"], table["l_nm"], stack=True)
 
 
 _COUPLING_INTS = ("weak_factor", "m1_width_nm", "m1_side_offset_nm", "m1_ground_af_um", "m2_width_nm",
@@ -1014,3 +1087,26 @@ def read_toml(path: str | Path) -> dict:
 
 def read_problem(path: str | Path) -> Problem:
     return problem_from_toml(read_toml(path), str(path))
+
+
+def main(argv: list[str]) -> int:
+    """python -m nushift.place CASE...: each case placed at the library's limit, with the
+    solver's times (a benchmark figure, never a gate)."""
+    from nushift.layout import LIMIT
+
+    if not argv:
+        print("usage: python -m nushift.place CASE...", file=sys.stderr)
+        return 2
+    for path in argv:
+        try:
+            got = place(read_problem(path), LIMIT)
+        except (CaseError, SolveError, ValueError) as err:
+            print(f"nushift.place: {err}", file=sys.stderr)
+            return 1
+        print(f"{got.cell}: place width_sum_um = {got.width_sum_nm / 1000:.3f}, "
+              f"span_sum_um = {got.span_sum_nm / 1000:.3f}, det_time = {got.det_time:.3f}, wall_s = {got.wall_s:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -89,3 +89,63 @@ def test_a_bad_coupling_intent_fails(tmp_path, old, new, message):
     root = _intent_edit(tmp_path, old, new)
     with pytest.raises(circuit.CircuitError, match=rf"nu_lc_tcm\.toml: {message}"):
         circuit.load("nu_lc_tcm", root)
+
+
+# ---- series stacks ------------------------------------------------------------------------
+
+def _stack_cell(tmp_path, intent: str, old: str = "", new: str = ""):
+    """A folder holding stack_cell with an intent from tests/cases/circuit, edited if asked."""
+    text = (CASES / intent).read_text()
+    if old:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    d = tmp_path / "cells/stack_cell"
+    d.mkdir(parents=True)
+    shutil.copy(CASES / "stack_cell.spice", d / "stack_cell.spice")
+    (d / "stack_cell.toml").write_text(text)
+    return tmp_path
+
+
+def test_stacks_read_as_chains_with_their_strips_and_gates(tmp_path):
+    c = circuit.load("stack_cell", _stack_cell(tmp_path, "stack_good.toml"))
+    a, b = c.stacks
+    assert (a.name, a.devices, a.kind, a.region) == ("A", ("XMA1", "XMA2", "XMA3"), "pmos", "ph")
+    assert (a.strips, a.gates) == (("VDDH", "a1", "a2", "x"), ("a1", "a2", "x"))
+    assert (b.strips, b.gates) == (("VDDH", "b1", "b2", "OUT"), ("a1", "a2", "x"))
+    assert (a.w_nm, a.l_nm) == (1000, 130)
+    assert {d.name: d.fingers for d in c.devices}["XMA2"] == 1
+
+
+def test_a_stack_listed_from_its_other_end_reads_reversed(tmp_path):
+    root = _stack_cell(tmp_path, "stack_good.toml", 'A = ["XMA1", "XMA2", "XMA3"]', 'A = ["XMA3", "XMA2", "XMA1"]')
+    a = circuit.load("stack_cell", root).stacks[0]
+    assert (a.strips, a.gates) == (("x", "a2", "a1", "VDDH"), ("x", "a2", "a1"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stack_not_chain.toml", r"stack A: XMA1 and XMA3 are not a chain"),
+    ("stack_mixed_widths.toml", r"stack N: XMN2 has W 2000 nm, XMN1 1000 nm"),
+    ("stack_unknown_device.toml", r"stack A: XMA9 not in the schematic"),
+    ("stack_inner_supply.toml", r"stack A: an inner node is the region's supply VDDH"),
+    ("stack_two_fingers.toml", r"stack A: XMA2 has 2 fingers"),
+    ("stack_twice.toml", r"XMA2 in two stacks"),
+    ("stack_name_clash.toml", r"stack name XMN1 is also a device name"),
+    ("stack_mixed_kind.toml", r"stack A: XMN1 has kind nmos, XMA3 pmos"),
+])
+def test_a_bad_stack_fails_naming_the_file(tmp_path, case, message):
+    root = _stack_cell(tmp_path, case)
+    with pytest.raises(circuit.CircuitError, match=rf"stack_cell\.toml: {message}"):
+        circuit.load("stack_cell", root)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('A = ["XMA1", "XMA2", "XMA3"]', 'A = "XMA1"', r"\[stacks\] must map"),
+    ('A = ["XMA1", "XMA2", "XMA3"]', 'A = ["XMA1", 2]', r"\[stacks\] must map"),
+    ('A = ["XMA1", "XMA2", "XMA3"]', 'A = ["XMA1"]', r"stack A: needs two or more devices"),
+    ('A = ["XMA1", "XMA2", "XMA3"]', 'A = ["XMA1", "XMA2", "XMA1"]', r"stack A: lists a device twice"),
+    ('[stacks]', '[stacks.A]', r"\[stacks\] must map"),
+], ids=["string", "number", "one_device", "twice_in_one", "nested"])
+def test_a_garbled_stacks_table_fails(tmp_path, old, new, message):
+    root = _stack_cell(tmp_path, "stack_good.toml", old, new)
+    with pytest.raises(circuit.CircuitError, match=rf"stack_cell\.toml: {message}"):
+        circuit.load("stack_cell", root)

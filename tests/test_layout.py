@@ -1,12 +1,13 @@
 """The layout build: solver-placed, deterministic, and stopped by any status but OPTIMAL."""
 
+import shutil
 import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from nushift import kit as kitmod, layout, place, template
+from nushift import circuit, kit as kitmod, layout, place, template
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -57,3 +58,37 @@ def test_labels_name_every_port_on_metal(built_gds):
         idx = ly.find_layer(*k.layer(metal, "text"))
         names |= {s.text.string for s in ly.top_cell().shapes(idx).each() if s.is_text()}
     assert names == {"IN", "OUT", "VDDH", "VDDL", "VSS"}
+
+
+def test_a_stack_is_drawn_on_one_activ_with_bare_strips_uncontacted(tmp_path):
+    """stack_cell's stack B has bare inner strips b1 and b2; stack A's inner strips meet the
+    diodes' gates, so they are contacted like every end strip."""
+    cases = ROOT / "tests/cases/circuit"
+    folder = tmp_path / "cells/stack_cell"
+    folder.mkdir(parents=True)
+    shutil.copy(cases / "stack_cell.spice", folder / "stack_cell.spice")
+    shutil.copy(cases / "stack_good.toml", folder / "stack_cell.toml")
+    lay, placement, _ = layout.build("stack_cell", tmp_path)
+    problem = layout.place_problem(template.load(), circuit.load("stack_cell", tmp_path))
+    assert place.bare_nets(problem) == {"b1", "b2"}
+    k = kitmod.load()
+    top = lay.top_cell()
+
+    def region(layer):
+        return kdb.Region(top.shapes(lay.find_layer(*k.layer(layer))))
+
+    cont, metal1, activ = region("Cont"), region("Metal1"), region("Activ").merged()
+    contacted = {}
+    for box in place.diffusions(problem, placement):
+        strip = kdb.Region(kdb.Box(box.x0_nm, box.y0_nm, box.x1_nm, box.y1_nm))
+        contacted[box.net] = not (cont & strip).is_empty()
+        if box.net in ("b1", "b2"):
+            assert (metal1 & strip).is_empty(), box
+    assert not contacted["b1"] and not contacted["b2"]
+    assert all(contacted[net] for net in ("a1", "a2", "x", "OUT", "VDDH"))
+    t, units = template.load(), layout.units(circuit.load("stack_cell", tmp_path))
+    for name in ("A", "B"):
+        x = placement.device(name).x_nm
+        width = place.width_x_nm(units[name], t.sd_nm)
+        y0, y1 = next((b.y0_nm, b.y1_nm) for b in place.diffusions(problem, placement) if b.device == name)
+        assert (kdb.Region(kdb.Box(x, y0, x + width, y1)) - activ).is_empty()

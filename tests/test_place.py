@@ -9,11 +9,12 @@ from pathlib import Path
 import pytest
 from ortools.sat.python import cp_model
 
-from nushift import brute, place
+from nushift import brute, layout, place
 from nushift.place import CaseError, Dev, Limit, Pin, Problem, Region, Rules, SolveError
 
 CASES = sorted((Path(__file__).parent / "cases" / "place").glob("*.toml"))
 LARGE = Path(__file__).parent / "cases" / "place" / "large" / "tcm_like.toml"
+PCCM4_LIKE = Path(__file__).parent / "cases" / "place" / "large" / "pccm4_like.toml"
 NAMES = [c.stem for c in CASES]
 
 
@@ -189,7 +190,7 @@ def random_problem(rng: random.Random, index: int) -> Problem:
     for k in range(rng.randint(2, 4)):
         r = regions[0] if k == 0 or not two else regions[1 + k % 2]
         pick = lambda: rng.choice(nets + [r.supply])                    # noqa: E731
-        devices.append(Dev(f"M{k}", r.name, pick(), rng.choice(nets), pick(), rng.choice([1, 1, 2, 3]),
+        devices.append(place.device(f"M{k}", r.name, pick(), rng.choice(nets), pick(), rng.choice([1, 1, 2, 3]),
                            rng.choice([500, 1000]), 130))
     regions = [r for r in regions if any(d.region == r.name for d in devices)]
     if two and regions[-1].name == "ph" and regions[-2].name != "pl":
@@ -204,7 +205,7 @@ def random_problem(rng: random.Random, index: int) -> Problem:
 def with_coupling(rng: random.Random, problem: Problem) -> Problem:
     """The problem with a coupling model on two of its signal nets and a weak node."""
     supplies = place.supply_nets(problem)
-    nets = sorted({n for d in problem.devices for n in (d.s, d.g, d.d)} - supplies)
+    nets = sorted({n for d in problem.devices for n in place.unit_nets(d)} - supplies)
     if len(nets) < 2:
         return problem
     coupling = place.Coupling((tuple(rng.sample(nets, 2)),), (rng.choice(nets),), rng.choice([1, 4, 10]),
@@ -341,3 +342,135 @@ def test_offset_past_the_column_spacing_names_the_cell():
     bad = replace(problem, coupling=replace(problem.coupling, m2_side_offset_nm=-300))
     with pytest.raises(ValueError, match=r"^coupling_columns: "):
         place.place(bad)
+
+
+# ---- series stacks ------------------------------------------------------------------------
+
+def test_stack_cases_are_present():
+    assert {"stack3_beside_device", "stack_diode_inner", "stack_shares_end"} <= set(NAMES)
+
+
+def test_a_stack_flips_as_a_whole_and_a_device_swaps_s_and_d():
+    stack = Dev("S", "n", ("VSS", "P", "Q", "Y"), ("A", "B", "C"), 1000, 130, stack=True)
+    assert [place.strip_net(stack, j, True) for j in range(4)] == ["Y", "Q", "P", "VSS"]
+    assert [place.gate_net(stack, i, True) for i in range(3)] == ["C", "B", "A"]
+    assert [place.gate_net(stack, i, False) for i in range(3)] == ["A", "B", "C"]
+    plain = place.device("M", "n", "VSS", "A", "X", 2, 1000, 130)
+    assert plain.strips == ("VSS", "X", "VSS") and plain.gates == ("A", "A")
+    assert [place.strip_net(plain, j, True) for j in range(3)] == ["X", "VSS", "X"]
+
+
+def test_bare_inner_strips_get_no_stub_but_stay_diffusions():
+    problem = place.read_problem(CASES[NAMES.index("stack3_beside_device")])
+    assert place.bare_nets(problem) == {"P", "Q"}
+    got = place.place(problem)
+    terms = place.terminals(problem, got)
+    assert [(t.kind, t.stub) for t in terms if t.net in ("P", "Q")] == [("sd", False), ("sd", False)]
+    assert {b.net for b in place.diffusions(problem, got)} >= {"P", "Q"}
+
+
+def test_a_bare_strip_lets_the_pin_column_pass(monkeypatch):
+    """Q stands under pin Y; with Q taken as contacted, both placers find the longer span."""
+    path = CASES[NAMES.index("stack3_beside_device")]
+    problem = place.read_problem(path)
+    got = place.place(problem)
+    q = next(t.x_nm for t in place.terminals(problem, got) if t.net == "Q")
+    assert q == problem.pins[0].x_nm
+    assert got.span_sum_nm == expect(path)["span_sum_nm"]
+    monkeypatch.setattr(place, "bare_nets", lambda problem: frozenset())
+    monkeypatch.setattr(brute, "bare_nets", lambda problem: frozenset())
+    contacted = place.place(problem)
+    assert contacted.span_sum_nm == brute.brute_place(problem).span_sum_nm
+    assert contacted.span_sum_nm == expect(path)["span_sum_with_contacted_inner_nm"]
+
+
+def test_a_diode_inner_node_is_contacted():
+    problem = place.read_problem(CASES[NAMES.index("stack_diode_inner")])
+    assert place.bare_nets(problem) == {"a2"}
+    got = place.place(problem)
+    terms = place.terminals(problem, got)
+    assert sorted((t.kind, t.stub) for t in terms if t.net == "a1") == [("g", True), ("sd", True)]
+    a1 = sorted(t.x_nm for t in terms if t.net == "a1")
+    assert a1[1] - a1[0] == (problem.rules.sd_nm + 130) // 2
+
+
+def test_a_stack_shares_its_end_strip():
+    problem = place.read_problem(CASES[NAMES.index("stack_shares_end")])
+    got = place.place(problem)
+    assert sorted(p.join for p in got.devices) == ["share", "start"]
+    shared = [t for t in place.terminals(problem, got) if t.net == "Y"]
+    assert len(shared) == 1 and shared[0].stub
+
+
+def test_the_pccm4_like_case_reaches_optimal_within_the_library_limit():
+    problem = place.read_problem(PCCM4_LIKE)
+    assert sum(d.stack for d in problem.devices) == 2
+    got = place.place(problem, layout.LIMIT)
+    assert brute.check_placement(problem, got) == []
+    assert got.det_time < layout.LIMIT.det_time
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ('gates = ["A", "B", "C"]', 'gates = ["A", "B"]', r"3 strips, not 4"),
+    ('gates = ["A", "B", "C"]', 'gates = "A"', r"\[\[stack\]\] 1: gates must be a list of nets"),
+    ('strips = ["VSS", "P", "Q", "Y"]', 'strips = ["VSS", "P", 3, "Y"]', r"strips must be a list of nets"),
+    ('strips = ["VSS", "P", "Q", "Y"]', 'strips = ["P", "VSS", "Q", "Y"]', r"inner strip is on the region's supply"),
+    ('strips = ["VSS", "P", "Q", "Y"]\ngates = ["A", "B", "C"]', 'strips = ["VSS", "Y"]\ngates = ["A"]',
+     r"stack S: needs two or more gates"),
+    ('finger_w_nm = 1000\n', '', r"\[\[stack\]\] 1: missing key"),
+], ids=["count", "gates_string", "strip_number", "inner_supply", "one_gate", "missing"])
+def test_a_bad_stack_table_names_the_file(tmp_path, old, new, why):
+    text = CASES[NAMES.index("stack3_beside_device")].read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "garbled.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CaseError, match=rf"garbled\.toml: .*{why}"):
+        place.read_problem(path)
+
+
+def random_stack_problem(rng: random.Random, index: int) -> Problem:
+    """One region of two to four units, at least one a stack of two or three gates; inner
+    nets are fresh (bare) or shared with another unit, and a gate may sit on an inner net."""
+    nets = ["A", "B", "X", "Y"]
+    supply = rng.choice(["VSS", "VDDH"])
+    region = Region("r", 0, 0, rng.choice([4000, 7000]), 2000, rng.choice([1, -1]), supply)
+    units = []
+    for k in range(rng.randint(2, 4)):
+        if k == 0 or rng.random() < 0.4:
+            gates = rng.randint(2, 3)
+            inner = [rng.choice([f"I{k}{i}", f"I{k}{i}", rng.choice(nets)]) for i in range(gates - 1)]
+            strips = (rng.choice(nets + [supply]), *inner, rng.choice(nets + [supply]))
+            gate_nets = tuple(rng.choice(nets + inner) for _ in range(gates))
+            units.append(Dev(f"S{k}", "r", strips, gate_nets, rng.choice([500, 1000]), 130, stack=True))
+        else:
+            units.append(place.device(f"M{k}", "r", rng.choice(nets + [supply]), rng.choice(nets),
+                                      rng.choice(nets + [supply]), rng.choice([1, 2]), rng.choice([500, 1000]), 130))
+    pins = tuple(Pin(rng.choice(nets), rng.randrange(400, 3500, 50), "r") for _ in range(rng.randint(0, 2)))
+    sensitive = (tuple(rng.sample(nets, 2)),) if rng.random() < 0.5 else ()
+    rules = Rules(300, rng.choice([0, 300]), 900, 1000, 400, rng.choice([0, 400]), rng.choice([500, 1200]))
+    return Problem(f"stacks{index}", (region,), tuple(units), pins, sensitive, rules)
+
+
+def test_random_stack_problems_match_brute_force():
+    rng = random.Random(2025)
+    bare = 0
+    for index in range(30):
+        problem = random_stack_problem(rng, index)
+        bare += bool(place.bare_nets(problem))
+        best = brute.brute_place(problem)
+        if best is None:
+            with pytest.raises(SolveError, match="INFEASIBLE"):
+                place.place(problem)
+            continue
+        got = place.place(problem)
+        assert (got.width_sum_nm, got.span_sum_nm) == (best.width_sum_nm, best.span_sum_nm), problem
+        assert brute.check_placement(problem, got) == [], problem
+    assert bare >= 10
+
+
+def test_the_command_prints_each_case_and_fails_on_a_missing_one(tmp_path, capsys):
+    assert place.main([str(CASES[NAMES.index("stack_shares_end")])]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("stack_shares_end: place width_sum_um = 1.590, span_sum_um = 0.860, det_time = ")
+    assert place.main([str(tmp_path / "absent.toml")]) == 1
+    assert "absent.toml" in capsys.readouterr().err

@@ -1,9 +1,11 @@
 # A PCCM4-like cell for the solver's reach, not a library cell: the TCM devices with four
-# cascode current-limiter PMOS stacked on each mirror branch (12 PMOS in ph), template row
-# values as of this commit. At the library's limit (nushift.layout.LIMIT, 60 units of
-# deterministic time per stage) place() ended the span stage FEASIBLE, optimum not proved,
-# after 121 s on one worker (2026-12-19): a listed miss in signoff/pending
-# (brief:solver:pccm4_like). Not run by the tests, which would spend minutes on it.
+# cascode current-limiter PMOS on each mirror branch, template row values as of the commit that
+# added it. Each branch (its mirror PMOS and four cascodes) is a five-high series stack, so ph
+# holds four units instead of twelve devices. With every device on its own, place() ended the
+# span stage FEASIBLE at the library's limit (nushift.layout.LIMIT, 60 units of deterministic
+# time per stage). With the stacks, `python -m nushift.place` on this file proves both stages
+# OPTIMAL in 0.095 units of deterministic time (0.4 to 0.6 s wall on one worker), and
+# tests/test_place.py places it in every run.
 cell = "pccm4_like"
 sensitive = [["x", "y"], ["yb", "OUT"]]
 
@@ -83,106 +85,6 @@ finger_w_nm = 1000
 l_nm = 130
 
 [[device]]
-name = "XC0A"
-region = "ph"
-s = "VDDH"
-g = "x"
-d = "a0"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC0B"
-region = "ph"
-s = "VDDH"
-g = "x"
-d = "b0"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC1A"
-region = "ph"
-s = "a0"
-g = "x"
-d = "a1"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC1B"
-region = "ph"
-s = "b0"
-g = "x"
-d = "b1"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC2A"
-region = "ph"
-s = "a1"
-g = "x"
-d = "a2"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC2B"
-region = "ph"
-s = "b1"
-g = "x"
-d = "b2"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC3A"
-region = "ph"
-s = "a2"
-g = "a3"
-d = "a3"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XC3B"
-region = "ph"
-s = "b2"
-g = "x"
-d = "b3"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XMP1"
-region = "ph"
-s = "a3"
-g = "x"
-d = "x"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
-name = "XMP2"
-region = "ph"
-s = "b3"
-g = "x"
-d = "y"
-fingers = 1
-finger_w_nm = 500
-l_nm = 130
-
-[[device]]
 name = "XMN3"
 region = "n"
 s = "VSS"
@@ -220,6 +122,22 @@ g = "yb"
 d = "OUT"
 fingers = 1
 finger_w_nm = 1120
+l_nm = 130
+
+[[stack]]
+name = "A"
+region = "ph"
+strips = ["VDDH", "a0", "a1", "a2", "a3", "x"]
+gates = ["x", "x", "x", "a3", "x"]
+finger_w_nm = 500
+l_nm = 130
+
+[[stack]]
+name = "B"
+region = "ph"
+strips = ["VDDH", "b0", "b1", "b2", "b3", "y"]
+gates = ["x", "x", "x", "x", "x"]
+finger_w_nm = 500
 l_nm = 130
 
 [[pin]]

@@ -1,0 +1,21 @@
+# Intent of stack_cell: both PMOS chains as stacks, listed from VDDH; the stack devices go
+# without a finger count.
+cell = "stack_cell"
+supplies = ["VDDH", "VSS"]
+
+[regions]
+n = { kind = "nmos", supply = "VSS" }
+ph = { kind = "pmos", supply = "VDDH" }
+
+[fingers]
+XMN1 = 1
+XMN2 = 1
+XMN3 = 1
+
+[stacks]
+A = ["XMA1", "XMA2", "XMA3"]
+B = ["XMB1", "XMB2", "XMB3"]
+
+[pins]
+IN = { x_um = 6.72, edge = "bottom" }
+OUT = { x_um = 14.40, edge = "top" }

@@ -1,0 +1,25 @@
+# Intent of stack_cell with a PMOS and an NMOS in one stack; it must be refused.
+cell = "stack_cell"
+supplies = ["VDDH", "VSS"]
+
+[regions]
+n = { kind = "nmos", supply = "VSS" }
+ph = { kind = "pmos", supply = "VDDH" }
+
+[fingers]
+XMA1 = 1
+XMA2 = 1
+XMA3 = 1
+XMB1 = 1
+XMB2 = 1
+XMB3 = 1
+XMN1 = 1
+XMN2 = 1
+XMN3 = 1
+
+[stacks]
+A = ["XMA3", "XMN1"]
+
+[pins]
+IN = { x_um = 6.72, edge = "bottom" }
+OUT = { x_um = 14.40, edge = "top" }
