@@ -3,7 +3,8 @@ Design review
 
 One row per finding of every review of the nushift plan. O, L and B are the first round
 (ordinary operation, limits and budgets), C1 to C3 are the cases of the second review, and
-N1 to N5 are the third round, which read the plan for the converters after the TCM. Issue
+N1 to N5 are the third round, which read the plan for the converters after the TCM. P1 is
+the placer's reach, found by a probe while the PCCM4 was planned. Issue
 numbers are those of the project's issue list, and what is not built yet also stands in
 ``signoff/pending``.
 
@@ -68,7 +69,13 @@ the repository.
        slipped through.
      - high
      - The cut is planted in the layout only, and the fault fails ``lvs``.
-     - Not built yet (issue 9, part 5).
+     - The fault ``pccm4_cascode_gate_cut`` (``tests/faults/pccm4_cascode_gate_cut.patch``)
+       draws the middle gate of nu_lc_pccm4's stack B with no Via1 on its pad, and check
+       ``faults`` of every ``signoff run`` finds it caught by ``lvs``. A first version cut the
+       poly between the gate and its pad instead; Magic's ``ext2spice`` then ran for over ten
+       minutes on the extracted layout without ending (seen on this machine, 2026-12-20), which
+       signoff would count as no catch, so the pad, its contact and the gate now float
+       together.
    * - L4
      - One ring order leaves most abutments untested, and NWells on different nets need NW.b1.
      - medium
@@ -143,7 +150,9 @@ the repository.
      - high
      - A fault planted in the layout builds only its GDS (``make build/gds/nu_lc_pccm4.gds``),
        with fails = "lvs".
-     - Not built yet (issue 9, part 5).
+     - ``[[fault]] pccm4_cascode_gate_cut`` builds with ``make build/gds/nu_lc_pccm4.gds`` and
+       is caught by ``lvs`` in every ``signoff run`` (18 nets in the layout against 17 in the
+       schematic).
    * - N2
      - ``benches/edges.sp`` ran ``.tran 1n`` with no maximum step: 405,032 points and 104 to
        109 s at each corner.
@@ -182,3 +191,15 @@ the repository.
        ``test_swapped_min_pulse_widths_are_caught`` and
        ``test_a_halved_min_pulse_width_is_caught``, at tt, 25 C, 250 mV with
        ``benches/min_pulse.sp`` (``python -m nushift.confirm``).
+   * - P1
+     - A PCCM4-sized model with every PMOS placed on its own ended the span stage FEASIBLE at
+       the library's count limit, so the cell could not be placed.
+     - high
+     - Series stacks: each five-high cascode branch is one placement unit with five gates on
+       one Activ strip (nushift architecture, section 5), in ``nushift/place.py`` and
+       ``nushift/brute.py``.
+     - ``tests/test_place.py`` places ``tests/cases/place/large/pccm4_like.toml`` in every run
+       and requires OPTIMAL at ``nushift.layout.LIMIT`` (0.095 deterministic units); the stack
+       cases ``stack3_beside_device``, ``stack_diode_inner`` and ``stack_shares_end`` agree with
+       the exhaustive search. ``python -m nushift.layout nu_lc_pccm4`` ends OPTIMAL in every
+       stage (placement 0.27, routing 0.63 deterministic units).

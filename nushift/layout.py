@@ -110,6 +110,11 @@ def build(cell_name: str, root: Path = Path("."), limit: place.Limit = LIMIT):
     """Place, route and draw a cell; returns the layout and the two solver results."""
     t = template.load()
     cell = circuit.load(cell_name, root)
+    narrow = [d.name for d in cell.devices if d.finger_w_nm < t.min_finger_nm]
+    if narrow:
+        raise circuit.CircuitError(
+            f"{cell_name}: fingers of {', '.join(narrow)} are narrower than "
+            f"{t.min_finger_nm / 1000:.2f} um, the Activ a contact column needs (Cnt.a, Cnt.c)")
     problem = place_problem(t, cell)
     placement = place.place(problem, limit)
     pin_edges = [route.PinEdge(p.net, p.x_nm, p.region, 0 if cp.edge == "bottom" else t.height_nm)

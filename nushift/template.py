@@ -51,6 +51,7 @@ class Template:
     gap_nm: int            # Activ gap between unshared neighbours
     wide_gap_nm: int       # the second gap choice, for hardening spacing
     cont_nm: int
+    min_finger_nm: int      # Activ that holds a contact column: Cnt.a plus Cnt.c on both sides
     cont_space_nm: int
     m1_strip_nm: int       # Metal1 strip over a column of contacts
     gate_pad_nm: int       # GatPoly and Metal1 pad over a gate contact
@@ -171,7 +172,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
         width_nm=width, height_nm=HEIGHT_NM, ring_nm=RING_NM, sens_nm=SENS_NM,
         edge_nm=EDGE_NM, ring_clear_nm=RING_CLEAR_NM, nwell_over_ring_nm=NWELL_OVER_RING_NM,
         finger_max_nm=ROW_FINGER_MAX_NM, tracks=TRACKS,
-        sd_nm=sd, gap_nm=gap, wide_gap_nm=gap + SENS_NM, cont_nm=cont,
+        sd_nm=sd, gap_nm=gap, wide_gap_nm=gap + SENS_NM, cont_nm=cont, min_finger_nm=cont + 2 * um("Cnt_c"),
         cont_space_nm=um("Cnt_b"), m1_strip_nm=m1_strip, gate_pad_nm=gate_pad,
         via_nm=via, via_space_nm=um("V1_b"), via_pad_nm=via_pad, m2_w_nm=um("Mn_a"),
         endcap_nm=um("Gat_c"), psd_gate_nm=um("pSD_i"), psd_tie_nm=snap(um("pSD_c1") + 70),

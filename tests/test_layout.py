@@ -92,3 +92,24 @@ def test_a_stack_is_drawn_on_one_activ_with_bare_strips_uncontacted(tmp_path):
         width = place.width_x_nm(units[name], t.sd_nm)
         y0, y1 = next((b.y0_nm, b.y1_nm) for b in place.diffusions(problem, placement) if b.device == name)
         assert (kdb.Region(kdb.Box(x, y0, x + width, y1)) - activ).is_empty()
+
+
+@pytest.mark.parametrize("width, fails", [("0.29u", True), ("0.30u", False)])
+def test_a_finger_too_narrow_for_a_contact_stops_the_build(tmp_path, width, fails):
+    """0.30 um of Activ holds a contact column (Cnt.a plus Cnt.c on both sides); one grid
+    step less must stop the build before placement, never reach the drawing."""
+    folder = tmp_path / "cells/nu_lc_tcm"
+    folder.mkdir(parents=True)
+    source = ROOT / "cells/nu_lc_tcm"
+    text = (source / "nu_lc_tcm.spice").read_text()
+    narrowed = text.replace("XMP1 x x VDDH VDDH sg13_lv_pmos w=0.30u",
+                            f"XMP1 x x VDDH VDDH sg13_lv_pmos w={width}")
+    assert narrowed != text or width == "0.30u"
+    (folder / "nu_lc_tcm.spice").write_text(narrowed)
+    shutil.copy(source / "nu_lc_tcm.toml", folder / "nu_lc_tcm.toml")
+    if fails:
+        with pytest.raises(circuit.CircuitError, match="XMP1 are narrower than 0.30 um"):
+            layout.build("nu_lc_tcm", tmp_path, place.Limit(det_time=0.001))
+    else:
+        with pytest.raises(place.SolveError):
+            layout.build("nu_lc_tcm", tmp_path, place.Limit(det_time=0.001))

@@ -5,19 +5,34 @@ reasoning from the study's prose to nets is in doc/study/topologies.md. The VDDH
 stage that every converter adds (architecture, section 2) is not part of the core.
 """
 
+import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 from nushift.circuit import CircuitError, read_subckt
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+OUTPUT_STAGE = {"XMN3", "XMP3", "XMN4", "XMP4"}
 
 # cell: (Table I "# of trans." of its circuit, devices of the added output stage)
 TABLE_I = {
-    "nu_lc_tcm": (6, {"XMN3", "XMP3", "XMN4", "XMP4"}),
+    "nu_lc_tcm": (6, OUTPUT_STAGE),
+    "nu_lc_pccm4": (14, OUTPUT_STAGE),
 }
+# Table I, PCCM1 to PCCM4
+PCCM = {1: 8, 2: 10, 3: 12, 4: 14}
+
+
+def sizing_script():
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("pccm4_sizing", ROOT / "benches" / "pccm4_sizing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 MAX_FINGER_NM = 3000  # project rule: a finger is at most 3.0 um wide
 
@@ -40,6 +55,40 @@ def test_core_has_table_i_device_count(cell):
 def test_output_stage_is_present(cell):
     _, _, devices = read_subckt(schematic(cell))
     assert TABLE_I[cell][1] <= {d["name"] for d in devices}
+
+
+@pytest.mark.parametrize("stages", sorted(PCCM))
+def test_generated_pccm_core_has_table_i_device_count(stages, tmp_path):
+    script = sizing_script()
+    path = tmp_path / f"pccm{stages}.spice"
+    path.write_text(script.schematic(script.CHOSEN, stages, f"pccm{stages}"))
+    _, _, devices = read_subckt(path)
+    assert len([d for d in devices if d["name"] not in OUTPUT_STAGE]) == PCCM[stages]
+
+
+def test_pccm4_stacks_are_chains_from_vddh():
+    """Each branch runs VDDH -> a1 .. a4 -> x (and VDDH -> b1 .. b4 -> y) through PMOS of
+    one width and length, and each y-side gate is the gate of the x-side device at its level."""
+    devices = {d["name"]: d for d in core("nu_lc_pccm4")}
+    for side, low in (("A", "x"), ("B", "y")):
+        stack = [devices[f"XMP{side}{k}"] for k in range(1, 6)]
+        nodes = ["VDDH"] + [f"{side.lower()}{k}" for k in range(1, 5)] + [low]
+        assert [(d["s"], d["d"]) for d in stack] == list(zip(nodes, nodes[1:]))
+        assert {(d["kind"], d["w_nm"], d["l_nm"], d["b"]) for d in stack} == {
+            ("pmos", stack[0]["w_nm"], stack[0]["l_nm"], "VDDH")}
+    for k in range(1, 6):
+        assert devices[f"XMPB{k}"]["g"] == devices[f"XMPA{k}"]["g"]
+    assert devices["XMPA5"]["g"] == "x"
+    assert devices["XMPA1"]["g"] == "a1"
+
+
+def test_pccm4_keeps_the_tcm_around_its_mirror():
+    tcm = {d["name"]: d for d in core("nu_lc_tcm")}
+    pccm = {d["name"]: d for d in core("nu_lc_pccm4")}
+    for name in ("XMPI", "XMNI", "XMN1", "XMN2"):
+        assert pccm[name] == tcm[name]
+    name, ports, _ = read_subckt(schematic("nu_lc_pccm4"))
+    assert (name, ports) == ("nu_lc_pccm4", ("IN", "OUT", "VDDH", "VDDL", "VSS"))
 
 
 def test_tcm_wiring():

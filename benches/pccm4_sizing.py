@@ -1,0 +1,602 @@
+"""Sizing sweep of nu_lc_pccm4 on its schematic, beside the committed nu_lc_tcm in every run.
+
+    python benches/pccm4_sizing.py                                   # every sizing, sizing corners
+    python benches/pccm4_sizing.py --sizings d2_a0.25_b0.8_l0.13 --corners all   # one, every corner
+    python benches/pccm4_sizing.py --second tt_025C_1v20_vddl0v25    # the committed cell, second benches
+
+Each sizing and corner gets two ngspice runs under build/study/pccm4_sizing/SIZING/CORNER:
+a 1 MHz run (energy per cycle, OUT's swing, delays, static power) and a slow-input run
+(delays and slews where 1 MHz is too fast). Needs PDK_ROOT.
+"""
+import argparse
+import concurrent.futures
+import itertools
+import re
+import shutil
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from nushift import kit as kitmod  # noqa: E402
+from nushift import spice  # noqa: E402
+from nushift.circuit import CircuitError, read_subckt  # noqa: E402
+from nushift.kit import KitError  # noqa: E402
+from nushift.spice import SpiceError  # noqa: E402
+
+CELL = "nu_lc_pccm4"
+TCM = "nu_lc_tcm"
+TCM_SCHEMATIC = REPO / "cells" / TCM / f"{TCM}.spice"
+LIMITS = REPO / "signoff" / "nushift.limits.toml"
+TOP = REPO / "build" / "study" / "pccm4_sizing"
+STAGES = 4
+FINGER_MAX_UM = 3.0
+LENGTH_MIN_UM = 0.13
+LOAD = "5f"
+PERIOD_S = 1e-6
+
+# The limits file has no slow-NMOS, fast-PMOS corner yet, so the study carries its own.
+SF = {"process": "sf", "temp": -40.0, "vdd": 1.32, "vddl": 0.25}
+SF_NAME = "sf_m40C_1v32_vddl0v25"
+SIZING_CORNERS = ["tt_025C_1v20_vddl0v25", "ss_m40C_1v08_vddl0v25"]
+
+# Slow-input run, period and maximum step per corner. Each half period is several times the
+# chosen cell's slowest edge there; the textbook rows at ss, -40 C, 250 mV use most of theirs.
+SLOW = {"tt_025C_1v20_vddl0v25": (100e-6, 20e-9), "tt_025C_1v20_vddl0v50": (4e-6, 1e-9),
+        "ss_m40C_1v08_vddl0v25": (4e-3, 400e-9), "ss_m40C_1v08_vddl0v50": (4e-6, 1e-9),
+        "ss_125C_1v08_vddl0v25": (40e-6, 10e-9), "ss_125C_1v08_vddl0v50": (4e-6, 1e-9),
+        SF_NAME: (2e-3, 200e-9)}
+
+DUTS = ["tcm", "pccm"]
+FAST_FIGURES = ["energy_fj", "tpd_rise_1mhz_s", "tpd_fall_1mhz_s", "out_max_hi_v", "out_min_hi_v",
+                "out_max_lo_v", "out_min_lo_v", "y_max_v", "y_min_v", "static_low_nw",
+                "static_high_nw"]
+SLOW_FIGURES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s"]
+
+SIDES = ("mirror", "x")
+BULKS = ("vddh", "source")
+
+
+class SizingError(Exception):
+    pass
+
+
+# schematic of one sizing
+
+def tcm_devices(path: Path = TCM_SCHEMATIC) -> dict[str, dict]:
+    """The committed TCM's devices, name -> read_subckt's entry."""
+    try:
+        _, _, devices = read_subckt(path)
+    except (OSError, CircuitError) as err:
+        raise SizingError(f"{path}: {err}") from err
+    return {d["name"]: d for d in devices}
+
+
+def dimension(device: str, width: float, length: float, fingers: int = 1) -> None:
+    if width <= 0:
+        raise SizingError(f"{device}: width {width:g} um")
+    if length < LENGTH_MIN_UM - 1e-9:
+        raise SizingError(f"{device}: length {length:g} um is under {LENGTH_MIN_UM} um")
+    finger_nm = width * 1000 / fingers
+    if finger_nm > FINGER_MAX_UM * 1000 + 1e-6:
+        raise SizingError(f"{device}: {width:g} um in {fingers} finger(s) is over "
+                          f"{FINGER_MAX_UM} um a finger")
+    if abs(finger_nm - 10 * round(finger_nm / 10)) > 1e-6:
+        raise SizingError(f"{device}: a finger of {finger_nm:g} nm is off the 10 nm grid")
+    if abs(length * 1000 - 5 * round(length * 200)) > 1e-6:
+        raise SizingError(f"{device}: length {length:g} um is off the 5 nm grid")
+
+
+def gate_nodes(stages: int, diodes: int) -> list[str]:
+    """Gate of each level of the reference stack, top first: the top diodes - 1 devices on
+    their own drains, every other device on x (the bottom one is then a diode as well)."""
+    return [f"a{k}" if k < diodes else "x" for k in range(1, stages + 1)] + ["x"]
+
+
+def stack_lines(side: str, stages: int, width: float, length: float, gates: list[str],
+                bulk: str) -> list[str]:
+    """One branch of the mirror, VDDH at the top: XMP{side}1 .. XMP{side}{stages+1}, inner
+    nodes {side}1 .. {side}{stages}, ending on x (side A) or y (side B)."""
+    low = "x" if side == "A" else "y"
+    top = ["VDDH"] + [f"{side.lower()}{k}" for k in range(1, stages + 1)]
+    bottom = top[1:] + [low]
+    lines = []
+    for k in range(stages + 1):
+        body = "VDDH" if bulk == "vddh" else top[k]
+        lines.append(f"XMP{side}{k + 1} {bottom[k]} {gates[k]} {top[k]} {body} sg13_lv_pmos "
+                     f"w={width:.2f}u l={length:.2f}u ng=1 m=1")
+    return lines
+
+
+def schematic(sizing: dict, stages: int = STAGES, name: str = CELL,
+              tcm: dict[str, dict] | None = None) -> str:
+    """The PCCM-n cell of one sizing: the TCM's input inverter, pull-downs and x1 output
+    inverter, a mirror of two PMOS stacks stages + 1 high, and the first VDDH inverter.
+
+    sizing: diodes (how many devices of the reference stack A are diode-connected, counted
+    from the top, the bottom one always; the others take their gates from x), side ("mirror":
+    each B gate on the gate of the A device at its level; "x": every B gate on x), bulk
+    ("vddh" or "source"), wa, wb and l of the stacks in um, n3 and p3 as (width, length) in um."""
+    known = {"diodes", "side", "bulk", "wa", "wb", "l", "n3", "p3"}
+    unknown = sorted(set(sizing) - known)
+    missing = sorted(known - set(sizing))
+    if unknown or missing:
+        raise SizingError(f"sizing: unknown {unknown}, missing {missing}")
+    if isinstance(stages, bool) or not isinstance(stages, int) or not 0 <= stages <= 4:
+        raise SizingError(f"{stages!r} cascode stages: 0 to 4")
+    diodes = sizing["diodes"]
+    if isinstance(diodes, bool) or not isinstance(diodes, int) or not 1 <= diodes <= stages + 1:
+        raise SizingError(f"{diodes!r} diodes in a stack of {stages + 1}")
+    if sizing["side"] not in SIDES:
+        raise SizingError(f"side {sizing['side']!r} is not one of {', '.join(SIDES)}")
+    if sizing["bulk"] not in BULKS:
+        raise SizingError(f"bulk {sizing['bulk']!r} is not one of {', '.join(BULKS)}")
+    for side in ("wa", "wb"):
+        dimension(f"stack {side[1].upper()}", sizing[side], sizing["l"])
+    for device in ("n3", "p3"):
+        value = sizing[device]
+        if not (isinstance(value, tuple) and len(value) == 2):
+            raise SizingError(f"{device}: {value!r} is not (width, length)")
+        dimension(f"XM{device.upper()}", *value)
+
+    tcm = tcm_devices() if tcm is None else tcm
+    lines = [f"* {name}: PCCM{stages} sizing variant written by benches/pccm4_sizing.py",
+             f".subckt {name} IN OUT VDDH VDDL VSS"]
+    for device in ("XMPI", "XMNI", "XMN1", "XMN2"):
+        if device not in tcm:
+            raise SizingError(f"the TCM has no {device}")
+        d = tcm[device]
+        lines.append(f"{device} {d['d']} {d['g']} {d['s']} {d['b']} "
+                     f"{'sg13_lv_pmos' if d['kind'] == 'pmos' else 'sg13_lv_nmos'} "
+                     f"w={d['w_nm'] / 1000:.2f}u l={d['l_nm'] / 1000:.2f}u ng=1 m=1")
+    gates = gate_nodes(stages, diodes)
+    lines += stack_lines("A", stages, sizing["wa"], sizing["l"], gates, sizing["bulk"])
+    lines += stack_lines("B", stages, sizing["wb"], sizing["l"],
+                         gates if sizing["side"] == "mirror" else ["x"] * (stages + 1), sizing["bulk"])
+    (wn, ln), (wp, lp) = sizing["n3"], sizing["p3"]
+    lines.append(f"XMN3 yb y VSS VSS sg13_lv_nmos w={wn:.2f}u l={ln:.2f}u ng=1 m=1")
+    lines.append(f"XMP3 yb y VDDH VDDH sg13_lv_pmos w={wp:.2f}u l={lp:.2f}u ng=1 m=1")
+    for device in ("XMN4", "XMP4"):
+        if device not in tcm:
+            raise SizingError(f"the TCM has no {device}")
+        d = tcm[device]
+        lines.append(f"{device} {d['d']} {d['g']} {d['s']} {d['b']} "
+                     f"{'sg13_lv_pmos' if d['kind'] == 'pmos' else 'sg13_lv_nmos'} "
+                     f"w={d['w_nm'] / 1000:.2f}u l={d['l_nm'] / 1000:.2f}u ng=1 m=1")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def device_lines(text: str) -> list[str]:
+    """The device lines of a schematic, blanks collapsed."""
+    return [" ".join(line.split()) for line in text.splitlines() if line[:1] in "Xx"]
+
+
+# sizings
+
+BASE = {"diodes": 5, "side": "mirror", "bulk": "vddh", "wa": 1.0, "wb": 2.0, "l": 0.13,
+        "n3": (0.30, 0.13), "p3": (0.45, 0.13)}
+
+
+def grid(axes: dict[str, list], base: dict = BASE) -> dict[str, dict]:
+    """Every combination of the axes over base, named by their values."""
+    out = {}
+    for values in itertools.product(*axes.values()):
+        sizing = dict(base, **dict(zip(axes, values)))
+        out["_".join(f"{key}-{tag(value)}" for key, value in zip(axes, values)) or "base"] = sizing
+    return out
+
+
+def tag(value) -> str:
+    if isinstance(value, tuple):
+        return "@".join(f"{v:g}" for v in value)
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+SIZINGS = {"base": dict(BASE)}
+# the textbook cascode mirror (five diodes), the long-channel mirror (one), B gates on x
+SIZINGS.update(grid({"diodes": [5, 1], "bulk": list(BULKS)}))
+SIZINGS.update(grid({"side": ["x"], "bulk": list(BULKS)}))
+# fewer diodes in the reference stack, and the mirror gain
+SIZINGS.update(grid({"diodes": [2, 3, 4], "bulk": list(BULKS), "wa": [0.3, 1.0], "wb": [1.0, 3.0]}))
+# a skewed first inverter: a weak, long XMP3 limits the current it draws while y ramps
+SKEWED = [((0.30, 0.13), (0.15, 0.50)), ((0.30, 0.13), (0.15, 1.00)), ((0.50, 0.13), (0.15, 1.00))]
+for diodes, wa, wb, (n3, p3) in itertools.product([2, 3], [0.3, 0.5], [0.6, 1.0, 1.5], SKEWED):
+    SIZINGS[f"d{diodes}_a{wa:g}_b{wb:g}_n3-{tag(n3)}_p3-{tag(p3)}"] = dict(
+        BASE, diodes=diodes, wa=wa, wb=wb, n3=n3, p3=p3)
+# two diodes, a narrower reference stack: with IN high at 0.5 V it sets the static power
+for wa, wb, length in itertools.product([0.25], [0.6, 0.8], [0.13, 0.18]):
+    SIZINGS[f"d2_a{wa:g}_b{wb:g}_l{length:g}"] = dict(
+        BASE, diodes=2, wa=wa, wb=wb, l=length, n3=(0.30, 0.13), p3=(0.15, 1.00))
+# drawable: the generator contacts a strip only on 0.30 um of Activ (Cnt.a plus two Cnt.c), so
+# no finger is narrower; the long XMP3 keeps the 0.15/1.00 ratio at 0.30 um
+for wb, length, p3 in itertools.product([0.8, 1.0, 1.2], [0.13, 0.18, 0.26],
+                                        [(0.30, 1.00), (0.30, 2.00)]):
+    SIZINGS[f"d2_a0.3_b{wb:g}_l{length:g}_p3-{tag(p3)}"] = dict(
+        BASE, diodes=2, wa=0.30, wb=wb, l=length, n3=(0.30, 0.13), p3=p3)
+CHOSEN = SIZINGS["d2_a0.3_b0.8_l0.18_p3-0.3@2"]
+
+# corners
+
+def study_corners(names: list[str], limits: Path = LIMITS) -> dict[str, dict]:
+    """name -> corner of the limits file, or the study's own slow-NMOS, fast-PMOS corner."""
+    known = dict(spice.corners(limits))
+    known[SF_NAME] = dict(SF)
+    unknown = [n for n in names if n not in known]
+    if unknown:
+        raise SizingError(f"no corner {', '.join(unknown)} in {limits} or the study")
+    for name in names:
+        if name not in SLOW:
+            raise SizingError(f"corner {name} has no slow-input period")
+    return {n: known[n] for n in names}
+
+
+# benches
+
+def instances(dut: str, cell: str) -> str:
+    """The cell three times with its own supplies: pulsed at 1 MHz, IN held low, IN held high."""
+    return f"""\
+X{dut} in out_{dut} vddh_{dut} vddl_{dut} 0 {cell}
+CL{dut} out_{dut} 0 {LOAD}
+VDDH_{dut} vddh_{dut} 0 {{vdd}}
+VDDL_{dut} vddl_{dut} 0 {{vddl}}
+X{dut}_LOW 0 out_low_{dut} vddh_low_{dut} vddl_low_{dut} 0 {cell}
+VDDH_LOW_{dut} vddh_low_{dut} 0 {{vdd}}
+VDDL_LOW_{dut} vddl_low_{dut} 0 {{vddl}}
+X{dut}_HIGH in_high out_high_{dut} vddh_high_{dut} vddl_high_{dut} 0 {cell}
+VDDH_HIGH_{dut} vddh_high_{dut} 0 {{vdd}}
+VDDL_HIGH_{dut} vddl_high_{dut} 0 {{vddl}}
+"""
+
+
+def fast_measures(dut: str) -> str:
+    """Charge per period, delays, OUT's and y's extremes in each half of the second period."""
+    return f"""\
+.meas tran q_vddh_{dut} INTEG par('-i(vddh_{dut})') FROM={{t0}} TO={{t0+period}}
+.meas tran q_vddl_{dut} INTEG par('-i(vddl_{dut})') FROM={{t0}} TO={{t0+period}}
+.meas tran energy_fj_{dut} PARAM='1e15*(vdd*q_vddh_{dut}+vddl*q_vddl_{dut})'
+.meas tran tpd_rise_1mhz_s_{dut} TRIG v(in) VAL={{vddl/2}} RISE=1 TD={{t0}} TARG v(out_{dut}) VAL={{vdd/2}} RISE=1 TD={{t0}}
+.meas tran tpd_fall_1mhz_s_{dut} TRIG v(in) VAL={{vddl/2}} FALL=1 TD={{t0+period/2}} TARG v(out_{dut}) VAL={{vdd/2}} FALL=1 TD={{t0+period/2}}
+.meas tran out_max_hi_v_{dut} MAX v(out_{dut}) FROM={{t0}} TO={{t0+period/2}}
+.meas tran out_min_hi_v_{dut} MIN v(out_{dut}) FROM={{t0}} TO={{t0+period/2}}
+.meas tran out_max_lo_v_{dut} MAX v(out_{dut}) FROM={{t0+period/2}} TO={{t0+period}}
+.meas tran out_min_lo_v_{dut} MIN v(out_{dut}) FROM={{t0+period/2}} TO={{t0+period}}
+.meas tran y_max_v_{dut} MAX v(x{dut}.y) FROM={{t0}} TO={{t0+period/2}}
+.meas tran y_min_v_{dut} MIN v(x{dut}.y) FROM={{t0+period/2}} TO={{t0+period}}
+"""
+
+
+def static_lines(dut: str) -> str:
+    """Power with IN held low and high, from VDDH and VDDL together, in nW."""
+    return f"""\
+let p_low = -1e9 * (vdd_v * i(vddh_low_{dut}) + vddl_v * i(vddl_low_{dut}))
+let p_high = -1e9 * (vdd_v * i(vddh_high_{dut}) + vddl_v * i(vddl_high_{dut}))
+echo "static_low_nw_{dut} = $&p_low"
+echo "static_high_nw_{dut} = $&p_high"
+"""
+
+
+# The edge bench's tolerances with abstol at 1e-14 A, still a hundredth of the cell's leakage
+# at ss, -40 C. With 1e-15 A several 1 MHz runs at ss, -40 C, 0.5 V stopped on "timestep too
+# small" at an edge of IN.
+TOLERANCES = ".option reltol=1e-4 trtol=1 chgtol=1e-18 abstol=1e-14"
+
+CHECKED_RUN = """\
+let points = 0
+let points = length(time)
+if points = 0
+  echo "error: the transient did not run"
+  quit 1
+end
+let last = time[points - 1]
+if last < {end:g} * (1 - 1e-6)
+  echo "error: the transient ended at $&last s, before {end:g} s"
+  quit 1
+end
+"""
+
+
+def fast_bench(cells: dict[str, str]) -> str:
+    """1 MHz, 1 ns edges, the second period measured; static power from an op first."""
+    text = ["nushift PCCM4 sizing bench: energy per 1 MHz cycle, swing, delays and static power",
+            ".param period=1u tr=1n td=10n t0={td+period}",
+            "VIN in 0 PULSE(0 {vddl} {td} {tr} {tr} {period/2-tr} {period})",
+            "VIN_HIGH in_high 0 {vddl}"]
+    for dut, cell in cells.items():
+        text.append(instances(dut, cell))
+        text.append(fast_measures(dut))
+    text += [TOLERANCES, ".tran 1n {t0+period} 0 1n", ".control", "op",
+             "let solved = 0", "let solved = length(v(in_high))",
+             "if solved = 0", '  echo "error: no operating point"', "  quit 1", "end",
+             "let vdd_v = v(vddh_low_tcm)", "let vddl_v = v(vddl_low_tcm)"]
+    for dut in cells:
+        text.append(static_lines(dut))
+    text += ["run", CHECKED_RUN.format(end=10e-9 + 2 * PERIOD_S), "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def slow_bench(cells: dict[str, str], period: float, step: float) -> str:
+    """A slow pulse, 10 ns edges; delays and OUT's slews on the second period."""
+    text = ["nushift PCCM4 sizing bench: delays and slews with a slow input",
+            f".param period={period:g} tr=10n t0={{period/40+period}}",
+            "VIN in 0 PULSE(0 {vddl} {period/40} {tr} {tr} {period/2-tr} {period})"]
+    for dut, cell in cells.items():
+        text += [f"X{dut} in out_{dut} vddh_{dut} vddl_{dut} 0 {cell}", f"CL{dut} out_{dut} 0 {LOAD}",
+                 f"VDDH_{dut} vddh_{dut} 0 {{vdd}}", f"VDDL_{dut} vddl_{dut} 0 {{vddl}}",
+                 f".meas tran tpd_rise_s_{dut} TRIG v(in) VAL={{vddl/2}} RISE=1 TD={{t0}} "
+                 f"TARG v(out_{dut}) VAL={{vdd/2}} RISE=1 TD={{t0}}",
+                 f".meas tran tpd_fall_s_{dut} TRIG v(in) VAL={{vddl/2}} FALL=1 TD={{t0+period/2}} "
+                 f"TARG v(out_{dut}) VAL={{vdd/2}} FALL=1 TD={{t0+period/2}}",
+                 f".meas tran slew_rise_s_{dut} TRIG v(out_{dut}) VAL={{0.1*vdd}} RISE=1 TD={{t0}} "
+                 f"TARG v(out_{dut}) VAL={{0.9*vdd}} RISE=1 TD={{t0}}",
+                 f".meas tran slew_fall_s_{dut} TRIG v(out_{dut}) VAL={{0.9*vdd}} FALL=1 "
+                 f"TD={{t0+period/2}} TARG v(out_{dut}) VAL={{0.1*vdd}} FALL=1 TD={{t0+period/2}}"]
+    end = period / 40 + 2 * period
+    text += [TOLERANCES, f".tran {step:g} {end:g} 0 {step:g}", ".control", "run",
+             CHECKED_RUN.format(end=end), "quit", ".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+# figures
+
+def split(found: dict[str, float | None], names: list[str]) -> dict[str, dict]:
+    """name_dut -> {dut: {name: value}}."""
+    return {dut: {name: found[f"{name}_{dut}"] for name in names} for dut in DUTS}
+
+
+def follows(f: dict, vdd: float, half_s: float = PERIOD_S / 2) -> bool:
+    """OUT passes 10 % and 90 % of VDDH in each half period at 1 MHz, and each delay is
+    measured and shorter than the half period."""
+    delays = [f["tpd_rise_1mhz_s"], f["tpd_fall_1mhz_s"]]
+    if None in delays or any(d >= half_s for d in delays):
+        return False
+    low, high = 0.1 * vdd, 0.9 * vdd
+    return (f["out_min_hi_v"] < low and f["out_max_hi_v"] > high
+            and f["out_max_lo_v"] > high and f["out_min_lo_v"] < low)
+
+
+def read_fast(log: str) -> dict[str, dict]:
+    names = [f"{n}_{d}" for d in DUTS for n in FAST_FIGURES]
+    found = spice.figures_or_failed(log, names)
+    for dut in DUTS:
+        for name in FAST_FIGURES:
+            if not name.startswith("tpd") and found[f"{name}_{dut}"] is None:
+                raise SizingError(f"measure {name}_{dut} failed")
+        if found[f"energy_fj_{dut}"] <= 0:
+            raise SizingError(f"energy_fj_{dut} is {found[f'energy_fj_{dut}']:g}: no energy drawn")
+    return split(found, FAST_FIGURES)
+
+
+def read_slow(log: str) -> dict[str, dict]:
+    return split(spice.figures_or_failed(log, [f"{n}_{d}" for d in DUTS for n in SLOW_FIGURES]),
+                 SLOW_FIGURES)
+
+
+def jobs_of(names: list[str], corners: dict[str, dict], kit) -> dict:
+    """(sizing, corner, 'fast' or 'slow') -> (folder, deck); each sizing's schematic is
+    written beside its runs."""
+    tcm = tcm_devices()
+    jobs = {}
+    for name in names:
+        folder = TOP / name
+        if folder.exists():
+            if TOP.resolve() not in folder.resolve().parents:
+                raise SizingError(f"{folder} is not under {TOP}: not emptied")
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        path = folder / f"{CELL}.spice"
+        path.write_text(schematic(SIZINGS[name], tcm=tcm))
+        includes = [TCM_SCHEMATIC, path]
+        cells = {"tcm": TCM, "pccm": CELL}
+        for corner_name, corner in corners.items():
+            period, step = SLOW[corner_name]
+            jobs[name, corner_name, "fast"] = (
+                folder / corner_name / "fast",
+                spice.deck(fast_bench(cells), corner, kit, includes))
+            jobs[name, corner_name, "slow"] = (
+                folder / corner_name / "slow",
+                spice.deck(slow_bench(cells, period, step), corner, kit, includes))
+    return jobs
+
+
+def simulate(names: list[str], corners: dict[str, dict], kit, workers: int) -> dict:
+    """sizing -> corner -> dut -> figures, with 'follows'; a sizing whose run failed holds
+    'error'."""
+    logs = run_each(jobs_of(names, corners, kit), kit, workers)
+    results = {}
+    for name in names:
+        result = {}
+        try:
+            for corner_name, corner in corners.items():
+                fast, slow = logs[name, corner_name, "fast"], logs[name, corner_name, "slow"]
+                for log in (fast, slow):
+                    if isinstance(log, Exception):
+                        raise log
+                figures = read_fast(fast)
+                for dut, values in read_slow(slow).items():
+                    figures[dut].update(values)
+                for dut in DUTS:
+                    figures[dut]["follows"] = follows(figures[dut], corner["vdd"])
+                result[corner_name] = figures
+        except (SizingError, SpiceError) as err:
+            result = {"error": str(err)}
+        results[name] = result
+    return results
+
+
+def run_each(jobs: dict, kit, workers: int) -> dict:
+    """As spice.run_all, but a failed run reads as its error, so one bad sizing does not hide
+    the others."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {key: pool.submit(spice.run, folder, text, kit)
+                   for key, (folder, text) in jobs.items()}
+    out = {}
+    for key, future in futures.items():
+        try:
+            out[key] = future.result()
+        except SpiceError as err:
+            out[key] = err
+    return out
+
+
+# table
+
+def worst(values: dict[str, float | None], greatest: bool = True) -> tuple[str, float | None]:
+    """The corner with the greatest (or least) figure; a corner whose measure failed is worse
+    than any figure and reads None. The first corner wins a tie."""
+    if not values:
+        raise SizingError("no corner to pick from")
+    for corner, value in values.items():
+        if value is None:
+            return corner, None
+    pick = max if greatest else min
+    corner = pick(values, key=lambda c: values[c])
+    return corner, values[corner]
+
+
+def number(value: float | None, scale: float, digits: int) -> str:
+    return "failed" if value is None else f"{value * scale:.{digits}f}"
+
+
+def described(sizing: dict) -> str:
+    return (f"{sizing['diodes']} diodes, B {sizing['side']}, bulk {sizing['bulk']}, A {sizing['wa']:.2f} B {sizing['wb']:.2f} "
+            f"L {sizing['l']:.2f}, n3 {tag(sizing['n3'])}, p3 {tag(sizing['p3'])}")
+
+
+HEAD = ["sizing", "corner", "cell", "energy per cycle (fJ)", "follows 1 MHz", "y high / low (V)",
+        "OUT high / low (V)", "rise / fall delay, 1 MHz (ns)", "rise / fall delay, slow (ns)",
+        "rise / fall slew, slow (ns)", "static power, IN low / high (nW)"]
+
+
+def rows(name: str, result: dict, with_tcm: bool = True) -> list[list[str]]:
+    if "error" in result:
+        return [[name, "", "", f"error: {result['error']}"] + [""] * (len(HEAD) - 4)]
+    out = []
+    for i, (corner, figures) in enumerate(result.items()):
+        for dut in DUTS if with_tcm else ["pccm"]:
+            f = figures[dut]
+            out.append([
+                name if not out else "", corner if dut == "tcm" or not with_tcm else "",
+                TCM if dut == "tcm" else CELL,
+                number(f["energy_fj"], 1, 1), "yes" if f["follows"] else "no",
+                f"{number(f['y_max_v'], 1, 2)} / {number(f['y_min_v'], 1, 2)}",
+                f"{number(min(f['out_max_hi_v'], f['out_max_lo_v']), 1, 2)} / "
+                f"{number(max(f['out_min_hi_v'], f['out_min_lo_v']), 1, 2)}",
+                f"{number(f['tpd_rise_1mhz_s'], 1e9, 1)} / {number(f['tpd_fall_1mhz_s'], 1e9, 1)}",
+                f"{number(f['tpd_rise_s'], 1e9, 1)} / {number(f['tpd_fall_s'], 1e9, 1)}",
+                f"{number(f['slew_rise_s'], 1e9, 2)} / {number(f['slew_fall_s'], 1e9, 2)}",
+                f"{number(f['static_low_nw'], 1, 3)} / {number(f['static_high_nw'], 1, 3)}"])
+    return out
+
+
+def summary(name: str, result: dict) -> str:
+    """The PCCM4's greatest energy per cycle and slowest edge of the slow run, over the
+    corners; a failed delay is the slowest."""
+    if "error" in result:
+        return f"{name}: error"
+    energy = worst({c: f["pccm"]["energy_fj"] for c, f in result.items()})
+    delay = worst({c: None if None in (f["pccm"]["tpd_rise_s"], f["pccm"]["tpd_fall_s"])
+                   else max(f["pccm"]["tpd_rise_s"], f["pccm"]["tpd_fall_s"])
+                   for c, f in result.items()})
+    follows_at = [c for c, f in result.items() if f["pccm"]["follows"]]
+    return (f"{name}: most energy {number(energy[1], 1, 1)} fJ ({energy[0]}), slowest edge "
+            f"{number(delay[1], 1e9, 1)} ns ({delay[0]}), follows 1 MHz at "
+            f"{', '.join(follows_at) or 'no corner'}")
+
+
+def table(results: dict[str, dict], with_tcm: bool = True) -> str:
+    lines = ["| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
+    for name, result in results.items():
+        lines += ["| " + " | ".join(row) + " |" for row in rows(name, result, with_tcm)]
+    return "\n".join(lines)
+
+
+# second simulation
+
+ENERGY_BENCH = REPO / "benches" / "tcm_energy.sp"
+STATIC_BENCH = REPO / "benches" / "tcm_static.sp"
+
+
+def for_cell(bench: str, cell: str) -> str:
+    """A TCM bench with its DUT lines on another cell."""
+    text, n = re.subn(rf"(?m)^(X\w+ .*\s){TCM}\s*$", rf"\g<1>{cell}", bench)
+    if n == 0:
+        raise SizingError(f"the bench has no instance of {TCM}")
+    return text
+
+
+def second(corner_name: str, kit, schematic_path: Path = REPO / "cells" / CELL / f"{CELL}.spice") -> dict:
+    """The committed cell through the project's own energy and static benches, beside this
+    study's 1 MHz bench, at one corner; three runs, one at a time."""
+    corner = study_corners([corner_name])[corner_name]
+    folder = TOP / "second" / corner_name
+    if folder.exists():
+        shutil.rmtree(folder)
+    decks = {"energy": for_cell(ENERGY_BENCH.read_text(), CELL),
+             "static": for_cell(STATIC_BENCH.read_text(), CELL),
+             "study": fast_bench({"tcm": TCM, "pccm": CELL})}
+    logs = {name: spice.run(folder / name, spice.deck(text, corner, kit, [TCM_SCHEMATIC, schematic_path]), kit)
+            for name, text in decks.items()}
+    out = spice.figures(logs["energy"], ["energy_per_cycle_fj"])
+    out.update(spice.figures(logs["static"], ["static_power_in_low_nw", "static_power_in_high_nw"]))
+    study = read_fast(logs["study"])["pccm"]
+    out.update({"study_energy_fj": study["energy_fj"], "study_static_low_nw": study["static_low_nw"],
+                "study_static_high_nw": study["static_high_nw"]})
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--sizings", nargs="+", choices=list(SIZINGS), default=list(SIZINGS))
+    ap.add_argument("--corners", nargs="+", default=SIZING_CORNERS,
+                    help="corners of the limits file or sf_m40C_1v32_vddl0v25; 'all' for every one")
+    ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, at most 3")
+    ap.add_argument("--pccm-only", action="store_true", help="leave the TCM's rows out of the table")
+    ap.add_argument("--second", metavar="CORNER",
+                    help="only the committed cell through benches/tcm_energy.sp and tcm_static.sp")
+    args = ap.parse_args(argv)
+
+    if args.second:
+        try:
+            found = second(args.second, kitmod.load())
+        except (SizingError, SpiceError, KitError) as err:
+            print(f"pccm4_sizing: {err}", file=sys.stderr)
+            return 1
+        print(f"command: python benches/pccm4_sizing.py --second {args.second}")
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    try:
+        if not 1 <= args.jobs <= 3:
+            raise SizingError("--jobs must be 1, 2 or 3")
+        names = list(SLOW) if args.corners == ["all"] else args.corners
+        corners = study_corners(names)
+        kit = kitmod.load()
+        results = simulate(args.sizings, corners, kit, args.jobs)
+    except (SizingError, SpiceError, KitError) as err:
+        print(f"pccm4_sizing: {err}", file=sys.stderr)
+        return 1
+
+    print(f"command: python benches/pccm4_sizing.py {' '.join(argv if argv is not None else sys.argv[1:])}".rstrip())
+    print(f"schematics; {LOAD}F on OUT; 1 MHz with 1 ns edges, second period; slow input with "
+          f"10 ns edges, periods {', '.join(f'{c} {SLOW[c][0] * 1e6:g} us' for c in corners)}")
+    print()
+    for name in args.sizings:
+        if "error" not in results[name]:
+            print(f"{name}: {described(SIZINGS[name])}")
+    print()
+    print(table(results, not args.pccm_only))
+    print()
+    for name, result in results.items():
+        print(summary(name, result))
+    failed = [name for name, result in results.items() if "error" in result]
+    if failed:
+        print(f"\npccm4_sizing: no figures for {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -57,6 +57,7 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 |---|---|---|
 | nu_lc_tcm placement, three stages (load estimate, width, span) | 9.6 s wall, 2.59 deterministic | `python -m nushift.layout nu_lc_tcm` (run by `make views-built`), one CP-SAT worker, 2026-12-20 |
 | nu_lc_tcm routing, two stages (load estimate, wire) | 2.6 s wall, 0.69 deterministic | same run |
+| nu_lc_pccm4 placement and routing (two five-high stacks as units) | placement 1.7 s wall, 0.27 deterministic; routing 2.2 s wall, 0.63 deterministic | `python -m nushift.layout nu_lc_pccm4` (run by `make views-built`), one CP-SAT worker, 2026-12-20 |
 | nu_lc_tcm characterisation, six corners (50 transients, 2 leakage points and two pulse-width searches a corner) | 24.1 s wall with 8 ngspice runs at once; 86 s with 2 | `python -m nushift.characterise nu_lc_tcm` (run by `make views-built` with `-j 8`), and the same with `-j 2`, on this 8-core machine, 2026-12-20 |
 | parasitics bench (`benches/tcm_parasitics.sp`), ngspice analysis time at its one corner | 2.1 s | `make test` then `make bench-times`, within `.ci/run`, 2026-12-20 |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |

@@ -61,6 +61,85 @@ VDDL = 250 mV, VDDH = 1.0 V, 1 MHz input, 45 nm SOI kit (section 4), not SG13G2:
 Our first sizing has 13.4 um in the core (plus 2.46 um in the output stage) and delays of
 0.13 us at tt, 25 C and 31 to 33 us at ss, -40 C, VDDH 1.08 V (`doc/study/tcm_first_sizing.md`).
 
+## PCCM-n: nu_lc_pccm4
+
+### Read from the study
+
+| study, where | what the sentence says (paraphrased) | read as |
+|---|---|---|
+| section 3, par. 1 | the first proposed converter extends the TCM's current-mirror load by adding levels of cascode current mirrors (Fig. 2 (a), general form, and (b), one stage, PCCM1) | the pull-downs MNz1 and MNz2 and the input inverter stay as in the TCM; only the PMOS mirror grows |
+| section 3, par. 2 | the cascode levels act as a series of current limiters that weaken the pull-up PMOS; up to four stages were added to the TCM, each such that the full output swing stays possible | each stage puts one more PMOS in series in each branch of the mirror, between VDDH and the node the branch pulls up (x or y) |
+| section 3, par. 2 | this removes the need for large pull-down NMOS and lowers static and dynamic power | the limit acts on the mirror current, which in the TCM flows for as long as IN is high |
+| section 4, par. 3, and Table I | PCCMn has n cascode stages; PCCM1 to PCCM4 have 8, 10, 12 and 14 transistors | 6 + 2n: each stage adds exactly two devices, one per branch, and no bias circuit |
+
+Table I leaves no device for a bias divider, so every cascode gate must be taken from a node
+that the two branches already have. The textbook cascode mirror does exactly that, and it is
+how we read Fig. 2 (a). In the reference branch (x side) each added PMOS is diode-connected,
+so the branch becomes a chain of n + 1 diodes from VDDH down to x. In the output branch (y
+side) each PMOS takes its gate from the reference device at the same level. Every output
+device then sits at the same gate voltage as its partner, so the output branch copies the
+reference current level by level. The swing survives because every output gate lies below
+VDDH by the drops of the diodes above it. With IN high and XMN2 off, the y-side stack can
+therefore pull y all the way to VDDH, although its current falls off as y nears the rail.
+
+The current limit comes from the chain itself. n + 1 diodes in series must share VDDH, so
+with four stages each diode holds about a fifth of it (0.24 V at 1.2 V). The reference current
+is then set by the chain, no longer by MNz1, and the static current with IN high drops with
+it.
+
+### Stage devices
+
+Levels are counted from VDDH down. Level k of the reference stack (XMPA) joins node a(k-1)
+to node ak, with a0 = VDDH and a(n+1) = x. The output stack (XMPB) mirrors it, from b(k-1) to
+bk with b0 = VDDH and b(n+1) = y. The TCM's XMP1 and XMP2 become the bottom devices XMPA(n+1)
+and XMPB(n+1).
+
+| added by | reference branch (x side) | output branch (y side) |
+|---|---|---|
+| TCM | XMPA(n+1): d x, g x, s an | XMPB(n+1): d y, g x, s bn |
+| stage k, textbook reading | XMPAk: d ak, g ak (diode), s a(k-1) | XMPBk: d bk, g ak, s b(k-1) |
+| stage k, nu_lc_pccm4 | XMPAk as above for the top levels, gate on x below them | XMPBk: gate on the gate of XMPAk |
+
+### What SG13G2 changes
+
+In SG13G2 at VDDH 1.2 V the textbook five-diode chain starves. With every PMOS bulk on VDDH
+the lower diodes also carry body effect, and the y side delivers a few nA at tt, 25 C,
+250 mV, so y reaches 0.07 V in a 1 MHz half period (`doc/study/pccm4_sizing.md`). The
+nu_lc_pccm4 cell therefore keeps the study's stacks and device count but takes the gates
+of the lower reference devices from x. Those devices become cascodes driven from the mirror
+node, which drop little voltage, and only the top devices share VDDH as diodes. The number of
+diodes sets the current limit. Since the bottom device has its gate on its own drain x, it
+is always one of them. With one diode the stack is a long-channel TCM mirror and limits
+nothing, and with five it is the textbook chain. The count we chose, and why, is in the
+sizing study.
+
+### Devices
+
+| nushift | study | role | d g s b |
+|---|---|---|---|
+| XMPI, XMNI, XMN1, XMN2 | as in the TCM | input inverter and pull-downs MNz1, MNz2 | as in the TCM |
+| XMPA1 .. XMPA5 | MPx1 and four cascode levels | reference stack, VDDH to x | see the table above, bulks on VDDH |
+| XMPB1 .. XMPB5 | MPx2 and four cascode levels | output stack, VDDH to y | see the table above, bulks on VDDH |
+| XMN3, XMP3 | added | VDDH inverter y -> yb | yb y VSS/VDDH |
+| XMN4, XMP4 | added | VDDH inverter yb -> OUT, x1 drive | OUT yb VSS/VDDH |
+
+Core: XMPI XMNI XMN1 XMN2 and the ten stack devices, Table I's 14. Each stack is a chain of
+equal PMOS joined drain to source, so the layout generator can draw it as one multi-gate unit.
+
+### Table I, PCCM rows (context only, never a gate)
+
+VDDL = 250 mV, VDDH = 1.0 V, 1 MHz input, 45 nm SOI kit (section 4), not SG13G2:
+
+| circuit | # of trans. | total width (um) | input cap (fF) | static power (uW) | total energy (fJ) | avg. delay (ns) |
+|---|---|---|---|---|---|---|
+| PCCM1 | 8 | 1.4 | 0.27 | 0.12 | 62.4 | 17 |
+| PCCM2 | 10 | 1.6 | 0.27 | 0.071 | 36.9 | 18.6 |
+| PCCM3 | 12 | 1.8 | 0.27 | 0.044 | 23.3 | 21.4 |
+| PCCM4 | 14 | 2.0 | 0.27 | 0.031 | 14.37 | 26.7 |
+
+`tests/test_topologies.py` checks the counts of PCCM1 to PCCM4 as written by the sizing
+script's generator and of the committed nu_lc_pccm4.
+
 ## Rules for the half-latch cells (nu_lc_ptsm, nu_lc_thl; not built yet)
 
 An NMOS driven from VDDL must overpower a PMOS half-latch on VDDH. Every ss corner slows that
