@@ -143,13 +143,7 @@ def schematic(sizing: dict, stages: int = STAGES, name: str = CELL,
     tcm = tcm_devices() if tcm is None else tcm
     lines = [f"* {name}: PCCM{stages} sizing variant written by benches/pccm4_sizing.py",
              f".subckt {name} IN OUT VDDH VDDL VSS"]
-    for device in ("XMPI", "XMNI", "XMN1", "XMN2"):
-        if device not in tcm:
-            raise SizingError(f"the TCM has no {device}")
-        d = tcm[device]
-        lines.append(f"{device} {d['d']} {d['g']} {d['s']} {d['b']} "
-                     f"{'sg13_lv_pmos' if d['kind'] == 'pmos' else 'sg13_lv_nmos'} "
-                     f"w={d['w_nm'] / 1000:.2f}u l={d['l_nm'] / 1000:.2f}u ng=1 m=1")
+    lines += [tcm_line(tcm, device) for device in ("XMPI", "XMNI", "XMN1", "XMN2")]
     gates = gate_nodes(stages, diodes)
     lines += stack_lines("A", stages, sizing["wa"], sizing["l"], gates, sizing["bulk"])
     lines += stack_lines("B", stages, sizing["wb"], sizing["l"],
@@ -157,15 +151,19 @@ def schematic(sizing: dict, stages: int = STAGES, name: str = CELL,
     (wn, ln), (wp, lp) = sizing["n3"], sizing["p3"]
     lines.append(f"XMN3 yb y VSS VSS sg13_lv_nmos w={wn:.2f}u l={ln:.2f}u ng=1 m=1")
     lines.append(f"XMP3 yb y VDDH VDDH sg13_lv_pmos w={wp:.2f}u l={lp:.2f}u ng=1 m=1")
-    for device in ("XMN4", "XMP4"):
-        if device not in tcm:
-            raise SizingError(f"the TCM has no {device}")
-        d = tcm[device]
-        lines.append(f"{device} {d['d']} {d['g']} {d['s']} {d['b']} "
-                     f"{'sg13_lv_pmos' if d['kind'] == 'pmos' else 'sg13_lv_nmos'} "
-                     f"w={d['w_nm'] / 1000:.2f}u l={d['l_nm'] / 1000:.2f}u ng=1 m=1")
+    lines += [tcm_line(tcm, device) for device in ("XMN4", "XMP4")]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def tcm_line(tcm: dict[str, dict], device: str) -> str:
+    """The TCM's line of one device, as the sizing variants carry it."""
+    if device not in tcm:
+        raise SizingError(f"the TCM has no {device}")
+    d = tcm[device]
+    model = "sg13_lv_pmos" if d["kind"] == "pmos" else "sg13_lv_nmos"
+    return (f"{device} {d['d']} {d['g']} {d['s']} {d['b']} {model} "
+            f"w={d['w_nm'] / 1000:.2f}u l={d['l_nm'] / 1000:.2f}u ng=1 m=1")
 
 
 def device_lines(text: str) -> list[str]:
