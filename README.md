@@ -61,4 +61,4 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 | nu_lc_tcm characterisation, six corners (50 transients, 2 leakage points and two pulse-width searches a corner) | 24.1 s wall with 8 ngspice runs at once; 86 s with 2 | `python -m nushift.characterise nu_lc_tcm` (run by `make views-built` with `-j 8`), and the same with `-j 2`, on this 8-core machine, 2026-12-20 |
 | parasitics bench (`benches/tcm_parasitics.sp`), ngspice analysis time at its one corner | 2.1 s | `make test` then `make bench-times`, within `.ci/run`, 2026-12-20 |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
-| `.ci/run` stages on a clean clone | install 32 s, layouts 14 s, characterisation 26 s, tests and sign-off 134 s | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, 2026-12-20 |
+| `.ci/run` stages on a clean clone | install 35 s, layouts 16 s, characterisation 27 s, tests and sign-off 161 s | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, 2026-12-20, with nu_lc_tcm and nu_lc_pccm4 |
