@@ -22,6 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nushift import kit as kitmod
+from nushift import lef as lefmod
 from nushift import spice
 from nushift.spice import SpiceError
 
@@ -319,15 +320,12 @@ def characterise_corner(cell: str, name: str, corner: dict, kit, netlist: Path,
     return out
 
 
-def lef_area_um2(path: Path) -> float:
+def lef_area_um2(path: Path, cell: str) -> float:
     try:
-        text = path.read_text()
-    except OSError as err:
-        raise CharError(f"{path}: {err.strerror}") from None
-    sizes = re.findall(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if len(sizes) != 1:
-        raise CharError(f"{path}: {len(sizes)} SIZE lines, expected 1")
-    return float(sizes[0][0]) * float(sizes[0][1])
+        abstract = lefmod.read_abstract(path, cell)
+    except lefmod.LefError as err:
+        raise CharError(str(err)) from None
+    return abstract.width_nm * abstract.height_nm / 1e6
 
 
 def check_netlist(path: Path, cell: str) -> str:
@@ -344,7 +342,7 @@ def check_netlist(path: Path, cell: str) -> str:
 def characterise(cell: str, root: Path, jobs: int) -> dict:
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     digest = check_netlist(netlist, cell)
-    area = lef_area_um2(root / "build" / "lef" / f"{cell}.lef")
+    area = lef_area_um2(root / "build" / "lef" / f"{cell}.lef", cell)
     corners = spice.corners(root / LIMITS)
     kit = kitmod.load()
     folder = root / OUT_FOLDER / cell

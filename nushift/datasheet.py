@@ -22,6 +22,7 @@ from pathlib import Path
 
 from nushift import circuit
 from nushift import kit as kitmod
+from nushift import lef as lefmod
 from nushift import spice
 from nushift import template as templatemod
 from nushift.liberty import SPECIFY_CORNER, SPECIFY_POINT
@@ -226,53 +227,14 @@ def _checked(path: Path, corner: str, key: str, value) -> float:
         raise DatasheetError(f"{path}: corner {corner} {key} holds {value!r}") from None
 
 
-@dataclass(frozen=True)
-class LefPin:
-    direction: str
-    use: str
-    layer: str
-    rect_nm: tuple[int, int, int, int]
-
-
-@dataclass(frozen=True)
-class Lef:
-    width_nm: int
-    height_nm: int
-    symmetry: str
-    pins: dict
-
-
-def _nm(text: str) -> int:
-    return round(float(text) * 1000)
-
-
-def read_lef(path: Path, cell: str) -> Lef:
+def read_lef(path: Path, cell: str) -> lefmod.Lef:
     try:
-        text = path.read_text()
-    except OSError as err:
-        raise DatasheetError(f"{path}: {err.strerror}") from None
-    macro = re.search(rf"(?ms)^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text)
-    if macro is None:
-        raise DatasheetError(f"{path}: no MACRO {cell}")
-    body = macro.group(1)
-    size = re.findall(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body)
-    symmetry = re.findall(r"(?m)^\s*SYMMETRY\s+([^;]*);", body)
-    if len(size) != 1 or len(symmetry) != 1:
-        raise DatasheetError(f"{path}: MACRO {cell} needs one SIZE and one SYMMETRY")
-    pins = {}
-    for m in re.finditer(r"(?ms)^\s*PIN (\w+)\s*$(.*?)^\s*END \1\s*$", body):
-        name, pin = m.groups()
-        found = [re.findall(rf"(?m)^\s*{key}\s+(\w+)\s*;", pin) for key in ("DIRECTION", "USE",
-                                                                           "LAYER")]
-        rects = re.findall(r"(?m)^\s*RECT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*;", pin)
-        if any(len(f) != 1 for f in found) or len(rects) != 1:
-            raise DatasheetError(f"{path}: pin {name} needs one DIRECTION, USE, LAYER and RECT")
-        pins[name] = LefPin(found[0][0], found[1][0], found[2][0],
-                            tuple(_nm(v) for v in rects[0]))
-    return Lef(_nm(size[0][0]), _nm(size[0][1]), " ".join(symmetry[0].split()), pins)
+        return lefmod.read_abstract(path, cell)
+    except lefmod.LefError as err:
+        raise DatasheetError(str(err)) from None
 
 
-def check_frame(lef: Lef, frame: templatemod.Template, cell: circuit.Cell, lef_path: Path) -> None:
+def check_frame(lef: lefmod.Lef, frame: templatemod.Template, cell: circuit.Cell, lef_path: Path) -> None:
     """The LEF must show the template's outline and straps and the intent file's pins."""
     if (lef.width_nm, lef.height_nm) != (frame.width_nm, frame.height_nm):
         raise DatasheetError(f"{lef_path}: SIZE {um(lef.width_nm)} BY {um(lef.height_nm)}, the "
@@ -396,7 +358,7 @@ def table_point(data: dict) -> dict[str, float]:
     return out
 
 
-def render(cell: str, sheet: Sheet, char: dict, lef: Lef, frame: templatemod.Template,
+def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: templatemod.Template,
            circ: circuit.Cell, benches: dict, corners: dict[str, dict],
            digests: dict[str, str]) -> str:
     def source(*keys: str) -> str:

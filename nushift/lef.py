@@ -10,7 +10,9 @@ generator.
 
 from __future__ import annotations
 
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -117,6 +119,55 @@ def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> N
     lines += ["  END", f"END {cell_name}", "", "END LIBRARY", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
+
+
+# reading an abstract back (characterisation and datasheets)
+
+@dataclass(frozen=True)
+class LefPin:
+    direction: str
+    use: str
+    layer: str
+    rect_nm: tuple[int, int, int, int]
+
+
+@dataclass(frozen=True)
+class Lef:
+    width_nm: int
+    height_nm: int
+    symmetry: str
+    pins: dict
+
+
+def _nm(text: str) -> int:
+    return round(float(text) * 1000)
+
+
+def read_abstract(path: Path, cell: str) -> Lef:
+    """The size, symmetry and pins of one MACRO of a LEF abstract."""
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise LefError(f"{path}: {err.strerror}") from None
+    macro = re.search(rf"(?ms)^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text)
+    if macro is None:
+        raise LefError(f"{path}: no MACRO {cell}")
+    body = macro.group(1)
+    size = re.findall(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body)
+    symmetry = re.findall(r"(?m)^\s*SYMMETRY\s+([^;]*);", body)
+    if len(size) != 1 or len(symmetry) != 1:
+        raise LefError(f"{path}: MACRO {cell} needs one SIZE and one SYMMETRY")
+    pins = {}
+    for m in re.finditer(r"(?ms)^\s*PIN (\w+)\s*$(.*?)^\s*END \1\s*$", body):
+        name, pin = m.groups()
+        found = [re.findall(rf"(?m)^\s*{key}\s+(\w+)\s*;", pin) for key in ("DIRECTION", "USE",
+                                                                           "LAYER")]
+        rects = re.findall(r"(?m)^\s*RECT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*;", pin)
+        if any(len(f) != 1 for f in found) or len(rects) != 1:
+            raise LefError(f"{path}: pin {name} needs one DIRECTION, USE, LAYER and RECT")
+        pins[name] = LefPin(found[0][0], found[1][0], found[2][0],
+                            tuple(_nm(v) for v in rects[0]))
+    return Lef(_nm(size[0][0]), _nm(size[0][1]), " ".join(symmetry[0].split()), pins)
 
 
 def main(argv: list[str]) -> int:

@@ -114,14 +114,16 @@ def test_netlist_with_other_ports_fails(tmp_path):
 
 
 def test_lef_area_and_a_garbled_lef(tmp_path):
-    path = tmp_path / "a.lef"
-    path.write_text("MACRO a\n  SIZE 80.000 BY 30.240 ;\nEND a\n")
-    assert char.lef_area_um2(path) == pytest.approx(2419.2)
-    path.write_text("MACRO a\n  SIZE 80.000 BY ;\nEND a\n")
+    built = ROOT / "build" / "lef" / "nu_lc_tcm.lef"
+    assert char.lef_area_um2(built, "nu_lc_tcm") == pytest.approx(80.0 * 30.24)
+    path = tmp_path / "nu_lc_tcm.lef"
+    path.write_text(built.read_text().replace("SIZE 80.000 BY 30.240 ;", "SIZE 80.000 BY ;"))
     with pytest.raises(CharError, match="SIZE"):
-        char.lef_area_um2(path)
+        char.lef_area_um2(path, "nu_lc_tcm")
     with pytest.raises(CharError):
-        char.lef_area_um2(tmp_path / "missing.lef")
+        char.lef_area_um2(tmp_path / "missing.lef", "nu_lc_tcm")
+    with pytest.raises(CharError, match="no MACRO"):
+        char.lef_area_um2(built, "nu_lc_pccm1")
 
 
 def test_failed_measure_in_a_control_block_is_an_error():
