@@ -305,13 +305,26 @@ def _draw_routing(c: Canvas, t: Template, cell: Cell, plan: Plan, frames):
         y1 = lo if pin.edge == "bottom" else lo - end
         y2 = hi + end if pin.edge == "bottom" else hi
         c.box("Metal2", pin.x_nm - hw, y1, pin.x_nm + hw, y2)
-        c.box("Metal2", pin.x_nm - hw, y1, pin.x_nm + hw, y2, purpose="pin")
-        c.label("Metal2", pin.net, pin.x_nm, (y1 + y2) // 2)
         _via1(c, t, pin.x_nm, ty)
+
+        # The pin itself is a wide head between the edge and the rings, so a router finds a
+        # track on it in any slot of a ring of cells and in either flip.
+        head_y = pin_head_y(t, pin.edge)
+        hp = t.pin_w_nm // 2
+        for purpose in ("drawing", "pin"):
+            c.box("Metal2", pin.x_nm - hp, head_y[0], pin.x_nm + hp, head_y[1], purpose=purpose)
+        c.label("Metal2", pin.net, pin.x_nm, sum(head_y) // 2)
         xs_on_track.setdefault((pin.net, region), []).append(pin.x_nm)
     for (net, region), xs in sorted(xs_on_track.items()):
         ty = track_y(t, kinds[region], plan.tracks[(net, region)])
         c.box("Metal1", min(xs) - m1_end, ty - ht, max(xs) + m1_end, ty + ht)
+
+
+def pin_head_y(t: Template, edge: str) -> tuple[int, int]:
+    """A signal pin's head spans from its cell edge to the rings' outline."""
+    if edge == "bottom":
+        return 0, t.n_ring_y[0][0]
+    return t.p_ring_y[1][1], t.height_nm
 
 
 def pin_region(cell: Cell, pin) -> str:

@@ -1,10 +1,5 @@
 """LEF abstract (MACRO CLASS BLOCK) of a drawn cell, read from its GDS.
 
-Pins are the shapes on Metal2.pin and Metal5.pin named by a text on the same
-metal; everything else on Metal1 to Metal4 becomes OBS, so all metal is under
-a PIN or an OBS. The file is generated: its header says so and names the
-generator.
-
     python -m nushift.lef CELL   (reads build/gds/CELL.gds, writes build/lef/CELL.lef)
 """
 
@@ -20,7 +15,9 @@ import klayout.db as kdb
 from nushift import circuit, kit as kitmod, template
 
 PIN_LAYERS = ("Metal2", "Metal5")
-OBS_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4")
+# Metal1 to Metal4 and the cuts between them, up to the straps' Via4
+OBS_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4")
+ANTENNA_LAYER = "Metal2"
 
 
 class LefError(Exception):
@@ -29,6 +26,10 @@ class LefError(Exception):
 
 def _um(v_nm: int) -> str:
     return f"{v_nm / 1000:.3f}"
+
+
+def _area(v_nm2: int) -> str:
+    return f"{v_nm2 / 1e6:.4f}"
 
 
 def _rects(region: kdb.Region) -> list[tuple[int, int, int, int]]:
@@ -61,6 +62,55 @@ def pins_of(layout: kdb.Layout, top: kdb.Cell, kit) -> dict[str, list[tuple[str,
     return pins
 
 
+def _drawn(layout: kdb.Layout, top: kdb.Cell, kit, name: str) -> kdb.Region:
+    idx = layout.find_layer(*kit.layer(name, "drawing"))
+    return kdb.Region() if idx is None else kdb.Region(top.shapes(idx))
+
+
+def device_box(layout: kdb.Layout, top: kdb.Cell, kit, gds: Path) -> kdb.Box:
+    """The rings' outline: every Activ shape, devices and ring taps alike, lies inside it."""
+    activ = _drawn(layout, top, kit, "Activ")
+    if activ.is_empty():
+        raise LefError(f"{gds}: no Activ, so no device region")
+    return activ.bbox()
+
+
+def antenna_areas(layout: kdb.Layout, top: kdb.Cell, kit, nets) -> dict[str, tuple[int, int]]:
+    """net -> (gate area, diffusion area) in nm², from the drawn layers the net reaches."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name, purpose="drawing", text=False):
+        idx = layout.find_layer(*kit.layer(name, purpose))
+        if idx is None:
+            idx = layout.layer(*kit.layer(name, purpose))
+        return (l2n.make_text_layer if text else l2n.make_polygon_layer)(idx, f"{name}.{purpose}")
+
+    activ, poly = layer("Activ"), layer("GatPoly")
+    diff = activ - poly
+    l2n.register(diff, "diff")
+    stack = [layer(n) for n in ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
+                                "Metal4", "Via4", "Metal5")]
+    for shapes in [diff, poly] + stack:
+        l2n.connect(shapes)
+    l2n.connect(diff, stack[0])
+    l2n.connect(poly, stack[0])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    for metal, name in ((stack[7 - 4], "Metal2"), (stack[9], "Metal5")):
+        l2n.connect(metal, layer(name, "text", text=True))
+    l2n.extract_netlist()
+
+    circuit_ = l2n.netlist().circuit_by_name(top.name)
+    out = {}
+    for name in nets:
+        net = circuit_.net_by_name(name) if circuit_ else None
+        if net is None:
+            raise LefError(f"{top.name}: no net {name} in the drawn layers")
+        gates = l2n.shapes_of_net(net, poly, True) & activ
+        out[name] = (gates.area(), l2n.shapes_of_net(net, diff, True).area())
+    return out
+
+
 def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> None:
     kit = kitmod.load()
     t = template.load()
@@ -75,7 +125,44 @@ def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> N
     pins = pins_of(layout, top, kit)
     if set(pins) != set(cell.ports):
         raise LefError(f"{gds}: pins {sorted(pins)} differ from the ports {list(cell.ports)}")
+    signals = [p.net for p in cell.pins]
+    for net in signals:
+        for layer, (x1, _, x2, _) in pins[net]:
+            if layer != "Metal2" or x2 - x1 < t.pin_w_nm:
+                raise LefError(f"{gds}: pin {net} is {_um(x2 - x1)} um wide on {layer}, "
+                               f"under the template's {_um(t.pin_w_nm)} um on Metal2")
 
+    # OBS: the device region on every layer, cut back around the signal pins
+    box = device_box(layout, top, kit, gds)
+    if box.right > t.band_x_nm:
+        raise LefError(f"{gds}: the rings end at x {_um(box.right)} um, inside the feed-through "
+                       f"band from {_um(t.band_x_nm)} um")
+    heads = kdb.Region([kdb.Box(*r) for net in signals for _, r in pins[net]])
+    obs_base = kdb.Region(box) - heads.sized(t.pin_clear_nm)
+    ports = {net: {layer: kdb.Region() for layer in PIN_LAYERS} for net in cell.ports}
+    for net, shapes in pins.items():
+        for layer, r in shapes:
+            ports[net][layer].insert(kdb.Box(*r))
+    obs = {}
+    for name in OBS_LAYERS:
+        drawn = _drawn(layout, top, kit, name)
+        pinned = kdb.Region()
+        for net in cell.ports:
+            pinned += ports[net].get(name, kdb.Region())
+        rest = drawn - pinned - obs_base
+        # A signal column runs through the clearance between its head and the OBS: that piece
+        # joins the pin. Anything else uncovered becomes OBS.
+        for poly in rest.merged().each():
+            piece = kdb.Region(poly)
+            owner = [net for net in signals if not piece.interacting(ports[net].get(name, kdb.Region())).is_empty()]
+            if len(owner) == 1:
+                ports[owner[0]][name] += piece
+            else:
+                obs_base_layer = obs.setdefault(name, kdb.Region())
+                obs_base_layer += piece
+        obs[name] = obs.get(name, kdb.Region()) + obs_base
+
+    antenna = antenna_areas(layout, top, kit, signals)
     lines = [
         f"# {cell_name}: LEF abstract, generated by nushift.lef from build/gds/{cell_name}.gds.",
         "# Do not edit: `make views` refreshes the committed copy in lef/.",
@@ -87,9 +174,9 @@ def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> N
         f"  FOREIGN {cell_name} 0 0 ;",
         "  ORIGIN 0 0 ;",
         f"  SIZE {_um(t.width_nm)} BY {_um(t.height_nm)} ;",
-        "  SYMMETRY X Y ;",
+        # A flip about the x axis would move the VSS and VDDH straps.
+        "  SYMMETRY Y ;",
     ]
-    pin_region = {name: kdb.Region() for name in OBS_LAYERS}
     for net in cell.ports:
         if net in cell.supplies:
             use = "GROUND" if net == "VSS" else "POWER"
@@ -100,22 +187,22 @@ def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> N
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
+        elif direction == "INPUT":
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNAGATEAREA {_area(antenna[net][0])} LAYER {ANTENNA_LAYER} ;"]
+        else:
+            lines.append(f"    ANTENNADIFFAREA {_area(antenna[net][1])} LAYER {ANTENNA_LAYER} ;")
         lines.append("    PORT")
-        for layer, r in sorted(pins[net]):
-            lines += [f"      LAYER {layer} ;", f"        RECT {' '.join(_um(v) for v in r)} ;"]
-            if layer in pin_region:
-                pin_region[layer].insert(kdb.Box(*r))
+        for layer in PIN_LAYERS:
+            rects = _rects(ports[net][layer])
+            if rects:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in rects]
         lines += ["    END", f"  END {net}"]
     lines.append("  OBS")
     for name in OBS_LAYERS:
-        idx = layout.find_layer(*kit.layer(name, "drawing"))
-        if idx is None:
-            continue
-        obs = kdb.Region(top.shapes(idx)) - pin_region[name]
-        rects = _rects(obs)
-        if rects:
-            lines.append(f"    LAYER {name} ;")
-            lines += [f"      RECT {' '.join(_um(v) for v in r)} ;" for r in rects]
+        lines.append(f"    LAYER {name} ;")
+        lines += [f"      RECT {' '.join(_um(v) for v in r)} ;" for r in _rects(obs[name])]
     lines += ["  END", f"END {cell_name}", "", "END LIBRARY", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
@@ -128,7 +215,15 @@ class LefPin:
     direction: str
     use: str
     layer: str
-    rect_nm: tuple[int, int, int, int]
+    rects_nm: tuple[tuple[int, int, int, int], ...]
+    antenna_gate_nm2: int | None = None
+    antenna_diff_nm2: int | None = None
+
+    @property
+    def rect_nm(self) -> tuple[int, int, int, int]:
+        """The box around all of the pin's rectangles."""
+        xs1, ys1, xs2, ys2 = zip(*self.rects_nm)
+        return min(xs1), min(ys1), max(xs2), max(ys2)
 
 
 @dataclass(frozen=True)
@@ -137,14 +232,44 @@ class Lef:
     height_nm: int
     symmetry: str
     pins: dict
+    obs: dict        # layer -> rectangles
 
 
 def _nm(text: str) -> int:
     return round(float(text) * 1000)
 
 
+_RECT = re.compile(r"^\s*RECT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*;\s*$")
+
+
+def _layer_rects(path: Path, what: str, block: str) -> dict[str, list[tuple]]:
+    """LAYER / RECT lines of a PORT or OBS block; any other line there is refused."""
+    out: dict[str, list] = {}
+    layer = None
+    for line in block.splitlines():
+        if not line.strip():
+            continue
+        m = re.match(r"^\s*LAYER\s+(\w+)\s*;\s*$", line)
+        if m:
+            layer = m.group(1)
+            out.setdefault(layer, [])
+            continue
+        m = _RECT.match(line)
+        if m is None or layer is None:
+            raise LefError(f"{path}: {what}: line not read: '{line.strip()}'")
+        out[layer].append(tuple(_nm(v) for v in m.groups()))
+    return out
+
+
+def _antenna(path: Path, name: str, pin: str, key: str) -> int | None:
+    found = re.findall(rf"(?m)^\s*{key}\s+([\d.]+)\s+LAYER\s+\w+\s*;", pin)
+    if len(found) > 1:
+        raise LefError(f"{path}: pin {name} has {len(found)} {key} lines")
+    return round(float(found[0]) * 1e6) if found else None
+
+
 def read_abstract(path: Path, cell: str) -> Lef:
-    """The size, symmetry and pins of one MACRO of a LEF abstract."""
+    """The size, symmetry, pins and OBS of one MACRO of a LEF abstract."""
     try:
         text = path.read_text()
     except OSError as err:
@@ -160,14 +285,45 @@ def read_abstract(path: Path, cell: str) -> Lef:
     pins = {}
     for m in re.finditer(r"(?ms)^\s*PIN (\w+)\s*$(.*?)^\s*END \1\s*$", body):
         name, pin = m.groups()
-        found = [re.findall(rf"(?m)^\s*{key}\s+(\w+)\s*;", pin) for key in ("DIRECTION", "USE",
-                                                                           "LAYER")]
-        rects = re.findall(r"(?m)^\s*RECT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*;", pin)
-        if any(len(f) != 1 for f in found) or len(rects) != 1:
-            raise LefError(f"{path}: pin {name} needs one DIRECTION, USE, LAYER and RECT")
-        pins[name] = LefPin(found[0][0], found[1][0], found[2][0],
-                            tuple(_nm(v) for v in rects[0]))
-    return Lef(_nm(size[0][0]), _nm(size[0][1]), " ".join(symmetry[0].split()), pins)
+        found = [re.findall(rf"(?m)^\s*{key}\s+(\w+)\s*;", pin) for key in ("DIRECTION", "USE")]
+        port = re.findall(r"(?ms)^\s*PORT\s*$(.*?)^\s*END\s*$", pin)
+        if any(len(f) != 1 for f in found) or len(port) != 1:
+            raise LefError(f"{path}: pin {name} needs one DIRECTION, USE and PORT")
+        layers = _layer_rects(path, f"pin {name}", port[0])
+        if len(layers) != 1 or not all(layers.values()):
+            raise LefError(f"{path}: pin {name} needs rectangles on exactly one layer")
+        layer, rects = layers.popitem()
+        pins[name] = LefPin(found[0][0], found[1][0], layer, tuple(rects),
+                            _antenna(path, name, pin, "ANTENNAGATEAREA"),
+                            _antenna(path, name, pin, "ANTENNADIFFAREA"))
+    blocks = re.findall(r"(?ms)^\s*OBS\s*$(.*?)^\s*END\s*$", body)
+    if len(blocks) > 1:
+        raise LefError(f"{path}: MACRO {cell} has {len(blocks)} OBS blocks")
+    obs = _layer_rects(path, "OBS", blocks[0]) if blocks else {}
+    return Lef(_nm(size[0][0]), _nm(size[0][1]), " ".join(symmetry[0].split()), pins, obs)
+
+
+def track_misses(pin_nm: tuple[int, int], width_nm: int, pitch_nm: int, offset_nm: int,
+                 wire_nm: int) -> list[tuple[int, str]]:
+    """(slot, flip) pairs of a ring of abutted cells in which no track holds a wire of
+    wire_nm on the pin's x range. Tracks lie at offset + n pitch from the ring's origin; a cell
+    in slot k starts at k width, either unflipped (R0) or flipped about its y axis (MY). Slots
+    are taken until the track offsets repeat."""
+    x1, x2 = pin_nm
+    misses = []
+    seen = set()
+    for k in range(pitch_nm):
+        shift = k * width_nm % pitch_nm
+        if shift in seen:
+            break
+        seen.add(shift)
+        origin = k * width_nm
+        for flip, (lo, hi) in (("R0", (x1, x2)), ("MY", (width_nm - x2, width_nm - x1))):
+            lo, hi = origin + lo + wire_nm // 2, origin + hi - wire_nm // 2
+            first = offset_nm + -(-(lo - offset_nm) // pitch_nm) * pitch_nm
+            if first > hi:
+                misses.append((k, flip))
+    return misses
 
 
 def main(argv: list[str]) -> int:

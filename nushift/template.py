@@ -25,6 +25,8 @@ NWELL_OVER_RING_NM = 380   # NWell beyond the ntap1 ring's outer edge (NW.e 0.24
 ROW_FINGER_MAX_NM = 3000   # widest finger a row holds
 TRACKS = 8                 # Metal1 tracks in each region's channel
 STRAP_W_NM = 1680          # Metal5 strap width, four Metal5 pitches
+BAND_X_NM = 50400          # feed-through band from here to the right edge; rings stay left of it
+PIN_W_NM = 680             # signal pin head: one 0.48 um Metal2 pitch plus a 0.20 um wire
 
 
 def snap(v_nm: float) -> int:
@@ -85,7 +87,10 @@ class Template:
     keepout_nm: dict = field(default_factory=dict)  # layer -> least distance from a side edge
     band_sep_nm: int = 0
     x0_nm: int = 0
-    xmax_nm: int = 0
+    xmax_nm: int = 0         # right limit of any region's Activ and columns
+    band_x_nm: int = 0       # left edge of the feed-through band
+    pin_w_nm: int = 0        # width of a signal pin's head at the cell edge
+    pin_clear_nm: int = 0    # OBS kept this far from a signal pin's head (Mn.b)
 
 
 @lru_cache(maxsize=None)
@@ -165,6 +170,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
 
     width = round(k.pad_pitch_um() * 1000)
     x0 = EDGE_NM + RING_NM + RING_CLEAR_NM
+    assert BAND_X_NM <= width - EDGE_NM, "feed-through band starts past the cell"
     # Between the last Activ of one PMOS region and the first of the next: both
     # rings, both NWell margins, and NW.b1 between NWells of different nets.
     band_sep = 2 * (RING_CLEAR_NM + RING_NM + NWELL_OVER_RING_NM) + um("NW_b1")
@@ -184,7 +190,8 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
         p_ring_y=(p_ring_bot, p_ring_top), p_activ_bot_nm=p_activ_bot, p_pad_y_nm=p_pad_y,
         p_track0_y_nm=p_track0, nwell_y=(nwell_lo, nwell_hi),
         straps=straps, keepout_nm=keepout, band_sep_nm=band_sep, x0_nm=x0,
-        xmax_nm=width - x0,
+        xmax_nm=BAND_X_NM - RING_CLEAR_NM - RING_NM, band_x_nm=BAND_X_NM,
+        pin_w_nm=PIN_W_NM, pin_clear_nm=um("Mn_b"),
     )
 
 

@@ -1,5 +1,6 @@
-"""The LEF writer: pins from labelled pin shapes, all other metal as OBS, bad input fails."""
+"""The LEF writer and reader: pins, OBS over the device region, antenna data, bad input fails."""
 
+import os
 import re
 from pathlib import Path
 
@@ -70,3 +71,177 @@ def test_a_gds_of_another_cell_fails(tmp_path):
     ly.write(str(bad))
     with pytest.raises(lef.LefError, match="no cell nu_lc_tcm"):
         _write(bad, tmp_path)
+
+
+# abstract for a block: symmetry, antenna data, OBS and the feed-through band
+
+LEF_FILES = sorted((ROOT / "lef").glob("*.lef"))
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+PLATFORM_TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
+
+
+def _abstracts():
+    return [(path.stem, lef.read_abstract(path, path.stem)) for path in LEF_FILES]
+
+
+def test_every_cell_has_a_committed_lef():
+    assert [p.stem for p in LEF_FILES] == sorted(["nu_lc_tcm", "nu_lc_pccm4"])
+
+
+def test_only_a_flip_about_the_y_axis_is_allowed():
+    for cell, abstract in _abstracts():
+        assert abstract.symmetry == "Y", cell
+
+
+def test_antenna_areas_agree_with_a_hand_sum_of_the_devices(built_gds, tmp_path):
+    """IN drives the gates of XMPI, XMNI and XMN1: (9.00 + 1.50 + 2.00) um x 0.13 um = 1.625 um².
+    OUT is one S/D strip of XMN4 (0.74 um) and one of XMP4 (1.12 um), each 0.72 um wide:
+    0.72 x 1.86 = 1.3392 um²."""
+    _write(built_gds["nu_lc_tcm"], tmp_path)
+    abstract = lef.read_abstract(tmp_path / "nu_lc_tcm.lef", "nu_lc_tcm")
+    assert template.load().sd_nm == 720
+    assert abstract.pins["IN"].antenna_gate_nm2 == 1_625_000
+    assert abstract.pins["OUT"].antenna_diff_nm2 == 1_339_200
+    assert abstract.pins["IN"].antenna_diff_nm2 is None
+    assert abstract.pins["OUT"].antenna_gate_nm2 is None
+
+
+def _region(rects) -> kdb.Region:
+    return kdb.Region([kdb.Box(*r) for r in rects])
+
+
+def test_obs_covers_the_device_region_and_leaves_the_band_free():
+    t = template.load()
+    for cell, abstract in _abstracts():
+        metal1 = _region(abstract.obs["Metal1"])
+        box = metal1.bbox()
+        assert box.right <= t.band_x_nm, cell
+        # a pin's head is its rectangle on the cell edge; the short column above it is pin too
+        heads = _region(r for name in ("IN", "OUT") for r in abstract.pins[name].rects_nm
+                        if r[1] == 0 or r[3] == t.height_nm)
+        for layer in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4"):
+            obs = _region(abstract.obs[layer])
+            missing = kdb.Region(box) - heads.sized(t.pin_clear_nm) - obs
+            assert missing.is_empty(), (cell, layer, missing)
+            assert (obs & heads.sized(t.pin_clear_nm - 5)).is_empty() or layer == "Metal1", (cell, layer)
+        band = kdb.Region(kdb.Box(t.band_x_nm, 0, t.width_nm, t.height_nm))
+        for layer in ("Metal2", "Via2", "Metal3", "Via3", "Metal4"):
+            assert (_region(abstract.obs[layer]) & band).is_empty(), (cell, layer)
+
+
+def test_signal_pins_are_wide_enough_for_the_template():
+    t = template.load()
+    assert t.pin_w_nm >= 480 + 200
+    for cell, abstract in _abstracts():
+        for name in ("IN", "OUT"):
+            x1, _, x2, _ = abstract.pins[name].rect_nm
+            assert x2 - x1 >= t.pin_w_nm, (cell, name)
+
+
+def _tech_pitch(kit, layer):
+    text = (kit.root / TECH_LEF).read_text()
+    block = re.search(rf"(?ms)^LAYER {layer}\s*$(.*?)^END {layer}\s*$", text)
+    assert block, f"{TECH_LEF}: no LAYER {layer}"
+    values = {key: re.findall(rf"(?m)^\s*{key}\s+([\d.]+)\s*;", block.group(1)) for key in
+              ("PITCH", "OFFSET", "WIDTH")}
+    assert all(len(v) == 1 for v in values.values()), f"{TECH_LEF}: {layer} {values}"
+    return {key: round(float(v[0]) * 1000) for key, v in values.items()}
+
+
+def _platform_pitch(layer):
+    flow = os.environ.get("FLOW_HOME")
+    assert flow, "FLOW_HOME is not set: the kit's OpenROAD platform lies under it"
+    text = (Path(flow) / PLATFORM_TRACKS).read_text()
+    found = re.findall(rf"(?m)^make_tracks {layer} -x_offset ([\d.]+) -x_pitch ([\d.]+)", text)
+    assert len(found) == 1, f"{PLATFORM_TRACKS}: no single make_tracks line for {layer}"
+    offset, pitch = found[0]
+    return round(float(offset) * 1000), round(float(pitch) * 1000)
+
+
+def _grids():
+    """(name, pitch, offset, wire) of the vertical routing grids a block may use on Metal2."""
+    k = kitmod.load()
+    tech = _tech_pitch(k, "Metal2")
+    grids = [("tech LEF Metal2", tech["PITCH"], tech["OFFSET"], tech["WIDTH"])]
+    for layer in ("Metal2", "Metal4"):
+        offset, pitch = _platform_pitch(layer)
+        grids.append((f"platform {layer}", pitch, offset, tech["WIDTH"]))
+    return grids
+
+
+def test_the_grids_give_3_and_21_slot_offsets():
+    width = template.load().width_nm
+    for name, pitch, offset, _ in _grids():
+        offsets = {k * width % pitch for k in range(pitch)}
+        assert len(offsets) == {480: 3, 420: 21}[pitch], name
+
+
+def test_signal_pins_hold_a_track_in_every_slot_and_flip():
+    width = template.load().width_nm
+    for cell, abstract in _abstracts():
+        for name in ("IN", "OUT"):
+            x1, _, x2, _ = abstract.pins[name].rect_nm
+            for grid, pitch, offset, wire in _grids():
+                assert lef.track_misses((x1, x2), width, pitch, offset, wire) == [], (cell, name, grid)
+
+
+def test_the_former_0p20_um_pin_misses_tracks():
+    width = template.load().width_nm
+    misses = {grid: lef.track_misses((6620, 6820), width, pitch, offset, wire)
+              for grid, pitch, offset, wire in _grids()}
+    assert all(misses.values()), misses
+
+
+def test_a_track_exactly_at_the_pin_edge_holds_a_wire_and_5_nm_more_does_not():
+    # Slot 0, unflipped: the track at 240 nm holds a 200 nm wire on 140 to 340 nm exactly.
+    assert (0, "R0") not in lef.track_misses((140, 340), 80000, 480, 240, 200)
+    assert (0, "R0") in lef.track_misses((145, 340), 80000, 480, 240, 200)
+    assert (0, "R0") in lef.track_misses((140, 335), 80000, 480, 240, 200)
+
+
+def _edited(built_gds, tmp_path, edit):
+    ly = kdb.Layout()
+    ly.read(str(built_gds["nu_lc_tcm"]))
+    edit(ly, ly.top_cell(), kitmod.load())
+    path = tmp_path / "edited.gds"
+    ly.write(str(path))
+    return path
+
+
+def test_a_device_in_the_band_fails(built_gds, tmp_path):
+    t = template.load()
+
+    def edit(ly, top, k):
+        top.shapes(ly.find_layer(*k.layer("Activ"))).insert(
+            kdb.Box(t.band_x_nm - 300, 3000, t.band_x_nm + 5, 3500))
+    with pytest.raises(lef.LefError, match="inside the feed-through band"):
+        _write(_edited(built_gds, tmp_path, edit), tmp_path)
+
+
+def test_a_pin_5_nm_under_the_template_width_fails(built_gds, tmp_path):
+    t = template.load()
+
+    def edit(ly, top, k):
+        shapes = top.shapes(ly.find_layer(*k.layer("Metal2", "pin")))
+        for s in list(shapes.each()):
+            b = s.bbox()
+            if b.bottom == 0:
+                s.box = kdb.Box(b.left, b.bottom, b.left + t.pin_w_nm - 5, b.top)
+    with pytest.raises(lef.LefError, match=r"pin IN is 0.675 um wide"):
+        _write(_edited(built_gds, tmp_path, edit), tmp_path)
+
+
+def test_reading_a_garbled_obs_fails(tmp_path):
+    text = (ROOT / "lef" / "nu_lc_tcm.lef").read_text()
+    bad = tmp_path / "nu_lc_tcm.lef"
+    bad.write_text(text.replace("    LAYER Metal3 ;", "    LAYER Metal3 ;\n      RECT 1 2 3 ;", 1))
+    with pytest.raises(lef.LefError, match="OBS: line not read"):
+        lef.read_abstract(bad, "nu_lc_tcm")
+
+
+def test_reading_a_pin_on_two_layers_fails(tmp_path):
+    text = (ROOT / "lef" / "nu_lc_tcm.lef").read_text()
+    bad = tmp_path / "nu_lc_tcm.lef"
+    bad.write_text(text.replace("        RECT 0.000 5.880", "      LAYER Metal4 ;\n        RECT 0.000 5.880", 1))
+    with pytest.raises(lef.LefError, match="pin VSS needs rectangles on exactly one layer"):
+        lef.read_abstract(bad, "nu_lc_tcm")
