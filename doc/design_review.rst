@@ -4,7 +4,9 @@ Design review
 One row per finding of every review of the nushift plan. O, L and B are the first round
 (ordinary operation, limits and budgets), C1 to C3 are the cases of the second review, and
 N1 to N5 are the third round, which read the plan for the converters after the TCM. P1 is
-the placer's reach, found by a probe while the PCCM4 was planned. Issue
+the placer's reach, found by a probe while the PCCM4 was planned. R1 to R5 are the fourth round
+(block integration, the row against the VDDL logic's gate delay, the lock and the clock buffer),
+and U1 and U2 were found by using the landed library as a block designer would (issue 14). Issue
 numbers are those of the project's issue list, and what is not built yet also stands in
 ``signoff/pending``.
 
@@ -203,3 +205,61 @@ the repository.
        cases ``stack3_beside_device``, ``stack_diode_inner`` and ``stack_shares_end`` agree with
        the exhaustive search. ``python -m nushift.layout nu_lc_pccm4`` ends OPTIMAL in every
        stage (placement 0.27, routing 0.63 deterministic units).
+   * - R1
+     - Once ``signoff/nushift.limits.toml`` is locked, every later issue that adds a corner or
+       a row edits the locked file, so CI fails from the next issue on.
+     - high
+     - New corners and rows go into ``signoff/nushift.added.limits.toml``, included beside the
+       locked file. Included files add up and cannot override one another, so an added row can
+       only tighten.
+     - Not built yet: issue 15 adds the empty file and its include before the lock.
+   * - R2
+     - The pin rule fitted only the tech LEF's 0.48 um grid, while the kit's OpenROAD platform
+       lays Metal2 and Metal4 tracks at 0.42 um, and an OBS starting at the pin edge leaves a
+       wire on the pin 0.16 um from it against Mn.b (0.21 um).
+     - high
+     - Signal pin heads are 0.68 um wide, and the OBS is cut back 0.21 um around each head
+       (cell template document, "Pins for a block" and "The LEF abstract").
+     - ``tests/test_lef.py``: ``test_signal_pins_hold_a_track_in_every_slot_and_flip`` (3 slot
+       offsets on the tech LEF's grid and 21 on each of the platform's Metal2 and Metal4 grids,
+       unflipped and flipped, on every committed LEF), ``test_the_former_0p20_um_pin_misses_tracks``,
+       ``test_a_track_exactly_at_the_pin_edge_holds_a_wire_and_5_nm_more_does_not``,
+       ``test_a_pin_5_nm_under_the_template_width_fails`` and
+       ``test_obs_covers_the_device_region_and_leaves_the_band_free``.
+   * - R3
+     - An OBS over the whole outline on Metal1 to Metal4, with Metal5 holding the straps and the
+       flow routing Metal2 to Metal5, leaves no way across a ring of cells.
+     - high
+     - OBS covers only the device region (the rings' outline). From x = 50.40 um to the right edge
+       a feed-through band holds no device and no OBS on Metal2 to Metal4, and the placer keeps
+       every region left of it.
+     - ``tests/test_lef.py::test_obs_covers_the_device_region_and_leaves_the_band_free`` and
+       ``test_a_device_in_the_band_fails``;
+       ``tests/test_template.py::test_feed_through_band_lies_on_both_pitches_and_the_rings_stay_left_of_it``.
+   * - R4
+     - The planned row against the VDDL logic's gate delay measured the converter with the
+       Liberty's fastest input slew, which the logic at 250 mV cannot make.
+     - medium
+     - IN is driven by a stage of the same fan-out-of-4 chain, with the converter as one of its
+       four loads, and the delay is taken on that edge.
+     - Not built yet: issue 15 builds the bench and its rows.
+   * - R5
+     - A clock-buffer mismatch row set tighter than the kit's buffer would be a listed miss at
+       the slow-n, fast-p corner, so the halved-PMOS fault would turn no pass into a fail.
+     - medium
+     - The row that the fault names passes on the clean cell at every corner, its limit set from
+       the sizing study's worst corner with a margin. The tighter goal is a stretch row.
+     - Not built yet: issue 17 builds nu_clkbuf_x8, its rows and the fault.
+   * - U1
+     - A misspelled ``[sensitve]`` table in an intent file was read as no sensitive pair, so the
+       2.00 um hardening spacing was silently dropped and the build ended with exit 0. A
+       misspelled ``[coupling]`` dropped the coupling weights the same way.
+     - high
+     - TODO
+     - TODO
+   * - U2
+     - The LEF said ``SYMMETRY X Y``. A flip about the x axis moves VSS and VDDH to other heights
+       while VDDL stays, so a mirrored cell beside an unflipped one leaves two straps open.
+     - high
+     - ``SYMMETRY Y`` only (cell template document, "The LEF abstract").
+     - ``tests/test_lef.py::test_only_a_flip_about_the_y_axis_is_allowed`` on every committed LEF.

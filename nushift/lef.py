@@ -111,6 +111,15 @@ def antenna_areas(layout: kdb.Layout, top: kdb.Cell, kit, nets) -> dict[str, tup
     return out
 
 
+def _column(gds: Path, net: str, piece: kdb.Box, head: kdb.Box) -> tuple[int, int, int, int]:
+    """The pin's column through the OBS clearance, as one rectangle run down into the head:
+    on its own the piece would be a rectangle under the kit's minimum Metal2 area (Mn.d), which
+    OpenROAD's check_ip reports per rectangle."""
+    if piece.left < head.left or piece.right > head.right:
+        raise LefError(f"{gds}: pin {net} leaves its head sideways at {piece}")
+    return piece.left, min(piece.bottom, head.bottom), piece.right, max(piece.top, head.top)
+
+
 def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> None:
     kit = kitmod.load()
     t = template.load()
@@ -144,23 +153,23 @@ def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> N
         for layer, r in shapes:
             ports[net][layer].insert(kdb.Box(*r))
     obs = {}
+    columns = {net: [] for net in signals}
     for name in OBS_LAYERS:
         drawn = _drawn(layout, top, kit, name)
         pinned = kdb.Region()
         for net in cell.ports:
             pinned += ports[net].get(name, kdb.Region())
         rest = drawn - pinned - obs_base
+        obs[name] = obs_base.dup()
         # A signal column runs through the clearance between its head and the OBS: that piece
         # joins the pin. Anything else uncovered becomes OBS.
         for poly in rest.merged().each():
             piece = kdb.Region(poly)
             owner = [net for net in signals if not piece.interacting(ports[net].get(name, kdb.Region())).is_empty()]
             if len(owner) == 1:
-                ports[owner[0]][name] += piece
+                columns[owner[0]].append(_column(gds, owner[0], piece.bbox(), ports[owner[0]][name].bbox()))
             else:
-                obs_base_layer = obs.setdefault(name, kdb.Region())
-                obs_base_layer += piece
-        obs[name] = obs.get(name, kdb.Region()) + obs_base
+                obs[name] += piece
 
     antenna = antenna_areas(layout, top, kit, signals)
     lines = [
@@ -191,10 +200,13 @@ def write_lef(cell_name: str, gds: Path, out: Path, root: Path = Path(".")) -> N
             lines += ["    ANTENNAMODEL OXIDE1 ;",
                       f"      ANTENNAGATEAREA {_area(antenna[net][0])} LAYER {ANTENNA_LAYER} ;"]
         else:
-            lines.append(f"    ANTENNADIFFAREA {_area(antenna[net][1])} LAYER {ANTENNA_LAYER} ;")
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNADIFFAREA {_area(antenna[net][1])} LAYER {ANTENNA_LAYER} ;"]
         lines.append("    PORT")
         for layer in PIN_LAYERS:
             rects = _rects(ports[net][layer])
+            if layer == "Metal2" and net in columns:
+                rects += columns[net]
             if rects:
                 lines.append(f"      LAYER {layer} ;")
                 lines += [f"        RECT {' '.join(_um(v) for v in r)} ;" for r in rects]

@@ -200,9 +200,11 @@ def device_regions(block: Block, abstracts: dict[str, lef.Lef],
             if pin.use != "SIGNAL":
                 continue
             net = _net_of(block, f"{name}/{pin_name}")
-            edge = [r for r in pin.rects_nm if r[1] == 0 or r[3] == abstract.height_nm]
+            # the head is the pin's full-width rectangle on the edge; its column runs inside it
+            edge = [r for r in pin.rects_nm if (r[1] == 0 or r[3] == abstract.height_nm)
+                    and r[2] - r[0] >= template.load().pin_w_nm]
             if len(edge) != 1:
-                raise BlockError(f"{name}/{pin_name}: {len(edge)} rectangles on the cell edge")
+                raise BlockError(f"{name}/{pin_name}: {len(edge)} full-width rectangles on the cell edge")
             if net is not None:
                 head = kdb.Region(kdb.Box(*edge[0])).sized(pin_clear_nm)
                 heads[net] = head.transformed(trans) & device
@@ -301,8 +303,8 @@ def _without_device_obs(text: str, path: Path) -> str:
 
 def _without_antenna(text: str, path: Path) -> str:
     edited, count = re.subn(r"(?m)^[ \t]*ANTENNA\w+ [^\n]*\n", "", text)
-    if count != 3:
-        raise BlockError(f"{path}: {count} antenna lines, expected 3")
+    if count != 4:
+        raise BlockError(f"{path}: {count} antenna lines, expected 4")
     return edited
 
 

@@ -118,7 +118,7 @@ def test_obs_covers_the_device_region_and_leaves_the_band_free():
         assert box.right <= t.band_x_nm, cell
         # a pin's head is its rectangle on the cell edge; the short column above it is pin too
         heads = _region(r for name in ("IN", "OUT") for r in abstract.pins[name].rects_nm
-                        if r[1] == 0 or r[3] == t.height_nm)
+                        if (r[1] == 0 or r[3] == t.height_nm) and r[2] - r[0] >= t.pin_w_nm)
         for layer in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4"):
             obs = _region(abstract.obs[layer])
             missing = kdb.Region(box) - heads.sized(t.pin_clear_nm) - obs

@@ -78,3 +78,13 @@ def test_template_reads_only_listed_rules(monkeypatch):
         template.load.cache_clear()
     assert read, "the template read no rule"
     assert set(read) <= set(kitmod.USED_RULES), sorted(set(read) - set(kitmod.USED_RULES))
+
+
+def test_feed_through_band_lies_on_both_pitches_and_the_rings_stay_left_of_it(built_gds):
+    t = template.load()
+    assert t.band_x_nm % 480 == 0 and t.band_x_nm % 420 == 0
+    assert t.xmax_nm + t.ring_clear_nm + t.ring_nm == t.band_x_nm
+    ly = kdb.Layout()
+    ly.read(str(built_gds["nu_lc_tcm"]))
+    activ = kdb.Region(ly.top_cell().shapes(ly.find_layer(*kitmod.load().layer("Activ"))))
+    assert activ.bbox().right <= t.band_x_nm

@@ -17,11 +17,48 @@ them as `Act_a` for Act.a, `Mn_a` for Metal2..Metal5).
 | VDDH strap | Metal5, y 19.32 to 21.00 um | project: over the PMOS rows |
 | strap width | 1.68 um | project: four Metal5 pitches; wider than 0.39 um, so Mn.e (0.24 um) is the spacing to any other wide Metal5 |
 | strap to ring | 2 x 2 Via1..Via4 stack, 0.80 um pads | project: one stack on each vertical side of each ring under its own strap; pads meet Mn.d (0.144 um²) and Vn.c |
-| IN pin | Metal2, bottom edge, x from the cell's intent file | plan, section 3 |
-| OUT pin | Metal2, top edge, x from the cell's intent file | plan, section 3 |
-| supply pins | the three straps, LEF SHAPE ABUTMENT | plan, section 3: abutted cells continue the buses |
+| IN pin | Metal2 head 0.68 um wide from the bottom edge to the rings (y 0 to 1.30 um), centred on the x of the cell's intent file | project: see "Pins for a block" below |
+| OUT pin | Metal2 head 0.68 um wide from the rings to the top edge (y 23.62 to 30.24 um), centred on the intent's x | as IN |
+| supply pins | the three straps, LEF SHAPE ABUTMENT | abutted cells continue the buses |
+| feed-through band | x 50.40 um to the right edge, every cell | project: see "The LEF abstract" below |
 
-No Metal1 or Metal2 supply reaches a side edge: the rings end 1.30 um inside them.
+No Metal1 or Metal2 supply reaches a side edge: every ring ends at least 1.30 um inside the cell.
+
+## Pins for a block
+
+A block places these cells side by side at the 80 um pitch, and 80 um is a multiple of neither
+the tech LEF's Metal2 pitch (0.48 um) nor the 0.42 um pitch at which the kit's OpenROAD platform
+lays its Metal2 and Metal4 tracks. A cell's slot in a ring therefore moves the tracks under its
+pins by one of 3 offsets on the first grid and 21 on the second, and a flip about the y axis moves
+them again. A pin head of one 0.48 um pitch plus a 0.20 um wire (0.68 um) holds a track with a
+minimum-width wire in every one of those cases. The column that joins the head to the cell's own
+Metal1 track stays 0.20 um wide inside the rings.
+
+## The LEF abstract
+
+`nushift.lef` writes a MACRO of CLASS BLOCK with `SYMMETRY Y`. A flip about the x axis would
+move the VSS and VDDH straps to other heights, so a mirrored cell beside an unflipped one would
+leave two straps open.
+
+The device region is the rings' outline (the box around every Activ shape). It carries OBS on
+Metal1 to Metal4 and on Via1 to Via4, so a block router never runs another net over a weak node
+(nodes x and y of a converter are driven by subthreshold current at 250 mV). Around each signal
+pin's head the OBS is cut back by the Metal2 spacing Mn.b (0.21 um), so a wire that lands on the
+head keeps its spacing to the OBS. Metal that the cut-back uncovers belongs to the pin (the short
+column above IN's head) or stays OBS (Metal1 of the ring).
+
+Everything right of x = 50.40 um is a feed-through band: no device and no OBS on Metal2 to
+Metal4. The kit's OpenROAD platform routes Metal2 to Metal5 and Metal5 holds the straps, so
+without the band no net could cross a ring of these cells, for example from one clock buffer's
+OUT at the top edge to its neighbour's IN at the bottom edge. The placer keeps every region's
+Activ and columns left of x = 48.60 um (the band less the ring and its clearance), and the LEF
+writer stops if the rings reach into the band. 50.40 um is a multiple of both 0.48 and 0.42 um.
+In the OBS that `make layouts` writes, nu_lc_tcm's rings end at x = 25.82 um and
+nu_lc_pccm4's at 30.78 um.
+
+Input pins carry `ANTENNAGATEAREA` and output pins `ANTENNADIFFAREA`, both on Metal2, summed over
+the drawn gates (GatPoly over Activ) and S/D diffusion that the pin's net reaches through the
+layout.
 
 ## Rings, bands and sensitive spacing
 
