@@ -16,8 +16,6 @@ import klayout.db as kdb
 from nushift import circuit, draw, place, route, template
 from nushift import kit as kitmod
 
-# The solver budget of every library cell: counts (deterministic time), never seconds.
-LIMIT = place.Limit(det_time=60.0, conflicts=None, seed=7)
 PIN_MARGIN_NM = 500
 # A weak node (driven by subthreshold current) counts its own capacitance this many times in
 # the load estimate; doc/study/tcm_parasitics.md shows the layouts that 1, 4 and 10 give.
@@ -106,7 +104,7 @@ def route_rules(t: template.Template) -> route.RouteRules:
                             col_clear_nm=t.stub_clear_nm, col_margin_nm=PIN_MARGIN_NM)
 
 
-def build(cell_name: str, root: Path = Path("."), limit: place.Limit = LIMIT):
+def build(cell_name: str, root: Path = Path("."), limit: place.Limit = place.LIBRARY_LIMIT):
     """Place, route and draw a cell; returns the layout and the two solver results."""
     t = template.load()
     cell = circuit.load(cell_name, root)

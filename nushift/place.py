@@ -119,6 +119,10 @@ class Limit:
     seed: int = 7
 
 
+# The budget of every library cell's placement and routing
+LIBRARY_LIMIT = Limit(det_time=60.0, conflicts=None, seed=7)
+
+
 @dataclass(frozen=True)
 class Placed:
     name: str
@@ -1092,14 +1096,12 @@ def read_problem(path: str | Path) -> Problem:
 def main(argv: list[str]) -> int:
     """python -m nushift.place CASE...: each case placed at the library's limit, with the
     solver's times (a benchmark figure, never a gate)."""
-    from nushift.layout import LIMIT
-
     if not argv:
         print("usage: python -m nushift.place CASE...", file=sys.stderr)
         return 2
     for path in argv:
         try:
-            got = place(read_problem(path), LIMIT)
+            got = place(read_problem(path), LIBRARY_LIMIT)
         except (CaseError, SolveError, ValueError) as err:
             print(f"nushift.place: {err}", file=sys.stderr)
             return 1

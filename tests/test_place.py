@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from ortools.sat.python import cp_model
 
-from nushift import brute, layout, place
+from nushift import brute, place
 from nushift.place import CaseError, Dev, Limit, Pin, Problem, Region, Rules, SolveError
 
 CASES = sorted((Path(__file__).parent / "cases" / "place").glob("*.toml"))
@@ -405,9 +405,9 @@ def test_a_stack_shares_its_end_strip():
 def test_the_pccm4_like_case_reaches_optimal_within_the_library_limit():
     problem = place.read_problem(PCCM4_LIKE)
     assert sum(d.stack for d in problem.devices) == 2
-    got = place.place(problem, layout.LIMIT)
+    got = place.place(problem, place.LIBRARY_LIMIT)
     assert brute.check_placement(problem, got) == []
-    assert got.det_time < layout.LIMIT.det_time
+    assert got.det_time < place.LIBRARY_LIMIT.det_time
 
 
 @pytest.mark.parametrize("old, new, why", [

@@ -2,10 +2,10 @@
 # cascode current-limiter PMOS on each mirror branch, template row values as of the commit that
 # added it. Each branch (its mirror PMOS and four cascodes) is a five-high series stack, so ph
 # holds four units instead of twelve devices. With every device on its own, place() ended the
-# span stage FEASIBLE at the library's limit (nushift.layout.LIMIT, 60 units of deterministic
-# time per stage). With the stacks, `python -m nushift.place` on this file proves both stages
-# OPTIMAL in 0.095 units of deterministic time (0.4 to 0.6 s wall on one worker), and
-# tests/test_place.py places it in every run.
+# span stage FEASIBLE at the library's limit (nushift.place.LIBRARY_LIMIT, 60 units of
+# deterministic time per stage). With the stacks, `python -m nushift.place` on this file proves
+# both stages OPTIMAL in 0.095 units of deterministic time (0.4 to 0.6 s wall on one worker),
+# and tests/test_place.py places it in every run.
 cell = "pccm4_like"
 sensitive = [["x", "y"], ["yb", "OUT"]]
 
