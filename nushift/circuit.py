@@ -1,17 +1,17 @@
-"""A cell's circuit and layout intent: devices, stacks, nets, regions, pins, sensitive and opposing pairs.
-
-Reads cells/CELL/CELL.spice (the schematic, one .subckt of sg13_lv_nmos and
-sg13_lv_pmos instances) and cells/CELL/CELL.toml (the layout intent), and
-joins them. Anything it can't read stops the build with the file and line.
-"""
+"""A cell's schematic and layout intent, read strictly and joined into one Cell."""
 
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# Top level of an intent file: plain keys, then tables. Only [stacks] may be left out.
+INTENT_KEYS = ("cell", "supplies")
+INTENT_TABLES = ("regions", "fingers", "stacks", "sensitive", "coupling", "pins")
+OPTIONAL_TABLES = ("stacks",)
 
 
 class CircuitError(Exception):
@@ -30,6 +30,7 @@ class Device:
     l_nm: int
     fingers: int
     region: str
+    source: str = field(default="", compare=False)     # schematic file and line
 
     @property
     def finger_w_nm(self) -> int:
@@ -75,7 +76,6 @@ class Cell:
     supplies: tuple[str, ...]
     opposing: tuple[tuple[str, str], ...] = ()
     weak: tuple[str, ...] = ()
-    coupling: bool = False      # the intent has a [coupling] table
     stacks: tuple[Stack, ...] = ()
 
 
@@ -132,7 +132,7 @@ def read_subckt(path: Path) -> tuple[str, tuple[str, ...], list[dict]]:
                 raise CircuitError(f"{where}: ng and m must be 1; fingers live in the intent file")
             devices.append(dict(name=words[0], kind=MODELS[model], d=words[1], g=words[2],
                                 s=words[3], b=words[4], w_nm=_length_nm(params["w"], where),
-                                l_nm=_length_nm(params["l"], where)))
+                                l_nm=_length_nm(params["l"], where), source=where))
         else:
             raise CircuitError(f"{where}: line not read: '{line}'")
     if name is None or not ended:
@@ -142,17 +142,112 @@ def read_subckt(path: Path) -> tuple[str, tuple[str, ...], list[dict]]:
     return name, ports, devices
 
 
+def _table(intent: Path, where: str, table, required: tuple[str, ...], optional: tuple[str, ...] = ()) -> dict:
+    """A table holding every required key and no key it does not list."""
+    if not isinstance(table, dict):
+        raise CircuitError(f"{intent}: {where} must be a table")
+    unknown = sorted(set(table) - set(required) - set(optional))
+    if unknown:
+        raise CircuitError(f"{intent}: {where}: unknown key {', '.join(unknown)}")
+    missing = [k for k in required if k not in table]
+    if missing:
+        raise CircuitError(f"{intent}: {where}: missing key {', '.join(missing)}")
+    return table
+
+
+def _top(intent: Path, t: dict) -> None:
+    """Refuse an unknown key or table at the top of the file, then a missing one."""
+    known = INTENT_KEYS + INTENT_TABLES
+    for name, value in t.items():
+        if name not in known:
+            what = f"table [{name}]" if isinstance(value, dict) else f"key {name}"
+            raise CircuitError(f"{intent}: unknown {what}; the file holds {', '.join(INTENT_KEYS)} "
+                               f"and the tables {', '.join(f'[{n}]' for n in INTENT_TABLES)}")
+    for name in INTENT_KEYS:
+        if name not in t:
+            raise CircuitError(f"{intent}: missing key {name}")
+    for name in INTENT_TABLES:
+        if name not in t and name not in OPTIONAL_TABLES:
+            raise CircuitError(f"{intent}: missing table [{name}]")
+        if name in t and not isinstance(t[name], dict):
+            raise CircuitError(f"{intent}: {name} must be a table")
+
+
+def _nets(value) -> bool:
+    return isinstance(value, list) and all(isinstance(n, str) for n in value)
+
+
+def _pairs(value) -> bool:
+    return isinstance(value, list) and all(_nets(p) and len(p) == 2 for p in value)
+
+
+def _reason(intent: Path, name: str, table: dict, lists: tuple[str, ...]) -> None:
+    """An empty list of hardening intent must carry a written reason, and only an empty one.
+    This keeps a list emptied by mistake from dropping the hardening without a word."""
+    empty = [k for k in lists if not table[k]]
+    if "reason" in table:
+        reason = table["reason"]
+        if not isinstance(reason, str) or not reason.strip():
+            raise CircuitError(f"{intent}: [{name}]: reason must be a non-empty string")
+        if not empty:
+            raise CircuitError(f"{intent}: [{name}]: a reason is given beside non-empty "
+                               f"{' and '.join(lists)}; it belongs to an empty list only")
+    elif empty:
+        raise CircuitError(f"{intent}: [{name}]: {' and '.join(empty)} empty without a reason; "
+                           f"add reason = \"...\" saying why the cell has none")
+
+
+def _sensitive(intent: Path, table) -> tuple[tuple[str, str], ...]:
+    """Sensitive pairs of a [sensitive] table, each net a string."""
+    _table(intent, "[sensitive]", table, ("pairs",), ("reason",))
+    if not _pairs(table["pairs"]):
+        raise CircuitError(f"{intent}: pairs in [sensitive] must be a list of [net, net] pairs")
+    _reason(intent, "sensitive", table, ("pairs",))
+    return tuple(tuple(p) for p in table["pairs"])
+
+
 def _coupling(intent: Path, table) -> tuple[tuple[tuple[str, str], ...], tuple[str, ...]]:
     """Opposing pairs and weak nodes of a [coupling] table, each net a string."""
-    if not isinstance(table, dict) or set(table) != {"opposing", "weak"}:
-        raise CircuitError(f"{intent}: [coupling] must hold exactly opposing and weak")
+    _table(intent, "[coupling]", table, ("opposing", "weak"), ("reason",))
     opposing, weak = table["opposing"], table["weak"]
-    if not isinstance(opposing, list) or not all(
-            isinstance(p, list) and len(p) == 2 and all(isinstance(n, str) for n in p) for p in opposing):
+    if not _pairs(opposing):
         raise CircuitError(f"{intent}: opposing in [coupling] must be a list of [net, net] pairs")
-    if not isinstance(weak, list) or not all(isinstance(n, str) for n in weak):
+    if not _nets(weak):
         raise CircuitError(f"{intent}: weak in [coupling] must be a list of nets")
+    _reason(intent, "coupling", table, ("opposing", "weak"))
     return tuple(tuple(p) for p in opposing), tuple(weak)
+
+
+def _regions(intent: Path, table: dict) -> tuple[Region, ...]:
+    regions = []
+    for name, entry in table.items():
+        where = f"[regions] {name}"
+        _table(intent, where, entry, ("kind", "supply"))
+        if entry["kind"] not in MODELS.values():
+            raise CircuitError(f"{intent}: {where}: kind must be one of {sorted(MODELS.values())}")
+        if not isinstance(entry["supply"], str):
+            raise CircuitError(f"{intent}: {where}: supply must be a net name")
+        regions.append(Region(name, entry["kind"], entry["supply"]))
+    return tuple(regions)
+
+
+def _fingers(intent: Path, table: dict) -> dict[str, int]:
+    for name, count in table.items():
+        if type(count) is not int or count < 1:
+            raise CircuitError(f"{intent}: [fingers] {name} must be a whole number of 1 or more")
+    return dict(table)
+
+
+def _pins(intent: Path, table: dict) -> tuple[Pin, ...]:
+    pins = []
+    for net, entry in table.items():
+        where = f"[pins] {net}"
+        _table(intent, where, entry, ("x_um", "edge"))
+        x = entry["x_um"]
+        if isinstance(x, bool) or not isinstance(x, (int, float)):
+            raise CircuitError(f"{intent}: {where}: x_um must be a number")
+        pins.append(Pin(net, round(x * 1000), entry["edge"]))
+    return tuple(pins)
 
 
 def _stack_lists(intent: Path, table) -> dict[str, list[str]]:
@@ -223,17 +318,18 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
         t = tomllib.loads(intent.read_text())
     except tomllib.TOMLDecodeError as e:
         raise CircuitError(f"{intent}: {e}") from e
-    try:
-        regions = tuple(Region(n, r["kind"], r["supply"]) for n, r in t["regions"].items())
-        fingers = dict(t["fingers"])
-        pins = tuple(Pin(n, round(p["x_um"] * 1000), p["edge"]) for n, p in t["pins"].items())
-        sensitive = tuple(tuple(p) for p in t.get("sensitive", {}).get("pairs", []))
-        supplies = tuple(t["supplies"])
-        coupling = t.get("coupling")
-        opposing, weak = _coupling(intent, coupling) if coupling is not None else ((), ())
-        lists = _stack_lists(intent, t.get("stacks", {}))
-    except (KeyError, TypeError) as e:
-        raise CircuitError(f"{intent}: missing or malformed key {e}") from e
+    _top(intent, t)
+    if t["cell"] != cell:
+        raise CircuitError(f"{intent}: cell is {t['cell']!r}, expected {cell!r}")
+    if not _nets(t["supplies"]):
+        raise CircuitError(f"{intent}: supplies must be a list of nets")
+    supplies = tuple(t["supplies"])
+    regions = _regions(intent, t["regions"])
+    fingers = _fingers(intent, t["fingers"])
+    lists = _stack_lists(intent, t.get("stacks", {}))
+    sensitive = _sensitive(intent, t["sensitive"])
+    opposing, weak = _coupling(intent, t["coupling"])
+    pins = _pins(intent, t["pins"])
     in_stack = {m for members in lists.values() for m in members}
 
     by_supply = {(r.kind, r.supply): r.name for r in regions}
@@ -244,7 +340,7 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
             raise CircuitError(f"{intent}: no {d['kind']} region on {d['b']} for {d['name']}")
         # a stack's devices have one finger each, so they may go without a count
         nf = fingers.get(d["name"], 1 if d["name"] in in_stack else None)
-        if not isinstance(nf, int) or nf < 1:
+        if nf is None:
             raise CircuitError(f"{intent}: no finger count for {d['name']}")
         if d["w_nm"] % (nf * 5):
             raise CircuitError(f"{intent}: {d['name']} w={d['w_nm']} nm does not fold into {nf} fingers on the grid")
@@ -279,5 +375,4 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
             raise CircuitError(f"{intent}: weak node {net} is not a signal net of the schematic")
     if set(supplies) | {p.net for p in pins} != set(ports):
         raise CircuitError(f"{intent}: supplies and pins must be exactly the ports {ports}")
-    return Cell(name, ports, tuple(devices), regions, pins, sensitive, supplies, opposing, weak,
-                coupling is not None, stacks)
+    return Cell(name, ports, tuple(devices), regions, pins, sensitive, supplies, opposing, weak, stacks)

@@ -59,11 +59,9 @@ def units(cell: circuit.Cell) -> dict[str, place.Dev]:
     return out
 
 
-def coupling(t: template.Template, cell: circuit.Cell) -> place.Coupling | None:
-    """The load model of a cell whose intent lists opposing pairs or weak nodes: Magic's
-    nominal Metal1 and Metal2 capacitances from the kit, at the template's wire widths."""
-    if not cell.coupling:
-        return None
+def coupling(t: template.Template, cell: circuit.Cell) -> place.Coupling:
+    """The load model: the intent's opposing pairs and weak nodes, with Magic's nominal Metal1
+    and Metal2 capacitances from the kit at the template's wire widths."""
     k = kitmod.load()
     m1, m2 = k.wire_caps("Metal1"), k.wire_caps("Metal2")
     if m1.halo_um != m2.halo_um:

@@ -1,6 +1,8 @@
 """Reading a cell's schematic and intent: anything unread stops the build with file and line."""
 
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -59,7 +61,6 @@ def test_a_missing_intent_fails(tmp_path):
 
 def test_the_tcm_reads_its_coupling():
     c = circuit.load("nu_lc_tcm", ROOT)
-    assert c.coupling
     assert c.weak == ("x", "y")
     assert ("y", "yb") in c.opposing
 
@@ -89,6 +90,80 @@ def test_a_bad_coupling_intent_fails(tmp_path, old, new, message):
     root = _intent_edit(tmp_path, old, new)
     with pytest.raises(circuit.CircuitError, match=rf"nu_lc_tcm\.toml: {message}"):
         circuit.load("nu_lc_tcm", root)
+
+
+# ---- strict tables ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("sensitve.toml", r"unknown table \[sensitve\]"),
+    ("couplng.toml", r"unknown table \[couplng\]"),
+    ("unknown_top_key.toml", r"unknown key sens_um"),
+    ("no_sensitive.toml", r"missing table \[sensitive\]"),
+    ("no_coupling.toml", r"missing table \[coupling\]"),
+    ("no_pairs_no_reason.toml", r"\[sensitive\]: pairs empty without a reason"),
+    ("reason_beside_pairs.toml", r"\[sensitive\]: a reason is given beside non-empty pairs"),
+])
+def test_an_intent_off_its_tables_fails_naming_file_and_key(tmp_path, case, message):
+    root = _cell_copy(tmp_path, intent=CASES / case)
+    with pytest.raises(circuit.CircuitError, match=rf"cells/nu_lc_tcm/nu_lc_tcm\.toml: {message}"):
+        circuit.load("nu_lc_tcm", root)
+
+
+def test_an_empty_sensitive_list_with_its_reason_reads(tmp_path):
+    c = circuit.load("nu_lc_tcm", _cell_copy(tmp_path, intent=CASES / "no_pairs_with_reason.toml"))
+    assert c.sensitive == ()
+    assert c.weak == ("x", "y")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('n = { kind = "nmos", supply = "VSS" }', 'n = { kind = "nmos", supply = "VSS", sens_um = 2 }',
+     r"\[regions\] n: unknown key sens_um"),
+    ('n = { kind = "nmos", supply = "VSS" }', 'n = { kind = "nmos" }', r"\[regions\] n: missing key supply"),
+    ('n = { kind = "nmos", supply = "VSS" }', 'n = { kind = "nfet", supply = "VSS" }', r"\[regions\] n: kind must be"),
+    ('XMN4 = 1', 'XMN4 = 1\nXMN9 = 1', r"fingers for devices not in the schematic: \['XMN9'\]"),
+    ('XMN4 = 1', 'XMN4 = "1"', r"\[fingers\] XMN4 must be a whole number"),
+    ('XMN4 = 1', 'XMN4 = 0', r"\[fingers\] XMN4 must be a whole number"),
+    ('pairs = [["x", "y"], ["yb", "OUT"]]', 'pairs = [["x", "y"], ["yb", "OUT"]]\nspacing_um = 2.0',
+     r"\[sensitive\]: unknown key spacing_um"),
+    ('pairs = [["x", "y"], ["yb", "OUT"]]', 'pair = [["x", "y"], ["yb", "OUT"]]',
+     r"\[sensitive\]: unknown key pair"),
+    ('pairs = [["x", "y"], ["yb", "OUT"]]', 'pairs = [["x", "y", "yb"]]', r"pairs in \[sensitive\] must be"),
+    ('pairs = [["x", "y"], ["yb", "OUT"]]', 'pairs = []\nreason = ""', r"\[sensitive\]: reason must be"),
+    ('weak = ["x", "y"]', 'weak = ["x", "y"]\nfactor = 10', r"\[coupling\]: unknown key factor"),
+    ('weak = ["x", "y"]', 'weaks = ["x", "y"]', r"\[coupling\]: unknown key weaks"),
+    ('weak = ["x", "y"]', 'weak = []', r"\[coupling\]: weak empty without a reason"),
+    ('weak = ["x", "y"]', 'weak = ["x", "y"]\nreason = "none"', r"\[coupling\]: a reason is given beside non-empty"),
+    ('IN = { x_um = 6.72, edge = "bottom" }', 'IN = { x_um = 6.72, edge = "bottom", layer = "Metal2" }',
+     r"\[pins\] IN: unknown key layer"),
+    ('IN = { x_um = 6.72, edge = "bottom" }', 'IN = { edge = "bottom" }', r"\[pins\] IN: missing key x_um"),
+    ('IN = { x_um = 6.72, edge = "bottom" }', 'IN = { x_um = "6.72", edge = "bottom" }', r"\[pins\] IN: x_um must be"),
+    ('cell = "nu_lc_tcm"', 'cell = "nu_lc_pccm4"', r"cell is 'nu_lc_pccm4', expected 'nu_lc_tcm'"),
+    ('cell = "nu_lc_tcm"', '', r"missing key cell"),
+    ('supplies = ["VDDH", "VDDL", "VSS"]', 'supplies = "VDDH"', r"supplies must be a list"),
+], ids=["region_unknown", "region_missing", "region_kind", "fingers_unknown", "fingers_string", "fingers_zero",
+        "sensitive_unknown", "sensitive_misspelled", "sensitive_triple", "sensitive_blank_reason",
+        "coupling_unknown", "coupling_misspelled", "coupling_empty", "coupling_reason", "pin_unknown",
+        "pin_missing", "pin_string", "cell_other", "cell_missing", "supplies_string"])
+def test_an_unknown_or_missing_key_in_an_entry_fails(tmp_path, old, new, message):
+    root = _intent_edit(tmp_path, old, new)
+    with pytest.raises(circuit.CircuitError, match=rf"nu_lc_tcm\.toml: {message}"):
+        circuit.load("nu_lc_tcm", root)
+
+
+def test_an_empty_coupling_list_with_its_reason_reads(tmp_path):
+    root = _intent_edit(tmp_path, 'weak = ["x", "y"]', 'weak = []\nreason = "a test of the reader"')
+    c = circuit.load("nu_lc_tcm", root)
+    assert (c.weak, len(c.opposing)) == ((), 6)
+
+
+def test_the_layout_command_stops_on_a_misspelled_table(tmp_path):
+    """The [sensitve] case through python -m nushift.layout: exit 1, file and table named, no GDS."""
+    root = _cell_copy(tmp_path, intent=CASES / "sensitve.toml")
+    run = subprocess.run([sys.executable, "-m", "nushift.layout", "nu_lc_tcm"], cwd=root,
+                         capture_output=True, text=True)
+    assert run.returncode == 1, run.stderr
+    assert "cells/nu_lc_tcm/nu_lc_tcm.toml: unknown table [sensitve]" in run.stderr
+    assert not (root / "build").exists()
 
 
 # ---- series stacks ------------------------------------------------------------------------

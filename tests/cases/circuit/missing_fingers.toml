@@ -29,6 +29,11 @@ XMP4 = 1
 [sensitive]
 pairs = [["x", "y"], ["yb", "OUT"]]
 
+# Nets that swing against each other, and nodes driven by subthreshold current (the TCM's).
+[coupling]
+opposing = [["y", "yb"], ["x", "y"], ["IN", "inb"], ["yb", "OUT"], ["IN", "x"], ["inb", "y"]]
+weak = ["x", "y"]
+
 # IN enters at the bottom edge, OUT leaves at the top, on Metal2 (0.48 um grid).
 [pins]
 IN = { x_um = 24.00, edge = "bottom" }

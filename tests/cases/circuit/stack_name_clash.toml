@@ -20,6 +20,15 @@ XMN3 = 1
 [stacks]
 XMN1 = ["XMA1", "XMA2", "XMA3"]
 
+[sensitive]
+pairs = []
+reason = "a small cell for the stack reader; no strike has been studied on it"
+
+[coupling]
+opposing = []
+weak = []
+reason = "a small cell for the stack reader; its nets have no coupling study"
+
 [pins]
 IN = { x_um = 6.72, edge = "bottom" }
 OUT = { x_um = 14.40, edge = "top" }

@@ -32,6 +32,33 @@ missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make
 | `build/char/CELL.json` | `build/char/%.json` | `python -m nushift.characterise CELL` on the extracted netlist, every corner (`doc/characterisation.md`) |
 | `build/lib/nushift_CORNER.lib`, `build/verilog/CELL.v` | one grouped rule | `python -m nushift.liberty CELL ...`; committed copies in `lib/` and `verilog/` (`make views`) |
 
+## A cell's sources
+
+Each cell is a schematic, `cells/CELL/CELL.spice`, and an intent file, `cells/CELL/CELL.toml`,
+which gives what the schematic does not: regions, fingers, stacks, hardening and pin positions.
+The intent file is read strictly. An unknown table or key, or a missing one, stops the build
+with the file and the key named.
+
+| table or key | what it holds | may be left out |
+|---|---|---|
+| `cell`, `supplies` | the cell's name and its supply ports | no |
+| `[regions]` | each region's `kind` (nmos or pmos) and `supply` | no |
+| `[fingers]` | the finger count of every device outside a stack | no |
+| `[stacks]` | series stacks, each a list of devices from one end of the chain | yes |
+| `[sensitive]` | `pairs` of complementary nodes, whose diffusions get the hardening spacing | no |
+| `[coupling]` | `opposing` pairs and `weak` nodes, weighed by the placer and the router | no |
+| `[pins]` | each signal pin's `x_um` and `edge` | no |
+
+A cell without a sensitive pair says so with an empty list and a reason, so that a list
+emptied by mistake never drops the spacing unseen:
+
+    [sensitive]
+    pairs = []
+    reason = "why this cell has no pair of complementary nodes"
+
+The same holds for an empty `opposing` or `weak` list in `[coupling]`. A reason beside lists
+that are not empty is refused.
+
 ## Documents
 
 Everything the project writes about its design is under `doc/`.
