@@ -28,7 +28,7 @@ MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2"}
 USED_RULES = (
     "Act_a", "Act_b",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
-    "Gat_a", "Gat_b", "Gat_c", "Gat_d",
+    "Gat_a", "Gat_a1", "Gat_a2", "Gat_b", "Gat_c", "Gat_d",
     "M1_a", "M1_b", "M1_d", "M1_f",
     "Mn_a", "Mn_b", "Mn_d", "Mn_f",
     "V1_a", "V1_b", "V1_c", "V1_c1",

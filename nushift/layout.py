@@ -1,10 +1,4 @@
-"""Build one cell's layout: schematic and intent -> placement -> routing -> GDS.
-
-    python -m nushift.layout CELL     writes build/gds/CELL.gds
-
-Prints the solvers' wall and deterministic times: a benchmark figure, never a
-gate. Any solver status but OPTIMAL stops the build (place.SolveError).
-"""
+"""Build one cell's layout (python -m nushift.layout CELL writes build/gds/CELL.gds)."""
 
 from __future__ import annotations
 
@@ -102,15 +96,39 @@ def route_rules(t: template.Template) -> route.RouteRules:
                             col_clear_nm=t.stub_clear_nm, col_margin_nm=PIN_MARGIN_NM)
 
 
+def _um(nm: int) -> str:
+    """nm as um with two decimals, or three where the 5 nm grid needs them."""
+    text = f"{nm / 1000:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def check_sizes(t: template.Template, cell: circuit.Cell) -> None:
+    """Refuse every device under the kit's least L or W, or with fingers too narrow for a
+    contact column, naming its line in the schematic."""
+    faults = []
+    for d in cell.devices:
+        least_l, rule = t.least_l[d.kind]
+        if d.l_nm < least_l:
+            faults.append(f"{d.source}: {d.name} l={_um(d.l_nm)} um is under the kit's minimum "
+                          f"{_um(least_l)} um ({rule})")
+        width = f"w={_um(d.w_nm)} um"
+        if d.fingers > 1:
+            width += f" in {d.fingers} fingers is {_um(d.finger_w_nm)} um a finger, so it"
+        if d.finger_w_nm < t.least_w_nm:
+            faults.append(f"{d.source}: {d.name} {width} is under the kit's minimum "
+                          f"{_um(t.least_w_nm)} um ({t.least_w_rule})")
+        elif d.finger_w_nm < t.min_finger_nm:
+            faults.append(f"{d.source}: {d.name} {width} is narrower than {_um(t.min_finger_nm)} um, "
+                          f"the Activ a contact column needs (Cnt.a, Cnt.c)")
+    if faults:
+        raise circuit.CircuitError("\n".join(faults))
+
+
 def build(cell_name: str, root: Path = Path("."), limit: place.Limit = place.LIBRARY_LIMIT):
     """Place, route and draw a cell; returns the layout and the two solver results."""
     t = template.load()
     cell = circuit.load(cell_name, root)
-    narrow = [d.name for d in cell.devices if d.finger_w_nm < t.min_finger_nm]
-    if narrow:
-        raise circuit.CircuitError(
-            f"{cell_name}: fingers of {', '.join(narrow)} are narrower than "
-            f"{t.min_finger_nm / 1000:.2f} um, the Activ a contact column needs (Cnt.a, Cnt.c)")
+    check_sizes(t, cell)
     problem = place_problem(t, cell)
     placement = place.place(problem, limit)
     pin_edges = [route.PinEdge(p.net, p.x_nm, p.region, 0 if cp.edge == "bottom" else t.height_nm)

@@ -86,6 +86,10 @@ class Template:
     band_sep_nm: int = 0
     x0_nm: int = 0
     xmax_nm: int = 0
+    # least drawn device sizes, each with the kit rule that sets it
+    least_l: dict = field(default_factory=dict)  # FET kind -> (nm, rule)
+    least_w_nm: int = 0
+    least_w_rule: str = "Act.a"
 
 
 @lru_cache(maxsize=None)
@@ -163,6 +167,12 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
     }
     assert EDGE_NM - NWELL_OVER_RING_NM >= keepout["NWell"], "NWell inside the keep-out"
 
+    # Gat.a1 and Gat.a2 set the channel length of the 1.2 V FETs; Gat.a binds every gate, so
+    # it is taken where it is the larger.
+    least_l = {}
+    for kind, rule in (("nmos", "Gat.a1"), ("pmos", "Gat.a2")):
+        least_l[kind] = (um(rule), rule) if um(rule) >= um("Gat.a") else (um("Gat.a"), "Gat.a")
+
     width = round(k.pad_pitch_um() * 1000)
     x0 = EDGE_NM + RING_NM + RING_CLEAR_NM
     # Between the last Activ of one PMOS region and the first of the next: both
@@ -184,7 +194,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
         p_ring_y=(p_ring_bot, p_ring_top), p_activ_bot_nm=p_activ_bot, p_pad_y_nm=p_pad_y,
         p_track0_y_nm=p_track0, nwell_y=(nwell_lo, nwell_hi),
         straps=straps, keepout_nm=keepout, band_sep_nm=band_sep, x0_nm=x0,
-        xmax_nm=width - x0,
+        xmax_nm=width - x0, least_l=least_l, least_w_nm=um("Act_a"),
     )
 
 

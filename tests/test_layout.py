@@ -94,22 +94,84 @@ def test_a_stack_is_drawn_on_one_activ_with_bare_strips_uncontacted(tmp_path):
         assert (kdb.Region(kdb.Box(x, y0, x + width, y1)) - activ).is_empty()
 
 
-@pytest.mark.parametrize("width, fails", [("0.29u", True), ("0.30u", False)])
-def test_a_finger_too_narrow_for_a_contact_stops_the_build(tmp_path, width, fails):
-    """0.30 um of Activ holds a contact column (Cnt.a plus Cnt.c on both sides); one grid
-    step less must stop the build before placement, never reach the drawing."""
+def _sized_copy(tmp_path, old: str, new: str) -> Path:
+    """A copy of nu_lc_tcm whose schematic has one text edit."""
     folder = tmp_path / "cells/nu_lc_tcm"
     folder.mkdir(parents=True)
     source = ROOT / "cells/nu_lc_tcm"
     text = (source / "nu_lc_tcm.spice").read_text()
-    narrowed = text.replace("XMP1 x x VDDH VDDH sg13_lv_pmos w=0.30u",
-                            f"XMP1 x x VDDH VDDH sg13_lv_pmos w={width}")
-    assert narrowed != text or width == "0.30u"
-    (folder / "nu_lc_tcm.spice").write_text(narrowed)
+    assert text.count(old) == 1
+    (folder / "nu_lc_tcm.spice").write_text(text.replace(old, new))
     shutil.copy(source / "nu_lc_tcm.toml", folder / "nu_lc_tcm.toml")
+    return tmp_path
+
+
+@pytest.mark.parametrize("width, fails", [("0.29u", True), ("0.30u", False)])
+def test_a_finger_too_narrow_for_a_contact_stops_the_build(tmp_path, width, fails):
+    """0.30 um of Activ holds a contact column (Cnt.a plus Cnt.c on both sides); one grid
+    step less must stop the build before placement, never reach the drawing."""
+    root = _sized_copy(tmp_path, "XMP1 x x VDDH VDDH sg13_lv_pmos w=0.30u",
+                       f"XMP1 x x VDDH VDDH sg13_lv_pmos w={width}")
     if fails:
-        with pytest.raises(circuit.CircuitError, match="XMP1 are narrower than 0.30 um"):
-            layout.build("nu_lc_tcm", tmp_path, place.Limit(det_time=0.001))
+        with pytest.raises(circuit.CircuitError, match=r"/cells/nu_lc_tcm/nu_lc_tcm\.spice:21: XMP1 w=0\.29 um "
+                                                       r"is narrower than 0\.30 um.*\(Cnt\.a, Cnt\.c\)"):
+            layout.build("nu_lc_tcm", root, place.Limit(det_time=0.001))
     else:
         with pytest.raises(place.SolveError):
-            layout.build("nu_lc_tcm", tmp_path, place.Limit(det_time=0.001))
+            layout.build("nu_lc_tcm", root, place.Limit(det_time=0.001))
+
+
+# XMN3 is on line 26 of the schematic, XMP3 on line 27.
+@pytest.mark.parametrize("device, line, rule", [("XMN3 yb y VSS VSS sg13_lv_nmos", 26, "Gat.a1"),
+                                                ("XMP3 yb y VDDH VDDH sg13_lv_pmos", 27, "Gat.a2")],
+                         ids=["nmos", "pmos"])
+@pytest.mark.parametrize("length, shown", [("0.13u", None), ("0.125u", "0.125"), ("0.10u", "0.10")])
+def test_a_gate_under_the_kits_least_length_stops_the_build(tmp_path, device, line, rule, length, shown):
+    """0.13 um is the kit's least L for both FETs; 5 nm under is refused before placement,
+    with the schematic's file and line."""
+    text = (ROOT / "cells/nu_lc_tcm/nu_lc_tcm.spice").read_text()
+    width = text.split(device)[1].split()[0]
+    root = _sized_copy(tmp_path, f"{device} {width} l=0.13u", f"{device} {width} l={length}")
+    t, cell = template.load(), circuit.load("nu_lc_tcm", root)
+    assert t.least_l == {"nmos": (130, "Gat.a1"), "pmos": (130, "Gat.a2")}
+    name = device.split()[0]
+    if shown is None:
+        layout.check_sizes(t, cell)
+        assert {u.name: u.l_nm for u in layout.place_problem(t, cell).devices}[name] == 130
+        with pytest.raises(place.SolveError):
+            layout.build("nu_lc_tcm", root, place.Limit(det_time=0.001))
+    else:
+        with pytest.raises(circuit.CircuitError,
+                           match=rf"/cells/nu_lc_tcm/nu_lc_tcm\.spice:{line}: {name} l={shown} um is under "
+                                 rf"the kit's minimum 0\.13 um \({rule}\)$"):
+            layout.build("nu_lc_tcm", root, place.Limit(det_time=0.001))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMN3 yb y VSS VSS sg13_lv_nmos w=0.30u", "XMN3 yb y VSS VSS sg13_lv_nmos w=0.145u",
+     r":26: XMN3 w=0\.145 um is under the kit's minimum 0\.15 um \(Act\.a\)$"),
+    ("XMN3 yb y VSS VSS sg13_lv_nmos w=0.30u", "XMN3 yb y VSS VSS sg13_lv_nmos w=0.15u",
+     r":26: XMN3 w=0\.15 um is narrower than 0\.30 um, the Activ a contact column needs \(Cnt\.a, Cnt\.c\)$"),
+    ("XMN2 y inb VSS VSS sg13_lv_nmos w=3.60u", "XMN2 y inb VSS VSS sg13_lv_nmos w=0.29u",
+     r":18: XMN2 w=0\.29 um in 2 fingers is 0\.145 um a finger, so it is under the kit's minimum 0\.15 um"),
+    ("XMN2 y inb VSS VSS sg13_lv_nmos w=3.60u", "XMN2 y inb VSS VSS sg13_lv_nmos w=0.30u",
+     r":18: XMN2 w=0\.30 um in 2 fingers is 0\.15 um a finger, so it is narrower than 0\.30 um"),
+], ids=["under_act_a", "at_act_a", "finger_under_act_a", "finger_at_act_a"])
+def test_a_device_under_the_kits_least_width_stops_the_build(tmp_path, old, new, message):
+    """Act.a's 0.15 um is the least Activ width of a finger. A finger just at it passes that
+    rule and is then refused for its contact column; 5 nm under is refused for Act.a itself."""
+    root = _sized_copy(tmp_path, old, new)
+    assert template.load().least_w_nm == 150
+    with pytest.raises(circuit.CircuitError, match=rf"/cells/nu_lc_tcm/nu_lc_tcm\.spice{message}"):
+        layout.build("nu_lc_tcm", root, place.Limit(det_time=0.001))
+
+
+def test_every_undersized_device_is_named_on_its_own_line(tmp_path):
+    root = _sized_copy(tmp_path, "XMN3 yb y VSS VSS sg13_lv_nmos w=0.30u l=0.13u",
+                       "XMN3 yb y VSS VSS sg13_lv_nmos w=0.10u l=0.12u")
+    with pytest.raises(circuit.CircuitError) as caught:
+        layout.check_sizes(template.load(), circuit.load("nu_lc_tcm", root))
+    spice = root / "cells/nu_lc_tcm/nu_lc_tcm.spice"
+    assert str(caught.value).splitlines() == [
+        f"{spice}:26: XMN3 l=0.12 um is under the kit's minimum 0.13 um (Gat.a1)",
+        f"{spice}:26: XMN3 w=0.10 um is under the kit's minimum 0.15 um (Act.a)"]

@@ -59,6 +59,11 @@ emptied by mistake never drops the spacing unseen:
 The same holds for an empty `opposing` or `weak` list in `[coupling]`. A reason beside lists
 that are not empty is refused.
 
+Every device of the schematic must have at least the kit's least gate length (Gat.a1 for
+NMOS, Gat.a2 for PMOS) and each finger at least the least Activ width (Act.a) and room for
+a contact column. The build names the schematic's file and line of every device that misses
+one, before it places anything.
+
 ## Documents
 
 Everything the project writes about its design is under `doc/`.
