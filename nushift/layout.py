@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import os
 import sys
 from pathlib import Path
 
@@ -148,7 +149,16 @@ def write_gds(layout: kdb.Layout, path: Path) -> None:
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.gds2_write_timestamps = False
-    layout.write(str(path), opt)
+
+    # Written beside the target and renamed over it, so that a crash mid-write leaves no
+    # truncated GDS with a fresh time stamp for make to trust.
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        layout.write(str(temporary), opt)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def main(argv: list[str]) -> int:

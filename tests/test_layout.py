@@ -175,3 +175,29 @@ def test_every_undersized_device_is_named_on_its_own_line(tmp_path):
     assert str(caught.value).splitlines() == [
         f"{spice}:26: XMN3 l=0.12 um is under the kit's minimum 0.13 um (Gat.a1)",
         f"{spice}:26: XMN3 w=0.10 um is under the kit's minimum 0.15 um (Act.a)"]
+
+
+def test_a_failed_gds_write_leaves_neither_target_nor_temporary(tmp_path):
+    """A writer that dies halfway: the target is never created and the partial file is removed."""
+    class Crash:
+        def write(self, path, options):
+            Path(path).write_bytes(b"\x00\x06\x00\x02")
+            raise RuntimeError("disk full")
+
+    target = tmp_path / "gds/nu_lc_tcm.gds"
+    with pytest.raises(RuntimeError, match="disk full"):
+        layout.write_gds(Crash(), target)
+    assert list(target.parent.iterdir()) == []
+
+
+def test_a_gds_write_replaces_the_target_and_leaves_no_temporary(tmp_path, built_gds):
+    target = tmp_path / "nu_lc_tcm.gds"
+    target.write_bytes(b"stale")
+    ly = kdb.Layout()
+    ly.read(str(built_gds["nu_lc_tcm"]))
+    layout.write_gds(ly, target)
+    assert [p.name for p in tmp_path.iterdir()] == ["nu_lc_tcm.gds"]
+    again = kdb.Layout()
+    again.read(str(target))
+    assert again.top_cell().name == "nu_lc_tcm"
+    assert again.top_cell().bbox() == ly.top_cell().bbox()
