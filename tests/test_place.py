@@ -18,9 +18,18 @@ PCCM4_LIKE = Path(__file__).parent / "cases" / "place" / "large" / "pccm4_like.t
 NAMES = [c.stem for c in CASES]
 
 
+EXPECT_KEYS = {"status", "ties", "width_sum_nm", "span_sum_nm", "width_sum_without_sens_nm", "columns_apart_nm",
+               "width_sum_without_coupling_nm", "width_sum_without_columns_nm", "span_sum_with_contacted_inner_nm"}
+
+
 def expect(path: Path) -> dict:
+    """A case's [expect] table; a key no test reads would drop its check without a word."""
     with open(path, "rb") as f:
-        return tomllib.load(f).get("expect", {})
+        table = tomllib.load(f).get("expect", {})
+    unknown = sorted(set(table) - EXPECT_KEYS)
+    if unknown:
+        raise CaseError(f"{path}: [expect]: unknown key(s) {unknown}")
+    return table
 
 
 def test_cases_are_present():
@@ -175,6 +184,15 @@ def test_garbled_case_file_names_it(tmp_path, edit, why):
     path.write_text(bad)
     with pytest.raises(CaseError, match=rf"garbled.toml.*{why}"):
         place.read_problem(path)
+
+
+def test_an_unknown_expect_key_names_the_case(tmp_path):
+    text = CASES[NAMES.index("sens_split")].read_text()
+    assert text.count("width_sum_without_sens_nm =") == 1
+    path = tmp_path / "misspelled.toml"
+    path.write_text(text.replace("width_sum_without_sens_nm =", "width_sum_without_sense_nm ="))
+    with pytest.raises(CaseError, match=r"misspelled.toml: \[expect\]: unknown key.*width_sum_without_sense_nm"):
+        expect(path)
 
 
 # ---- seeded sweep: small random problems against brute force ------------------------------

@@ -15,9 +15,26 @@ CASES = sorted((Path(__file__).parent / "cases" / "route").glob("*.toml"))
 NAMES = [c.stem for c in CASES]
 
 
+EXPECT_KEYS = {"status", "tracks_used", "tracks_used_without_sens", "track_gap", "track_gap_without_coupling"}
+
+
 def expect(path: Path) -> dict:
+    """A case's [expect] table; a key no test reads would drop its check without a word."""
     with open(path, "rb") as f:
-        return tomllib.load(f).get("expect", {})
+        table = tomllib.load(f).get("expect", {})
+    unknown = sorted(set(table) - EXPECT_KEYS)
+    if unknown:
+        raise CaseError(f"{path}: [expect]: unknown key(s) {unknown}")
+    return table
+
+
+def test_an_unknown_expect_key_names_the_case(tmp_path):
+    text = CASES[NAMES.index("two_bands")].read_text()
+    assert text.count("tracks_used_without_sens =") == 1
+    path = tmp_path / "misspelled.toml"
+    path.write_text(text.replace("tracks_used_without_sens =", "tracks_without_sens ="))
+    with pytest.raises(CaseError, match=r"misspelled.toml: \[expect\]: unknown key.*tracks_without_sens"):
+        expect(path)
 
 
 def routing_problem(name: str) -> route.RouteProblem:
