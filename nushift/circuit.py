@@ -96,6 +96,12 @@ def _length_nm(text: str, where: str) -> int:
 
 def read_subckt(path: Path) -> tuple[str, tuple[str, ...], list[dict]]:
     """The one .subckt of a schematic: name, ports, and its device lines."""
+    name, ports, devices = _read_subckt(path)
+    return name, ports, [{k: v for k, v in d.items() if k != "source"} for d in devices]
+
+
+def _read_subckt(path: Path) -> tuple[str, tuple[str, ...], list[dict]]:
+    """As read_subckt, each device also holding its file and line as source."""
     name, ports, devices, ended = None, (), [], False
     lines = path.read_text().splitlines()
     for no, raw in enumerate(lines, 1):
@@ -311,7 +317,7 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
     for f in (spice, intent):
         if not f.is_file():
             raise CircuitError(f"{f}: missing")
-    name, ports, raw = read_subckt(spice)
+    name, ports, raw = _read_subckt(spice)
     if name != cell:
         raise CircuitError(f"{spice}: .subckt is '{name}', expected '{cell}'")
     try:
