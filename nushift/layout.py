@@ -1,13 +1,8 @@
-"""Build one cell's layout: schematic and intent -> placement -> routing -> GDS.
-
-    python -m nushift.layout CELL     writes build/gds/CELL.gds
-
-Prints the solvers' wall and deterministic times: a benchmark figure, never a
-gate. Any solver status but OPTIMAL stops the build (place.SolveError).
-"""
+"""Build one cell's layout (python -m nushift.layout CELL writes build/gds/CELL.gds)."""
 
 from __future__ import annotations
 
+import os
 import sys
 from pathlib import Path
 
@@ -16,8 +11,6 @@ import klayout.db as kdb
 from nushift import circuit, draw, place, route, template
 from nushift import kit as kitmod
 
-# The solver budget of every library cell: counts (deterministic time), never seconds.
-LIMIT = place.Limit(det_time=60.0, conflicts=None, seed=7)
 PIN_MARGIN_NM = 500
 # A weak node (driven by subthreshold current) counts its own capacitance this many times in
 # the load estimate; doc/study/tcm_parasitics.md shows the layouts that 1, 4 and 10 give.
@@ -61,11 +54,9 @@ def units(cell: circuit.Cell) -> dict[str, place.Dev]:
     return out
 
 
-def coupling(t: template.Template, cell: circuit.Cell) -> place.Coupling | None:
-    """The load model of a cell whose intent lists opposing pairs or weak nodes: Magic's
-    nominal Metal1 and Metal2 capacitances from the kit, at the template's wire widths."""
-    if not cell.coupling:
-        return None
+def coupling(t: template.Template, cell: circuit.Cell) -> place.Coupling:
+    """The load model: the intent's opposing pairs and weak nodes, with Magic's nominal Metal1
+    and Metal2 capacitances from the kit at the template's wire widths."""
     k = kitmod.load()
     m1, m2 = k.wire_caps("Metal1"), k.wire_caps("Metal2")
     if m1.halo_um != m2.halo_um:
@@ -106,15 +97,39 @@ def route_rules(t: template.Template) -> route.RouteRules:
                             col_clear_nm=t.stub_clear_nm, col_margin_nm=PIN_MARGIN_NM)
 
 
-def build(cell_name: str, root: Path = Path("."), limit: place.Limit = LIMIT):
+def _um(nm: int) -> str:
+    """nm as um with two decimals, or three where the 5 nm grid needs them."""
+    text = f"{nm / 1000:.3f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+def check_sizes(t: template.Template, cell: circuit.Cell) -> None:
+    """Refuse every device under the kit's least L or W, or with fingers too narrow for a
+    contact column, naming its line in the schematic."""
+    faults = []
+    for d in cell.devices:
+        least_l, rule = t.least_l[d.kind]
+        if d.l_nm < least_l:
+            faults.append(f"{d.source}: {d.name} l={_um(d.l_nm)} um is under the kit's minimum "
+                          f"{_um(least_l)} um ({rule})")
+        width = f"w={_um(d.w_nm)} um"
+        if d.fingers > 1:
+            width += f" in {d.fingers} fingers is {_um(d.finger_w_nm)} um a finger, so it"
+        if d.finger_w_nm < t.least_w_nm:
+            faults.append(f"{d.source}: {d.name} {width} is under the kit's minimum "
+                          f"{_um(t.least_w_nm)} um ({t.least_w_rule})")
+        elif d.finger_w_nm < t.min_finger_nm:
+            faults.append(f"{d.source}: {d.name} {width} is narrower than {_um(t.min_finger_nm)} um, "
+                          f"the Activ a contact column needs (Cnt.a, Cnt.c)")
+    if faults:
+        raise circuit.CircuitError("\n".join(faults))
+
+
+def build(cell_name: str, root: Path = Path("."), limit: place.Limit = place.LIBRARY_LIMIT):
     """Place, route and draw a cell; returns the layout and the two solver results."""
     t = template.load()
     cell = circuit.load(cell_name, root)
-    narrow = [d.name for d in cell.devices if d.finger_w_nm < t.min_finger_nm]
-    if narrow:
-        raise circuit.CircuitError(
-            f"{cell_name}: fingers of {', '.join(narrow)} are narrower than "
-            f"{t.min_finger_nm / 1000:.2f} um, the Activ a contact column needs (Cnt.a, Cnt.c)")
+    check_sizes(t, cell)
     problem = place_problem(t, cell)
     placement = place.place(problem, limit)
     pin_edges = [route.PinEdge(p.net, p.x_nm, p.region, 0 if cp.edge == "bottom" else t.height_nm)
@@ -134,7 +149,16 @@ def write_gds(layout: kdb.Layout, path: Path) -> None:
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"
     opt.gds2_write_timestamps = False
-    layout.write(str(path), opt)
+
+    # Written beside the target and renamed over it, so that a crash mid-write leaves no
+    # truncated GDS with a fresh time stamp for make to trust.
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        layout.write(str(temporary), opt)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def main(argv: list[str]) -> int:

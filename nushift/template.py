@@ -91,6 +91,10 @@ class Template:
     band_x_nm: int = 0       # left edge of the feed-through band
     pin_w_nm: int = 0        # width of a signal pin's head at the cell edge
     pin_clear_nm: int = 0    # OBS kept this far from a signal pin's head (Mn.b)
+    # least drawn device sizes, each with the kit rule that sets it
+    least_l: dict = field(default_factory=dict)  # FET kind -> (nm, rule)
+    least_w_nm: int = 0
+    least_w_rule: str = "Act.a"
 
 
 @lru_cache(maxsize=None)
@@ -168,6 +172,12 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
     }
     assert EDGE_NM - NWELL_OVER_RING_NM >= keepout["NWell"], "NWell inside the keep-out"
 
+    # Gat.a1 and Gat.a2 set the channel length of the 1.2 V FETs; Gat.a binds every gate, so
+    # it is taken where it is the larger.
+    least_l = {}
+    for kind, rule in (("nmos", "Gat.a1"), ("pmos", "Gat.a2")):
+        least_l[kind] = (um(rule), rule) if um(rule) >= um("Gat.a") else (um("Gat.a"), "Gat.a")
+
     width = round(k.pad_pitch_um() * 1000)
     x0 = EDGE_NM + RING_NM + RING_CLEAR_NM
     assert BAND_X_NM <= width - EDGE_NM, "feed-through band starts past the cell"
@@ -191,7 +201,7 @@ def load(kit_name: str = kitmod.KIT_NAME) -> Template:
         p_track0_y_nm=p_track0, nwell_y=(nwell_lo, nwell_hi),
         straps=straps, keepout_nm=keepout, band_sep_nm=band_sep, x0_nm=x0,
         xmax_nm=BAND_X_NM - RING_CLEAR_NM - RING_NM, band_x_nm=BAND_X_NM,
-        pin_w_nm=PIN_W_NM, pin_clear_nm=um("Mn_b"),
+        pin_w_nm=PIN_W_NM, pin_clear_nm=um("Mn_b"), least_l=least_l, least_w_nm=um("Act_a"),
     )
 
 
