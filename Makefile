@@ -1,12 +1,6 @@
 # nushift flow: one rule per built file, so `make -j` shares the cores and a
 # change to one cell rebuilds only that cell (nushift architecture, section 4).
-#
-#   make                 build every view and sign off
-#   make test            the project's tests, then the whole sign-off
-#   make CELL-extracted  stop after `signoff extract` (fault builds use this)
-#   make views           refresh the committed copies in lef/, lib/, verilog/ and doc/datasheets/ (never run by CI)
-#   make datasheets      every cell's datasheet with its plots and layout picture, in build/datasheets/
-#   make bench-times     ngspice time of each bench run of the last sign-off
+# `make help` lists the targets.
 
 PYTHON ?= .venv/bin/python
 # The project venv, made on first use from the pins in pyproject.toml.
@@ -22,10 +16,19 @@ CHARACTERISED := nu_lc_tcm
 GEN := nushift/kit.py nushift/template.py nushift/circuit.py nushift/place.py \
        nushift/route.py nushift/draw.py nushift/layout.py
 
-# ngspice runs of the characteriser at once
+# ngspice runs of the characteriser and the datasheet, and signoff's cores
 JOBS ?= $(shell nproc)
 # The corners of the limits file, one Liberty each
 CORNERS := $(shell sed -n 's/^name = "\(.*_vddl[0-9v]*\)"$$/\1/p' signoff/nushift.limits.toml)
+
+# Kit and signoff check, before any rule runs, so that a missing kit file stops a built tree
+# too in one line. Only help, clean, setup and bench-times go without. The kit reader needs
+# no venv.
+ifneq ($(filter-out help clean setup bench-times,$(or $(MAKECMDGOALS),all)),)
+KIT_MISSING := $(shell python3 -m nushift.kit 2>&1)
+$(if $(KIT_MISSING),$(error $(KIT_MISSING)))
+$(if $(shell command -v $(SIGNOFF)),,$(error the sign-off command '$(SIGNOFF)' is not on PATH))
+endif
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -37,7 +40,7 @@ DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 # The benches a datasheet runs at every corner
 DATASHEET_BENCHES := benches/tcm_energy.sp benches/tcm_static.sp
 
-.PHONY: all setup layouts views-built signoff test views bench-times clean check-env \
+.PHONY: all setup layouts views-built signoff test views bench-times clean help \
         $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
@@ -52,11 +55,7 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install -q --no-cache-dir -e .
 	touch $@
 
-check-env:
-	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: the kit ihp-sg13g2 lives under it"; exit 1; }
-	@command -v $(SIGNOFF) >/dev/null || { echo "the sign-off command '$(SIGNOFF)' is not on PATH"; exit 1; }
-
-build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.toml $(GEN) | check-env $(VENV)
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.toml $(GEN) | $(VENV)
 	$(PYTHON) -m nushift.layout $*
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice nushift/lef.py | $(VENV)
@@ -72,7 +71,7 @@ build/char/%.json: build/extracted/%.spice build/lef/%.lef nushift/characterise.
 	$(PYTHON) -m nushift.characterise $* -j $(JOBS)
 
 # One run writes every corner's Liberty and every cell's Verilog.
-$(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py
+$(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py | $(VENV)
 	$(PYTHON) -m nushift.liberty $(CHARACTERISED)
 
 layouts: $(GDS) $(LEF) $(EXTRACTED)
@@ -93,11 +92,11 @@ views-built: layouts $(LIBS) $(VERILOG) $(DATASHEETS)
 
 # The verdict is signoff's last line; only SIGNOFF PASS is signed off.
 signoff: views-built
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 test: views-built | $(VENV)
 	$(PYTHON) -m pytest -q
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 bench-times: | $(VENV)
 	$(PYTHON) -m nushift.benchtime build/signoff/nushift/spec
@@ -111,3 +110,21 @@ views: $(LEF) $(LIBS) $(VERILOG) $(DATASHEETS)
 
 clean:
 	rm -rf build
+
+help:
+	@echo "make all              build every view of every cell, then sign off (plain make does this)"
+	@echo "make test             the project's tests, then the whole sign-off"
+	@echo "make layouts          layout, LEF and extracted netlist of every cell"
+	@echo "make views-built      layouts, characterisation, Liberty, Verilog and datasheets in build/"
+	@echo "make signoff          views-built, then signoff run"
+	@echo "make views            copy the built LEF, Liberty, Verilog and datasheets to lef/, lib/, verilog/, doc/datasheets/"
+	@echo "make datasheets       datasheets with their VDDL sweep plots and layout picture, in build/datasheets/"
+	@echo "make CELL-extracted   stop after signoff extract for one cell (nu_lc_tcm-extracted); fault builds use it"
+	@echo "make bench-times      ngspice time of each bench run of the last sign-off"
+	@echo "make setup            the project venv .venv only"
+	@echo "make clean            remove build/"
+	@echo "make help             this list"
+	@echo ""
+	@echo "Cores: make -jN runs N rules at once. JOBS=N (default: nproc, now $(JOBS)) sets the ngspice"
+	@echo "runs of each characteriser and datasheet run, and signoff run -j N. make -j2 JOBS=2 keeps"
+	@echo "the characterisation to two ngspice runs and the sign-off to two cores."

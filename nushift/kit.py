@@ -5,6 +5,7 @@ from __future__ import annotations
 import json
 import os
 import re
+import sys
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from functools import cached_property
@@ -19,6 +20,7 @@ IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 EXTRACT_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"
+KIT_FILES = (RULE_TABLE, LAYER_PROPERTIES, STREAM_MAP, IO_LEF, MODEL_LIB, SPICEINIT, EXTRACT_TECH)
 
 # Magic's type groups for the routing layers the generator draws
 MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2"}
@@ -241,9 +243,10 @@ class Kit:
             raise KitError(f"model library {path} does not exist")
         return path
 
-    def osdi_lines(self) -> list[str]:
+    def osdi_paths(self) -> list[Path]:
+        """The files of the .spiceinit's osdi lines, whether or not they exist."""
         path = self.root / SPICEINIT
-        lines = []
+        paths = []
         for line in _read_text(path).splitlines():
             words = line.split(None, 1)
             if not words or words[0].lower() != "osdi":
@@ -261,13 +264,37 @@ class Kit:
                 # ngspice resolves a relative osdi path against the file that holds
                 # the command (OSDI implementation for NGSPICE, README).
                 osdi = path.parent / osdi
-            osdi = osdi.resolve()
-            if not osdi.is_file():
-                raise KitError(f"{path}: osdi file {osdi} does not exist")
-            lines.append(f"osdi '{osdi}'")
-        if not lines:
+            paths.append(osdi.resolve())
+        if not paths:
             raise KitError(f"{path} has no osdi line")
+        return paths
+
+    def osdi_lines(self) -> list[str]:
+        lines = []
+        for osdi in self.osdi_paths():
+            if not osdi.is_file():
+                raise KitError(f"{self.root / SPICEINIT}: osdi file {osdi} does not exist")
+            lines.append(f"osdi '{osdi}'")
         return lines
+
+    # -- presence ----------------------------------------------------------
+
+    def missing_files(self) -> list[str]:
+        """Kit files the generator and the benches read that are not there, relative to the
+        kit folder where they lie inside it."""
+        missing = [name for name in KIT_FILES if not (self.root / name).is_file()]
+        if SPICEINIT not in missing:
+            for osdi in self.osdi_paths():
+                if not osdi.is_file():
+                    missing.append(_relative(osdi, self.root))
+        return missing
+
+
+def _relative(path: Path, root: Path) -> str:
+    try:
+        return str(path.relative_to(root.resolve()))
+    except ValueError:
+        return str(path)
 
 
 def _map_purpose(edi_name: str, edi_types: set[str]) -> tuple[str, str] | None:
@@ -358,3 +385,25 @@ def _read_lef_macros(path: Path) -> dict[str, dict]:
     if not macros:
         raise KitError(f"{path} has no MACRO")
     return macros
+
+
+def main(argv: list[str]) -> int:
+    """Exit 1 with one line when the kit, or a file of it that nushift reads, is missing."""
+    if argv:
+        print("usage: python3 -m nushift.kit", file=sys.stderr)
+        return 2
+    try:
+        kit = load()
+        missing = kit.missing_files()
+    except KitError as err:
+        print(f"kit: {err}", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"kit: {kit.root} lacks {len(missing)} of the files nushift reads: "
+              + ", ".join(missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,6 +1,8 @@
 """Kit reader: every fact comes from a kit file, and a fact that can't be read fails."""
 
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,7 @@ from nushift import kit as kitmod
 from nushift.kit import KitError
 
 CASES = Path(__file__).parent / "cases" / "kit"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -193,3 +196,93 @@ def test_missing_extract_rules_fail_naming_file(tmp_path):
     fake = kitmod.Kit(kitmod.KIT_NAME, tmp_path)
     with pytest.raises(KitError, match=f"cannot read .*{tmp_path.name}/{kitmod.EXTRACT_TECH}"):
         fake.wire_caps("Metal1")
+
+
+# ---- presence of the kit's files, before the venv exists ----------------------------------
+
+def _kit_files(kit):
+    """Every file the presence check looks for, relative to the kit folder."""
+    osdi = [str(path.relative_to(kit.root)) for path in kit.osdi_paths()]
+    return list(kitmod.KIT_FILES) + osdi
+
+
+def _linked_kit(kit, root, leave_out=None):
+    """A kit folder under root of links to the real kit's files, less one."""
+    for name in _kit_files(kit):
+        if name == leave_out:
+            continue
+        link = root / kitmod.KIT_NAME / name
+        link.parent.mkdir(parents=True, exist_ok=True)
+        link.symlink_to(kit.root / name)
+    return root
+
+
+def _check(pdk_root):
+    """python3 -m nushift.kit without site packages, as make runs it before the venv exists."""
+    env = dict(os.environ, PDK_ROOT=str(pdk_root))
+    return subprocess.run(["python3", "-S", "-m", "nushift.kit"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_real_kit_has_every_file(kit):
+    assert kit.missing_files() == []
+    done = _check(kit.root.parent)
+    assert (done.returncode, done.stdout, done.stderr) == (0, "", "")
+
+
+def test_kit_of_links_has_every_file(kit, tmp_path):
+    done = _check(_linked_kit(kit, tmp_path))
+    assert (done.returncode, done.stdout, done.stderr) == (0, "", "")
+
+
+def test_empty_pdk_root_fails_in_one_line(tmp_path):
+    done = _check(tmp_path)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.count("\n") == 1
+    assert f"{tmp_path}/{kitmod.KIT_NAME} does not exist" in done.stderr
+
+
+def test_empty_kit_folder_names_every_file(tmp_path):
+    (tmp_path / kitmod.KIT_NAME).mkdir()
+    done = _check(tmp_path)
+    assert done.returncode == 1 and done.stderr.count("\n") == 1
+    for name in kitmod.KIT_FILES:
+        assert name in done.stderr
+
+
+@pytest.mark.parametrize("index", range(len(kitmod.KIT_FILES) + 4))
+def test_one_missing_file_is_named(kit, tmp_path, index):
+    names = _kit_files(kit)
+    assert len(names) == len(kitmod.KIT_FILES) + 4
+    missing = names[index]
+    done = _check(_linked_kit(kit, tmp_path, leave_out=missing))
+    assert done.returncode == 1 and done.stderr.count("\n") == 1
+    assert done.stderr.endswith(f"lacks 1 of the files nushift reads: {missing}\n")
+
+
+def test_spiceinit_without_osdi_fails(kit, tmp_path):
+    root = _linked_kit(kit, tmp_path, leave_out=kitmod.SPICEINIT)
+    (root / kitmod.KIT_NAME / kitmod.SPICEINIT).write_text("* no osdi here\n")
+    done = _check(root)
+    assert done.returncode == 1 and "has no osdi line" in done.stderr
+
+
+# make stops on a missing kit before any rule, built tree or not (-n runs no recipe)
+@pytest.mark.parametrize("goal", ["", "all", "test", "layouts", "views-built", "signoff",
+                                  "views", "datasheets", "nu_lc_tcm-extracted",
+                                  "build/gds/nu_lc_tcm.gds"])
+def test_make_stops_without_kit(tmp_path, goal):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    done = subprocess.run(["make", "-n", *goal.split()], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2 and done.stdout == ""
+    assert done.stderr.count("\n") == 1
+    assert f"{tmp_path}/{kitmod.KIT_NAME} does not exist" in done.stderr
+
+
+@pytest.mark.parametrize("goal", ["help", "clean"])
+def test_help_and_clean_need_no_kit(tmp_path, goal):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    done = subprocess.run(["make", "-n", goal], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0 and done.stderr == ""
