@@ -12,6 +12,20 @@ through cells that drop into a ring of 80 um wide blocks, fed from Metal5 straps
 Both do their own set-up on a fresh machine: the first run makes the project venv `.venv` from
 the pins in `pyproject.toml` (`make setup` alone does just that). `.ci/run` also installs any
 missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make test`.
+`make help` lists every target, and `make clean` removes `build/`.
+
+Before any rule runs, `make` checks that `$PDK_ROOT/ihp-sg13g2` holds every kit file that the
+generator and the benches read, and stops with one line naming the missing ones
+(`python3 -m nushift.kit` runs the same check alone). Only `make help`, `make clean`,
+`make setup` and `make bench-times` go without the kit.
+
+### Limiting the cores
+
+`make -jN` runs at most N rules at once. `JOBS=N` (default: every core) limits each run of the
+characteriser and of the datasheet to N ngspice runs at once, and is passed to `signoff run` as
+its own option `-j N`. On a shared machine with two cores to spare, for example:
+
+    make -j2 JOBS=2
 
 ## Tools the project needs
 
@@ -31,6 +45,40 @@ missing system tool (make, ngspice, Magic, Netgen, KLayout) before calling `make
 | `build/extracted/CELL.spice` | `build/extracted/%.spice`, or `make CELL-extracted` | `signoff extract signoff/nushift.toml CELL` |
 | `build/char/CELL.json` | `build/char/%.json` | `python -m nushift.characterise CELL` on the extracted netlist, every corner (`doc/characterisation.md`) |
 | `build/lib/nushift_CORNER.lib`, `build/verilog/CELL.v` | one grouped rule | `python -m nushift.liberty CELL ...`; committed copies in `lib/` and `verilog/` (`make views`) |
+
+## Placing the cells in a block
+
+The cells are 80 um wide so that they sit at the pad pitch and their Metal5 straps join from one
+cell to the next, so each cell must sit exactly 80 um from its neighbour. OpenROAD's `place_macro`
+without `-exact` snaps the location to a grid of its own that 80 um is not a multiple of. Asked
+for x = 80 um, it put the second of two cells at 80.16 um (167 times the tech LEF's 0.48 um Metal2
+pitch), and the 0.16 um gap between the straps breaks M5.b at every strap end. We give the
+coordinates exactly instead, in one of three ways.
+
+In DEF, as FIXED components (units of 1 nm here):
+
+    UNITS DISTANCE MICRONS 1000 ;
+    COMPONENTS 2 ;
+      - lc0 nu_lc_tcm + FIXED ( 0 0 ) N ;
+      - lc1 nu_lc_tcm + FIXED ( 80000 0 ) N ;
+    END COMPONENTS
+
+Through odb, in `openroad -python`, once both LEF files are read into `db` and a block is made:
+
+    dbu = block.getDbUnitsPerMicron()
+    for i in range(2):
+        inst = odb.dbInst_create(block, db.findMaster("nu_lc_tcm"), f"lc{i}")
+        inst.setOrient("R0")
+        inst.setLocation(i * 80 * dbu, 0)
+        inst.setPlacementStatus("FIRM")
+
+Or in Tcl with `place_macro -macro_name lc1 -location {80 0} -orientation R0 -exact`.
+
+`setLocation` and DEF both give the lower left corner of the placed cell, so a cell flipped about
+the y axis (`MY`, DEF `FN`) takes the same x as an unflipped one. Each of the three was run in
+OpenROAD 26Q2 with the kit's tech LEF (`sg13g2_tech.lef`) and `lef/nu_lc_tcm.lef` on 2026-12-20,
+and each reported the origins (0, 0) and (80, 0) um exactly. An `MY` cell placed through odb at
+80 um spanned 80 to 160 um.
 
 ## Documents
 
