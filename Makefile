@@ -38,7 +38,7 @@ LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 # The benches a datasheet runs at every corner
-DATASHEET_BENCHES := benches/tcm_energy.sp benches/tcm_static.sp
+DATASHEET_BENCHES := benches/tcm_energy.sp benches/tcm_static.sp benches/edges.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean help \
         $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)
@@ -83,7 +83,7 @@ build/datasheets/%.md: build/char/%.json build/extracted/%.spice build/lef/%.lef
 	$(PYTHON) -m nushift.datasheet $* -j $(JOBS)
 
 # The plots sweep VDDL with runs of their own, so they are made on request only.
-$(CHARACTERISED:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds benches/edges.sp
+$(CHARACTERISED:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds
 	$(PYTHON) -m nushift.datasheet $* --plots -j $(JOBS)
 
 datasheets: $(CHARACTERISED:%=%-datasheet)

@@ -16,6 +16,7 @@ import os
 import re
 import shutil
 import sys
+import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
@@ -40,6 +41,16 @@ SWING_MIN_PCT = 90.0
 ENERGY_FIGURES = ["energy_per_cycle_fj", "swing_high_pct", "swing_low_pct"]
 STATIC_FIGURES = ["static_power_in_low_nw", "static_power_in_high_nw"]
 EDGE_FIGURES = ["tpd_rise_s", "tpd_fall_s"]
+EDGE_TABLE_FIGURES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s",
+                      "delay_mismatch_pct", "slew_mismatch_pct"]
+
+# Keys of the limits file's [[bench]] and [[spec]] rows, as signoff reads them
+BENCH_KEYS = {"name", "deck", "as_printed", "cell", "command", "may_fail", "minutes",
+              "no_corners", "post"}
+SPEC_KEYS = {"name", "figure", "min", "max", "unit", "about", "cell", "stretch", "at",
+             "corners", "reason", "samples", "statistic", "out_of_reach"}
+# A row with one of these judges its figure under conditions the datasheet does not run.
+SPEC_ELSEWHERE = ("at", "samples", "statistic")
 
 # VDDL sweep of the plots
 PLOT_CORNERS = ("tt_025C_1v20_vddl0v25", "ss_m40C_1v08_vddl0v25")
@@ -54,6 +65,168 @@ TABLE_KEYS = ("delay_rise_s", "delay_fall_s", "slew_rise_s", "slew_fall_s")
 
 class DatasheetError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Limit:
+    """One [[spec]] row's bound on a figure."""
+    row: str
+    low: float | None
+    high: float | None
+    unit: str
+    corners: tuple[str, ...]
+    stretch: bool
+    # keys of SPEC_ELSEWHERE the row has
+    elsewhere: tuple[str, ...] = ()
+
+
+@dataclass(frozen=True)
+class Limits:
+    path: Path
+    # deck path, as the limits file writes it -> [[bench]] name
+    benches: dict
+    # figure (BENCH.NAME or CELL.area_um2) -> its rows
+    rows: dict
+
+    def of(self, figure: str) -> list[Limit]:
+        return self.rows.get(figure, [])
+
+    def of_bench(self, deck: Path, name: str) -> list[Limit]:
+        bench = self.benches.get(str(deck))
+        return [] if bench is None else self.of(f"{bench}.{name}")
+
+
+def read_limits(path: Path) -> Limits:
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as err:
+        raise DatasheetError(f"{path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise DatasheetError(f"{path}: not TOML: {err}") from None
+
+    benches = {}
+    for n, entry in enumerate(_tables(data, "bench", path), 1):
+        where = f"{path}: [[bench]] {entry.get('name', n)}"
+        unknown = sorted(set(entry) - BENCH_KEYS)
+        if unknown:
+            raise DatasheetError(f"{where}: unknown key {unknown[0]}")
+        if not isinstance(entry.get("name"), str):
+            raise DatasheetError(f"{where}: no name")
+        if "deck" in entry:
+            if not isinstance(entry["deck"], str):
+                raise DatasheetError(f"{where}: deck is not a path")
+            benches[entry["deck"]] = entry["name"]
+
+    rows: dict[str, list[Limit]] = {}
+    for n, entry in enumerate(_tables(data, "spec", path), 1):
+        where = f"{path}: [[spec]] {entry.get('name', n)}"
+        unknown = sorted(set(entry) - SPEC_KEYS)
+        if unknown:
+            raise DatasheetError(f"{where}: unknown key {unknown[0]}")
+        for key in ("name", "figure"):
+            if not isinstance(entry.get(key), str):
+                raise DatasheetError(f"{where}: no {key}")
+        bounds = {}
+        for key in ("min", "max"):
+            if key in entry:
+                value = entry[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise DatasheetError(f"{where}: {key} is not a number: {value!r}")
+                bounds[key] = float(value)
+        if not bounds:
+            raise DatasheetError(f"{where}: neither min nor max")
+        corners = entry.get("corners", [])
+        if not isinstance(corners, list) or not all(isinstance(c, str) for c in corners):
+            raise DatasheetError(f"{where}: corners is not a list of names")
+        unit = entry.get("unit", "")
+        if not isinstance(unit, str):
+            raise DatasheetError(f"{where}: unit is not text: {unit!r}")
+        rows.setdefault(entry["figure"], []).append(Limit(
+            entry["name"], bounds.get("min"), bounds.get("max"), unit, tuple(corners),
+            entry.get("stretch") is True, tuple(k for k in SPEC_ELSEWHERE if k in entry)))
+    return Limits(path, benches, rows)
+
+
+def _tables(data: dict, key: str, path: Path) -> list[dict]:
+    entries = data.get(key, [])
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise DatasheetError(f"{path}: {key} is not an array of tables")
+    return entries
+
+
+@dataclass(frozen=True)
+class Drive:
+    """How a bench drives IN and loads OUT."""
+    edge_s: float   # IN's ramp from 0 to VDDL and back, 0 to 100 %
+    load_f: float   # from OUT to ground
+
+
+SPICE_POWERS = {"meg": 6, "t": 12, "g": 9, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15,
+                "a": -18}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale letter, such as 10n or 5f."""
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
+                     text.strip().lower())
+    if m is None:
+        raise DatasheetError(f"not a SPICE number: {text!r}")
+    return float(Decimal(m[1]).scaleb(SPICE_POWERS.get(m[2], 0)))
+
+
+def bench_drive(path: Path) -> Drive:
+    """IN's edge and OUT's load as the deck writes them: the rise and fall of a PULSE source
+    on IN, each a number or a lone .param, and one capacitor from OUT to ground."""
+    params: dict[str, str] = {}
+    pulses, loads = [], []
+    in_control = False
+    for lineno, raw in enumerate(_read(path).splitlines()[1:], 2):
+        line = raw.strip()
+        lower = line.lower()
+        if lower.startswith(".control"):
+            in_control = True
+        elif lower.startswith(".endc"):
+            in_control = False
+        if in_control or not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if lower.startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                params[name.lower()] = value
+        elif lower[0] == "v" and len(words) > 2 and words[1].lower() == "in":
+            m = re.search(r"pulse\s*\(([^)]*)\)", lower)
+            if m is None:
+                raise DatasheetError(f"{path}:{lineno}: the source on IN is not a PULSE")
+            pulses.append((lineno, m[1].split()))
+        elif (lower[0] == "c" and len(words) == 4
+              and {words[1].lower(), words[2].lower()} == {"out", "0"}):
+            loads.append((lineno, words[3]))
+    if len(pulses) != 1 or len(loads) != 1:
+        raise DatasheetError(f"{path}: {len(pulses)} PULSE sources on IN and {len(loads)} "
+                             "capacitors from OUT to ground, expected one of each")
+
+    def value(lineno: int, text: str) -> float:
+        m = re.fullmatch(r"\{(\w+)\}", text)
+        if m:
+            if m[1] not in params:
+                raise DatasheetError(f"{path}:{lineno}: no .param {m[1]}")
+            text = params[m[1]]
+        try:
+            return spice_number(text)
+        except DatasheetError as err:
+            raise DatasheetError(f"{path}:{lineno}: {err}") from None
+
+    lineno, args = pulses[0]
+    if len(args) < 5:
+        raise DatasheetError(f"{path}:{lineno}: the PULSE on IN has no rise and fall time")
+    rise, fall = value(lineno, args[3]), value(lineno, args[4])
+    if rise != fall:
+        raise DatasheetError(f"{path}:{lineno}: IN rises in {rise:g} s and falls in {fall:g} s")
+    load = value(loads[0][0], loads[0][1])
+    if not (rise > 0 and load > 0):
+        raise DatasheetError(f"{path}: IN's edge {rise:g} s or OUT's load {load:g} F is not "
+                             "positive")
+    return Drive(rise, load)
 
 
 @dataclass(frozen=True)
@@ -143,6 +316,58 @@ def um(value_nm: int) -> str:
     """Microns to the nm grid, with at least two decimals (6.62, 8.555, 80.00)."""
     text = f"{value_nm / 1000:.3f}"
     return text[:-1] if text.endswith("0") else text
+
+
+SI_BASES = ("J", "W", "s", "F", "V", "A")
+SI_POWERS = {prefix: power for power, prefix in PREFIXES.items()}
+
+
+def si_unit(unit: str) -> tuple[int, str] | None:
+    """(power, base) of an SI unit with or without its prefix, such as fJ or W."""
+    if unit in SI_BASES:
+        return 0, unit
+    if len(unit) == 2 and unit[1] in SI_BASES and unit[0] in SI_POWERS and unit[0]:
+        return SI_POWERS[unit[0]], unit[1]
+    return None
+
+
+def exact(value: Decimal) -> str:
+    return format(value.normalize(), "f")
+
+
+def limit_value(value: float, unit: str) -> str:
+    """A limit without rounding, its prefix moved to suit the value (1000 fJ reads 1 pJ)."""
+    number = Decimal(repr(_finite(value)))
+    parsed = si_unit(unit)
+    if parsed is None or number == 0:
+        return f"{exact(number)} {unit}".rstrip()
+    power, base = parsed
+    scaled = number.scaleb(power)
+    new_power = min(max(3 * math.floor(scaled.adjusted() / 3), min(PREFIXES)), max(PREFIXES))
+    return f"{exact(scaled.scaleb(-new_power))} {PREFIXES[new_power]}{base}"
+
+
+def limit_text(limits: list[Limit], figure: str) -> str:
+    """Every bound on one figure, as in 'max 1 pJ'; empty where no row judges it."""
+    parts = []
+    for limit in limits:
+        if limit.elsewhere:
+            raise DatasheetError(f"[[spec]] {limit.row} judges {figure} with "
+                                 f"{limit.elsewhere[0]}, which the datasheet does not run")
+        bounds = [f"{word} {limit_value(value, limit.unit)}"
+                  for word, value in (("min", limit.low), ("max", limit.high))
+                  if value is not None]
+        text = " and ".join(bounds)
+        if limit.corners:
+            text += " at " + ", ".join(limit.corners)
+        if limit.stretch:
+            text = "goal " + text
+        parts.append(text)
+    return "; ".join(parts)
+
+
+def with_limit(label: str, text: str) -> str:
+    return f"{label} ({text})" if text else label
 
 
 def mismatch_pct(a: float, b: float) -> float:
@@ -290,8 +515,11 @@ def bench_runs(sheet: Sheet, corners: dict[str, dict], netlist: Path, folder: Pa
                kit, root: Path) -> dict:
     energy = _read(root / sheet.energy_bench)
     static = _read(root / sheet.static_bench)
+    edges = _read(root / EDGE_BENCH)
     runs = {}
     for name, corner in corners.items():
+        runs[name, "edges"] = Run(folder / name / "edges",
+                                  spice.deck(edges, corner, kit, [netlist]), EDGE_TABLE_FIGURES)
         runs[name, "energy"] = Run(folder / name / "energy",
                                    spice.deck(energy, corner, kit, [netlist]), ENERGY_FIGURES)
         runs[name, "static"] = Run(folder / name / "static",
@@ -350,6 +578,20 @@ def supply_range(corners: dict[str, dict], key: str) -> str:
     return f"{low:.2f} V" if low == high else f"{low:.2f} to {high:.2f} V"
 
 
+def value_range(points: dict[str, dict], key: str, unit: str) -> str:
+    values = [p[key] for p in points.values()]
+    low, high = si(min(values), unit), si(max(values), unit)
+    return low if low == high else f"{low} to {high}"
+
+
+def loads_compared(points: dict[str, dict], drive: Drive) -> str:
+    table = value_range(points, "load_f", "F")
+    bench = si(drive.load_f, "F")
+    if table == bench:
+        return f"Both load OUT with {bench}."
+    return f"This table loads OUT with {table} and the edge bench with {bench}."
+
+
 def table_point(data: dict) -> dict[str, float]:
     i, j = SPECIFY_POINT
     out = {key: data[key][i][j] for key in TABLE_KEYS}
@@ -360,7 +602,7 @@ def table_point(data: dict) -> dict[str, float]:
 
 def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: templatemod.Template,
            circ: circuit.Cell, benches: dict, corners: dict[str, dict],
-           digests: dict[str, str]) -> str:
+           digests: dict[str, str], limits: Limits, drives: dict[str, Drive]) -> str:
     def source(*keys: str) -> str:
         return ", ".join(f"`{key}` ({digests[key]})" for key in keys)
 
@@ -414,29 +656,40 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     out += ["## Area and frame", "",
             "The outline and straps are the library's cell template, and the pins sit where "
             "the cell's intent file puts them.", ""]
-    rows = [["size", f"{um(lef.width_nm)} x {um(lef.height_nm)} um"],
-            ["area", f"{lef.width_nm * lef.height_nm / 1e6:.2f} um²"],
+    size = f"{um(lef.width_nm)} x {um(lef.height_nm)} um"
+    bounds = [limit_text(limits.of(f"{cell}.{key}"), f"{cell}.{key}")
+              for key in ("width_um", "height_um")]
+    bounds = [f"{word} {text}" for word, text in zip(("width", "height"), bounds) if text]
+    rows = [["size", with_limit(size, ", ".join(bounds))],
+            ["area", with_limit(f"{lef.width_nm * lef.height_nm / 1e6:.2f} um²",
+                                limit_text(limits.of(f"{cell}.area_um2"), f"{cell}.area_um2"))],
             ["width", "the pad pitch of the kit's sg13g2_io pads"],
             ["symmetry", lef.symmetry],
-            ["guard rings", f"{um(frame.ring_nm)} um wide, outer edge {um(frame.edge_nm)} um "
-                            "from every cell edge"]]
+            ["guard rings", f"{um(frame.ring_nm)} um wide, outer edge at least "
+                            f"{um(frame.edge_nm)} um from every cell edge"]]
     for pin in circ.pins:
         rows.append([f"{pin.net} pin", f"Metal2 at x {um(pin.x_nm)} um, {pin.edge} edge"])
     out += md_table(["item", "value"], rows)
     out += ["", f"From {source(lef_path, intent_path)} and the cell template.", ""]
 
     # timing
+    edge_drive = drives[str(EDGE_BENCH)]
     i, j = SPECIFY_POINT
+    points = {name: table_point(char["corners"][name]) for name in corners}
     out += ["## Timing", "",
             f"Delays and slews are the Liberty's table entry {SPECIFY_POINT} at every corner "
-            "(input slew index "
-            f"{i}, load index {j}), the entry whose {SPECIFY_CORNER} values the Verilog's "
-            "specify block carries. Delays run from 50 % of VDDL at IN to 50 % of VDDH at OUT, "
-            "slews from 10 % to 90 % of VDDH, and a mismatch is the difference of rise and "
-            "fall over their mean.", ""]
+            f"(input slew index {i}, load index {j}), the entry whose {SPECIFY_CORNER} values "
+            "the Verilog's specify block carries. Delays run from 50 % of VDDL at IN to 50 % "
+            "of VDDH at OUT, slews from 10 % to 90 % of VDDL at IN and of VDDH at OUT, and a "
+            "mismatch is the difference of rise and fall over their mean.", "",
+            "No limit applies to this table. The mismatch limits are judged on the edge bench "
+            "of the next section, which drives IN with another edge, so its mismatches are "
+            f"not those of this table. This table's input slew is {value_range(points, 'slew_in_s', 's')} over the "
+            f"corners, where the edge bench has {si(0.8 * edge_drive.edge_s, 's')} at "
+            f"every corner. {loads_compared(points, edge_drive)}", ""]
     rows = []
     for name in corners:
-        p = table_point(char["corners"][name])
+        p = points[name]
         rows.append([name, si(p["slew_in_s"], "s"), si(p["load_f"], "F"),
                      si(p["delay_rise_s"], "s"), si(p["delay_fall_s"], "s"),
                      sig3(mismatch_pct(p["delay_rise_s"], p["delay_fall_s"])) + " %",
@@ -445,6 +698,32 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     out += md_table(["corner", "input slew", "load", "rise delay", "fall delay",
                      "delay mismatch", "rise slew", "fall slew", "slew mismatch"], rows)
     out += ["", f"From {source(char_path)}.", ""]
+
+    # edge matching
+    def bench_limit(deck: Path, name: str) -> str:
+        return limit_text(limits.of_bench(deck, name), f"{deck} {name}")
+
+    out += ["## Edge matching", "",
+            f"The edge bench drives IN with a {si(edge_drive.edge_s, 's')} ramp from 0 to VDDL "
+            f"and back ({si(0.8 * edge_drive.edge_s, 's')} from 10 % to 90 %), with "
+            f"{si(edge_drive.load_f, 'F')} on OUT, at every corner. Its mismatches are the "
+            f"figures that the [[spec]] rows of {source(str(LIMITS))} judge, and the figures that "
+            "`signoff/pending` gives for a corner that misses come from the same bench. "
+            "Delays, slews and mismatches are measured as in the table above.", ""]
+    rows = []
+    for name in corners:
+        edges = benches[name, "edges"]
+        rows.append([name, si(edges["tpd_rise_s"], "s"), si(edges["tpd_fall_s"], "s"),
+                     sig3(edges["delay_mismatch_pct"]) + " %",
+                     si(edges["slew_rise_s"], "s"), si(edges["slew_fall_s"], "s"),
+                     sig3(edges["slew_mismatch_pct"]) + " %"])
+    out += md_table(["corner", "rise delay", "fall delay",
+                     with_limit("delay mismatch", bench_limit(EDGE_BENCH, "delay_mismatch_pct")),
+                     "rise slew", "fall slew",
+                     with_limit("slew mismatch", bench_limit(EDGE_BENCH, "slew_mismatch_pct"))],
+                    rows)
+    out += ["", f"ngspice runs of {source(str(EDGE_BENCH))} on {source(netlist_path)}, limits "
+            f"from {source(str(LIMITS))}.", ""]
 
     out += ["## Input capacitance and pulse width", "",
             "Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest "
@@ -461,12 +740,18 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     out += ["", f"From {source(char_path)}.", ""]
 
     # power
+    energy_drive = drives[energy_path]
+    energy_limit = bench_limit(sheet.energy_bench, "energy_per_cycle_fj")
+    low_limit = bench_limit(sheet.static_bench, "static_power_in_low_nw")
+    high_limit = bench_limit(sheet.static_bench, "static_power_in_high_nw")
     out += ["## Energy and static power", "",
             "Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz "
-            "input, as in the study. The swing figures give how far OUT passes "
+            f"input, as in the study, with {si(energy_drive.edge_s, 's')} edges on IN and "
+            f"{si(energy_drive.load_f, 'F')} on OUT. The swing figures give how far OUT passes "
             "its rails in each half period, in percent of VDDH. Where either is below "
             f"{SWING_MIN_PCT:g} % the cell does not follow 1 MHz, and no energy is given. "
-            "Static power is drawn from both supplies with IN held low and held high.", ""]
+            "Static power is drawn from both supplies with IN held low and held high, and "
+            "nothing on OUT.", ""]
     rows = []
     for name in corners:
         energy, static = benches[name, "energy"], benches[name, "static"]
@@ -476,10 +761,14 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
                      sig3(energy["swing_low_pct"]) + " %",
                      si(static["static_power_in_low_nw"] * 1e-9, "W"),
                      si(static["static_power_in_high_nw"] * 1e-9, "W")])
-    out += md_table(["corner", "energy per cycle", "swing high", "swing low",
-                     "static, IN low", "static, IN high"], rows)
+    out += md_table(["corner", with_limit("energy per cycle", energy_limit),
+                     with_limit("swing high", bench_limit(sheet.energy_bench, "swing_high_pct")),
+                     with_limit("swing low", bench_limit(sheet.energy_bench, "swing_low_pct")),
+                     with_limit("static, IN low", low_limit),
+                     with_limit("static, IN high", high_limit)], rows)
     out += ["", f"ngspice runs of {source(energy_path, static_path)} on "
-            f"{source(netlist_path)}, one run folder each under build/datasheets/runs/.", ""]
+            f"{source(netlist_path)}, one run folder each under build/datasheets/runs/, limits "
+            f"from {source(str(LIMITS))}.", ""]
 
     # sizing
     devices = sizing_rows(circ, sheet.roles)
@@ -502,28 +791,50 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     cell_energy = (si(energy["energy_per_cycle_fj"] * 1e-15, "J") if converts(energy)
                    else "does not follow 1 MHz")
     cell_cap = max(data["input_cap_rise_f"], data["input_cap_fall_f"])
+    static_limit = ", ".join(f"{text} with IN {level}" for level, text
+                             in (("low", low_limit), ("high", high_limit)) if text)
     out += ["## Beside the study", "",
             f"Table I of \"Level Converters for Ultra Low Power IoT Applications\" gives the "
             f"{row.circuit} at {row.conditions}. The cell is built in another process and "
             f"runs from a higher VDDH, so the row is context for the {name} figures and sets "
-            "no limit. The cell's core is the study's circuit and its output stage is added.", ""]
+            "no limit. The cell's core is the study's circuit and its output stage is added. "
+            f"The limit column holds the project's own limits from {source(str(LIMITS))}.", ""]
     rows = [["transistors", str(row.transistors),
-             f"{len(core)} in the core, {len(devices)} in the cell"],
+             f"{len(core)} in the core, {len(devices)} in the cell", "-"],
             ["total width", f"{row.total_width_um:g} um",
              f"{sig3(sum(d.w_nm for d in core) / 1000)} um in the core, "
-             f"{sig3(sum(d.w_nm for d, _, _ in devices) / 1000)} um in the cell"],
+             f"{sig3(sum(d.w_nm for d, _, _ in devices) / 1000)} um in the cell", "-"],
             ["input capacitance", f"{row.input_cap_ff:g} fF",
-             f"{si(cell_cap, 'F')} (greater of rise and fall)"],
+             f"{si(cell_cap, 'F')} (greater of rise and fall)", "-"],
             ["static power", f"{row.static_power_uw:g} uW",
              f"{si(static['static_power_in_low_nw'] * 1e-9, 'W')} with IN low, "
-             f"{si(static['static_power_in_high_nw'] * 1e-9, 'W')} with IN high"],
-            ["total energy per 1 MHz cycle", f"{row.energy_fj:g} fJ", cell_energy],
+             f"{si(static['static_power_in_high_nw'] * 1e-9, 'W')} with IN high",
+             static_limit or "-"],
+            ["total energy per 1 MHz cycle", f"{row.energy_fj:g} fJ", cell_energy,
+             energy_limit or "-"],
             ["average delay", f"{row.delay_ns:g} ns",
              f"{si((point['delay_rise_s'] + point['delay_fall_s']) / 2, 's')} (mean of rise "
-             f"and fall at table entry {SPECIFY_POINT})"]]
-    out += md_table(["figure", f"study, {row.circuit}", f"{cell}, {name}"], rows)
+             f"and fall at table entry {SPECIFY_POINT})", "-"]]
+    out += md_table(["figure", f"study, {row.circuit}", f"{cell}, {name}", "limit"], rows)
     out += ["", f"From the tables above: {source(char_path, energy_path, static_path)} and "
             f"{source(schematic_path)}.", ""]
+
+    # plots
+    sweep = (f"VDDL from {SWEEP_VDDL[0]:.2f} to {SWEEP_VDDL[-1]:.2f} V in steps of "
+             f"{SWEEP_VDDL[1] - SWEEP_VDDL[0]:.2f} V at {' and '.join(PLOT_CORNERS)}")
+    out += ["## Plots", "",
+            f"`make datasheets` draws three pictures into build/datasheets/, which are not "
+            "committed.", "",
+            f"- `{cell}_delay.png` gives the rise and fall delay of the edge bench over {sweep}, "
+            f"with its {si(edge_drive.edge_s, 's')} input edge and "
+            f"{si(edge_drive.load_f, 'F')} on OUT as in Edge matching.",
+            f"- `{cell}_energy.png` gives the energy per 1 MHz cycle of the energy bench over "
+            f"the same sweep, with its {si(energy_drive.edge_s, 's')} input edges and "
+            f"{si(energy_drive.load_f, 'F')} on OUT. "
+            + (f"The limit ({energy_limit}) is drawn across it. " if energy_limit else "")
+            + "A VDDL at which OUT does not follow 1 MHz is marked with a cross at the foot.",
+            f"- `{cell}_layout.png` is the layout on a white background, with a "
+            f"{SCALE_BAR_UM} um scale bar under the outline.", ""]
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -541,8 +852,15 @@ def energy_points(sweep: dict, base: str) -> tuple[list[tuple[float, float]], li
     return good, bad
 
 
+def bound_fj(limit: Limit, value: float) -> float:
+    parsed = si_unit(limit.unit)
+    if parsed is None or parsed[1] != "J":
+        raise DatasheetError(f"[[spec]] {limit.row}: unit {limit.unit!r} is not one of energy")
+    return float(Decimal(repr(value)).scaleb(parsed[0] + 15))
+
+
 def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], energy_bench: Path,
-               out: Path) -> list[Path]:
+               out: Path, limits: Limits, drives: dict[str, Drive]) -> list[Path]:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -563,7 +881,10 @@ def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], energy_bench: P
     ax.set_yscale("log")
     ax.set_xlabel("VDDL (V)")
     ax.set_ylabel("delay, IN 50 % to OUT 50 % (ns)")
-    ax.set_title(f"{cell}: delay against VDDL, {EDGE_BENCH}")
+    drive = drives[str(EDGE_BENCH)]
+    ax.set_title(f"{cell}: delay against VDDL, {EDGE_BENCH}\n"
+                 f"IN edge {si(drive.edge_s, 's')} (0 to 100 %), {si(drive.load_f, 'F')} on OUT",
+                 fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     written.append(_save(fig, out / f"{cell}_delay.png"))
@@ -581,10 +902,20 @@ def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], energy_bench: P
             ax.plot(bad, [0.04] * len(bad), "x", color=styles[base], markersize=10,
                     markeredgewidth=2, transform=stuck,
                     label=f"{label}: OUT does not follow 1 MHz")
+    name = "energy_per_cycle_fj"
+    for limit in limits.of_bench(energy_bench, name):
+        text = limit_text([limit], f"{energy_bench} {name}")
+        for value in (limit.low, limit.high):
+            if value is not None:
+                ax.axhline(bound_fj(limit, value), color="black", linestyle=":",
+                           label=f"limit {limit.row}: {text}")
     ax.set_yscale("log")
     ax.set_xlabel("VDDL (V)")
     ax.set_ylabel("energy per cycle, VDDH and VDDL (fJ)")
-    ax.set_title(f"{cell}: energy per 1 MHz cycle against VDDL, {energy_bench}")
+    drive = drives[str(energy_bench)]
+    ax.set_title(f"{cell}: energy per 1 MHz cycle against VDDL, {energy_bench}\n"
+                 f"IN edges {si(drive.edge_s, 's')} (0 to 100 %), {si(drive.load_f, 'F')} on OUT",
+                 fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     written.append(_save(fig, out / f"{cell}_energy.png"))
@@ -598,6 +929,19 @@ def _save(fig, path: Path) -> Path:
     return path
 
 
+SCALE_BAR_UM = 10
+
+
+def darker(color: int, most: float = 0.55) -> int:
+    """An 0xRRGGBB colour scaled down to at most the given luminance."""
+    r, g, b = (color >> 16) & 255, (color >> 8) & 255, color & 255
+    luminance = (0.299 * r + 0.587 * g + 0.114 * b) / 255
+    if luminance <= most:
+        return color
+    k = most / luminance
+    return (int(r * k) << 16) | (int(g * k) << 8) | int(b * k)
+
+
 def plot_layout(cell: str, gds: Path, kit, out: Path) -> Path:
     import klayout.db as kdb
     import klayout.lay as klay
@@ -605,12 +949,34 @@ def plot_layout(cell: str, gds: Path, kit, out: Path) -> Path:
     if not gds.is_file():
         raise DatasheetError(f"{gds}: missing; run make build/gds/{cell}.gds")
     view = klay.LayoutView()
-    # the kit's layer colours are chosen for KLayout's dark background
+    view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("ruler-color", "#000000")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(kit.root / kitmod.LAYER_PROPERTIES))
+
+    # The kit's colours are chosen for a dark background, and its light ones (Metal2, the
+    # strap labels) vanish on white, so we darken those.
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        if props.has_fill_color(True):
+            props.fill_color = darker(props.eff_fill_color(True))
+        if props.has_frame_color(True):
+            props.frame_color = darker(props.eff_frame_color(True))
+        layer.next()
     view.max_hier()
-    view.zoom_fit()
+
+    # scale bar under the outline
+    box = view.cellview(0).cell.dbbox()
+    bar = klay.Annotation()
+    bar.p1 = kdb.DPoint(box.left, box.bottom - 2.5)
+    bar.p2 = kdb.DPoint(box.left + SCALE_BAR_UM, box.bottom - 2.5)
+    bar.style = klay.Annotation.StyleRuler
+    bar.fmt = f"{SCALE_BAR_UM} um"
+    view.insert_annotation(bar)
+    view.zoom_box(kdb.DBox(box.left - 2, box.bottom - 6, box.right + 2, box.top + 2))
+
     path = out / f"{cell}_layout.png"
     view.save_image_with_options(str(path), 2400, 960, 0, 0, 0, kdb.DBox(), False)
     return path
@@ -648,9 +1014,12 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
     check_frame(lef, frame, circ, lef_path)
     sizing_rows(circ, sheet.roles)
 
+    limits = read_limits(root / LIMITS)
+    drives = {str(deck): bench_drive(root / deck) for deck in (EDGE_BENCH, sheet.energy_bench)}
+
     inputs = [f"build/char/{cell}.json", f"build/extracted/{cell}.spice",
               f"build/lef/{cell}.lef", f"cells/{cell}/{cell}.spice", f"cells/{cell}/{cell}.toml",
-              str(sheet.energy_bench), str(sheet.static_bench)]
+              str(sheet.energy_bench), str(sheet.static_bench), str(EDGE_BENCH), str(LIMITS)]
     digests = {path: digest(root / path) for path in inputs}
 
     runs_folder = out / "runs" / cell
@@ -659,7 +1028,8 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
     benches = run_all(runs, kit, jobs)
     out.mkdir(parents=True, exist_ok=True)
     sheet_path = out / f"{cell}.md"
-    sheet_path.write_text(render(cell, sheet, char, lef, frame, circ, benches, corners, digests))
+    sheet_path.write_text(render(cell, sheet, char, lef, frame, circ, benches, corners, digests,
+                                 limits, drives))
     written = [sheet_path]
 
     if plots:
@@ -667,7 +1037,7 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
                           root)
         sweep = run_all(runs, kit, jobs)
         print("\n".join(sweep_table(sweep)))
-        written += plot_sweep(cell, sweep, corners, sheet.energy_bench, out)
+        written += plot_sweep(cell, sweep, corners, sheet.energy_bench, out, limits, drives)
         written.append(plot_layout(cell, root / "build" / "gds" / f"{cell}.gds", kit, out))
     return written
 

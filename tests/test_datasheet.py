@@ -19,7 +19,7 @@ CHAR = ROOT / "build" / "char" / f"{CELL}.json"
 LEF = ROOT / "build" / "lef" / f"{CELL}.lef"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 TT = "tt_025C_1v20_vddl0v25"
-JOBS = 3
+JOBS = 2
 
 
 @pytest.fixture(scope="module")
@@ -42,10 +42,10 @@ def bench_figures(folder, corner, bench, names):
 
 
 def table_rows(text, heading):
-    """The rows of the first table under a heading, as lists of cells."""
+    """The rows of the first table under a heading, keyed by the header less its limit."""
     section = text.split(f"## {heading}\n", 1)[1].split("\n## ", 1)[0]
     lines = [line for line in section.splitlines() if line.startswith("|")]
-    header = [c.strip() for c in lines[0].strip("|").split("|")]
+    header = [re.sub(r" \(.*\)$", "", c.strip()) for c in lines[0].strip("|").split("|")]
     return [dict(zip(header, (c.strip() for c in line.strip("|").split("|"))))
             for line in lines[2:]]
 
@@ -363,10 +363,277 @@ def test_plots_are_byte_stable(tmp_path):
                                        "tpd_fall_s": (n + 2) * 1e-9 / v}
             sweep[base, v, "energy"] = {"energy_per_cycle_fj": 300 * v, "swing_low_pct": 100.0,
                                         "swing_high_pct": 10.0 if n and v < 0.4 else 100.0}
+    limits = ds.read_limits(ROOT / ds.LIMITS)
+    drives = {str(deck): ds.bench_drive(ROOT / deck) for deck in (ds.EDGE_BENCH,
+                                                                  ds.SHEETS[CELL].energy_bench)}
     paths = []
     for folder in (tmp_path / "a", tmp_path / "b"):
         folder.mkdir()
-        paths.append(ds.plot_sweep(CELL, sweep, corners, Path("benches/tcm_energy.sp"), folder))
+        paths.append(ds.plot_sweep(CELL, sweep, corners, Path("benches/tcm_energy.sp"), folder,
+                                   limits, drives))
     for first, second in zip(*paths):
         assert first.read_bytes() == second.read_bytes()
         assert re.search(rb"20\d\d-\d\d-\d\d", first.read_bytes()) is None
+
+
+# limits beside the figures
+
+ENERGY_BENCH = ds.SHEETS[CELL].energy_bench
+STATIC_BENCH = ds.SHEETS[CELL].static_bench
+
+
+def header_of(text, heading):
+    section = text.split(f"## {heading}\n", 1)[1].split("\n## ", 1)[0]
+    line = next(line for line in section.splitlines() if line.startswith("|"))
+    return [c.strip() for c in line.strip("|").split("|")]
+
+
+def expected_header(limits, deck, label, figure):
+    return ds.with_limit(label, ds.limit_text(limits.of_bench(deck, figure), figure))
+
+
+def test_limits_stand_beside_the_judged_figures(sheets):
+    text = (sheets[0] / f"{CELL}.md").read_text()
+    limits = ds.read_limits(ROOT / ds.LIMITS)
+    edges = header_of(text, "Edge matching")
+    for label, figure in (("delay mismatch", "delay_mismatch_pct"),
+                          ("slew mismatch", "slew_mismatch_pct")):
+        assert limits.of_bench(ds.EDGE_BENCH, figure)
+        assert expected_header(limits, ds.EDGE_BENCH, label, figure) in edges
+    power = header_of(text, "Energy and static power")
+    for deck, label, figure in ((ENERGY_BENCH, "energy per cycle", "energy_per_cycle_fj"),
+                                (ENERGY_BENCH, "swing high", "swing_high_pct"),
+                                (ENERGY_BENCH, "swing low", "swing_low_pct"),
+                                (STATIC_BENCH, "static, IN low", "static_power_in_low_nw"),
+                                (STATIC_BENCH, "static, IN high", "static_power_in_high_nw")):
+        assert limits.of_bench(deck, figure)
+        assert expected_header(limits, deck, label, figure) in power
+    assert "delay mismatch" in header_of(text, "Timing")
+
+
+def test_edge_rows_are_the_bench_rounded(sheets):
+    rows = {r["corner"]: r for r in table_rows((sheets[0] / f"{CELL}.md").read_text(),
+                                                "Edge matching")}
+    assert set(rows) == set(spice.corners(ROOT / ds.LIMITS))
+    for corner, row in rows.items():
+        edges = bench_figures(sheets[0], corner, "edges", ds.EDGE_TABLE_FIGURES)
+        values = list(row.values())
+        assert values[1:] == [ds.si(edges["tpd_rise_s"], "s"), ds.si(edges["tpd_fall_s"], "s"),
+                              ds.sig3(edges["delay_mismatch_pct"]) + " %",
+                              ds.si(edges["slew_rise_s"], "s"), ds.si(edges["slew_fall_s"], "s"),
+                              ds.sig3(edges["slew_mismatch_pct"]) + " %"]
+
+
+def test_edge_bench_mismatch_by_hand(sheets):
+    edges = bench_figures(sheets[0], TT, "edges", ds.EDGE_TABLE_FIGURES)
+    assert edges["delay_mismatch_pct"] == pytest.approx(
+        ds.mismatch_pct(edges["tpd_rise_s"], edges["tpd_fall_s"]), rel=1e-4)
+
+
+def test_conditions_of_table_and_bench_are_stated(sheets, char):
+    text = (sheets[0] / f"{CELL}.md").read_text()
+    timing = text.split("## Timing\n", 1)[1].split("\n## ", 1)[0]
+    drive = ds.bench_drive(ROOT / ds.EDGE_BENCH)
+    slews = [char["corners"][c]["slews_s"][ds.SPECIFY_POINT[0]] for c in char["corners"]]
+    assert f"input slew is {ds.si(min(slews), 's')} to {ds.si(max(slews), 's')}" in timing
+    assert f"edge bench has {ds.si(0.8 * drive.edge_s, 's')} at every corner" in timing
+    plots = text.split("## Plots\n", 1)[1]
+    energy = ds.bench_drive(ROOT / ENERGY_BENCH)
+    assert (f"{ds.si(drive.edge_s, 's')} input edge and {ds.si(drive.load_f, 'F')} on OUT"
+            in plots)
+    assert (f"{ds.si(energy.edge_s, 's')} input edges and {ds.si(energy.load_f, 'F')} on OUT"
+            in plots)
+
+
+def test_rings_are_at_least_the_edge_distance(sheets, frame):
+    rows = {r["item"]: r["value"] for r in table_rows((sheets[0] / f"{CELL}.md").read_text(),
+                                                       "Area and frame")}
+    assert f"at least {ds.um(frame.edge_nm)} um from every cell edge" in rows["guard rings"]
+
+
+def edited_root(tmp_path, edits):
+    """A project root of links to the real one, with edited copies of some of its files."""
+    for name in ("cells", "build"):
+        (tmp_path / name).symlink_to(ROOT / name)
+    for folder in ("signoff", "benches"):
+        (tmp_path / folder).mkdir()
+        for item in (ROOT / folder).iterdir():
+            relative = f"{folder}/{item.name}"
+            if relative in edits:
+                if edits[relative] is not None:
+                    (tmp_path / relative).write_text(edits[relative])
+            else:
+                (tmp_path / relative).symlink_to(item)
+    return tmp_path
+
+
+def replaced(relative, old, new):
+    text = (ROOT / relative).read_text()
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+@pytest.fixture
+def logged_runs(sheets, monkeypatch):
+    """run_all reads the figures of the first real build instead of running ngspice."""
+    def from_logs(runs, kit, jobs):
+        return {key: bench_figures(sheets[0], key[0], key[1], run.names)
+                for key, run in runs.items()}
+    monkeypatch.setattr(ds, "run_all", from_logs)
+
+
+def test_changed_limit_shows_the_changed_value(tmp_path, logged_runs):
+    limits = str(ds.LIMITS)
+    text = replaced(limits, 'figure = "tcm_energy.energy_per_cycle_fj"\nmax = 1000\n',
+                    'figure = "tcm_energy.energy_per_cycle_fj"\nmax = 800\n')
+    text = text.replace('figure = "edges.delay_mismatch_pct"\nmax = 10\n',
+                        'figure = "edges.delay_mismatch_pct"\nmax = 12.5\n')
+    root = edited_root(tmp_path, {limits: text})
+    sheet = ds.build(CELL, root, tmp_path / "out", 1, plots=False)[0].read_text()
+    assert "energy per cycle (max 800 fJ)" in header_of(sheet, "Energy and static power")
+    assert "delay mismatch (max 12.5 %)" in header_of(sheet, "Edge matching")
+    study = {r["figure"]: r for r in table_rows(sheet, "Beside the study")}
+    assert study["total energy per 1 MHz cycle"]["limit"] == "max 800 fJ"
+    assert "The limit (max 800 fJ) is drawn across it." in sheet
+
+
+def test_changed_bench_edge_shows_in_the_sheet(tmp_path, logged_runs):
+    bench = str(ds.EDGE_BENCH)
+    root = edited_root(tmp_path, {bench: replaced(bench, ".param tr=10n ", ".param tr=20n ")})
+    sheet = ds.build(CELL, root, tmp_path / "out", 1, plots=False)[0].read_text()
+    assert "edge bench has 16.0 ns at every corner" in sheet
+    assert "with its 20.0 ns input edge and 10.0 fF on OUT" in sheet
+
+
+def test_missing_limits_file_fails(tmp_path, monkeypatch, capsys):
+    root = edited_root(tmp_path, {str(ds.LIMITS): None})
+    code, err = run_main(root, monkeypatch, capsys)
+    assert code == 1 and "nushift.limits.toml" in err
+    assert not (root / "out" / f"{CELL}.md").exists()
+    with pytest.raises(ds.DatasheetError, match="nushift.limits.toml"):
+        ds.read_limits(root / ds.LIMITS)
+
+
+LIMITS_CASE = """
+[[bench]]
+name = "edges"
+deck = "benches/edges.sp"
+
+[[spec]]
+name = "delay_mismatch"
+figure = "edges.delay_mismatch_pct"
+max = 10
+unit = "%"
+"""
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('unit = "%"', 'unit = "%"\nmaxx = 5', "unknown key maxx"),
+    ("max = 10", 'max = "10"', "max is not a number"),
+    ("max = 10", "", "neither min nor max"),
+    ('figure = "edges.delay_mismatch_pct"\n', "", "no figure"),
+    ('deck = "benches/edges.sp"', 'deck = "benches/edges.sp"\ndek = "x"', "unknown key dek"),
+    ("[[spec]]", "[spec", "not TOML")])
+def test_garbled_limits_fail(tmp_path, old, new, words):
+    assert LIMITS_CASE.count(old) == 1
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS_CASE.replace(old, new))
+    with pytest.raises(ds.DatasheetError, match=words):
+        ds.read_limits(path)
+
+
+def test_row_under_other_conditions_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS_CASE + "at = { temp = [-40, 125] }\n")
+    limits = ds.read_limits(path)
+    with pytest.raises(ds.DatasheetError, match="delay_mismatch .* with at"):
+        ds.limit_text(limits.of_bench(ds.EDGE_BENCH, "delay_mismatch_pct"), "delay mismatch")
+
+
+def test_limit_of_a_bench_not_in_the_file_is_none(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS_CASE)
+    limits = ds.read_limits(path)
+    assert limits.of_bench(Path("benches/tcm_energy.sp"), "energy_per_cycle_fj") == []
+    assert ds.with_limit("energy per cycle", ds.limit_text([], "x")) == "energy per cycle"
+
+
+@pytest.mark.parametrize("value, unit, text", [
+    (1000, "fJ", "1 pJ"), (800, "fJ", "800 fJ"), (999.5, "fJ", "999.5 fJ"),
+    (1234.5, "nW", "1.2345 uW"), (0.5, "fJ", "500 aJ"), (10, "%", "10 %"), (1.25, "x", "1.25 x"),
+    (90, "", "90")])
+def test_limit_value_is_not_rounded(value, unit, text):
+    assert ds.limit_value(value, unit) == text
+
+
+def test_limit_text_of_bounds_corners_and_goals():
+    both = ds.Limit("a", 1.0, 2.0, "ns", (), False)
+    some = ds.Limit("b", None, 5.0, "%", ("tt_025C_1v20_vddl0v25",), False)
+    goal = ds.Limit("c", 90.0, None, "%", (), True)
+    assert ds.limit_text([both], "f") == "min 1 ns and max 2 ns"
+    assert ds.limit_text([some, goal], "f") == "max 5 % at tt_025C_1v20_vddl0v25; goal min 90 %"
+
+
+# how a bench drives IN and loads OUT
+
+def test_drives_of_the_benches():
+    edges = ds.bench_drive(ROOT / ds.EDGE_BENCH)
+    energy = ds.bench_drive(ROOT / ENERGY_BENCH)
+    assert (edges.edge_s, edges.load_f) == (1e-8, 1e-14)
+    assert (energy.edge_s, energy.load_f) == (1e-9, 5e-15)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("CL out 0 10f\n", "", "0 capacitors"),
+    ("CL out 0 10f\n", "CL out 0 10f\nCL2 0 out 1f\n", "2 capacitors"),
+    ("{tr} {tr}", "{tr} {tf}", "no .param tf"),
+    ("{tr} {tr}", "{tr} 5n", "falls in 5e-09"),
+    (".param tr=10n ", ".param tr=ten ", "not a SPICE number"),
+    ("PULSE(0 {vddl} {period/40} {tr} {tr} {period/2-tr} {period})", "{vddl}",
+     "not a PULSE")])
+def test_garbled_bench_drive_fails(tmp_path, old, new, words):
+    path = tmp_path / "edges.sp"
+    path.write_text(replaced(str(ds.EDGE_BENCH), old, new))
+    with pytest.raises(ds.DatasheetError, match=words):
+        ds.bench_drive(path)
+
+
+@pytest.mark.parametrize("text, value", [("10n", 1e-8), ("5f", 5e-15), ("1u", 1e-6),
+                                         ("2meg", 2e6), ("3m", 3e-3), ("1.5e-9", 1.5e-9),
+                                         ("10nF", 1e-8)])
+def test_spice_number(text, value):
+    assert ds.spice_number(text) == value
+
+
+@pytest.mark.parametrize("color, expected", [(0x000000, 0x000000), (0x8c8cff, None),
+                                             (0xffffff, None)])
+def test_darker_keeps_dark_colours(color, expected):
+    out = ds.darker(color)
+    lum = lambda c: (0.299 * (c >> 16 & 255) + 0.587 * (c >> 8 & 255) + 0.114 * (c & 255)) / 255
+    if expected is not None:
+        assert out == expected
+    else:
+        assert lum(out) <= 0.55 + 1e-9 and out != color
+
+
+@pytest.mark.parametrize("order", [(2e-9, 7.48e-6), (7.48e-6, 2e-9)])
+def test_value_range_in_either_order(order):
+    points = {str(i): {"slew_in_s": v} for i, v in enumerate(order)}
+    assert ds.value_range(points, "slew_in_s", "s") == "2.00 ns to 7.48 us"
+
+
+@pytest.mark.parametrize("loads, text", [
+    ((1e-14, 1e-14), "Both load OUT with 10.0 fF."),
+    ((1e-14, 3e-15), "This table loads OUT with 3.00 fF to 10.0 fF and the edge bench with "
+                     "10.0 fF."),
+    ((3e-15, 1e-14), "This table loads OUT with 3.00 fF to 10.0 fF and the edge bench with "
+                     "10.0 fF.")])
+def test_loads_compared(loads, text):
+    points = {str(i): {"load_f": v} for i, v in enumerate(loads)}
+    assert ds.loads_compared(points, ds.Drive(1e-8, 1e-14)) == text
+
+
+def test_energy_limit_in_another_unit_fails():
+    with pytest.raises(ds.DatasheetError, match="not one of energy"):
+        ds.bound_fj(ds.Limit("energy_per_cycle", None, 1000.0, "nW", (), False), 1000.0)
+    assert ds.bound_fj(ds.Limit("energy_per_cycle", None, 1.0, "pJ", (), False), 1.0) == 1000.0
