@@ -201,7 +201,7 @@ the repository.
        one Activ strip (nushift architecture, section 5), in ``nushift/place.py`` and
        ``nushift/brute.py``.
      - ``tests/test_place.py`` places ``tests/cases/place/large/pccm4_like.toml`` in every run
-       and requires OPTIMAL at ``nushift.layout.LIMIT`` (0.095 deterministic units); the stack
+       and requires OPTIMAL at ``nushift.place.LIBRARY_LIMIT`` (0.095 deterministic units); the stack
        cases ``stack3_beside_device``, ``stack_diode_inner`` and ``stack_shares_end`` agree with
        the exhaustive search. ``python -m nushift.layout nu_lc_pccm4`` ends OPTIMAL in every
        stage (placement 0.27, routing 0.63 deterministic units).
@@ -225,7 +225,11 @@ the repository.
        unflipped and flipped, on every committed LEF), ``test_the_former_0p20_um_pin_misses_tracks``,
        ``test_a_track_exactly_at_the_pin_edge_holds_a_wire_and_5_nm_more_does_not``,
        ``test_a_pin_5_nm_under_the_template_width_fails`` and
-       ``test_obs_covers_the_device_region_and_leaves_the_band_free``.
+       ``test_obs_covers_the_device_region_and_leaves_the_band_free``. ``tests/test_block.py``
+       routes a row of nu_lc_tcm, nu_lc_pccm4 (flipped) and nu_lc_tcm at an exact 80 um pitch
+       in OpenROAD with the kit's tech LEF and the platform's tracks:
+       ``test_detailed_routing_ends_without_violations`` (no DRT-0419) and
+       ``test_check_ip_passes_both_cells``.
    * - R3
      - An OBS over the whole outline on Metal1 to Metal4, with Metal5 holding the straps and the
        flow routing Metal2 to Metal5, leaves no way across a ring of cells.
@@ -236,6 +240,11 @@ the repository.
      - ``tests/test_lef.py::test_obs_covers_the_device_region_and_leaves_the_band_free`` and
        ``test_a_device_in_the_band_fails``;
        ``tests/test_template.py::test_feed_through_band_lies_on_both_pitches_and_the_rings_stay_left_of_it``.
+       In ``tests/test_block.py`` two nets between block ports below and above the row cross it
+       with no way around (``test_the_crossing_nets_have_no_way_around_the_row``), no net runs
+       over a device region (``test_no_net_runs_over_a_device_region``), and with the OBS taken
+       off the routing layers the crossing nets do run over the cells
+       (``test_without_the_device_obs_the_crossing_nets_run_over_the_cells``).
    * - R4
      - The planned row against the VDDL logic's gate delay measured the converter with the
        Liberty's fastest input slew, which the logic at 250 mV cannot make.
@@ -255,11 +264,22 @@ the repository.
        2.00 um hardening spacing was silently dropped and the build ended with exit 0. A
        misspelled ``[coupling]`` dropped the coupling weights the same way.
      - high
-     - TODO
-     - TODO
+     - The intent file is read strictly: an unknown or missing table or key stops the build
+       with the file and the key named. ``[sensitive]`` and ``[coupling]`` are required, and an
+       empty list in either needs a reason beside it. Only ``[stacks]`` may be left out.
+     - ``tests/test_circuit.py``: ``test_an_intent_off_its_tables_fails_naming_file_and_key``
+       (cases ``sensitve.toml``, ``couplng.toml``, an unknown top-level key, each table removed,
+       an empty list without a reason and a reason beside pairs),
+       ``test_an_unknown_or_missing_key_in_an_entry_fails``,
+       ``test_an_empty_sensitive_list_with_its_reason_reads`` and
+       ``test_the_layout_command_stops_on_a_misspelled_table``, which runs
+       ``python -m nushift.layout`` on the ``[sensitve]`` copy and requires exit 1 with the file
+       and table named.
    * - U2
      - The LEF said ``SYMMETRY X Y``. A flip about the x axis moves VSS and VDDH to other heights
        while VDDL stays, so a mirrored cell beside an unflipped one leaves two straps open.
      - high
      - ``SYMMETRY Y`` only (cell template document, "The LEF abstract").
-     - ``tests/test_lef.py::test_only_a_flip_about_the_y_axis_is_allowed`` on every committed LEF.
+     - ``tests/test_lef.py::test_only_a_flip_about_the_y_axis_is_allowed`` on every committed LEF;
+       ``tests/test_block.py::test_the_straps_join_by_abutment``, with the middle cell of the
+       row flipped about the y axis, and ``test_an_orientation_that_moves_the_straps_is_refused``.

@@ -459,6 +459,16 @@ def read_lef(path: Path, cell: str) -> lefmod.Lef:
         raise DatasheetError(str(err)) from None
 
 
+def device_region(lef: lefmod.Lef, lef_path: Path) -> str:
+    """The OBS box on Metal1, which covers the rings' outline whole."""
+    rects = lef.obs.get("Metal1", [])
+    if len(rects) != 1:
+        raise DatasheetError(f"{lef_path}: {len(rects)} Metal1 OBS rectangles, expected one")
+    x0, y0, x1, y1 = rects[0]
+    return (f"x {um(x0)} to {um(x1)} um, y {um(y0)} to {um(y1)} um, OBS on Metal1 to Metal4 "
+            "and Via1 to Via4")
+
+
 def check_frame(lef: lefmod.Lef, frame: templatemod.Template, cell: circuit.Cell, lef_path: Path) -> None:
     """The LEF must show the template's outline and straps and the intent file's pins."""
     if (lef.width_nm, lef.height_nm) != (frame.width_nm, frame.height_nm):
@@ -664,11 +674,21 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
             ["area", with_limit(f"{lef.width_nm * lef.height_nm / 1e6:.2f} um²",
                                 limit_text(limits.of(f"{cell}.area_um2"), f"{cell}.area_um2"))],
             ["width", "the pad pitch of the kit's sg13g2_io pads"],
-            ["symmetry", lef.symmetry],
+            ["symmetry", f"{lef.symmetry} (a flip about the x axis would move the straps)"],
             ["guard rings", f"{um(frame.ring_nm)} um wide, outer edge at least "
-                            f"{um(frame.edge_nm)} um from every cell edge"]]
+                            f"{um(frame.edge_nm)} um from every cell edge"],
+            ["device region", device_region(lef, lef_path)],
+            ["feed-through band", f"x {um(frame.band_x_nm)} to {um(frame.width_nm)} um, no "
+                                  "device and no OBS on Metal2 to Metal4"]]
     for pin in circ.pins:
-        rows.append([f"{pin.net} pin", f"Metal2 at x {um(pin.x_nm)} um, {pin.edge} edge"])
+        antenna = lef.pins[pin.net]
+        area = antenna.antenna_gate_nm2 if pin.edge == "bottom" else antenna.antenna_diff_nm2
+        kind = "gate" if pin.edge == "bottom" else "diffusion"
+        if area is None:
+            raise DatasheetError(f"{lef_path}: pin {pin.net} has no antenna {kind} area")
+        rows.append([f"{pin.net} pin", f"Metal2 head {um(frame.pin_w_nm)} um wide at x "
+                     f"{um(pin.x_nm)} um, {pin.edge} edge; antenna {kind} area "
+                     f"{area / 1e6:.4f} um²"])
     out += md_table(["item", "value"], rows)
     out += ["", f"From {source(lef_path, intent_path)} and the cell template.", ""]
 

@@ -1,5 +1,6 @@
 """nushift.datasheet on the built views of nu_lc_tcm, and its checks on broken inputs."""
 
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -324,8 +325,10 @@ def test_built_lef_matches_the_template(frame, tcm):
 @pytest.mark.parametrize("old, new", [
     ("SIZE 80.000 BY 30.240", "SIZE 80.000 BY 30.245"),
     ("RECT 0.000 19.320 80.000 21.000", "RECT 0.000 19.325 80.000 21.000"),
-    ("RECT 6.620 0.000 6.820 8.555", "RECT 6.625 0.000 6.825 8.555"),
-    ("RECT 14.300 17.325 14.500 30.240", "RECT 14.300 17.325 14.500 30.235")])
+    ("RECT 6.860 0.000 7.540 1.300", "RECT 6.865 0.000 7.545 1.300"),
+    ("RECT 16.940 23.620 17.620 30.240", "RECT 16.940 23.620 17.625 30.240"),
+    ("RECT 16.940 23.620 17.620 30.240 ;\n        RECT 17.180 23.410 17.380 30.240",
+     "RECT 16.940 23.620 17.620 30.235 ;\n        RECT 17.180 23.410 17.380 30.235")])
 def test_lef_one_grid_off_the_template_fails(tmp_path, frame, tcm, old, new):
     lef, path = lef_with(tmp_path, old, new)
     with pytest.raises(ds.DatasheetError):
@@ -333,7 +336,7 @@ def test_lef_one_grid_off_the_template_fails(tmp_path, frame, tcm, old, new):
 
 
 @pytest.mark.parametrize("old, new", [("  SIZE 80.000 BY 30.240 ;\n", ""),
-                                      ("        RECT 6.620 0.000 6.820 8.555 ;\n", ""),
+                                      ("      LAYER Metal2 ;\n        RECT 6.860 0.000 7.540 1.300 ;\n", ""),
                                       ("MACRO nu_lc_tcm", "MACRO nu_lc_other")])
 def test_garbled_lef_fails(tmp_path, old, new):
     path = tmp_path / f"{CELL}.lef"
@@ -342,6 +345,19 @@ def test_garbled_lef_fails(tmp_path, old, new):
     path.write_text(text.replace(old, new))
     with pytest.raises(ds.DatasheetError):
         ds.read_lef(path, CELL)
+
+
+def test_the_device_region_is_the_metal1_obs(frame):
+    text = ds.device_region(ds.read_lef(LEF, CELL), LEF)
+    assert text.startswith("x 1.30 to 25.82 um, y 1.30 to 23.62 um")
+
+
+def test_a_split_metal1_obs_fails(tmp_path):
+    lef, path = lef_with(tmp_path, "      RECT 1.300 1.300 25.820 23.620 ;\n    LAYER Via1",
+                         "      RECT 1.300 1.300 25.820 20.000 ;\n      RECT 1.300 20.000 25.820 23.620 ;\n"
+                         "    LAYER Via1")
+    with pytest.raises(ds.DatasheetError, match="2 Metal1 OBS rectangles"):
+        ds.device_region(lef, path)
 
 
 def test_every_device_needs_a_role(tcm):
@@ -637,3 +653,15 @@ def test_energy_limit_in_another_unit_fails():
     with pytest.raises(ds.DatasheetError, match="not one of energy"):
         ds.bound_fj(ds.Limit("energy_per_cycle", None, 1000.0, "nW", (), False), 1000.0)
     assert ds.bound_fj(ds.Limit("energy_per_cycle", None, 1.0, "pJ", (), False), 1.0) == 1000.0
+
+
+def test_a_signal_pin_without_antenna_data_fails(tmp_path, logged_runs, monkeypatch):
+    real = ds.read_lef
+
+    def without_antenna(path, cell):
+        lef = real(path, cell)
+        pins = dict(lef.pins, IN=dataclasses.replace(lef.pins["IN"], antenna_gate_nm2=None))
+        return dataclasses.replace(lef, pins=pins)
+    monkeypatch.setattr(ds, "read_lef", without_antenna)
+    with pytest.raises(ds.DatasheetError, match="pin IN has no antenna gate area"):
+        ds.build(CELL, edited_root(tmp_path, {}), tmp_path / "out", 1, plots=False)

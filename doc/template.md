@@ -47,8 +47,9 @@ pin's head the OBS is cut back by the Metal2 spacing Mn.b (0.21 um), so a wire t
 head keeps its spacing to the OBS. Metal that the cut-back uncovers belongs to the pin (the short
 column above IN's head) or stays OBS (Metal1 of the ring).
 
-Everything right of x = 50.40 um is a feed-through band: no device and no OBS on Metal2 to
-Metal4. The kit's OpenROAD platform routes Metal2 to Metal5 and Metal5 holds the straps, so
+Outside the rings' outline a cell carries no OBS at all, and everything right of x = 50.40 um
+is a feed-through band that stays free in every cell of the library: no device and no OBS on
+Metal2 to Metal4. The kit's OpenROAD platform routes Metal2 to Metal5 and Metal5 holds the straps, so
 without the band no net could cross a ring of these cells, for example from one clock buffer's
 OUT at the top edge to its neighbour's IN at the bottom edge. The placer keeps every region's
 Activ and columns left of x = 48.60 um (the band less the ring and its clearance), and the LEF
