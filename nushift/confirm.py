@@ -1,14 +1,8 @@
-"""Second simulations of Liberty figures that signoff does not simulate again.
-
-    python -m nushift.confirm CELL CORNER
-
-reads build/lib/nushift_CORNER.lib and runs benches/min_pulse.sp on the extracted cell with IN
-pulses of 1.1 and 0.9 times min_pulse_width_high and _low: the longer pulses must give OUT a
-full swing and the shorter ones must not.
-"""
+"""Second simulations of Liberty figures on the extracted cell, and the Liberty's slew axis."""
 
 from __future__ import annotations
 
+import argparse
 import re
 import shutil
 import sys
@@ -32,6 +26,24 @@ PARAM_LINE = re.compile(r"(?m)^\.param width=.*$")
 # run length and step after the pulse, in multiples of the longest pulse tried
 STOP_PULSES = 8
 STEP_PER_PULSE = 1 / 400
+
+POINT_BENCH = Path("benches/table_point.sp")
+POINT_LINE = re.compile(r"(?m)^\.param tr=.*$")
+POINT_FIGURES = {"cell_rise": "delay_rise_s", "cell_fall": "delay_fall_s",
+                 "rise_transition": "slew_rise_s", "fall_transition": "slew_fall_s"}
+# Liberty against the bench, as a share of the simulated value
+POINT_TOLERANCE = 0.02
+# Each half period of the table-point bench is its input edge plus this many delays of the
+# slower edge, and the step is at most this share of the shorter of the edge and the delay.
+SETTLE_DELAYS = 20
+STEP_PER_EDGE = 1 / 100
+# the bench's measured input slew against the one asked for
+SLEW_IN_TOLERANCE = 1e-3
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+# neighbouring input slews of a table, at most this factor apart
+SLEW_RATIO = 2.0
 
 
 class ConfirmError(Exception):
@@ -112,6 +124,13 @@ def table(text: str, kind: str) -> Table:
     return Table(slews, loads, values)
 
 
+def corner_of(root: Path, name: str) -> dict:
+    corners = spice.corners(root / LIMITS)
+    if name not in corners:
+        raise ConfirmError(f"{root / LIMITS}: no corner {name}")
+    return corners[name]
+
+
 # the pulse bench
 
 def pulse_bench(bench_text: str, level: str, width_s: float, edge_s: float, stop_s: float,
@@ -155,7 +174,7 @@ def confirm_min_pulse(lib_path: Path, cell: str, corner_name: str, netlist: Path
               "low": attribute(body, "min_pulse_width_low") * 1e-9}
     # the characteriser's pulses have the table's fastest ramp
     edge = table(body, "cell_rise").slews[0] * 1e-9 * 100 / 80
-    corner = spice.corners(root / LIMITS)[corner_name]
+    corner = corner_of(root, corner_name)
     kit = kitmod.load()
     longest = max(FACTORS) * max(widths.values())
     stop, step = STOP_PULSES * longest, longest * STEP_PER_PULSE
@@ -176,22 +195,148 @@ def confirm_min_pulse(lib_path: Path, cell: str, corner_name: str, netlist: Path
     return misses
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: python -m nushift.confirm CELL CORNER", file=sys.stderr)
-        return 2
-    cell, corner = argv
+# the slew axis
+
+def cell_names(lib_text: str) -> list[str]:
+    names = re.findall(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)\s*{", lib_text)
+    if not names:
+        raise ConfirmError("no cell in the Liberty")
+    return names
+
+
+def slew_axis_misses(lib_text: str) -> list[str]:
+    """One line for each pair of neighbouring input slews more than SLEW_RATIO apart, in any
+    timing or power table of any cell. A table that is missing or does not read is an error."""
+    misses = []
+    for cell in cell_names(lib_text):
+        body = cell_text(lib_text, cell)
+        for kind in TIMING_TABLES + POWER_TABLES:
+            slews = table(body, kind).slews
+            if len(slews) < 2 or any(not 0 < a < b for a, b in zip(slews, slews[1:])):
+                raise ConfirmError(f"{cell} {kind}: the slew index {slews} is not two or more "
+                                   "positive, increasing values")
+            for a, b in zip(slews, slews[1:]):
+                if b > SLEW_RATIO * a:
+                    misses.append(f"{cell} {kind}: input slews {a:g} and {b:g} ns are "
+                                  f"{b / a:.4g} apart")
+    return misses
+
+
+# a table point off the grid
+
+def point_bench(bench_text: str, slew_s: float, load_f: float, half_s: float,
+                step_s: float) -> str:
+    """The bench with its input edge set for a 10-90 % slew of slew_s, and its load."""
+    edge = slew_s * 100 / 80
+    if half_s <= edge:
+        raise ConfirmError(f"a half period of {half_s:g} s is no longer than the edge {edge:g} s")
+    line = f".param tr={edge:.6g} cl={load_f:.6g} half={half_s:.6g} tmax={step_s:.6g}"
+    text, n = POINT_LINE.subn(line, bench_text)
+    if n != 1:
+        raise ConfirmError(f"the bench holds {n} '.param tr=' lines, expected 1")
+    return text
+
+
+def simulate_point(corner_name: str, netlist: Path, folder: Path, slew_ns: float,
+                   load_pf: float, delay_ns: float, root: Path = Path(".")) -> dict[str, float]:
+    """benches/table_point.sp at one input slew and load; each timing table's figure, ns.
+    delay_ns, a delay of the slower edge, sets the run's length and step."""
     try:
-        misses = confirm_min_pulse(Path(f"build/lib/nushift_{corner}.lib"), cell, corner,
-                                   Path(f"build/extracted/{cell}.spice"),
-                                   Path(f"build/confirm/{cell}/{corner}"))
+        bench_text = (root / POINT_BENCH).read_text()
+    except OSError as err:
+        raise ConfirmError(f"{err.filename}: {err.strerror}") from None
+    if not (slew_ns > 0 and load_pf > 0 and delay_ns > 0):
+        raise ConfirmError(f"slew {slew_ns:g} ns, load {load_pf:g} pF and delay {delay_ns:g} ns "
+                           "must all be positive")
+    slew_s, delay_s = slew_ns * 1e-9, delay_ns * 1e-9
+    edge = slew_s * 100 / 80
+    half = edge + SETTLE_DELAYS * delay_s
+    step = min(edge, delay_s) * STEP_PER_EDGE
+    corner = corner_of(root, corner_name)
+    kit = kitmod.load()
+    text = point_bench(bench_text, slew_s, load_pf * 1e-12, half, step)
+    deck = spice.deck(text, corner, kit, [Path(netlist).resolve()])
+    if folder.exists():
+        shutil.rmtree(folder)
+    log = spice.run(folder, deck, kit)
+    found = spice.figures(log, list(POINT_FIGURES.values())
+                          + ["slew_in_s", "out_before_rise", "out_before_fall", "out_end"])
+
+    check_settled(found, corner["vdd"])
+    if abs(found["slew_in_s"] / slew_s - 1) > SLEW_IN_TOLERANCE:
+        raise ConfirmError(f"the bench's input slew is {found['slew_in_s']:.4g} s, not "
+                           f"{slew_s:.4g} s")
+    return {kind: found[name] * 1e9 for kind, name in POINT_FIGURES.items()}
+
+
+def check_settled(found: dict[str, float], vdd: float) -> None:
+    """OUT must be at its rail before each measured edge and at the end of the run."""
+    for name, rail in (("out_before_rise", 0.0), ("out_before_fall", vdd), ("out_end", 0.0)):
+        if abs(found[name] - rail) > SETTLED * vdd:
+            raise ConfirmError(f"OUT is {found[name]:.4g} V at {name}, not at its rail: the "
+                               "half period is too short")
+
+
+def slower_delay_ns(cell_body: str, slew_ns: float, load_pf: float) -> float:
+    return max(table(cell_body, kind).at(slew_ns, load_pf) for kind in ("cell_rise", "cell_fall"))
+
+
+def point_errors(cell_body: str, simulated: dict[str, float], slew_ns: float,
+                 load_pf: float) -> dict[str, tuple[float, float, float]]:
+    """kind -> (Liberty interpolated, simulated, error in percent of the simulation)."""
+    out = {}
+    for kind in POINT_FIGURES:
+        if kind not in simulated:
+            raise ConfirmError(f"no simulated figure for {kind}")
+        value = table(cell_body, kind).at(slew_ns, load_pf)
+        out[kind] = (value, simulated[kind], 100 * (value / simulated[kind] - 1))
+    return out
+
+
+def point_misses(errors: dict[str, tuple[float, float, float]],
+                 tolerance: float = POINT_TOLERANCE) -> list[str]:
+    return [f"{kind}: Liberty {lib:.4g} ns, simulation {sim:.4g} ns ({pct:+.2f} %)"
+            for kind, (lib, sim, pct) in errors.items() if abs(pct) > 100 * tolerance]
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(
+        description="second simulations of a cell's Liberty at one corner: min_pulse_width, "
+                    "or with --point, the timing tables at one input slew and load")
+    parser.add_argument("cell")
+    parser.add_argument("corner")
+    parser.add_argument("--point", nargs=2, type=float, metavar=("SLEW_NS", "LOAD_FF"))
+    args = parser.parse_args(argv)
+    cell, corner = args.cell, args.corner
+    lib = Path(f"build/lib/nushift_{corner}.lib")
+    netlist = Path(f"build/extracted/{cell}.spice")
+    try:
+        if args.point:
+            slew_ns, load_pf = args.point[0], args.point[1] / 1000
+            body = cell_text(lib.read_text(), cell)
+            folder = Path(f"build/confirm/{cell}/{corner}/point")
+            simulated = simulate_point(corner, netlist, folder, slew_ns, load_pf,
+                                       slower_delay_ns(body, slew_ns, load_pf))
+            errors = point_errors(body, simulated, slew_ns, load_pf)
+            for kind, (value, sim, pct) in errors.items():
+                print(f"{kind}: Liberty {value:.5g} ns, simulation {sim:.5g} ns, {pct:+.2f} %")
+            misses = point_misses(errors)
+            what = f"the timing tables at {slew_ns:g} ns and {args.point[1]:g} fF"
+            limit = f"within {100 * POINT_TOLERANCE:g} %"
+        else:
+            misses = confirm_min_pulse(lib, cell, corner, netlist,
+                                       Path(f"build/confirm/{cell}/{corner}"))
+            what = "min_pulse_width"
+            limit = f"at {' and '.join(f'{f:g}' for f in FACTORS)} times each value"
+    except OSError as err:
+        print(f"confirm: {err.filename}: {err.strerror}", file=sys.stderr)
+        return 1
     except (ConfirmError, SpiceError, kitmod.KitError) as err:
         print(f"confirm: {err}", file=sys.stderr)
         return 1
     for line in misses:
         print(f"miss: {line}")
-    print(f"{cell} {corner}: min_pulse_width {'fails' if misses else 'holds'} at "
-          f"{' and '.join(f'{f:g}' for f in FACTORS)} times each value")
+    print(f"{cell} {corner}: {what} {'fails' if misses else 'holds'} {limit}")
     return 1 if misses else 0
 
 
