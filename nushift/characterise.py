@@ -30,9 +30,12 @@ LIMITS = Path("signoff/nushift.limits.toml")
 OUT_FOLDER = Path("build/char")
 PORTS = ("IN", "OUT", "VDDH", "VDDL", "VSS")
 
-# Table grid. Input slews are multiples of the corner's expected core edge (below); loads run
-# from a short wire to five x1 inputs and a long wire.
-SLEW_FACTORS = (0.03, 0.1, 0.3, 1.0, 3.0)
+# Table grid. Input slews are multiples of the corner's expected core edge (below), six a
+# decade from 0.03 to 3. Delay is concave in input slew, and STA reads it linearly between
+# grid points: with two slews a decade that reading fell 6.7 % under the simulated delay, with
+# four 1.7 %, with six 0.9 % (study "Liberty slew axis"). Loads run from a short wire to five
+# x1 inputs and a long wire.
+SLEW_FACTORS = tuple(0.03 * 10 ** (k / 6) for k in range(13))
 LOADS_F = (1e-15, 3e-15, 10e-15, 25e-15, 50e-15)
 MAX_LOAD_F = LOADS_F[-1]
 

@@ -265,10 +265,11 @@ def verilog(cell: Converter, header: list[str], delays_ns: dict[str, float]) -> 
 
 # build/char/CELL.json -> build/lib/nushift_CORNER.lib and build/verilog/CELL.v
 
-# The Verilog delays are the typical corner's tables at this grid point: the second input
-# slew (a tenth of the corner's expected edge) and the middle load (10 fF).
+# The Verilog delays are the typical corner's tables at this grid point: the fourth input
+# slew (0.095 of the corner's expected edge, the grid point nearest the tenth used before
+# the axis had six slews a decade) and the middle load (10 fF).
 SPECIFY_CORNER = "tt_025C_1v20_vddl0v25"
-SPECIFY_POINT = (1, 2)
+SPECIFY_POINT = (3, 2)
 
 
 def _table_of(data: dict, key: str, scale: float) -> Table:

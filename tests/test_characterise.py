@@ -65,6 +65,12 @@ def test_grid_spans_the_expected_edge(stand_in):
     assert slews[0] < found["edge_s"] < slews[-1]
 
 
+def test_slews_run_from_0p03_to_3_edges_at_most_2_apart():
+    slews = char.grid(1.0)
+    assert slews[0] == pytest.approx(0.03) and slews[-1] == pytest.approx(3.0)
+    assert all(a < b <= 2 * a for a, b in zip(slews, slews[1:]))
+
+
 # the straight ramp and the pulse search
 
 def test_ramp_of_a_slew_spends_it_between_10_and_90_percent():

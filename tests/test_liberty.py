@@ -1,5 +1,5 @@
-"""Liberty and Verilog views: the writer's own checks, which table entry the Verilog delays
-are, and second simulations of a delay and of min_pulse_width."""
+"""Liberty and Verilog views: the writer's own checks, the slew axis, the Verilog's table entry,
+and second simulations of delays, slews and min_pulse_width."""
 
 import copy
 import json
@@ -13,6 +13,7 @@ from nushift import kit as kitmod
 from nushift import liberty, spice
 from nushift.confirm import ConfirmError
 from nushift.liberty import LibertyError
+from nushift.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char" / "nu_lc_tcm.json"
@@ -21,6 +22,8 @@ CORNER = "tt_025C_1v20_vddl0v25"
 LIB = ROOT / "build" / "lib" / f"nushift_{CORNER}.lib"
 VERILOG = ROOT / "build" / "verilog" / "nu_lc_tcm.v"
 EDGES = ROOT / "benches" / "edges.sp"
+LIMITS = ROOT / "signoff" / "nushift.limits.toml"
+CASES = ROOT / "tests" / "cases" / "liberty"
 
 
 @pytest.fixture(scope="module")
@@ -75,17 +78,57 @@ def test_level_shifter_pins_and_supplies(cell_text):
     assert pins == {"IN": "VDDL", "OUT": "VDDH"}
 
 
+# the slew axis
+
+@pytest.mark.parametrize("corner", list(spice.corners(LIMITS)))
+def test_built_liberty_has_neighbouring_slews_at_most_2_apart(corner):
+    text = (ROOT / "build" / "lib" / f"nushift_{corner}.lib").read_text()
+    assert confirm.slew_axis_misses(text) == []
+
+
+def test_slews_exactly_2_apart_pass():
+    assert confirm.slew_axis_misses((CASES / "slew_ratio_2.lib").read_text()) == []
+
+
+def test_slews_just_over_2_apart_fail():
+    misses = confirm.slew_axis_misses((CASES / "slew_ratio_over_2.lib").read_text())
+    assert len(misses) == 1 and misses[0].startswith("nu_lc_tcm cell_fall: input slews 1.2 and")
+
+
+def test_the_old_axis_fails_in_every_table():
+    misses = confirm.slew_axis_misses((CASES / "old_axis_ss_125C_1v08_vddl0v50.lib").read_text())
+    assert len(misses) == 6 * 4
+
+
+@pytest.mark.parametrize("case, message", [("no_slew_index.lib", "cell_fall has no index_1"),
+                                           ("garbled_slew_index.lib", "not a list of numbers")])
+def test_a_missing_or_garbled_slew_index_fails(case, message):
+    with pytest.raises(ConfirmError, match=message):
+        confirm.slew_axis_misses((CASES / case).read_text())
+
+
+def test_a_slew_index_that_falls_or_a_liberty_without_cells_fails():
+    text = (CASES / "slew_ratio_2.lib").read_text()
+    with pytest.raises(ConfirmError, match="increasing"):
+        confirm.slew_axis_misses(text.replace('"0.6, 1.2, 2.4"', '"0.6, 1.2, 1.2"', 1))
+    with pytest.raises(ConfirmError, match="no cell"):
+        confirm.slew_axis_misses("library (x) { }")
+
+
 # the Verilog's delays
 
-def test_verilog_delays_are_the_typical_tables_at_the_second_slew_and_middle_load(cell_text):
+def test_verilog_delays_are_the_typical_tables_near_a_tenth_edge_and_middle_load(
+        characterised, cell_text):
     m = re.search(r"\(IN => OUT\) = \(([\d.e+-]+), ([\d.e+-]+)\);", VERILOG.read_text())
     assert m, "no specify delay IN => OUT"
-    i, j = 1, 2
+    i, j = 3, 2
     assert liberty.SPECIFY_CORNER == CORNER and liberty.SPECIFY_POINT == (i, j)
     rise = confirm.table(cell_text, "cell_rise")
     fall = confirm.table(cell_text, "cell_fall")
     assert float(m.group(1)) == pytest.approx(rise.values[i][j], rel=1e-5)
     assert float(m.group(2)) == pytest.approx(fall.values[i][j], rel=1e-5)
+    edge_ns = characterised["corners"][CORNER]["edge_s"] * 1e9
+    assert rise.slews[i] == pytest.approx(0.0949 * edge_ns, rel=1e-3)
     assert rise.loads[j] == pytest.approx(0.010)
 
 
@@ -138,6 +181,113 @@ def test_characterised_delays_agree_with_the_edge_bench(cell_text, tmp_path):
                           ["tpd_rise_s", "tpd_fall_s"])
     assert rise.at(slew_ns, load_pf) == pytest.approx(found["tpd_rise_s"] * 1e9, rel=0.02)
     assert fall.at(slew_ns, load_pf) == pytest.approx(found["tpd_fall_s"] * 1e9, rel=0.02)
+
+
+# second simulation between grid points: benches/table_point.sp
+
+POINT_CORNER = "ss_125C_1v08_vddl0v50"
+POINT_SLEW_NS, POINT_LOAD_PF = 35.0, 0.035
+OLD_AXIS = CASES / "old_axis_ss_125C_1v08_vddl0v50.lib"
+
+
+@pytest.fixture(scope="module")
+def point_cell_text():
+    lib = ROOT / "build" / "lib" / f"nushift_{POINT_CORNER}.lib"
+    return confirm.cell_text(lib.read_text(), "nu_lc_tcm")
+
+
+@pytest.fixture(scope="module")
+def off_grid(point_cell_text, tmp_path_factory):
+    """The bench at 35 ns and 35 fF; its run length follows the built Liberty's delays."""
+    delay = confirm.slower_delay_ns(point_cell_text, POINT_SLEW_NS, POINT_LOAD_PF)
+    return confirm.simulate_point(POINT_CORNER, NETLIST, tmp_path_factory.mktemp("point") / "run",
+                                  POINT_SLEW_NS, POINT_LOAD_PF, delay, ROOT)
+
+
+def test_tables_between_grid_points_agree_with_a_second_simulation(point_cell_text, off_grid):
+    errors = confirm.point_errors(point_cell_text, off_grid, POINT_SLEW_NS, POINT_LOAD_PF)
+    assert set(errors) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert confirm.point_misses(errors) == []
+
+
+def test_the_old_axis_misses_the_same_simulation(off_grid):
+    """Two slews a decade read the fall delay about 6 % under the simulation here."""
+    body = confirm.cell_text(OLD_AXIS.read_text(), "nu_lc_tcm")
+    errors = confirm.point_errors(body, off_grid, POINT_SLEW_NS, POINT_LOAD_PF)
+    misses = confirm.point_misses(errors)
+    assert any(line.startswith("cell_fall:") for line in misses)
+    assert errors["cell_fall"][2] < -2.0
+
+
+@pytest.mark.parametrize("percent, missed", [(2.01, True), (1.99, False), (-2.01, True),
+                                             (-1.99, False)])
+def test_a_point_just_either_side_of_2_percent(percent, missed):
+    errors = {"cell_rise": (1.0 + percent / 100, 1.0, percent), "cell_fall": (1.0, 1.0, 0.0)}
+    misses = confirm.point_misses(errors)
+    assert (misses != []) is missed and all(line.startswith("cell_rise:") for line in misses)
+
+
+@pytest.mark.parametrize("slower", ["cell_rise", "cell_fall"])
+def test_the_run_length_follows_the_slower_edge_in_either_order(slower):
+    text = (CASES / "slew_ratio_2.lib").read_text()
+    head, _, tail = text.partition(f"{slower} (table_3x2) {{")
+    tail = tail.replace('values ( "1, 2", "3, 4", "5, 6" );',
+                        'values ( "10, 20", "30, 40", "50, 60" );', 1)
+    body = confirm.cell_text(head + f"{slower} (table_3x2) {{" + tail, "nu_lc_tcm")
+    assert confirm.slower_delay_ns(body, 0.6, 0.001) == pytest.approx(10.0)
+
+
+def test_a_point_without_a_simulated_figure_fails(point_cell_text):
+    with pytest.raises(ConfirmError, match="cell_fall"):
+        confirm.point_errors(point_cell_text, {"cell_rise": 14.0, "rise_transition": 0.5,
+                                               "fall_transition": 0.4}, 35.0, 0.035)
+
+
+def test_the_point_bench_needs_its_param_line_and_a_half_period_past_the_edge():
+    bench = (ROOT / confirm.POINT_BENCH).read_text()
+    with pytest.raises(ConfirmError, match="0 '.param tr='"):
+        confirm.point_bench(bench.replace(".param tr=", ".param edge="), 35e-9, 35e-15, 1e-6,
+                            1e-10)
+    with pytest.raises(ConfirmError, match="no longer than the edge"):
+        confirm.point_bench(bench, 35e-9, 35e-15, 40e-9, 1e-10)
+
+
+@pytest.mark.parametrize("name", ["out_before_rise", "out_before_fall", "out_end"])
+@pytest.mark.parametrize("off, settled", [(0.019, True), (0.021, False)])
+def test_out_just_either_side_of_2_percent_from_its_rail(name, off, settled):
+    vdd = 1.2
+    found = {"out_before_rise": 0.0, "out_before_fall": vdd, "out_end": 0.0}
+    found[name] += off * vdd * (-1 if name == "out_before_fall" else 1)
+    if settled:
+        confirm.check_settled(found, vdd)
+    else:
+        with pytest.raises(ConfirmError, match="too short"):
+            confirm.check_settled(found, vdd)
+
+
+def test_a_point_run_too_short_for_out_to_follow_fails(tmp_path):
+    """A half period of one input edge and 0.2 ns at a 0.6 ns slew: no rising delay to measure."""
+    with pytest.raises(SpiceError, match="delay_rise_s failed"):
+        confirm.simulate_point(POINT_CORNER, NETLIST, tmp_path / "run", 0.6, POINT_LOAD_PF,
+                               0.01, ROOT)
+
+
+def test_a_point_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(ConfirmError, match="no corner ss_125C_1v08_vddl0v45"):
+        confirm.simulate_point("ss_125C_1v08_vddl0v45", NETLIST, tmp_path / "run",
+                               POINT_SLEW_NS, POINT_LOAD_PF, 15.0, ROOT)
+
+
+def test_a_point_bench_whose_input_slew_is_not_the_one_asked_for_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "signoff").mkdir()
+    bench = (ROOT / confirm.POINT_BENCH).read_text()
+    assert "{tr} {tr}" in bench
+    (tmp_path / confirm.POINT_BENCH).write_text(bench.replace("{tr} {tr}", "{1.01*tr} {tr}"))
+    (tmp_path / confirm.LIMITS).write_text(LIMITS.read_text())
+    with pytest.raises(ConfirmError, match="input slew"):
+        confirm.simulate_point(POINT_CORNER, NETLIST, tmp_path / "run", POINT_SLEW_NS,
+                               POINT_LOAD_PF, 15.0, tmp_path)
 
 
 # second simulation of min_pulse_width (nushift architecture, section 6)

@@ -10,14 +10,16 @@ and `verilog/`, and signoff's `rebuilt` check compares those copies with a fresh
 
 Each ngspice run gets its own folder under `build/char/CELL/CORNER/` with a `.spiceinit` that
 holds the kit's `osdi` lines and `set num_threads=1`, so nothing depends on HOME or on the PDK
-variable. The number of runs at once is `-j` (the Makefile passes the machine's core count).
+variable. The number of runs at once is `-j` (the Makefile passes `JOBS`, by default the
+machine's core count).
 
 ## Time scale of a corner
 
 The cell's edges span four decades, from about a nanosecond at 0.5 V to tens of microseconds
-at ss, -40 C, 250 mV. As in the edge bench (`doc/study/edge_bench_step.md`), each corner's time
-scale is an expected edge: 2 fC over the current of the weaker of two reference devices (1 um
-of `sg13_lv_nmos` and of `sg13_lv_pmos` at |Vgs| = |Vds| = VDDL), and at least 20 ns.
+at ss, -40 C, 250 mV. As in the edge bench (study "Edge bench: period and step per corner"),
+each corner's time scale is an expected edge: 2 fC over the current of the weaker of two
+reference devices (1 um of `sg13_lv_nmos` and of `sg13_lv_pmos` at |Vgs| = |Vds| = VDDL), and
+at least 20 ns.
 
 | corner | expected edge | input slews in the tables |
 |---|---|---|
@@ -30,9 +32,18 @@ of `sg13_lv_nmos` and of `sg13_lv_pmos` at |Vgs| = |Vds| = VDDL), and at least 2
 
 (from `build/char/nu_lc_tcm.json`, written by `python -m nushift.characterise nu_lc_tcm`.)
 
-The input slews are 0.03, 0.1, 0.3, 1 and 3 expected edges, which covers what VDDL logic of the
-same corner drives into the cell's 19 fF input. The loads are 1, 3, 10, 25 and 50 fF, from a
-short wire to about five x1 inputs on a long wire; 50 fF is the Liberty's max_capacitance.
+The tables have thirteen input slews, six a decade from 0.03 to 3 expected edges (0.03, 0.044,
+0.065, 0.095, 0.14, 0.20, 0.30 and so on up to 3), so neighbouring slews are 1.47 times apart.
+This covers the edges that VDDL logic of the same corner drives into the cell's input. The
+loads are 1, 3, 10, 25 and 50 fF, from a short wire to about five x1 inputs on a long wire, and
+50 fF is the Liberty's max_capacitance.
+
+The slew axis is this fine because delay is concave in input slew and STA reads a table
+linearly between grid points, so it reads delays short there. The earlier axis had two slews a
+decade (0.03, 0.1, 0.3, 1 and 3 expected edges), and at ss_125C_1v08_vddl0v50 with a 35 ns
+input slew and 35 fF its fall delay read 6 % under a second simulation. The study "Liberty
+slew axis" gives the worst reading between grid points for two, three, four and six slews a
+decade at every corner.
 
 Each transient starts at the DC point, ramps IN after one expected edge, and runs twelve
 expected edges past the end of the ramp. The maximum step is a fiftieth of an expected edge.
@@ -49,7 +60,7 @@ its rail, or the run is an error.
 | output slew | 10 % to 90 % of VDDH; `slew_derate_from_library` is 1 |
 | input slew | 10 % to 90 % of VDDL, on a straight ramp (the full ramp lasts slew / 0.8) |
 | internal energy | energy from VDDH and VDDL over the run, less the static power of the states before and after IN's 50 % point, less C VDDH^2 of the load on a rising edge |
-| input capacitance | charge delivered by the IN source over a whole edge, over VDDL, at the fastest slew and the lightest load (rise and fall separately) |
+| input capacitance | charge delivered by the IN source over a whole edge, over VDDL, at the fastest slew and the lightest load, for rise and fall separately. IN's `capacitance` in the Liberty is the larger of the two |
 | leakage | DC power from VDDH and VDDL with IN held at 0 and at VDDL; `cell_leakage_power` is their mean |
 | min_pulse_width_high, _low | the shortest IN pulse, between its 50 % points, after which OUT passes 90 % (10 %) of VDDH and returns; bisection over 12 halvings from zero to four times the slowest delay, at the fastest table slew and 10 fF |
 
@@ -59,18 +70,29 @@ carries `is_level_shifter`, `level_shifter_type : LH` and `level_shifter_data_pi
 The units are ns, pF, V, uA, nW, and pJ for internal energy.
 
 The Verilog model is `OUT = IN` with a specify delay. Its rise and fall values are the
-tt_025C_1v20_vddl0v25 tables at the second input slew (26.8 ns) and the middle load (10 fF),
-which `tests/test_liberty.py` checks against the Liberty.
+tt_025C_1v20_vddl0v25 tables at the fourth input slew (0.095 expected edges, 25.5 ns) and the
+middle load (10 fF), which `tests/test_liberty.py` checks against the Liberty. That slew is the
+grid point nearest the tenth of an edge at which the delays were read before the axis was
+refined.
 
 ## Checks on the figures
 
 signoff's `arcs` check simulates delays, slews, capacitance, leakage and energy again at chosen
-grid points. Two kinds of figure are checked by the project itself:
+grid points. The project checks these figures itself:
 
-- A delay: `benches/edges.sp`, a separate deck with a PULSE source measured on its second
-  cycle, is run with its edge set to the table's fastest slew and 10 fF at
+- A delay on the grid: `benches/edges.sp`, a separate deck with a PULSE source measured on its
+  second cycle, is run with its edge set to the table's fastest slew and 10 fF at
   tt_025C_1v20_vddl0v25. Both tables agree with it within 2 %
   (`tests/test_liberty.py::test_characterised_delays_agree_with_the_edge_bench`).
+- Delays and slews between grid points: `benches/table_point.sp` drives one rise and one fall
+  of IN at a chosen slew and load, and measures on the second cycle. At ss_125C_1v08_vddl0v50,
+  35 ns and 35 fF, the four timing tables read by bilinear interpolation must agree with it
+  within 2 % of the simulated value. The same test reads that corner's Liberty with the earlier
+  axis (`tests/cases/liberty/`) and must find its fall delay more than 2 % short.
+  `python -m nushift.confirm CELL CORNER --point SLEW_NS LOAD_FF` runs the check at any point
+  of the built Liberty.
+- The slew axis: in every table of every built Liberty, neighbouring input slews must be at
+  most a factor of 2 apart (`tests/test_liberty.py::test_built_liberty_has_neighbouring_slews_at_most_2_apart`).
 - min_pulse_width, which signoff does not simulate: `python -m nushift.confirm CELL CORNER`
   runs `benches/min_pulse.sp` with pulses of 1.1 and 0.9 times each value in both polarities.
   The longer pulses must give a full swing and the shorter ones must not. In CI this runs at
