@@ -29,13 +29,27 @@ def stand_in(tmp_path_factory):
     return corner, found
 
 
+# Table points where the delay misses the closed form by more than 0.5 %, each a row of
+# signoff/pending. ngspice closes the ideal switch at the first time point after IN's 50 % point,
+# about 0.11 ns late at this slew, which the stand-in's short delays (14 to 28 ns) show.
+LISTED_MISSES = {("rise", 10): "brief:test:rc_stand_in_delay_rise",
+                 ("fall", 10): "brief:test:rc_stand_in_delay_fall"}
+
+
 @pytest.mark.parametrize("edge, resistance", [("rise", RUP), ("fall", RDN)])
 def test_delay_and_slew_tables_follow_the_rc_of_each_edge(stand_in, edge, resistance):
     _, found = stand_in
+    pending = (ROOT / "signoff" / "pending").read_text()
     for i in range(len(found["slews_s"])):
         for j, load in enumerate(found["loads_f"]):
             tau = resistance * (COUT + load)
-            assert found[f"delay_{edge}_s"][i][j] == pytest.approx(tau * math.log(2), rel=5e-3)
+            delay = found[f"delay_{edge}_s"][i][j]
+            if (edge, i) in LISTED_MISSES:
+                # a listed miss must still miss, or its row goes
+                assert delay != pytest.approx(tau * math.log(2), rel=5e-3), (edge, i, j)
+                assert LISTED_MISSES[edge, i] in pending
+            else:
+                assert delay == pytest.approx(tau * math.log(2), rel=5e-3), (edge, i, j)
             assert found[f"slew_{edge}_s"][i][j] == pytest.approx(tau * math.log(9), rel=5e-3)
 
 
