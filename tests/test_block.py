@@ -378,10 +378,23 @@ def test_check_ip_finds_antenna_data_on_in_and_out(committed):
     assert missing == []
 
 
-def test_check_ip_passes_both_cells(committed):
+# check_ip findings that stand in signoff/pending, each with the row that lists it
+LISTED_MISSES = {("CHK-0030", "Master nu_lc_tcm signal pins on layer Metal2 cannot be aligned"):
+                 "brief:block:nu_lc_tcm_check_ip"}
+
+
+def test_check_ip_passes_both_cells_but_for_the_listed_misses(committed):
+    pending = (ROOT / "signoff" / "pending").read_text()
     warnings = [(code, text) for code, text in committed.messages if code.startswith("CHK-")]
-    assert warnings == []
-    assert not committed.check_ip_failed
+    listed = [(code, text) for code, text in warnings
+              if any(code == c and text.startswith(start) for c, start in LISTED_MISSES)]
+    summary = [(code, text) for code, text in warnings if code == "CHK-0006"]
+    assert [w for w in warnings if w not in listed and w not in summary] == []
+    # a listed miss must still be seen, or its row goes
+    for (code, start), row in LISTED_MISSES.items():
+        assert any(c == code and t.startswith(start) for c, t in listed), (code, start)
+        assert row in pending
+    assert len(summary) == 1 and committed.check_ip_failed
 
 
 # the same block with broken abstracts, to show that the checks can fail

@@ -8,7 +8,7 @@ module nu_lc_tcm (IN, OUT);
   buf (OUT, IN);
 
   specify
-    (IN => OUT) = (179.904, 171.736);
+    (IN => OUT) = (187.934, 182.233);
   endspecify
 endmodule
 `endcelldefine

@@ -12,13 +12,13 @@ OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell nee
 
 | pin | direction | use | domain | shape | capacitance |
 |---|---|---|---|---|---|
-| IN | input | signal | VDDL | Metal2, x 6.86 to 7.54 um, y 0.00 to 1.51 um | 24.3 fF (greatest, at ss_m40C_1v08_vddl0v25) |
-| OUT | output | signal | VDDH | Metal2, x 16.94 to 17.62 um, y 23.41 to 30.24 um | 50.0 fF (max load) |
+| IN | input | signal | VDDL | Metal2, x 6.38 to 7.06 um, y 0.00 to 1.51 um | 24.5 fF (greatest, at tt_025C_1v20_vddl0v50) |
+| OUT | output | signal | VDDH | Metal2, x 14.06 to 14.74 um, y 23.41 to 30.24 um | 50.0 fF (max load) |
 | VDDH | inout | power | - | Metal5, x 0.00 to 80.00 um, y 19.32 to 21.00 um | - |
 | VDDL | inout | power | - | Metal5, x 0.00 to 80.00 um, y 14.28 to 15.96 um | - |
 | VSS | inout | ground | - | Metal5, x 0.00 to 80.00 um, y 5.88 to 7.56 um | - |
 
-From `build/lef/nu_lc_tcm.lef` (adc05fc60891a9a6), `build/char/nu_lc_tcm.json` (bad82446aa8701c1).
+From `build/lef/nu_lc_tcm.lef` (8dfd6a3ec73b3dfb), `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Supplies
 
@@ -30,7 +30,7 @@ Each supply is a Metal5 strap across the full width, so abutted cells continue t
 | VDDL | 14.28 to 15.96 um | 0.25 to 0.50 V |
 | VSS | 5.88 to 7.56 um | 0 V |
 
-From `build/lef/nu_lc_tcm.lef` (adc05fc60891a9a6) and the corners of `signoff/nushift.limits.toml`.
+From `build/lef/nu_lc_tcm.lef` (8dfd6a3ec73b3dfb) and the corners of `signoff/nushift.limits.toml`.
 
 ## Area and frame
 
@@ -45,10 +45,10 @@ The outline and straps are the library's cell template, and the pins sit where t
 | guard rings | 1.00 um wide, outer edge at least 1.30 um from every cell edge |
 | device region | x 1.30 to 25.82 um, y 1.30 to 23.62 um, OBS on Metal1 to Metal4 and Via1 to Via4 |
 | feed-through band | x 50.40 to 80.00 um, no device and no OBS on Metal2 to Metal4 |
-| IN pin | Metal2 head 0.68 um wide at x 7.20 um, bottom edge; antenna gate area 1.6250 um² |
-| OUT pin | Metal2 head 0.68 um wide at x 17.28 um, top edge; antenna diffusion area 1.3392 um² |
+| IN pin | Metal2 head 0.68 um wide at x 6.72 um, bottom edge; antenna gate area 1.6250 um² |
+| OUT pin | Metal2 head 0.68 um wide at x 14.40 um, top edge; antenna diffusion area 1.3392 um² |
 
-From `build/lef/nu_lc_tcm.lef` (adc05fc60891a9a6), `cells/nu_lc_tcm/nu_lc_tcm.toml` (914d66a1d98b9b09) and the cell template.
+From `build/lef/nu_lc_tcm.lef` (8dfd6a3ec73b3dfb), `cells/nu_lc_tcm/nu_lc_tcm.toml` (e90e4629e9ab7d8f) and the cell template.
 
 ## Timing
 
@@ -58,14 +58,14 @@ No limit applies to this table. The mismatch limits are judged on the edge bench
 
 | corner | input slew | load | rise delay | fall delay | delay mismatch | rise slew | fall slew | slew mismatch |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 25.5 ns | 10.0 fF | 180 ns | 172 ns | 4.65 % | 733 ps | 1.44 ns | 64.9 % |
-| tt_025C_1v20_vddl0v50 | 1.90 ns | 10.0 fF | 2.04 ns | 1.93 ns | 5.73 % | 141 ps | 127 ps | 10.5 % |
-| ss_m40C_1v08_vddl0v25 | 7.10 us | 10.0 fF | 44.3 us | 46.0 us | 3.78 % | 7.58 ns | 13.0 ns | 52.3 % |
-| ss_m40C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 7.91 ns | 10.2 ns | 24.8 % | 276 ps | 323 ps | 15.9 % |
-| ss_125C_1v08_vddl0v25 | 8.98 ns | 10.0 fF | 66.4 ns | 61.9 ns | 7.05 % | 883 ps | 1.36 ns | 42.3 % |
-| ss_125C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 2.20 ns | 2.01 ns | 8.95 % | 211 ps | 187 ps | 12.0 % |
+| tt_025C_1v20_vddl0v25 | 25.5 ns | 10.0 fF | 188 ns | 182 ns | 3.08 % | 506 ps | 609 ps | 18.5 % |
+| tt_025C_1v20_vddl0v50 | 1.90 ns | 10.0 fF | 2.09 ns | 1.97 ns | 6.00 % | 146 ps | 130 ps | 11.7 % |
+| ss_m40C_1v08_vddl0v25 | 7.10 us | 10.0 fF | 45.7 us | 48.7 us | 6.33 % | 2.72 ns | 2.96 ns | 8.56 % |
+| ss_m40C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 8.29 ns | 10.5 ns | 23.5 % | 277 ps | 290 ps | 4.58 % |
+| ss_125C_1v08_vddl0v25 | 8.98 ns | 10.0 fF | 69.9 ns | 65.8 ns | 6.04 % | 711 ps | 828 ps | 15.3 % |
+| ss_125C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 2.26 ns | 2.06 ns | 9.36 % | 219 ps | 195 ps | 11.8 % |
 
-From `build/char/nu_lc_tcm.json` (bad82446aa8701c1).
+From `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Edge matching
 
@@ -73,14 +73,14 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 
 | corner | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 178 ns | 164 ns | 7.99 % | 732 ps | 1.44 ns | 65.0 % |
-| tt_025C_1v20_vddl0v50 | 5.00 ns | 4.56 ns | 9.13 % | 146 ps | 129 ps | 12.4 % |
-| ss_m40C_1v08_vddl0v25 | 42.6 us | 42.7 us | 0.260 % | 7.58 ns | 13.0 ns | 52.3 % |
-| ss_m40C_1v08_vddl0v50 | 11.1 ns | 13.5 ns | 19.7 % | 276 ps | 323 ps | 15.9 % |
-| ss_125C_1v08_vddl0v25 | 66.5 ns | 61.5 ns | 7.78 % | 882 ps | 1.36 ns | 42.4 % |
-| ss_125C_1v08_vddl0v50 | 5.03 ns | 4.35 ns | 14.5 % | 216 ps | 189 ps | 13.1 % |
+| tt_025C_1v20_vddl0v25 | 186 ns | 175 ns | 5.92 % | 506 ps | 609 ps | 18.5 % |
+| tt_025C_1v20_vddl0v50 | 5.06 ns | 4.61 ns | 9.37 % | 150 ps | 131 ps | 13.3 % |
+| ss_m40C_1v08_vddl0v25 | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.48 % |
+| ss_m40C_1v08_vddl0v50 | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.39 % |
+| ss_125C_1v08_vddl0v25 | 69.7 ns | 65.4 ns | 6.28 % | 711 ps | 829 ps | 15.3 % |
+| ss_125C_1v08_vddl0v50 | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 196 ps | 12.7 % |
 
-ngspice runs of `benches/edges.sp` (f8351bb89e1018eb) on `build/extracted/nu_lc_tcm.spice` (4273ec58525b74c5), limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
+ngspice runs of `benches/edges.sp` (f8351bb89e1018eb) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
 
 ## Input capacitance and pulse width
 
@@ -88,14 +88,14 @@ Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest
 
 | corner | IN cap, rise | IN cap, fall | min pulse, high | min pulse, low | pulse slew and load |
 |---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 23.6 fF | 23.8 fF | 153 ns | 95.1 ns | 8.05 ns, 10.0 fF |
-| tt_025C_1v20_vddl0v50 | 24.1 fF | 23.9 fF | 1.27 ns | 945 ps | 600 ps, 10.0 fF |
-| ss_m40C_1v08_vddl0v25 | 23.3 fF | 24.3 fF | 36.6 us | 25.9 us | 2.24 us, 10.0 fF |
-| ss_m40C_1v08_vddl0v50 | 23.2 fF | 22.8 fF | 5.57 ns | 5.54 ns | 600 ps, 10.0 fF |
-| ss_125C_1v08_vddl0v25 | 23.0 fF | 23.1 fF | 55.5 ns | 33.4 ns | 2.84 ns, 10.0 fF |
-| ss_125C_1v08_vddl0v50 | 23.6 fF | 23.5 fF | 1.35 ns | 948 ps | 600 ps, 10.0 fF |
+| tt_025C_1v20_vddl0v25 | 24.1 fF | 24.1 fF | 164 ns | 101 ns | 8.05 ns, 10.0 fF |
+| tt_025C_1v20_vddl0v50 | 24.5 fF | 24.2 fF | 1.32 ns | 951 ps | 600 ps, 10.0 fF |
+| ss_m40C_1v08_vddl0v25 | 23.6 fF | 24.4 fF | 38.8 us | 26.8 us | 2.24 us, 10.0 fF |
+| ss_m40C_1v08_vddl0v50 | 23.6 fF | 23.0 fF | 5.94 ns | 5.58 ns | 600 ps, 10.0 fF |
+| ss_125C_1v08_vddl0v25 | 23.5 fF | 23.5 fF | 59.7 ns | 35.6 ns | 2.84 ns, 10.0 fF |
+| ss_125C_1v08_vddl0v50 | 23.9 fF | 23.8 fF | 1.39 ns | 957 ps | 600 ps, 10.0 fF |
 
-From `build/char/nu_lc_tcm.json` (bad82446aa8701c1).
+From `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Energy and static power
 
@@ -103,14 +103,14 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 
 | corner | energy per cycle (max 1 pJ) | swing high (min 90 %) | swing low (min 90 %) | static, IN low (max 1 uW) | static, IN high (max 1 uW) |
 |---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 485 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
+| tt_025C_1v20_vddl0v25 | 411 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
 | tt_025C_1v20_vddl0v50 | 6.50 pJ | 100 % | 100 % | 462 pW | 12.9 uW |
-| ss_m40C_1v08_vddl0v25 | does not follow 1 MHz | 0.00327 % | 100 % | 3.55 pW | 190 pW |
-| ss_m40C_1v08_vddl0v50 | 732 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
-| ss_125C_1v08_vddl0v25 | 173 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
+| ss_m40C_1v08_vddl0v25 | does not follow 1 MHz | 0.00266 % | 100 % | 3.55 pW | 190 pW |
+| ss_m40C_1v08_vddl0v50 | 735 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
+| ss_125C_1v08_vddl0v25 | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
 | ss_125C_1v08_vddl0v50 | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) on `build/extracted/nu_lc_tcm.spice` (4273ec58525b74c5), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
+ngspice runs of `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
 
 ## Sizing
 
@@ -129,7 +129,7 @@ Every device is sg13_lv_nmos or sg13_lv_pmos. A device wider than one finger is 
 | XMN4 | output stage | x1 output inverter yb to OUT, pull-down | nmos | 0.74 | 0.13 | 1 | 0.74 |
 | XMP4 | output stage | x1 output inverter yb to OUT, pull-up | pmos | 1.12 | 0.13 | 1 | 1.12 |
 
-From `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e), `cells/nu_lc_tcm/nu_lc_tcm.toml` (914d66a1d98b9b09).
+From `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e), `cells/nu_lc_tcm/nu_lc_tcm.toml` (e90e4629e9ab7d8f).
 
 ## Beside the study
 
@@ -139,12 +139,12 @@ Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM
 |---|---|---|---|
 | transistors | 6 | 6 in the core, 10 in the cell | - |
 | total width | 1.2 um | 16.9 um in the core, 19.5 um in the cell | - |
-| input capacitance | 0.27 fF | 23.8 fF (greater of rise and fall) | - |
+| input capacitance | 0.27 fF | 24.1 fF (greater of rise and fall) | - |
 | static power | 0.21 uW | 453 pW with IN low, 53.9 nW with IN high | max 1 uW with IN low, max 1 uW with IN high |
-| total energy per 1 MHz cycle | 111 fJ | 485 fJ | max 1 pJ |
-| average delay | 15.1 ns | 176 ns (mean of rise and fall at table entry (3, 2)) | - |
+| total energy per 1 MHz cycle | 111 fJ | 411 fJ | max 1 pJ |
+| average delay | 15.1 ns | 185 ns (mean of rise and fall at table entry (3, 2)) | - |
 
-From the tables above: `build/char/nu_lc_tcm.json` (bad82446aa8701c1), `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) and `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e).
+From the tables above: `build/char/nu_lc_tcm.json` (2092bf3189e67bd3), `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) and `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e).
 
 ## Plots
 
