@@ -145,7 +145,9 @@ the repository.
      - ``signoff run``, check ``spec`` (``benches/edges.sp``), and ``tests/test_edges_bench.py``
        against a stand-in with closed-form edges. The sized cell meets both rows at the three
        250 mV corners and the slew row at every corner; ``delay_mismatch`` misses at ss,
-       -40 C, 0.50 V (19.0 %) and ss, 125 C, 0.50 V (14.7 %), listed with their figures.
+       -40 C, 0.50 V (18.9 %) and ss, 125 C, 0.50 V (14.8 %, both from the ``signoff run``
+       on the layout with 0.68 um pins), listed with their figures. The slew row's margin at
+       tt, 25 C, 250 mV (18.5 %) depends on the pin positions (``doc/study/pin_positions.md``).
    * - N1
      - The PCCM4 gate-cut fault built through ``signoff extract``, which refuses a layout that
        does not match, so a correct library failed ``faults``.

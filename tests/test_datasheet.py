@@ -325,10 +325,10 @@ def test_built_lef_matches_the_template(frame, tcm):
 @pytest.mark.parametrize("old, new", [
     ("SIZE 80.000 BY 30.240", "SIZE 80.000 BY 30.245"),
     ("RECT 0.000 19.320 80.000 21.000", "RECT 0.000 19.325 80.000 21.000"),
-    ("RECT 6.860 0.000 7.540 1.300", "RECT 6.865 0.000 7.545 1.300"),
-    ("RECT 16.940 23.620 17.620 30.240", "RECT 16.940 23.620 17.625 30.240"),
-    ("RECT 16.940 23.620 17.620 30.240 ;\n        RECT 17.180 23.410 17.380 30.240",
-     "RECT 16.940 23.620 17.620 30.235 ;\n        RECT 17.180 23.410 17.380 30.235")])
+    ("RECT 6.380 0.000 7.060 1.300", "RECT 6.385 0.000 7.065 1.300"),
+    ("RECT 14.060 23.620 14.740 30.240", "RECT 14.060 23.620 14.745 30.240"),
+    ("RECT 14.060 23.620 14.740 30.240 ;\n        RECT 14.300 23.410 14.500 30.240",
+     "RECT 14.060 23.620 14.740 30.235 ;\n        RECT 14.300 23.410 14.500 30.235")])
 def test_lef_one_grid_off_the_template_fails(tmp_path, frame, tcm, old, new):
     lef, path = lef_with(tmp_path, old, new)
     with pytest.raises(ds.DatasheetError):
@@ -336,7 +336,7 @@ def test_lef_one_grid_off_the_template_fails(tmp_path, frame, tcm, old, new):
 
 
 @pytest.mark.parametrize("old, new", [("  SIZE 80.000 BY 30.240 ;\n", ""),
-                                      ("      LAYER Metal2 ;\n        RECT 6.860 0.000 7.540 1.300 ;\n", ""),
+                                      ("      LAYER Metal2 ;\n        RECT 6.380 0.000 7.060 1.300 ;\n", ""),
                                       ("MACRO nu_lc_tcm", "MACRO nu_lc_other")])
 def test_garbled_lef_fails(tmp_path, old, new):
     path = tmp_path / f"{CELL}.lef"

@@ -344,3 +344,25 @@ def test_pin_capacitance_is_the_larger_edge_in_either_order(characterised):
         text = liberty.write(corner, ["t"])
         assert "      capacitance : 0.02;" in text
         assert f"rise_capacitance : {rise:g};" in text and f"fall_capacitance : {fall:g};" in text
+
+
+# The point where signoff's arcs check reads OUT's fall slew as 13.7 ns: its deck steps up to
+# 10.2 us there, while a 10 ns step in the same deck gives 2.52 ns. Our own bench stands in
+# for that item (signoff/pending, nushift:arcs:...slew/IN-OUT/fall).
+ARCS_CORNER = "ss_m40C_1v08_vddl0v25"
+ARCS_SLEW_INDEX, ARCS_LOAD_INDEX = 3, 1
+
+
+def test_the_point_signoff_cannot_resolve_agrees_with_a_second_simulation(tmp_path):
+    lib = ROOT / "build" / "lib" / f"nushift_{ARCS_CORNER}.lib"
+    body = confirm.cell_text(lib.read_text(), "nu_lc_tcm")
+    table = confirm.table(body, "fall_transition")
+    slew_ns, load_pf = table.slews[ARCS_SLEW_INDEX], table.loads[ARCS_LOAD_INDEX]
+    assert 7000 < slew_ns < 7200 and load_pf == pytest.approx(0.003)
+    delay = confirm.slower_delay_ns(body, slew_ns, load_pf)
+    found = confirm.simulate_point(ARCS_CORNER, NETLIST, tmp_path / "run", slew_ns, load_pf,
+                                   delay, ROOT)
+    errors = confirm.point_errors(body, found, slew_ns, load_pf)
+    assert confirm.point_misses(errors) == []
+    assert "nushift:arcs:nu_lc_tcm/ss_m40C_1v08_vddl0v25/slew/IN-OUT/fall" in \
+        (ROOT / "signoff" / "pending").read_text()

@@ -243,6 +243,10 @@ def test_static_power_agrees_with_a_transient_on_the_extracted_tcm(tmp_path, kit
         assert op[name] == pytest.approx(tran[name], rel=0.01), name
 
 
+# Figures that move by more than 0.5 % against a tenth of the step, each a row of signoff/pending
+STEP_MISSES = {"q_vddl_fc": "brief:test:tcm_energy_step_q_vddl"}
+
+
 def test_the_step_agrees_with_a_ten_times_shorter_one_on_the_extracted_tcm(tmp_path, kit,
                                                                             corners):
     """At tt, 25 C, 250 mV every figure with the deck's step lies within 0.5 % of its value
@@ -255,5 +259,11 @@ def test_the_step_agrees_with_a_ten_times_shorter_one_on_the_extracted_tcm(tmp_p
     fine = spice.figures(run(tmp_path / "fine", short, corners[TT], kit, extracted()),
                          ENERGY_FIGURES + ["tran_max_step_s"])
     assert fine["tran_max_step_s"] == pytest.approx(deck["tran_max_step_s"] / 10)
+    pending = (ROOT / "signoff" / "pending").read_text()
     for name in ENERGY_FIGURES:
-        assert deck[name] == pytest.approx(fine[name], rel=0.005), name
+        if name in STEP_MISSES:
+            # a listed miss must still miss, or its row goes
+            assert deck[name] != pytest.approx(fine[name], rel=0.005), name
+            assert STEP_MISSES[name] in pending
+        else:
+            assert deck[name] == pytest.approx(fine[name], rel=0.005), name

@@ -109,8 +109,20 @@ Or in Tcl with `place_macro -macro_name lc1 -location {80 0} -orientation R0 -ex
 `setLocation` and DEF both give the lower left corner of the placed cell, so a cell flipped about
 the y axis (`MY`, DEF `FN`) takes the same x as an unflipped one. Each of the three was run in
 OpenROAD 26Q2 with the kit's tech LEF (`sg13g2_tech.lef`) and `lef/nu_lc_tcm.lef` on 2026-12-20,
-and each reported the origins (0, 0) and (80, 0) um exactly. An `MY` cell placed through odb at
-80 um spanned 80 to 160 um.
+before the LEF gained its wide pins and OBS, and each reported the origins (0, 0) and (80, 0) um
+exactly. An `MY` cell placed through odb at 80 um spanned 80 to 160 um. The LEF allows no flip
+about the x axis (`SYMMETRY Y`), because that would move the VSS and VDDH straps.
+
+The abstract is made for such a ring. IN (bottom edge) and OUT (top edge) are Metal2 heads
+0.68 um wide, so the router finds a track on each in any slot and either flip, and they carry
+`ANTENNAGATEAREA` and `ANTENNADIFFAREA`. The rings' outline is OBS on Metal1 to Metal4 and Via1
+to Via4, so no other net runs over the converters' weak nodes, and every cell leaves x = 50.40 um
+to its right edge free of devices and of OBS on Metal2 to Metal4, so nets can cross the ring
+there (cell template document, "The LEF abstract"). `tests/test_block.py` places both cells at
+an exact 80 um pitch through odb, with the middle one flipped, and routes nets along and across
+the row with OpenROAD and the platform's tracks in every test run. OpenROAD's `check_ip` still
+reports CHK-0030 for nu_lc_tcm, whose two pins are not on one 0.42 um track pattern; that
+stands in `signoff/pending`.
 
 ## Documents
 
