@@ -206,7 +206,8 @@ the repository.
        and requires OPTIMAL at ``nushift.place.LIBRARY_LIMIT`` (0.095 deterministic units); the stack
        cases ``stack3_beside_device``, ``stack_diode_inner`` and ``stack_shares_end`` agree with
        the exhaustive search. ``python -m nushift.layout nu_lc_pccm4`` ends OPTIMAL in every
-       stage (placement 0.27, routing 0.63 deterministic units).
+       stage (placement 0.74, routing 0.63 deterministic units, in ``make layouts`` with the
+       pins of issue 14).
    * - R1
      - Once ``signoff/nushift.limits.toml`` is locked, every later issue that adds a corner or
        a row edits the locked file, so CI fails from the next issue on.
