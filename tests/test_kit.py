@@ -221,7 +221,7 @@ def _check(pdk_root):
     """python3 -m nushift.kit without site packages, as make runs it before the venv exists."""
     env = dict(os.environ, PDK_ROOT=str(pdk_root))
     return subprocess.run(["python3", "-S", "-m", "nushift.kit"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def test_real_kit_has_every_file(kit):
@@ -267,14 +267,21 @@ def test_spiceinit_without_osdi_fails(kit, tmp_path):
     assert done.returncode == 1 and "has no osdi line" in done.stderr
 
 
+def _make_env(pdk_root) -> dict:
+    """The environment of a make of our own. Under `make test` the outer make's MAKEFLAGS and
+    MAKELEVEL would make this one print its directory."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    env["PDK_ROOT"] = str(pdk_root)
+    return env
+
+
 # make stops on a missing kit before any rule, built tree or not (-n runs no recipe)
 @pytest.mark.parametrize("goal", ["", "all", "test", "layouts", "views-built", "signoff",
                                   "views", "datasheets", "nu_lc_tcm-extracted",
                                   "build/gds/nu_lc_tcm.gds"])
 def test_make_stops_without_kit(tmp_path, goal):
-    env = dict(os.environ, PDK_ROOT=str(tmp_path))
-    done = subprocess.run(["make", "-n", *goal.split()], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["make", "-n", *goal.split()], cwd=ROOT, env=_make_env(tmp_path),
+                          capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
     assert done.stderr.count("\n") == 1
     assert f"{tmp_path}/{kitmod.KIT_NAME} does not exist" in done.stderr
@@ -282,7 +289,6 @@ def test_make_stops_without_kit(tmp_path, goal):
 
 @pytest.mark.parametrize("goal", ["help", "clean"])
 def test_help_and_clean_need_no_kit(tmp_path, goal):
-    env = dict(os.environ, PDK_ROOT=str(tmp_path))
-    done = subprocess.run(["make", "-n", goal], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=60)
+    done = subprocess.run(["make", "-n", goal], cwd=ROOT, env=_make_env(tmp_path), capture_output=True,
+                          text=True)
     assert done.returncode == 0 and done.stderr == ""

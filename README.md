@@ -147,10 +147,12 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 
 | figure | value | run that made it |
 |---|---|---|
-| nu_lc_tcm placement, three stages (load estimate, width, span) | 9.6 s wall, 2.59 deterministic | `python -m nushift.layout nu_lc_tcm` (run by `make views-built`), one CP-SAT worker, 2026-12-20 |
-| nu_lc_tcm routing, two stages (load estimate, wire) | 2.6 s wall, 0.69 deterministic | same run |
-| nu_lc_pccm4 placement and routing (two five-high stacks as units) | placement 1.7 s wall, 0.27 deterministic; routing 2.2 s wall, 0.63 deterministic | `python -m nushift.layout nu_lc_pccm4` (run by `make views-built`), one CP-SAT worker, 2026-12-20 |
-| nu_lc_tcm characterisation, six corners (50 transients, 2 leakage points and two pulse-width searches a corner) | 24.1 s wall with 8 ngspice runs at once; 86 s with 2 | `python -m nushift.characterise nu_lc_tcm` (run by `make views-built` with `-j 8`), and the same with `-j 2`, on this 8-core machine, 2026-12-20 |
+| nu_lc_tcm placement, three stages (load estimate, width, span) | 17.7 s wall, 2.07 deterministic | `python -m nushift.layout nu_lc_tcm` in the layouts stage of `.ci/run` (beside the PCCM4's layout), one CP-SAT worker, 2026-12-20 |
+| nu_lc_tcm routing, two stages (load estimate, wire) | 6.7 s wall, 0.76 deterministic | same run |
+| nu_lc_pccm4 placement and routing (two five-high stacks as units) | placement 7.8 s wall, 0.74 deterministic; routing 6.0 s wall, 0.63 deterministic | `python -m nushift.layout nu_lc_pccm4`, same run |
+| nu_lc_tcm characterisation, six corners (130 transients, 2 leakage points and two pulse-width searches a corner, on 13 input slews) | 58.3 s wall with 8 ngspice runs at once | `python -m nushift.characterise nu_lc_tcm -j 8` in the characterisation stage of `.ci/run`, 2026-12-20 |
+| the same before the slew axis had 13 points (50 transients a corner, 5 input slews) | 28.9 s wall with 8 ngspice runs at once | `make -j8 views-built` on the commit before the change, on this 8-core machine with nothing else running, 2026-12-20 |
+| the same with 4 and with 2 ngspice runs at once, 5 slews against 13 | `-j 4`: 60.1 s against 98.2 s (224 s against 373 s of CPU); `-j 2`: 118.6 s against 223.5 s | `python -m nushift.characterise nu_lc_tcm -j 4` and `-j 2` before and after the change, back to back, while other builds shared the machine (load average 0.7 to 7), 2026-12-20 |
 | parasitics bench (`benches/tcm_parasitics.sp`), ngspice analysis time at its one corner | 2.1 s | `make test` then `make bench-times`, within `.ci/run`, 2026-12-20 |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
 | `.ci/run` stages on a clean clone | install 35 s, layouts 16 s, characterisation 27 s, tests and sign-off 161 s | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, 2026-12-20, with nu_lc_tcm and nu_lc_pccm4 |
