@@ -279,8 +279,9 @@ the repository.
        ``python -m nushift.layout`` on the ``[sensitve]`` copy and requires exit 1 with the file
        and table named.
    * - U2
-     - The LEF said ``SYMMETRY X Y``. A flip about the x axis moves VSS and VDDH to other heights
-       while VDDL stays, so a mirrored cell beside an unflipped one leaves two straps open.
+     - The LEF allowed a flip about either axis. A flip about the x axis moves VSS and VDDH to
+       other heights while VDDL stays, so a mirrored cell beside an unflipped one leaves two
+       straps open.
      - high
      - ``SYMMETRY Y`` only (cell template document, "The LEF abstract").
      - ``tests/test_lef.py::test_only_a_flip_about_the_y_axis_is_allowed`` on every committed LEF;

@@ -34,8 +34,7 @@ at least 20 ns.
 
 The tables have thirteen input slews, six a decade from 0.03 to 3 expected edges (0.03, 0.044,
 0.065, 0.095, 0.14, 0.20, 0.30 and so on up to 3), so neighbouring slews are 1.47 times apart.
-This covers the edges that VDDL logic of the same corner drives into the cell's input. The
-loads are 1, 3, 10, 25 and 50 fF, from a short wire to about five x1 inputs on a long wire, and
+The loads are 1, 3, 10, 25 and 50 fF, from a short wire to about five x1 inputs on a long wire, and
 50 fF is the Liberty's max_capacitance.
 
 The slew axis is this fine because delay is concave in input slew and STA reads a table
