@@ -155,4 +155,4 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 | the same with 4 and with 2 ngspice runs at once, 5 slews against 13 | `-j 4`: 60.1 s against 98.2 s (224 s against 373 s of CPU); `-j 2`: 118.6 s against 223.5 s | `python -m nushift.characterise nu_lc_tcm -j 4` and `-j 2` before and after the change, back to back, while other builds shared the machine (load average 0.7 to 7), 2026-12-20 |
 | parasitics bench (`benches/tcm_parasitics.sp`), ngspice analysis time at its one corner | 2.1 s | `make test` then `make bench-times`, within `.ci/run`, 2026-12-20 |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
-| `.ci/run` stages on a clean clone | install 35 s, layouts 16 s, characterisation 27 s, tests and sign-off 161 s | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, 2026-12-20, with nu_lc_tcm and nu_lc_pccm4 |
+| `.ci/run` stages on a clean clone | install 46 s, layouts 22 s, characterisation 57 s, tests and sign-off 295 s | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, 2026-12-20, with nu_lc_tcm and nu_lc_pccm4 |
