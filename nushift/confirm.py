@@ -293,6 +293,14 @@ def point_errors(cell_body: str, simulated: dict[str, float], slew_ns: float,
     return out
 
 
+def confirm_point(cell_body: str, corner_name: str, netlist: Path, folder: Path, slew_ns: float,
+                  load_pf: float, root: Path = Path(".")) -> dict[str, tuple[float, float, float]]:
+    """The timing tables against benches/table_point.sp at one input slew and load."""
+    simulated = simulate_point(corner_name, netlist, folder, slew_ns, load_pf,
+                               slower_delay_ns(cell_body, slew_ns, load_pf), root)
+    return point_errors(cell_body, simulated, slew_ns, load_pf)
+
+
 def point_misses(errors: dict[str, tuple[float, float, float]],
                  tolerance: float = POINT_TOLERANCE) -> list[str]:
     return [f"{kind}: Liberty {lib:.4g} ns, simulation {sim:.4g} ns ({pct:+.2f} %)"
@@ -314,10 +322,8 @@ def main(argv: list[str]) -> int:
         if args.point:
             slew_ns, load_pf = args.point[0], args.point[1] / 1000
             body = cell_text(lib.read_text(), cell)
-            folder = Path(f"build/confirm/{cell}/{corner}/point")
-            simulated = simulate_point(corner, netlist, folder, slew_ns, load_pf,
-                                       slower_delay_ns(body, slew_ns, load_pf))
-            errors = point_errors(body, simulated, slew_ns, load_pf)
+            errors = confirm_point(body, corner, netlist, Path(f"build/confirm/{cell}/{corner}/point"),
+                                   slew_ns, load_pf)
             for kind, (value, sim, pct) in errors.items():
                 print(f"{kind}: Liberty {value:.5g} ns, simulation {sim:.5g} ns, {pct:+.2f} %")
             misses = point_misses(errors)

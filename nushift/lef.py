@@ -88,16 +88,16 @@ def antenna_areas(layout: kdb.Layout, top: kdb.Cell, kit, nets) -> dict[str, tup
     activ, poly = layer("Activ"), layer("GatPoly")
     diff = activ - poly
     l2n.register(diff, "diff")
-    stack = [layer(n) for n in ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
-                                "Metal4", "Via4", "Metal5")]
-    for shapes in [diff, poly] + stack:
+    names = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+    stack = {name: layer(name) for name in names}
+    for shapes in [diff, poly, *stack.values()]:
         l2n.connect(shapes)
-    l2n.connect(diff, stack[0])
-    l2n.connect(poly, stack[0])
-    for lower, upper in zip(stack, stack[1:]):
-        l2n.connect(lower, upper)
-    for metal, name in ((stack[7 - 4], "Metal2"), (stack[9], "Metal5")):
-        l2n.connect(metal, layer(name, "text", text=True))
+    l2n.connect(diff, stack["Cont"])
+    l2n.connect(poly, stack["Cont"])
+    for lower, upper in zip(names, names[1:]):
+        l2n.connect(stack[lower], stack[upper])
+    for name in PIN_LAYERS:
+        l2n.connect(stack[name], layer(name, "text", text=True))
     l2n.extract_netlist()
 
     circuit_ = l2n.netlist().circuit_by_name(top.name)

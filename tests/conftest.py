@@ -20,3 +20,12 @@ def built_gds(tmp_path_factory) -> dict[str, Path]:
         paths[cell] = out / f"{cell}.gds"
         layout.write_gds(lay, paths[cell])
     return paths
+
+
+def pending_keys() -> set[str]:
+    """The keys of signoff/pending: the first word of each row that is not a comment."""
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys

@@ -11,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from nushift import lef, template
+from conftest import pending_keys
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "block"
@@ -384,7 +385,7 @@ LISTED_MISSES = {("CHK-0030", "Master nu_lc_tcm signal pins on layer Metal2 cann
 
 
 def test_check_ip_passes_both_cells_but_for_the_listed_misses(committed):
-    pending = (ROOT / "signoff" / "pending").read_text()
+    pending = pending_keys()
     warnings = [(code, text) for code, text in committed.messages if code.startswith("CHK-")]
     listed = [(code, text) for code, text in warnings
               if any(code == c and text.startswith(start) for c, start in LISTED_MISSES)]

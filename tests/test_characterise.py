@@ -11,6 +11,7 @@ from nushift import characterise as char
 from nushift import kit as kitmod
 from nushift import spice
 from nushift.characterise import CharError
+from conftest import pending_keys
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "characterise" / "rc_converter.sp"
@@ -39,7 +40,7 @@ LISTED_MISSES = {("rise", 10): "brief:test:rc_stand_in_delay_rise",
 @pytest.mark.parametrize("edge, resistance", [("rise", RUP), ("fall", RDN)])
 def test_delay_and_slew_tables_follow_the_rc_of_each_edge(stand_in, edge, resistance):
     _, found = stand_in
-    pending = (ROOT / "signoff" / "pending").read_text()
+    pending = pending_keys()
     for i in range(len(found["slews_s"])):
         for j, load in enumerate(found["loads_f"]):
             tau = resistance * (COUT + load)

@@ -14,6 +14,7 @@ from nushift import liberty, spice
 from nushift.confirm import ConfirmError
 from nushift.liberty import LibertyError
 from nushift.spice import SpiceError
+from conftest import pending_keys
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "char" / "nu_lc_tcm.json"
@@ -359,10 +360,7 @@ def test_the_point_signoff_cannot_resolve_agrees_with_a_second_simulation(tmp_pa
     table = confirm.table(body, "fall_transition")
     slew_ns, load_pf = table.slews[ARCS_SLEW_INDEX], table.loads[ARCS_LOAD_INDEX]
     assert 7000 < slew_ns < 7200 and load_pf == pytest.approx(0.003)
-    delay = confirm.slower_delay_ns(body, slew_ns, load_pf)
-    found = confirm.simulate_point(ARCS_CORNER, NETLIST, tmp_path / "run", slew_ns, load_pf,
-                                   delay, ROOT)
-    errors = confirm.point_errors(body, found, slew_ns, load_pf)
+    errors = confirm.confirm_point(body, ARCS_CORNER, NETLIST, tmp_path / "run", slew_ns, load_pf,
+                                   ROOT)
     assert confirm.point_misses(errors) == []
-    assert "nushift:arcs:nu_lc_tcm/ss_m40C_1v08_vddl0v25/slew/IN-OUT/fall" in \
-        (ROOT / "signoff" / "pending").read_text()
+    assert "nushift:arcs:nu_lc_tcm/ss_m40C_1v08_vddl0v25/slew/IN-OUT/fall" in pending_keys()

@@ -8,6 +8,7 @@ import pytest
 from nushift import kit as kitmod
 from nushift import spice
 from nushift.spice import SpiceError
+from conftest import pending_keys
 
 ROOT = Path(__file__).resolve().parents[1]
 ENERGY = ROOT / "benches" / "tcm_energy.sp"
@@ -259,7 +260,7 @@ def test_the_step_agrees_with_a_ten_times_shorter_one_on_the_extracted_tcm(tmp_p
     fine = spice.figures(run(tmp_path / "fine", short, corners[TT], kit, extracted()),
                          ENERGY_FIGURES + ["tran_max_step_s"])
     assert fine["tran_max_step_s"] == pytest.approx(deck["tran_max_step_s"] / 10)
-    pending = (ROOT / "signoff" / "pending").read_text()
+    pending = pending_keys()
     for name in ENERGY_FIGURES:
         if name in STEP_MISSES:
             # a listed miss must still miss, or its row goes
