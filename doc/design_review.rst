@@ -191,10 +191,13 @@ the repository.
      - medium
      - One corner gets a second simulation at 1.1 and 0.9 times each value in both
        polarities, and swapped or halved values must fail.
-     - ``tests/test_liberty.py``: ``test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9``,
-       ``test_swapped_min_pulse_widths_are_caught`` and
-       ``test_a_halved_min_pulse_width_is_caught``, at tt, 25 C, 250 mV with
-       ``benches/min_pulse.sp`` (``python -m nushift.confirm``).
+     - ``tests/test_liberty.py``, for nu_lc_tcm and nu_lc_pccm4 (each test is parametrised
+       over ``CHARACTERISED`` in ``tests/conftest.py``):
+       ``test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9`` and
+       ``test_a_halved_min_pulse_width_is_caught`` at tt, 25 C, 250 mV, and
+       ``test_swapped_min_pulse_widths_are_caught`` at the corner where the two values
+       differ most (``test_the_swap_corner_is_the_one_with_the_widths_furthest_apart``), all
+       with ``benches/min_pulse.sp`` (``python -m nushift.confirm CELL CORNER``).
    * - P1
      - A PCCM4-sized model with every PMOS placed on its own ended the span stage FEASIBLE at
        the library's count limit, so the cell could not be placed.

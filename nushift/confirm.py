@@ -10,6 +10,7 @@ from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
+from nushift import characterise
 from nushift import kit as kitmod
 from nushift import spice
 from nushift.spice import SpiceError
@@ -23,6 +24,8 @@ SWING_LOW = 0.1
 # OUT must be back within this share of VDDH of its rail when the run ends
 SETTLED = 0.02
 PARAM_LINE = re.compile(r"(?m)^\.param width=.*$")
+# the benches name one converter on their XDUT line; every run puts the checked cell there
+DUT_LINE = re.compile(r"(?m)^XDUT in out vddh vddl 0 \w+$")
 # run length and step after the pulse, in multiples of the longest pulse tried
 STOP_PULSES = 8
 STEP_PER_PULSE = 1 / 400
@@ -39,6 +42,25 @@ SETTLE_DELAYS = 20
 STEP_PER_EDGE = 1 / 100
 # the bench's measured input slew against the one asked for
 SLEW_IN_TOLERANCE = 1e-3
+
+# The second cycle must start from the state the characteriser starts from, the DC point. A
+# cell's inner nodes can settle far slower than OUT (the PCCM4's x recovers over tens of
+# microseconds after IN falls), so the half period is doubled until the second cycle's delays
+# agree with the first's.
+SETTLE_DOUBLINGS = 4
+HISTORY_TOLERANCE = 0.005
+FIRST_CYCLE_LINES = (
+    ".meas tran first_delay_rise_s TRIG v(in) VAL={vddl/2} RISE=1 TARG v(out) VAL={vdd/2} RISE=1",
+    ".meas tran first_delay_fall_s TRIG v(in) VAL={vddl/2} FALL=1 TARG v(out) VAL={vdd/2} FALL=1")
+CONTROL_LINE = re.compile(r"(?m)^\.control$")
+
+# IN's charge is taken on the bench's first cycle, from the DC point, over the characteriser's
+# own window: the input ramp and SETTLE_EDGES expected edges. The PCCM4's x keeps drawing
+# charge through IN long after OUT has settled, so a longer window or a second cycle reads a
+# different figure by up to 2 %. The step is a tenth of the characteriser's, since no delay
+# is read from this run.
+CAP_ATTRIBUTES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
+CAP_STEP_PER_EDGE = characterise.STEP_PER_EDGE / 10
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -131,6 +153,19 @@ def corner_of(root: Path, name: str) -> dict:
     return corners[name]
 
 
+# the benches' device under test
+
+def with_cell(bench_text: str, cell: str) -> str:
+    """The bench with cell on its one XDUT line."""
+    if not re.fullmatch(r"\w+", cell):
+        raise ConfirmError(f"not a cell name: {cell!r}")
+    text, n = DUT_LINE.subn(f"XDUT in out vddh vddl 0 {cell}", bench_text)
+    if n != 1:
+        raise ConfirmError(f"the bench holds {n} 'XDUT in out vddh vddl 0 CELL' lines, "
+                           "expected 1")
+    return text
+
+
 # the pulse bench
 
 def pulse_bench(bench_text: str, level: str, width_s: float, edge_s: float, stop_s: float,
@@ -166,7 +201,7 @@ def confirm_min_pulse(lib_path: Path, cell: str, corner_name: str, netlist: Path
     value says (an empty list is a pass)."""
     try:
         lib_text = Path(lib_path).read_text()
-        bench_text = (root / BENCH).read_text()
+        bench_text = with_cell((root / BENCH).read_text(), cell)
     except OSError as err:
         raise ConfirmError(f"{err.filename}: {err.strerror}") from None
     body = cell_text(lib_text, cell)
@@ -237,36 +272,105 @@ def point_bench(bench_text: str, slew_s: float, load_f: float, half_s: float,
     return text
 
 
-def simulate_point(corner_name: str, netlist: Path, folder: Path, slew_ns: float,
-                   load_pf: float, delay_ns: float, root: Path = Path(".")) -> dict[str, float]:
-    """benches/table_point.sp at one input slew and load; each timing table's figure, ns.
-    delay_ns, a delay of the slower edge, sets the run's length and step."""
+def with_lines(bench_text: str, lines: tuple[str, ...]) -> str:
+    """The bench with more .meas lines, placed before its one .control line."""
+    text, n = CONTROL_LINE.subn("\n".join(lines + (".control",)), bench_text)
+    if n != 1:
+        raise ConfirmError(f"the bench holds {n} '.control' lines, expected 1")
+    return text
+
+
+def charge_lines(half_s: float, window_s: float) -> tuple[str, ...]:
+    """IN's charge over window_s from the first rise of IN (one half period in) and from the
+    first fall (two half periods in)."""
+    if window_s > half_s:
+        raise ConfirmError(f"a charge window of {window_s:g} s is longer than the half period "
+                           f"{half_s:g} s")
+    return tuple(f".meas tran q_in_{edge}_c INTEG i(vin) FROM={start:.6g} TO={start + window_s:.6g}"
+                 for edge, start in (("rise", half_s), ("fall", 2 * half_s)))
+
+
+def run_point(cell: str, corner_name: str, netlist: Path, folder: Path, slew_ns: float,
+              load_pf: float, half_s: float, step_s: float, lines: tuple[str, ...],
+              names: list[str], root: Path = Path(".")) -> dict[str, float]:
+    """benches/table_point.sp at one input slew and load and a given half period, with more
+    .meas lines; its own figures and names, as ngspice prints them."""
     try:
-        bench_text = (root / POINT_BENCH).read_text()
+        bench_text = with_lines(with_cell((root / POINT_BENCH).read_text(), cell), lines)
     except OSError as err:
         raise ConfirmError(f"{err.filename}: {err.strerror}") from None
-    if not (slew_ns > 0 and load_pf > 0 and delay_ns > 0):
-        raise ConfirmError(f"slew {slew_ns:g} ns, load {load_pf:g} pF and delay {delay_ns:g} ns "
-                           "must all be positive")
-    slew_s, delay_s = slew_ns * 1e-9, delay_ns * 1e-9
-    edge = slew_s * 100 / 80
-    half = edge + SETTLE_DELAYS * delay_s
-    step = min(edge, delay_s) * STEP_PER_EDGE
+    slew_s = slew_ns * 1e-9
     corner = corner_of(root, corner_name)
     kit = kitmod.load()
-    text = point_bench(bench_text, slew_s, load_pf * 1e-12, half, step)
+    text = point_bench(bench_text, slew_s, load_pf * 1e-12, half_s, step_s)
     deck = spice.deck(text, corner, kit, [Path(netlist).resolve()])
-    if folder.exists():
-        shutil.rmtree(folder)
     log = spice.run(folder, deck, kit)
     found = spice.figures(log, list(POINT_FIGURES.values())
-                          + ["slew_in_s", "out_before_rise", "out_before_fall", "out_end"])
+                          + ["slew_in_s", "out_before_rise", "out_before_fall", "out_end"]
+                          + names)
 
     check_settled(found, corner["vdd"])
     if abs(found["slew_in_s"] / slew_s - 1) > SLEW_IN_TOLERANCE:
         raise ConfirmError(f"the bench's input slew is {found['slew_in_s']:.4g} s, not "
                            f"{slew_s:.4g} s")
-    return {kind: found[name] * 1e9 for kind, name in POINT_FIGURES.items()}
+    return dict(found, vddl=corner["vddl"])
+
+
+def _check_positive(**values: float) -> None:
+    if not all(value > 0 for value in values.values()):
+        raise ConfirmError(", ".join(f"{name} {value:g}" for name, value in values.items())
+                           + " must all be positive")
+
+
+def history(found: dict[str, float]) -> float:
+    """The larger share by which a second-cycle delay differs from the first cycle's."""
+    return max(abs(found[f"delay_{edge}_s"] / found[f"first_delay_{edge}_s"] - 1)
+               for edge in ("rise", "fall"))
+
+
+def simulate_point(cell: str, corner_name: str, netlist: Path, folder: Path, slew_ns: float,
+                   load_pf: float, delay_ns: float, root: Path = Path("."),
+                   report=None) -> dict[str, float]:
+    """Each timing table's figure at one input slew and load, ns. delay_ns, a delay of the
+    slower edge, sets the run's step and its first half period. report(delays, history), if
+    given, is called after each run."""
+    _check_positive(slew_ns=slew_ns, load_pf=load_pf, delay_ns=delay_ns)
+    edge = slew_ns * 1e-9 * 100 / 80
+    delay_s = delay_ns * 1e-9
+    step = min(edge, delay_s) * STEP_PER_EDGE
+    if folder.exists():
+        shutil.rmtree(folder)
+    delays = SETTLE_DELAYS
+    for _ in range(SETTLE_DOUBLINGS + 1):
+        found = run_point(cell, corner_name, netlist, folder / f"half_{delays}_delays", slew_ns,
+                          load_pf, edge + delays * delay_s, step, FIRST_CYCLE_LINES,
+                          ["first_delay_rise_s", "first_delay_fall_s"], root)
+        if report:
+            report(delays, history(found))
+        if history(found) <= HISTORY_TOLERANCE:
+            return {kind: found[name] * 1e9 for kind, name in POINT_FIGURES.items()}
+        delays *= 2
+    raise ConfirmError(f"with a half period of {delays // 2} delays the second cycle's delays "
+                       f"still differ from the first's by {100 * history(found):.2f} %, more "
+                       f"than {100 * HISTORY_TOLERANCE:g} %")
+
+
+def simulate_input_cap(cell: str, corner_name: str, netlist: Path, folder: Path,
+                       slew_ns: float, load_pf: float, edge_ns: float,
+                       root: Path = Path(".")) -> dict[str, float]:
+    """IN's charge over each edge over VDDL, pF, by edge of OUT (rise, fall). edge_ns is the
+    corner's expected edge; the window, and the half period, is the input ramp and
+    SETTLE_EDGES of them."""
+    _check_positive(slew_ns=slew_ns, load_pf=load_pf, edge_ns=edge_ns)
+    edge = slew_ns * 1e-9 * 100 / 80
+    window = edge + characterise.SETTLE_EDGES * edge_ns * 1e-9
+    if folder.exists():
+        shutil.rmtree(folder)
+    found = run_point(cell, corner_name, netlist, folder, slew_ns, load_pf, window,
+                      edge_ns * 1e-9 * CAP_STEP_PER_EDGE, charge_lines(window, window),
+                      ["q_in_rise_c", "q_in_fall_c"], root)
+    return {edge: abs(found[f"q_in_{edge}_c"]) / found["vddl"] * 1e12
+            for edge in CAP_ATTRIBUTES}
 
 
 def check_settled(found: dict[str, float], vdd: float) -> None:
@@ -293,27 +397,72 @@ def point_errors(cell_body: str, simulated: dict[str, float], slew_ns: float,
     return out
 
 
-def confirm_point(cell_body: str, corner_name: str, netlist: Path, folder: Path, slew_ns: float,
-                  load_pf: float, root: Path = Path(".")) -> dict[str, tuple[float, float, float]]:
+def confirm_point(cell: str, cell_body: str, corner_name: str, netlist: Path, folder: Path,
+                  slew_ns: float, load_pf: float, root: Path = Path("."),
+                  report=None) -> dict[str, tuple[float, float, float]]:
     """The timing tables against benches/table_point.sp at one input slew and load."""
-    simulated = simulate_point(corner_name, netlist, folder, slew_ns, load_pf,
-                               slower_delay_ns(cell_body, slew_ns, load_pf), root)
+    simulated = simulate_point(cell, corner_name, netlist, folder, slew_ns, load_pf,
+                               slower_delay_ns(cell_body, slew_ns, load_pf), root, report)
     return point_errors(cell_body, simulated, slew_ns, load_pf)
 
 
 def point_misses(errors: dict[str, tuple[float, float, float]],
-                 tolerance: float = POINT_TOLERANCE) -> list[str]:
-    return [f"{kind}: Liberty {lib:.4g} ns, simulation {sim:.4g} ns ({pct:+.2f} %)"
+                 tolerance: float = POINT_TOLERANCE, unit: str = "ns") -> list[str]:
+    return [f"{kind}: Liberty {lib:.4g} {unit}, simulation {sim:.4g} {unit} ({pct:+.2f} %)"
             for kind, (lib, sim, pct) in errors.items() if abs(pct) > 100 * tolerance]
+
+
+# input capacitance
+
+def input_cap_errors(cell_body: str,
+                     simulated: dict[str, float]) -> dict[str, tuple[float, float, float]]:
+    """IN's rise_capacitance, fall_capacitance and capacitance, the larger of the two, against
+    the simulated charges: attribute -> (Liberty, simulated, error in percent), pF."""
+    pin = pin_text(cell_body, "IN")
+    out = {}
+    for edge, name in CAP_ATTRIBUTES.items():
+        if edge not in simulated:
+            raise ConfirmError(f"no simulated input capacitance for the {edge}")
+        out[name] = (attribute(pin, name), simulated[edge])
+    out["capacitance"] = (attribute(pin, "capacitance"), max(simulated[e] for e in CAP_ATTRIBUTES))
+    return {name: (lib, sim, 100 * (lib / sim - 1)) for name, (lib, sim) in out.items()}
+
+
+def expected_edge_ns(cell_body: str) -> float:
+    """The corner's expected edge, from the tables' fastest input slew."""
+    return table(cell_body, "cell_rise").slews[0] / characterise.SLEW_FACTORS[0]
+
+
+def confirm_input_cap(cell: str, cell_body: str, corner_name: str, netlist: Path, folder: Path,
+                      root: Path = Path(".")) -> dict[str, tuple[float, float, float]]:
+    """IN's capacitance against the table-point bench at the point the characteriser measures
+    it: the fastest input slew and the lightest load of the tables."""
+    delays = table(cell_body, "cell_rise")
+    slew_ns, load_pf = delays.slews[0], delays.loads[0]
+    simulated = simulate_input_cap(cell, corner_name, netlist, folder, slew_ns, load_pf,
+                                   expected_edge_ns(cell_body), root)
+    return input_cap_errors(cell_body, simulated)
+
+
+def pin_text(cell_body: str, pin: str) -> str:
+    """The body of one pin group of a cell, up to its first nested group."""
+    m = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)\s*{{([^{{}}]*)", cell_body)
+    if not m:
+        raise ConfirmError(f"no pin {pin}")
+    return m.group(1)
 
 
 def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(
         description="second simulations of a cell's Liberty at one corner: min_pulse_width, "
-                    "or with --point, the timing tables at one input slew and load")
+                    "or with --point, the timing tables at one input slew and load, or with "
+                    "--input-cap, IN's capacitance")
     parser.add_argument("cell")
     parser.add_argument("corner")
-    parser.add_argument("--point", nargs=2, type=float, metavar=("SLEW_NS", "LOAD_FF"))
+    check = parser.add_mutually_exclusive_group()
+    check.add_argument("--point", nargs=2, type=float, metavar=("SLEW_NS", "LOAD_FF"))
+    check.add_argument("--input-cap", action="store_true",
+                       help="IN's capacitance at the tables' fastest slew and lightest load")
     args = parser.parse_args(argv)
     cell, corner = args.cell, args.corner
     lib = Path(f"build/lib/nushift_{corner}.lib")
@@ -322,12 +471,25 @@ def main(argv: list[str]) -> int:
         if args.point:
             slew_ns, load_pf = args.point[0], args.point[1] / 1000
             body = cell_text(lib.read_text(), cell)
-            errors = confirm_point(body, corner, netlist, Path(f"build/confirm/{cell}/{corner}/point"),
-                                   slew_ns, load_pf)
+            errors = confirm_point(cell, body, corner, netlist,
+                                   Path(f"build/confirm/{cell}/{corner}/point"), slew_ns, load_pf,
+                                   report=lambda delays, share: print(
+                                       f"half period of {delays} delays: the second cycle is "
+                                       f"{100 * share:.2f} % from the first"))
             for kind, (value, sim, pct) in errors.items():
                 print(f"{kind}: Liberty {value:.5g} ns, simulation {sim:.5g} ns, {pct:+.2f} %")
             misses = point_misses(errors)
             what = f"the timing tables at {slew_ns:g} ns and {args.point[1]:g} fF"
+            limit = f"within {100 * POINT_TOLERANCE:g} %"
+        elif args.input_cap:
+            body = cell_text(lib.read_text(), cell)
+            errors = confirm_input_cap(cell, body, corner, netlist,
+                                       Path(f"build/confirm/{cell}/{corner}/input_cap"))
+            for name, (value, sim, pct) in errors.items():
+                print(f"{name}: Liberty {value * 1e3:.5g} fF, simulation {sim * 1e3:.5g} fF, "
+                      f"{pct:+.2f} %")
+            misses = point_misses(errors, unit="pF")
+            what = "IN's capacitance"
             limit = f"within {100 * POINT_TOLERANCE:g} %"
         else:
             misses = confirm_min_pulse(lib, cell, corner, netlist,

@@ -7,7 +7,9 @@ import pytest
 from nushift import layout
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["nu_lc_tcm"]
+# the library's cells, and those with Liberty and Verilog views (the Makefile's CHARACTERISED)
+CELLS = ["nu_lc_tcm", "nu_lc_pccm4"]
+CHARACTERISED = ["nu_lc_tcm", "nu_lc_pccm4"]
 
 
 @pytest.fixture(scope="session")

@@ -8,14 +8,16 @@ import klayout.db as kdb
 import pytest
 
 from nushift import circuit, kit as kitmod, layout, place, template
+from conftest import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_two_builds_give_byte_identical_gds(tmp_path, built_gds):
+@pytest.mark.parametrize("cell", CELLS)
+def test_two_builds_give_byte_identical_gds(tmp_path, built_gds, cell):
     again = tmp_path / "again.gds"
-    layout.write_gds(layout.build("nu_lc_tcm", ROOT)[0], again)
-    assert again.read_bytes() == built_gds["nu_lc_tcm"].read_bytes()
+    layout.write_gds(layout.build(cell, ROOT)[0], again)
+    assert again.read_bytes() == built_gds[cell].read_bytes()
 
 
 def test_a_tiny_solver_limit_stops_the_build():
@@ -39,20 +41,22 @@ def test_intent_holds_no_coordinates_but_pin_x():
     assert coords == ["pins.IN.x_um", "pins.OUT.x_um"]
 
 
-def test_metal5_holds_only_the_three_full_width_straps(built_gds):
+@pytest.mark.parametrize("cell", CELLS)
+def test_metal5_holds_only_the_three_full_width_straps(built_gds, cell):
     t = template.load()
     ly = kdb.Layout()
-    ly.read(str(built_gds["nu_lc_tcm"]))
+    ly.read(str(built_gds[cell]))
     idx = ly.find_layer(*kitmod.load().layer("Metal5"))
     boxes = sorted((b.left, b.bottom, b.right, b.top) for b in
                    (s.bbox() for s in ly.top_cell().shapes(idx).each()))
     assert boxes == sorted((0, lo, t.width_nm, hi) for lo, hi in t.straps.values())
 
 
-def test_labels_name_every_port_on_metal(built_gds):
+@pytest.mark.parametrize("cell", CELLS)
+def test_labels_name_every_port_on_metal(built_gds, cell):
     k = kitmod.load()
     ly = kdb.Layout()
-    ly.read(str(built_gds["nu_lc_tcm"]))
+    ly.read(str(built_gds[cell]))
     names = set()
     for metal in ("Metal2", "Metal5"):
         idx = ly.find_layer(*k.layer(metal, "text"))

@@ -1,5 +1,5 @@
 """Liberty and Verilog views: the writer's own checks, the slew axis, the Verilog's table entry,
-and second simulations of delays, slews and min_pulse_width."""
+and second simulations of delays, slews, input capacitance and min_pulse_width."""
 
 import copy
 import json
@@ -14,27 +14,38 @@ from nushift import liberty, spice
 from nushift.confirm import ConfirmError
 from nushift.liberty import LibertyError
 from nushift.spice import SpiceError
-from conftest import pending_keys
+from conftest import CHARACTERISED, pending_keys
 
 ROOT = Path(__file__).resolve().parents[1]
-CHAR = ROOT / "build" / "char" / "nu_lc_tcm.json"
 NETLIST = ROOT / "build" / "extracted" / "nu_lc_tcm.spice"
 CORNER = "tt_025C_1v20_vddl0v25"
 LIB = ROOT / "build" / "lib" / f"nushift_{CORNER}.lib"
-VERILOG = ROOT / "build" / "verilog" / "nu_lc_tcm.v"
 EDGES = ROOT / "benches" / "edges.sp"
 LIMITS = ROOT / "signoff" / "nushift.limits.toml"
 CASES = ROOT / "tests" / "cases" / "liberty"
 
 
-@pytest.fixture(scope="module")
-def characterised():
-    return json.loads(CHAR.read_text())
+def netlist(cell):
+    return ROOT / "build" / "extracted" / f"{cell}.spice"
+
+
+def built_lib(corner):
+    return ROOT / "build" / "lib" / f"nushift_{corner}.lib"
+
+
+@pytest.fixture(scope="module", params=CHARACTERISED)
+def cell(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def cell_text():
-    return confirm.cell_text(LIB.read_text(), "nu_lc_tcm")
+def characterised(cell):
+    return json.loads((ROOT / "build" / "char" / f"{cell}.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def cell_text(cell):
+    return confirm.cell_text(LIB.read_text(), cell)
 
 
 # the writer
@@ -119,8 +130,9 @@ def test_a_slew_index_that_falls_or_a_liberty_without_cells_fails():
 # the Verilog's delays
 
 def test_verilog_delays_are_the_typical_tables_near_a_tenth_edge_and_middle_load(
-        characterised, cell_text):
-    m = re.search(r"\(IN => OUT\) = \(([\d.e+-]+), ([\d.e+-]+)\);", VERILOG.read_text())
+        cell, characterised, cell_text):
+    verilog = ROOT / "build" / "verilog" / f"{cell}.v"
+    m = re.search(r"\(IN => OUT\) = \(([\d.e+-]+), ([\d.e+-]+)\);", verilog.read_text())
     assert m, "no specify delay IN => OUT"
     i, j = 3, 2
     assert liberty.SPECIFY_CORNER == CORNER and liberty.SPECIFY_POINT == (i, j)
@@ -166,11 +178,13 @@ def test_garbled_tables_and_attributes_fail(cell_text):
 
 # second simulation of a delay: the edge bench's own deck and driver
 
-def test_characterised_delays_agree_with_the_edge_bench(cell_text, tmp_path):
+def test_characterised_delays_agree_with_the_edge_bench(tmp_path):
     """benches/edges.sp, with its PULSE edge set to the table's fastest slew, drives 10 fF and
-    measures on its second cycle; the tables' entries there agree within 2 %."""
+    measures on its second cycle; the tables' entries there agree within 2 %. The deck holds
+    the TCM only."""
     corner = spice.corners(ROOT / "signoff" / "nushift.limits.toml")[CORNER]
     kit = kitmod.load()
+    cell_text = confirm.cell_text(LIB.read_text(), "nu_lc_tcm")
     rise = confirm.table(cell_text, "cell_rise")
     fall = confirm.table(cell_text, "cell_fall")
     slew_ns, load_pf = rise.slews[0], 0.010
@@ -191,30 +205,35 @@ POINT_SLEW_NS, POINT_LOAD_PF = 35.0, 0.035
 OLD_AXIS = CASES / "old_axis_ss_125C_1v08_vddl0v50.lib"
 
 
-@pytest.fixture(scope="module")
-def point_cell_text():
-    lib = ROOT / "build" / "lib" / f"nushift_{POINT_CORNER}.lib"
-    return confirm.cell_text(lib.read_text(), "nu_lc_tcm")
-
-
-@pytest.fixture(scope="module")
-def off_grid(point_cell_text, tmp_path_factory):
+def point_run(cell, folder):
     """The bench at 35 ns and 35 fF; its run length follows the built Liberty's delays."""
-    delay = confirm.slower_delay_ns(point_cell_text, POINT_SLEW_NS, POINT_LOAD_PF)
-    return confirm.simulate_point(POINT_CORNER, NETLIST, tmp_path_factory.mktemp("point") / "run",
-                                  POINT_SLEW_NS, POINT_LOAD_PF, delay, ROOT)
+    body = confirm.cell_text(built_lib(POINT_CORNER).read_text(), cell)
+    delay = confirm.slower_delay_ns(body, POINT_SLEW_NS, POINT_LOAD_PF)
+    return body, confirm.simulate_point(cell, POINT_CORNER, netlist(cell), folder, POINT_SLEW_NS,
+                                        POINT_LOAD_PF, delay, ROOT)
 
 
-def test_tables_between_grid_points_agree_with_a_second_simulation(point_cell_text, off_grid):
-    errors = confirm.point_errors(point_cell_text, off_grid, POINT_SLEW_NS, POINT_LOAD_PF)
+@pytest.fixture(scope="module")
+def tcm_off_grid(tmp_path_factory):
+    return point_run("nu_lc_tcm", tmp_path_factory.mktemp("point") / "run")[1]
+
+
+@pytest.mark.parametrize("cell", CHARACTERISED)
+def test_tables_between_grid_points_agree_with_a_second_simulation(cell, tcm_off_grid, tmp_path):
+    if cell == "nu_lc_tcm":
+        body = confirm.cell_text(built_lib(POINT_CORNER).read_text(), cell)
+        simulated = tcm_off_grid
+    else:
+        body, simulated = point_run(cell, tmp_path / "run")
+    errors = confirm.point_errors(body, simulated, POINT_SLEW_NS, POINT_LOAD_PF)
     assert set(errors) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     assert confirm.point_misses(errors) == []
 
 
-def test_the_old_axis_misses_the_same_simulation(off_grid):
-    """Two slews a decade read the fall delay about 6 % under the simulation here."""
+def test_the_old_axis_misses_the_same_simulation(tcm_off_grid):
+    """Two slews a decade read the TCM's fall delay about 6 % under the simulation here."""
     body = confirm.cell_text(OLD_AXIS.read_text(), "nu_lc_tcm")
-    errors = confirm.point_errors(body, off_grid, POINT_SLEW_NS, POINT_LOAD_PF)
+    errors = confirm.point_errors(body, tcm_off_grid, POINT_SLEW_NS, POINT_LOAD_PF)
     misses = confirm.point_misses(errors)
     assert any(line.startswith("cell_fall:") for line in misses)
     assert errors["cell_fall"][2] < -2.0
@@ -238,10 +257,11 @@ def test_the_run_length_follows_the_slower_edge_in_either_order(slower):
     assert confirm.slower_delay_ns(body, 0.6, 0.001) == pytest.approx(10.0)
 
 
-def test_a_point_without_a_simulated_figure_fails(point_cell_text):
+def test_a_point_without_a_simulated_figure_fails():
+    body = confirm.cell_text(built_lib(POINT_CORNER).read_text(), "nu_lc_tcm")
     with pytest.raises(ConfirmError, match="cell_fall"):
-        confirm.point_errors(point_cell_text, {"cell_rise": 14.0, "rise_transition": 0.5,
-                                               "fall_transition": 0.4}, 35.0, 0.035)
+        confirm.point_errors(body, {"cell_rise": 14.0, "rise_transition": 0.5,
+                                    "fall_transition": 0.4}, 35.0, 0.035)
 
 
 def test_the_point_bench_needs_its_param_line_and_a_half_period_past_the_edge():
@@ -269,13 +289,13 @@ def test_out_just_either_side_of_2_percent_from_its_rail(name, off, settled):
 def test_a_point_run_too_short_for_out_to_follow_fails(tmp_path):
     """A half period of one input edge and 0.2 ns at a 0.6 ns slew: no rising delay to measure."""
     with pytest.raises(SpiceError, match="delay_rise_s failed"):
-        confirm.simulate_point(POINT_CORNER, NETLIST, tmp_path / "run", 0.6, POINT_LOAD_PF,
-                               0.01, ROOT)
+        confirm.simulate_point("nu_lc_tcm", POINT_CORNER, NETLIST, tmp_path / "run", 0.6,
+                               POINT_LOAD_PF, 0.01, ROOT)
 
 
 def test_a_point_at_an_unknown_corner_fails(tmp_path):
     with pytest.raises(ConfirmError, match="no corner ss_125C_1v08_vddl0v45"):
-        confirm.simulate_point("ss_125C_1v08_vddl0v45", NETLIST, tmp_path / "run",
+        confirm.simulate_point("nu_lc_tcm", "ss_125C_1v08_vddl0v45", NETLIST, tmp_path / "run",
                                POINT_SLEW_NS, POINT_LOAD_PF, 15.0, ROOT)
 
 
@@ -287,19 +307,22 @@ def test_a_point_bench_whose_input_slew_is_not_the_one_asked_for_fails(tmp_path)
     (tmp_path / confirm.POINT_BENCH).write_text(bench.replace("{tr} {tr}", "{1.01*tr} {tr}"))
     (tmp_path / confirm.LIMITS).write_text(LIMITS.read_text())
     with pytest.raises(ConfirmError, match="input slew"):
-        confirm.simulate_point(POINT_CORNER, NETLIST, tmp_path / "run", POINT_SLEW_NS,
-                               POINT_LOAD_PF, 15.0, tmp_path)
+        confirm.simulate_point("nu_lc_tcm", POINT_CORNER, NETLIST, tmp_path / "run",
+                               POINT_SLEW_NS, POINT_LOAD_PF, 15.0, tmp_path)
 
 
 # second simulation of min_pulse_width (nushift architecture, section 6)
 
-def lib_with(tmp_path, cell_text_changes):
-    text = LIB.read_text()
-    for old, new in cell_text_changes:
-        assert old in text
-        text = text.replace(old, new)
-    path = tmp_path / LIB.name
-    path.write_text(text)
+def lib_with(tmp_path, corner, cell, changes):
+    """A copy of a corner's built Liberty with text changes inside one cell."""
+    text = built_lib(corner).read_text()
+    body = confirm.cell_text(text, cell)
+    changed = body
+    for old, new in changes:
+        assert changed.count(old) == 1, old
+        changed = changed.replace(old, new)
+    path = tmp_path / built_lib(corner).name
+    path.write_text(text.replace(body, changed, 1))
     return path
 
 
@@ -308,33 +331,202 @@ def pulse_values(cell_text):
             confirm.attribute(cell_text, "min_pulse_width_low"))
 
 
-def test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9(tmp_path):
-    misses = confirm.confirm_min_pulse(LIB, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
-                                       ROOT)
+def test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9(cell, tmp_path):
+    misses = confirm.confirm_min_pulse(LIB, cell, CORNER, netlist(cell), tmp_path / "run", ROOT)
     assert misses == []
 
 
-def test_swapped_min_pulse_widths_are_caught(cell_text, tmp_path):
-    high, low = pulse_values(cell_text)
-    assert abs(high - low) > 0.25 * min(high, low), "too close to tell a swap at this corner"
-    path = lib_with(tmp_path, [
+def swap_corner(cell, libs):
+    """The corner whose two widths differ the most (libs: corner -> Liberty text). A swap
+    shows only where they differ by more than the 10 % margins, so we ask for a quarter. A
+    corner where 0.9 times the shorter width is no longer than the input edge is left out,
+    because the bench cannot make that pulse."""
+    ratios = {}
+    for corner, text in libs.items():
+        body = confirm.cell_text(text, cell)
+        high, low = pulse_values(body)
+        edge = confirm.table(body, "cell_rise").slews[0] * 100 / 80
+        if min(confirm.FACTORS) * min(high, low) > edge:
+            ratios[corner] = max(high, low) / min(high, low)
+    corner = max(ratios, key=ratios.get, default=None)
+    assert corner and ratios[corner] > 1.25, f"{cell}: the two widths are too close at every corner"
+    return corner
+
+
+def test_swapped_min_pulse_widths_are_caught(cell, tmp_path):
+    corner = swap_corner(cell, {c: built_lib(c).read_text() for c in spice.corners(LIMITS)})
+    high, low = pulse_values(confirm.cell_text(built_lib(corner).read_text(), cell))
+    path = lib_with(tmp_path, corner, cell, [
         (f"min_pulse_width_high : {liberty._num(high)};", "min_pulse_width_high : SWAP;"),
         (f"min_pulse_width_low : {liberty._num(low)};",
          f"min_pulse_width_low : {liberty._num(high)};"),
         ("min_pulse_width_high : SWAP;", f"min_pulse_width_high : {liberty._num(low)};")])
-    misses = confirm.confirm_min_pulse(path, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
-                                       ROOT)
+    misses = confirm.confirm_min_pulse(path, cell, corner, netlist(cell), tmp_path / "run", ROOT)
     assert misses
 
 
 @pytest.mark.parametrize("which", ["high", "low"])
-def test_a_halved_min_pulse_width_is_caught(cell_text, tmp_path, which):
+def test_a_halved_min_pulse_width_is_caught(cell, cell_text, tmp_path, which):
     value = dict(zip(("high", "low"), pulse_values(cell_text)))[which]
-    path = lib_with(tmp_path, [(f"min_pulse_width_{which} : {liberty._num(value)};",
-                                f"min_pulse_width_{which} : {liberty._num(value / 2)};")])
-    misses = confirm.confirm_min_pulse(path, "nu_lc_tcm", CORNER, NETLIST, tmp_path / "run",
-                                       ROOT)
+    path = lib_with(tmp_path, CORNER, cell, [
+        (f"min_pulse_width_{which} : {liberty._num(value)};",
+         f"min_pulse_width_{which} : {liberty._num(value / 2)};")])
+    misses = confirm.confirm_min_pulse(path, cell, CORNER, netlist(cell), tmp_path / "run", ROOT)
     assert len(misses) == 1 and misses[0].startswith(which)
+
+
+def widths_lib(high, low, slew=0.6):
+    return (f"cell (x) {{\n  min_pulse_width_high : {high:g};\n"
+            f"  min_pulse_width_low : {low:g};\n"
+            f'  cell_rise (t) {{ index_1 ("{slew:g}, 6"); index_2 ("0.001, 0.01"); '
+            'values ("1, 2", "3, 4"); }\n}\n')
+
+
+@pytest.mark.parametrize("libs, expected", [
+    ({"a": widths_lib(100, 130), "b": widths_lib(126, 100)}, "a"),
+    ({"a": widths_lib(100, 126), "b": widths_lib(130, 100)}, "b")])
+def test_the_swap_corner_is_the_one_with_the_widths_furthest_apart(libs, expected):
+    assert swap_corner("x", libs) == expected
+
+
+def test_widths_a_quarter_apart_at_no_corner_leave_no_swap_test():
+    with pytest.raises(AssertionError, match="too close at every corner"):
+        swap_corner("x", {"a": widths_lib(100, 125), "b": widths_lib(124, 100)})
+
+
+@pytest.mark.parametrize("slew, expected", [(71.9, "a"), (72.1, "b")])
+def test_a_corner_whose_shorter_pulse_is_within_the_input_edge_is_left_out(slew, expected):
+    """0.9 times 100 ns is 90 ns, the edge of a 72 ns slew (10 to 90 %)."""
+    libs = {"a": widths_lib(100, 200, slew), "b": widths_lib(100, 130)}
+    assert swap_corner("x", libs) == expected
+
+
+def test_a_bench_without_its_one_dut_line_or_a_bad_cell_name_fails():
+    bench = (ROOT / confirm.BENCH).read_text()
+    assert confirm.with_cell(bench, "nu_lc_pccm4").count("XDUT in out vddh vddl 0 nu_lc_pccm4\n") == 1
+    with pytest.raises(ConfirmError, match="0 'XDUT"):
+        confirm.with_cell(bench.replace("XDUT", "XCELL"), "nu_lc_pccm4")
+    with pytest.raises(ConfirmError, match="2 'XDUT"):
+        confirm.with_cell(bench + "XDUT in out vddh vddl 0 nu_lc_tcm\n", "nu_lc_pccm4")
+    with pytest.raises(ConfirmError, match="not a cell name"):
+        confirm.with_cell(bench, "nu_lc_tcm vddh")
+
+
+# second simulation of the input capacitance: IN's charge in the table-point bench
+
+@pytest.fixture(scope="module")
+def input_cap(cell, cell_text, tmp_path_factory):
+    return confirm.confirm_input_cap(cell, cell_text, CORNER, netlist(cell),
+                                     tmp_path_factory.mktemp("input_cap") / "run", ROOT)
+
+
+def test_input_capacitance_agrees_with_a_second_simulation(input_cap):
+    assert set(input_cap) == {"rise_capacitance", "fall_capacitance", "capacitance"}
+    assert confirm.point_misses(input_cap, unit="pF") == []
+
+
+def test_input_capacitance_is_charge_over_vddl_at_the_fastest_slew_and_lightest_load(
+        cell, characterised, input_cap):
+    data = characterised["corners"][CORNER]
+    assert input_cap["rise_capacitance"][0] == pytest.approx(data["input_cap_rise_f"] * 1e12,
+                                                             rel=1e-5)
+    assert input_cap["fall_capacitance"][0] == pytest.approx(data["input_cap_fall_f"] * 1e12,
+                                                             rel=1e-5)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.020, 0.019), (0.019, 0.020)])
+def test_input_capacitance_compares_the_larger_edge_in_either_order(rise, fall):
+    body = ("pin (IN) {\n  capacitance : 0.02;\n  rise_capacitance : 0.02;\n"
+            "  fall_capacitance : 0.02;\n}\n")
+    errors = confirm.input_cap_errors(body, {"rise": rise, "fall": fall})
+    assert errors["capacitance"][1] == 0.020
+    assert confirm.point_misses({"capacitance": errors["capacitance"]}, unit="pF") == []
+
+
+@pytest.mark.parametrize("percent, missed", [(2.01, True), (1.99, False), (-2.01, True),
+                                             (-1.99, False)])
+def test_an_input_capacitance_just_either_side_of_2_percent(percent, missed):
+    body = (f"pin (IN) {{\n  capacitance : {0.02 * (1 + percent / 100):.8g};\n"
+            "  rise_capacitance : 0.02;\n  fall_capacitance : 0.02;\n}\n")
+    errors = confirm.input_cap_errors(body, {"rise": 0.02, "fall": 0.02})
+    misses = confirm.point_misses(errors, unit="pF")
+    assert (misses != []) is missed and all(line.startswith("capacitance:") for line in misses)
+
+
+def test_an_input_capacitance_missing_from_the_liberty_or_the_run_fails():
+    body = "pin (IN) {\n  capacitance : 0.02;\n  rise_capacitance : 0.02;\n}\n"
+    with pytest.raises(ConfirmError, match="0 values of fall_capacitance"):
+        confirm.input_cap_errors(body, {"rise": 0.02, "fall": 0.02})
+    whole = body.replace("}", "  fall_capacitance : 0.02;\n}")
+    with pytest.raises(ConfirmError, match="for the fall"):
+        confirm.input_cap_errors(whole, {"rise": 0.02})
+    with pytest.raises(ConfirmError, match="no pin IN"):
+        confirm.input_cap_errors("pg_pin (VDDL) {\n}\n", {"rise": 0.02, "fall": 0.02})
+
+
+def test_the_point_bench_without_its_one_control_line_fails():
+    bench = (ROOT / confirm.POINT_BENCH).read_text()
+    lines = confirm.charge_lines(1e-6, 0.5e-6)
+    assert confirm.with_lines(bench, lines).count("INTEG i(vin)") == 2
+    with pytest.raises(ConfirmError, match="0 '.control'"):
+        confirm.with_lines(bench.replace(".control", "* control"), lines)
+
+
+def test_a_charge_window_longer_than_the_half_period_fails():
+    assert confirm.charge_lines(1e-6, 1e-6)[1].endswith("FROM=2e-06 TO=3e-06")
+    with pytest.raises(ConfirmError, match="longer than the half period"):
+        confirm.charge_lines(1e-6, 1.001e-6)
+
+
+# the half period of the table-point bench against the cell's slowest node
+
+def cycles(rise_first=100.0, fall_first=100.0, rise=100.0, fall=100.0):
+    return {"first_delay_rise_s": rise_first, "first_delay_fall_s": fall_first,
+            "delay_rise_s": rise, "delay_fall_s": fall, "slew_rise_s": 1.0, "slew_fall_s": 1.0}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("second, settled", [(100.49, True), (100.51, False), (99.51, True),
+                                             (99.49, False)])
+def test_cycles_just_either_side_of_half_a_percent_apart(edge, second, settled):
+    found = cycles(**{edge: second})
+    assert (confirm.history(found) <= confirm.HISTORY_TOLERANCE) is settled
+
+
+def test_history_is_the_larger_edge_in_either_order():
+    assert confirm.history(cycles(rise=101.0, fall=100.2)) == pytest.approx(0.01)
+    assert confirm.history(cycles(rise=100.2, fall=101.0)) == pytest.approx(0.01)
+
+
+def fake_point(monkeypatch, settles_at_delays):
+    """run_point replaced: the cycles agree once the half period holds settles_at_delays."""
+    halves = []
+
+    def run(cell, corner, netlist, folder, slew_ns, load_pf, half_s, step_s, lines, names,
+            root):
+        halves.append(half_s)
+        delays = (half_s - slew_ns * 1e-9 / 0.8) / 10e-9
+        return cycles(rise=100.0 if delays >= settles_at_delays - 1e-6 else 102.0)
+    monkeypatch.setattr(confirm, "run_point", run)
+    return halves
+
+
+def test_the_half_period_doubles_until_the_cycles_agree(monkeypatch, tmp_path):
+    halves = fake_point(monkeypatch, 160)
+    reports = []
+    found = confirm.simulate_point("x", CORNER, NETLIST, tmp_path / "run", 8.0, 0.001, 10.0,
+                                   report=lambda delays, share: reports.append((delays, share)))
+    assert found["cell_rise"] == pytest.approx(100.0e9)
+    assert [round((h - 10e-9) / 10e-9) for h in halves] == [20, 40, 80, 160]
+    assert reports == [(20, pytest.approx(0.02)), (40, pytest.approx(0.02)),
+                       (80, pytest.approx(0.02)), (160, 0.0)]
+
+
+def test_cycles_that_still_differ_after_the_last_doubling_fail(monkeypatch, tmp_path):
+    halves = fake_point(monkeypatch, 640)
+    with pytest.raises(ConfirmError, match="half period of 320 delays .* 2.00 %"):
+        confirm.simulate_point("x", CORNER, NETLIST, tmp_path / "run", 8.0, 0.001, 10.0)
+    assert len(halves) == confirm.SETTLE_DOUBLINGS + 1
 
 
 def test_pin_capacitance_is_the_larger_edge_in_either_order(characterised):
@@ -360,7 +552,15 @@ def test_the_point_signoff_cannot_resolve_agrees_with_a_second_simulation(tmp_pa
     table = confirm.table(body, "fall_transition")
     slew_ns, load_pf = table.slews[ARCS_SLEW_INDEX], table.loads[ARCS_LOAD_INDEX]
     assert 7000 < slew_ns < 7200 and load_pf == pytest.approx(0.003)
-    errors = confirm.confirm_point(body, ARCS_CORNER, NETLIST, tmp_path / "run", slew_ns, load_pf,
-                                   ROOT)
+    errors = confirm.confirm_point("nu_lc_tcm", body, ARCS_CORNER, NETLIST, tmp_path / "run",
+                                   slew_ns, load_pf, ROOT)
     assert confirm.point_misses(errors) == []
     assert "nushift:arcs:nu_lc_tcm/ss_m40C_1v08_vddl0v25/slew/IN-OUT/fall" in pending_keys()
+
+
+@pytest.mark.parametrize("slew, load, edge", [(0.0, 0.001, 268.0), (8.0, -0.001, 268.0),
+                                              (8.0, 0.001, float("nan"))])
+def test_an_input_cap_run_without_a_positive_slew_load_or_edge_fails(tmp_path, slew, load, edge):
+    with pytest.raises(ConfirmError, match="must all be positive"):
+        confirm.simulate_input_cap("nu_lc_tcm", CORNER, NETLIST, tmp_path / "run", slew, load,
+                                   edge, ROOT)
