@@ -38,7 +38,7 @@ LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 # The benches a datasheet runs at every corner
-DATASHEET_BENCHES := benches/tcm_energy.sp benches/tcm_static.sp benches/edges.sp
+DATASHEET_BENCHES := benches/energy.sp benches/static.sp benches/edges.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean help \
         $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)
@@ -76,10 +76,12 @@ $(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py | $(VENV)
 
 layouts: $(GDS) $(LEF) $(EXTRACTED)
 
-build/datasheets/%.md: build/char/%.json build/extracted/%.spice build/lef/%.lef \
+# The benches hold every converter, so each datasheet runs every extracted netlist.
+build/datasheets/%.md: build/char/%.json $(EXTRACTED) build/lef/%.lef \
                        cells/$$*/$$*.spice cells/$$*/$$*.toml $(DATASHEET_BENCHES) \
-                       signoff/nushift.limits.toml nushift/datasheet.py nushift/spice.py \
-                       nushift/liberty.py nushift/template.py nushift/circuit.py | $(VENV)
+                       $(CONFIG) signoff/nushift.limits.toml signoff/nushift.added.limits.toml \
+                       nushift/datasheet.py nushift/spice.py nushift/liberty.py \
+                       nushift/template.py nushift/circuit.py | $(VENV)
 	$(PYTHON) -m nushift.datasheet $* -j $(JOBS)
 
 # The plots sweep VDDL with runs of their own, so they are made on request only.

@@ -1,10 +1,14 @@
-nushift edge-matching bench: OUT's rise and fall delay and slew, and their mismatch, at one corner
+nushift edge-matching bench: each converter's rise and fall delay and slew, and their mismatch, at one corner
 
-* signoff supplies the models, the temperature and the corner's {vdd} (VDDH) and {vddl}; the
-* cell nu_lc_tcm comes from its extracted netlist. Ports: IN OUT VDDH VDDL VSS.
-XDUT in out vddh vddl 0 nu_lc_tcm
+* signoff supplies the models, the temperature, the corner's {vdd} (VDDH) and {vddl}, and the
+* converters from their extracted netlists. Ports: IN OUT VDDH VDDL VSS. Every converter of the
+* library sits here on the same input, each with its own OUT and load, and its figures carry
+* its name in front (nu_lc_pccm4_delay_mismatch_pct).
+XTCM in out_tcm vddh vddl 0 nu_lc_tcm
+XPCCM4 in out_pccm4 vddh vddl 0 nu_lc_pccm4
 * load: a short wire and two x1 inputs
-CL out 0 10f
+CL_TCM out_tcm 0 10f
+CL_PCCM4 out_pccm4 0 10f
 
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
@@ -21,15 +25,24 @@ XREFP refp refp 0 0 sg13_lv_pmos w=1u l=0.13u
 VIN in 0 PULSE(0 {vddl} {period/40} {tr} {tr} {period/2-tr} {period})
 
 * Measured on the second cycle (from t0), after one full cycle from the DC point.
-* delays: IN at 50% of VDDL to OUT at 50% of VDDH (OUT = IN)
-.meas tran tpd_rise_s TRIG v(in) VAL={vddl/2} RISE=1 TD={t0} TARG v(out) VAL={vdd/2} RISE=1 TD={t0}
-.meas tran tpd_fall_s TRIG v(in) VAL={vddl/2} FALL=1 TD={t0+period/2} TARG v(out) VAL={vdd/2} FALL=1 TD={t0+period/2}
-* output slews, 10% to 90% of VDDH
-.meas tran slew_rise_s TRIG v(out) VAL={0.1*vdd} RISE=1 TD={t0} TARG v(out) VAL={0.9*vdd} RISE=1 TD={t0}
-.meas tran slew_fall_s TRIG v(out) VAL={0.9*vdd} FALL=1 TD={t0+period/2} TARG v(out) VAL={0.1*vdd} FALL=1 TD={t0+period/2}
-* mismatch, in percent of the mean of the two edges; abs() so either edge may be the slower
-.meas tran delay_mismatch_pct PARAM='100*abs(tpd_rise_s-tpd_fall_s)/(0.5*(tpd_rise_s+tpd_fall_s))'
-.meas tran slew_mismatch_pct PARAM='100*abs(slew_rise_s-slew_fall_s)/(0.5*(slew_rise_s+slew_fall_s))'
+* delays: IN at 50% of VDDL to OUT at 50% of VDDH (OUT = IN); slews 10% to 90% of VDDH;
+* mismatch in percent of the mean of the two edges, abs() so either edge may be the slower
+
+* nu_lc_tcm
+.meas tran nu_lc_tcm_tpd_rise_s TRIG v(in) VAL={vddl/2} RISE=1 TD={t0} TARG v(out_tcm) VAL={vdd/2} RISE=1 TD={t0}
+.meas tran nu_lc_tcm_tpd_fall_s TRIG v(in) VAL={vddl/2} FALL=1 TD={t0+period/2} TARG v(out_tcm) VAL={vdd/2} FALL=1 TD={t0+period/2}
+.meas tran nu_lc_tcm_slew_rise_s TRIG v(out_tcm) VAL={0.1*vdd} RISE=1 TD={t0} TARG v(out_tcm) VAL={0.9*vdd} RISE=1 TD={t0}
+.meas tran nu_lc_tcm_slew_fall_s TRIG v(out_tcm) VAL={0.9*vdd} FALL=1 TD={t0+period/2} TARG v(out_tcm) VAL={0.1*vdd} FALL=1 TD={t0+period/2}
+.meas tran nu_lc_tcm_delay_mismatch_pct PARAM='100*abs(nu_lc_tcm_tpd_rise_s-nu_lc_tcm_tpd_fall_s)/(0.5*(nu_lc_tcm_tpd_rise_s+nu_lc_tcm_tpd_fall_s))'
+.meas tran nu_lc_tcm_slew_mismatch_pct PARAM='100*abs(nu_lc_tcm_slew_rise_s-nu_lc_tcm_slew_fall_s)/(0.5*(nu_lc_tcm_slew_rise_s+nu_lc_tcm_slew_fall_s))'
+
+* nu_lc_pccm4
+.meas tran nu_lc_pccm4_tpd_rise_s TRIG v(in) VAL={vddl/2} RISE=1 TD={t0} TARG v(out_pccm4) VAL={vdd/2} RISE=1 TD={t0}
+.meas tran nu_lc_pccm4_tpd_fall_s TRIG v(in) VAL={vddl/2} FALL=1 TD={t0+period/2} TARG v(out_pccm4) VAL={vdd/2} FALL=1 TD={t0+period/2}
+.meas tran nu_lc_pccm4_slew_rise_s TRIG v(out_pccm4) VAL={0.1*vdd} RISE=1 TD={t0} TARG v(out_pccm4) VAL={0.9*vdd} RISE=1 TD={t0}
+.meas tran nu_lc_pccm4_slew_fall_s TRIG v(out_pccm4) VAL={0.9*vdd} FALL=1 TD={t0+period/2} TARG v(out_pccm4) VAL={0.1*vdd} FALL=1 TD={t0+period/2}
+.meas tran nu_lc_pccm4_delay_mismatch_pct PARAM='100*abs(nu_lc_pccm4_tpd_rise_s-nu_lc_pccm4_tpd_fall_s)/(0.5*(nu_lc_pccm4_tpd_rise_s+nu_lc_pccm4_tpd_fall_s))'
+.meas tran nu_lc_pccm4_slew_mismatch_pct PARAM='100*abs(nu_lc_pccm4_slew_rise_s-nu_lc_pccm4_slew_fall_s)/(0.5*(nu_lc_pccm4_slew_rise_s+nu_lc_pccm4_slew_fall_s))'
 
 * With ngspice's default trtol (7) the step stayed at its maximum across OUT's edges (two
 * points on a 3 ns edge at tt, 250 mV). trtol 1 and reltol 1e-4 let the truncation-error

@@ -1,4 +1,4 @@
-"""Step check of benches/edges.sp on the extracted nu_lc_tcm, at chosen corners.
+"""Step check of benches/edges.sp on the extracted converters, at chosen corners.
 
 Runs versions of the bench at each corner, each in its own folder under /tmp with one
 ngspice thread, and prints one table line per run:
@@ -15,8 +15,10 @@ ngspice thread, and prints one table line per run:
     python benches/edges_step.py                             # ss, -40 C, 250 mV
     python benches/edges_step.py --corners tt_025C_1v20_vddl0v25 ss_125C_1v08_vddl0v50
     python benches/edges_step.py --all --versions deck fine
+    python benches/edges_step.py --cell nu_lc_pccm4
 
-Needs PDK_ROOT and build/extracted/nu_lc_tcm.spice (make nu_lc_tcm-extracted).
+The bench holds every converter; the table gives one of them (--cell, default nu_lc_tcm).
+Needs PDK_ROOT and every converter's extracted netlist (make layouts).
 """
 import argparse
 import concurrent.futures
@@ -33,7 +35,8 @@ from nushift import kit as kitmod  # noqa: E402
 from nushift import spice  # noqa: E402
 
 BENCH = REPO / "benches" / "edges.sp"
-NETLIST = REPO / "build" / "extracted" / "nu_lc_tcm.spice"
+CELLS = ["nu_lc_tcm", "nu_lc_pccm4"]
+NETLISTS = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in CELLS]
 LIMITS = REPO / "signoff" / "nushift.limits.toml"
 FIGURES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s",
            "delay_mismatch_pct", "slew_mismatch_pct"]
@@ -67,9 +70,11 @@ def version(text, name):
     raise ValueError(name)
 
 
-def run_one(folder, text, corner, kit):
-    log = spice.run(folder, spice.deck(text, corner, kit, [NETLIST]), kit)
-    figs = spice.figures(log, FIGURES + ["tran_points"])
+def run_one(folder, text, corner, kit, cell):
+    log = spice.run(folder, spice.deck(text, corner, kit, NETLISTS), kit)
+    printed = spice.figures(log, [f"{cell}_{name}" for name in FIGURES] + ["tran_points"])
+    figs = {name: printed[f"{cell}_{name}"] for name in FIGURES}
+    figs["tran_points"] = printed["tran_points"]
     figs["analysis_s"] = spice.analysis_s(log)
     return figs
 
@@ -79,10 +84,12 @@ def main():
     ap.add_argument("--corners", nargs="+", default=["ss_m40C_1v08_vddl0v25"])
     ap.add_argument("--all", action="store_true", help="every corner of the limits file")
     ap.add_argument("--versions", nargs="+", default=VERSIONS, choices=VERSIONS)
+    ap.add_argument("--cell", default="nu_lc_tcm", choices=CELLS)
     args = ap.parse_args()
 
-    if not NETLIST.is_file():
-        raise SystemExit(f"{NETLIST} is missing: run make nu_lc_tcm-extracted")
+    for netlist in NETLISTS:
+        if not netlist.is_file():
+            raise SystemExit(f"{netlist} is missing: run make layouts")
     kit = kitmod.load()
     corners = spice.corners(LIMITS)
     names = sorted(corners) if args.all else args.corners
@@ -95,7 +102,7 @@ def main():
     jobs = [(c, v) for c in names for v in args.versions]
     with concurrent.futures.ThreadPoolExecutor(os.cpu_count()) as pool:
         futures = {job: pool.submit(run_one, top / f"{job[0]}_{job[1]}", version(text, job[1]),
-                                    corners[job[0]], kit) for job in jobs}
+                                    corners[job[0]], kit, args.cell) for job in jobs}
         results = {job: f.result() for job, f in futures.items()}
 
     print("| corner | version | rise delay (ns) | fall delay (ns) | rise slew (ns) | "

@@ -1,11 +1,12 @@
-"""Step check of benches/tcm_energy.sp on the extracted TCM, each step against a tenth of it.
+"""Step check of benches/energy.sp on the extracted converters, each step against a tenth of it.
 
     python benches/tcm_energy_step.py                              # the deck's step, tt 25 C 250 mV
     python benches/tcm_energy_step.py --steps 1n 2n 5n --all
     python benches/tcm_energy_step.py --all --third        # and the third period against the second
 
+The bench holds every converter; the tables give one of them (--cell, default nu_lc_tcm).
 Each run has its own folder under /tmp and one ngspice thread, at most three at a time.
-Needs PDK_ROOT and build/extracted/nu_lc_tcm.spice (make nu_lc_tcm-extracted).
+Needs PDK_ROOT and every converter's extracted netlist (make layouts).
 """
 import argparse
 import concurrent.futures
@@ -20,8 +21,9 @@ sys.path.insert(0, str(REPO))
 from nushift import kit as kitmod  # noqa: E402
 from nushift import spice  # noqa: E402
 
-BENCH = REPO / "benches" / "tcm_energy.sp"
-NETLIST = REPO / "build" / "extracted" / "nu_lc_tcm.spice"
+BENCH = REPO / "benches" / "energy.sp"
+CELLS = ["nu_lc_tcm", "nu_lc_pccm4"]
+NETLISTS = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in CELLS]
 LIMITS = REPO / "signoff" / "nushift.limits.toml"
 CORNER = "tt_025C_1v20_vddl0v25"
 FIGURES = ["energy_per_cycle_fj", "q_vddh_fc", "q_vddl_fc", "swing_high_pct", "swing_low_pct"]
@@ -55,9 +57,12 @@ def seconds(text: str) -> float:
     return float(m.group(1)) * scale[m.group(2).lower()]
 
 
-def run_one(folder, text, corner, kit):
-    log = spice.run(folder, spice.deck(text, corner, kit, [NETLIST]), kit)
-    figs = spice.figures(log, FIGURES + ["tran_max_step_s", "tran_points"])
+def run_one(folder, text, corner, kit, cell):
+    log = spice.run(folder, spice.deck(text, corner, kit, NETLISTS), kit)
+    printed = spice.figures(log, [f"{cell}_{name}" for name in FIGURES]
+                            + ["tran_max_step_s", "tran_points"])
+    figs = {name: printed[f"{cell}_{name}"] for name in FIGURES}
+    figs.update(tran_max_step_s=printed["tran_max_step_s"], tran_points=printed["tran_points"])
     figs["analysis_s"] = spice.analysis_s(log)
     return figs
 
@@ -73,10 +78,12 @@ def main(argv=None):
     ap.add_argument("--steps", nargs="+", help="maximum steps to try (default: the deck's)")
     ap.add_argument("--third", action="store_true",
                     help="also measure the third period, at the deck's step")
+    ap.add_argument("--cell", default="nu_lc_tcm", choices=CELLS)
     args = ap.parse_args(argv)
 
-    if not NETLIST.is_file():
-        raise SystemExit(f"{NETLIST} is missing: run make nu_lc_tcm-extracted")
+    for netlist in NETLISTS:
+        if not netlist.is_file():
+            raise SystemExit(f"{netlist} is missing: run make layouts")
     kit = kitmod.load()
     corners = spice.corners(LIMITS)
     names = sorted(corners) if args.all else args.corners
@@ -90,14 +97,15 @@ def main(argv=None):
     jobs = [(c, s, k) for c in names for s in steps for k in (1, 10)]
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         futures = {(c, s, k): pool.submit(run_one, top / f"{c}_{s:g}_{k}",
-                                          with_step(text, f"{s / k:g}"), corners[c], kit)
+                                          with_step(text, f"{s / k:g}"), corners[c], kit, args.cell)
                    for c, s, k in jobs}
         if args.third:
             for c in names:
                 futures[(c, "second")] = pool.submit(run_one, top / f"{c}_second", text,
-                                                     corners[c], kit)
+                                                     corners[c], kit, args.cell)
                 futures[(c, "third")] = pool.submit(run_one, top / f"{c}_third",
-                                                    third_period(text), corners[c], kit)
+                                                    third_period(text), corners[c], kit,
+                                                    args.cell)
         results = {job: f.result() for job, f in futures.items()}
 
     print("| corner | max step (ns) | energy (fJ) | Q VDDH (fC) | Q VDDL (fC) | swing high (%) | "

@@ -56,10 +56,11 @@ the repository.
      - At ss, -40 C, 250 mV a cell that never converted passed the 1 MHz energy row.
      - high
      - A swing row beside the energy bench needs 10 % and 90 % of VDDH in each half period.
-     - ``benches/tcm_energy.sp`` with rows ``swing_1mhz_high`` and ``swing_1mhz_low`` at every
-       corner in ``signoff run``. At ss, -40 C, 250 mV the energy row passes on 0.06 fJ and
-       ``swing_1mhz_high`` fails at 0.003 %, a listed miss. ``tests/test_tcm_energy.py`` holds
-       stand-ins that reach 89 % and 91 % in either half period, and ones that stick.
+     - ``benches/energy.sp`` with rows ``CELL_swing_1mhz_high`` and ``CELL_swing_1mhz_low``
+       for every converter at every corner in ``signoff run``. At ss, -40 C, 250 mV the TCM's
+       energy row passes on 0.07 fJ and its ``swing_1mhz_high`` fails at 0.003 %, a listed
+       miss, and so does the PCCM4's. ``tests/test_energy_benches.py`` holds stand-ins that
+       reach 89 % and 91 % in either half period, and ones that stick, on either converter.
    * - L2
      - A fault build that re-characterised crashed, and signoff counted the crash as no catch.
      - high
@@ -137,8 +138,8 @@ the repository.
      - The x1 output stage cannot match edges that the core leaves unmatched, and no row checked
        rise against fall before release 3.
      - high
-     - Rows ``delay_mismatch`` (10 %) and ``slew_mismatch`` (20 %) at every corner on the
-       extracted netlist. The coupling-aware layout (``doc/study/tcm_parasitics.md``) met its
+     - Rows ``CELL_delay_mismatch`` (10 %) and ``CELL_slew_mismatch`` (20 %) for every
+       converter at every corner on the extracted netlist. The coupling-aware layout (``doc/study/tcm_parasitics.md``) met its
        energy and delay targets but left the edges unbalanced (falling delay about 1.5 times
        the rising one). The sizing study (``doc/study/tcm_sizing.md``) then sized the cell on
        its extracted netlist over 107 candidate layouts.
@@ -215,7 +216,12 @@ the repository.
      - New corners and rows go into ``signoff/nushift.added.limits.toml``, included beside the
        locked file. Included files add up and cannot override one another, so an added row can
        only tighten.
-     - Not built yet: issue 15 adds the empty file and its include before the lock.
+     - ``signoff/nushift.toml`` includes ``signoff/nushift.limits.toml`` and the added file,
+       which holds only its header line so far, and every ``[[bench]]`` has moved from the
+       limits file into ``signoff/nushift.toml`` (issue 15). ``signoff validate
+       signoff/nushift.toml`` reads both, and
+       ``tests/test_datasheet.py::test_rows_come_from_every_included_file`` reads rows from two
+       included files as the datasheet does.
    * - R2
      - The pin rule fitted only the tech LEF's 0.48 um grid, while the kit's OpenROAD platform
        lays Metal2 and Metal4 tracks at 0.42 um, and an OBS starting at the pin edge leaves a

@@ -30,9 +30,13 @@ from nushift.liberty import SPECIFY_CORNER, SPECIFY_POINT
 from nushift.spice import SpiceError
 
 COMMAND = "python -m nushift.datasheet"
+CONFIG = Path("signoff/nushift.toml")
 LIMITS = Path("signoff/nushift.limits.toml")
+ADDED = Path("signoff/nushift.added.limits.toml")
 OUT_FOLDER = Path("build/datasheets")
 EDGE_BENCH = Path("benches/edges.sp")
+ENERGY_BENCH = Path("benches/energy.sp")
+STATIC_BENCH = Path("benches/static.sp")
 
 # The energy bench's swing rows: OUT must pass 90 % of VDDH and 10 % of VDDH in each half
 # period, or the cell does not follow 1 MHz and its energy figure means nothing.
@@ -44,7 +48,7 @@ EDGE_FIGURES = ["tpd_rise_s", "tpd_fall_s"]
 EDGE_TABLE_FIGURES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s",
                       "delay_mismatch_pct", "slew_mismatch_pct"]
 
-# Keys of the limits file's [[bench]] and [[spec]] rows, as signoff reads them
+# Keys of the [[bench]] and [[spec]] tables, as signoff reads them
 BENCH_KEYS = {"name", "deck", "as_printed", "cell", "command", "may_fail", "minutes",
               "no_corners", "post"}
 SPEC_KEYS = {"name", "figure", "min", "max", "unit", "about", "cell", "stretch", "at",
@@ -83,7 +87,7 @@ class Limit:
 @dataclass(frozen=True)
 class Limits:
     path: Path
-    # deck path, as the limits file writes it -> [[bench]] name
+    # deck path, as the configuration writes it -> [[bench]] name
     benches: dict
     # figure (BENCH.NAME or CELL.area_um2) -> its rows
     rows: dict
@@ -96,14 +100,38 @@ class Limits:
         return [] if bench is None else self.of(f"{bench}.{name}")
 
 
-def read_limits(path: Path) -> Limits:
+def _toml(path: Path) -> dict:
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as err:
         raise DatasheetError(f"{path}: {err.strerror}") from None
     except tomllib.TOMLDecodeError as err:
         raise DatasheetError(f"{path}: not TOML: {err}") from None
 
+
+def read_limits(path: Path, root: Path | None = None) -> Limits:
+    """The [[bench]] and [[spec]] tables of a sign-off configuration and of the files it
+    includes (paths from root, by default the configuration's project root)."""
+    root = path.parent.parent if root is None else root
+    top = _toml(path)
+    include = top.get("include", [])
+    if isinstance(include, str):
+        include = [include]
+    if not isinstance(include, list) or not all(isinstance(i, str) for i in include):
+        raise DatasheetError(f"{path}: include is not a path or a list of paths")
+    files = [(path, top)] + [(root / name, _toml(root / name)) for name in include]
+
+    benches = {}
+    for path, data in files:
+        benches.update(_benches(data, path))
+    rows: dict[str, list[Limit]] = {}
+    for path, data in files:
+        for figure, limits in _spec_rows(data, path).items():
+            rows.setdefault(figure, []).extend(limits)
+    return Limits(files[0][0], benches, rows)
+
+
+def _benches(data: dict, path: Path) -> dict[str, str]:
     benches = {}
     for n, entry in enumerate(_tables(data, "bench", path), 1):
         where = f"{path}: [[bench]] {entry.get('name', n)}"
@@ -116,7 +144,10 @@ def read_limits(path: Path) -> Limits:
             if not isinstance(entry["deck"], str):
                 raise DatasheetError(f"{where}: deck is not a path")
             benches[entry["deck"]] = entry["name"]
+    return benches
 
+
+def _spec_rows(data: dict, path: Path) -> dict[str, list[Limit]]:
     rows: dict[str, list[Limit]] = {}
     for n, entry in enumerate(_tables(data, "spec", path), 1):
         where = f"{path}: [[spec]] {entry.get('name', n)}"
@@ -144,7 +175,7 @@ def read_limits(path: Path) -> Limits:
         rows.setdefault(entry["figure"], []).append(Limit(
             entry["name"], bounds.get("min"), bounds.get("max"), unit, tuple(corners),
             entry.get("stretch") is True, tuple(k for k in SPEC_ELSEWHERE if k in entry)))
-    return Limits(path, benches, rows)
+    return rows
 
 
 def _tables(data: dict, key: str, path: Path) -> list[dict]:
@@ -174,13 +205,22 @@ def spice_number(text: str) -> float:
     return float(Decimal(m[1]).scaleb(SPICE_POWERS.get(m[2], 0)))
 
 
-def bench_drive(path: Path) -> Drive:
-    """IN's edge and OUT's load as the deck writes them: the rise and fall of a PULSE source
-    on IN, each a number or a lone .param, and one capacitor from OUT to ground."""
+def bench_drive(path: Path, cell: str) -> Drive:
+    """How the deck drives the cell's one instance: the rise and fall of the PULSE source on
+    the instance's IN net, each a number or a lone .param, and the one capacitor from its OUT
+    net to ground. The instance's first two nodes are IN and OUT."""
     params: dict[str, str] = {}
-    pulses, loads = [], []
+    pulses, loads, instances = [], [], []
     in_control = False
-    for lineno, raw in enumerate(_read(path).splitlines()[1:], 2):
+    lines = _read(path).splitlines()[1:]
+    for lineno, raw in enumerate(lines, 2):
+        words = raw.split()
+        if raw[:1].lower() == "x" and len(words) > 3 and words[-1] == cell:
+            instances.append(words)
+    if len(instances) != 1:
+        raise DatasheetError(f"{path}: {len(instances)} instances of {cell}, expected one")
+    in_net, out_net = instances[0][1].lower(), instances[0][2].lower()
+    for lineno, raw in enumerate(lines, 2):
         line = raw.strip()
         lower = line.lower()
         if lower.startswith(".control"):
@@ -193,17 +233,18 @@ def bench_drive(path: Path) -> Drive:
         if lower.startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
                 params[name.lower()] = value
-        elif lower[0] == "v" and len(words) > 2 and words[1].lower() == "in":
+        elif lower[0] == "v" and len(words) > 2 and words[1].lower() == in_net:
             m = re.search(r"pulse\s*\(([^)]*)\)", lower)
             if m is None:
                 raise DatasheetError(f"{path}:{lineno}: the source on IN is not a PULSE")
             pulses.append((lineno, m[1].split()))
         elif (lower[0] == "c" and len(words) == 4
-              and {words[1].lower(), words[2].lower()} == {"out", "0"}):
+              and {words[1].lower(), words[2].lower()} == {out_net, "0"}):
             loads.append((lineno, words[3]))
     if len(pulses) != 1 or len(loads) != 1:
-        raise DatasheetError(f"{path}: {len(pulses)} PULSE sources on IN and {len(loads)} "
-                             "capacitors from OUT to ground, expected one of each")
+        raise DatasheetError(f"{path}: {len(pulses)} PULSE sources on {cell}'s IN and "
+                             f"{len(loads)} capacitors from its OUT to ground, expected one "
+                             "of each")
 
     def value(lineno: int, text: str) -> float:
         m = re.fullmatch(r"\{(\w+)\}", text)
@@ -245,8 +286,6 @@ class StudyRow:
 @dataclass(frozen=True)
 class Sheet:
     description: str
-    energy_bench: Path
-    static_bench: Path
     # device -> (stage, role); every device of the schematic needs one
     roles: dict
     study: StudyRow
@@ -258,8 +297,6 @@ SHEETS = {
     "nu_lc_tcm": Sheet(
         description="Current-mirror level converter (TCM) from the VDDL domain to VDDH, "
                     "non-inverting, with an x1 VDDH output stage.",
-        energy_bench=Path("benches/tcm_energy.sp"),
-        static_bench=Path("benches/tcm_static.sp"),
         roles={
             "XMPI": ("core", "input inverter pull-up, on VDDL"),
             "XMNI": ("core", "input inverter pull-down, IN to inb"),
@@ -503,12 +540,17 @@ class Run:
     folder: Path
     deck: str
     names: list[str]
+    # the benches print a converter's figures with its name in front
+    prefix: str = ""
 
 
 def run_all(runs: dict, kit, jobs: int) -> dict:
-    """Every run in its own folder, at most jobs at once; key -> figures."""
+    """Every run in its own folder, at most jobs at once; key -> figures, without the
+    run's prefix."""
     def one(run: Run) -> dict[str, float]:
-        return spice.figures(spice.run(run.folder, run.deck, kit), run.names)
+        printed = spice.figures(spice.run(run.folder, run.deck, kit),
+                                [run.prefix + name for name in run.names])
+        return {name: printed[run.prefix + name] for name in run.names}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(one, run) for key, run in runs.items()}
@@ -521,38 +563,65 @@ def _fresh(folder: Path) -> Path:
     return folder
 
 
-def bench_runs(sheet: Sheet, corners: dict[str, dict], netlist: Path, folder: Path,
+def deck_cells(text: str, library: list[str]) -> list[str]:
+    """The library cells that a deck instantiates, in library order."""
+    used = {line.split()[-1] for line in text.splitlines()
+            if line[:1].lower() == "x" and len(line.split()) > 2}
+    return [cell for cell in library if cell in used]
+
+
+def bench_netlists(root: Path, library: list[str]) -> list[Path]:
+    """The extracted netlist of every library cell that a bench instantiates."""
+    cells = []
+    for deck in (EDGE_BENCH, ENERGY_BENCH, STATIC_BENCH):
+        cells += [c for c in deck_cells(_read(root / deck), library) if c not in cells]
+    return [(root / "build" / "extracted" / f"{cell}.spice").absolute() for cell in cells]
+
+
+def library_cells(root: Path) -> list[str]:
+    cells = _toml(root / CONFIG).get("library", {}).get("cells")
+    if not isinstance(cells, list) or not all(isinstance(c, str) for c in cells):
+        raise DatasheetError(f"{root / CONFIG}: [library] cells is not a list of names")
+    return cells
+
+
+def bench_runs(cell: str, corners: dict[str, dict], netlists: list[Path], folder: Path,
                kit, root: Path) -> dict:
-    energy = _read(root / sheet.energy_bench)
-    static = _read(root / sheet.static_bench)
+    energy = _read(root / ENERGY_BENCH)
+    static = _read(root / STATIC_BENCH)
     edges = _read(root / EDGE_BENCH)
+    prefix = f"{cell}_"
     runs = {}
     for name, corner in corners.items():
         runs[name, "edges"] = Run(folder / name / "edges",
-                                  spice.deck(edges, corner, kit, [netlist]), EDGE_TABLE_FIGURES)
+                                  spice.deck(edges, corner, kit, netlists), EDGE_TABLE_FIGURES,
+                                  prefix)
         runs[name, "energy"] = Run(folder / name / "energy",
-                                   spice.deck(energy, corner, kit, [netlist]), ENERGY_FIGURES)
+                                   spice.deck(energy, corner, kit, netlists), ENERGY_FIGURES,
+                                   prefix)
         runs[name, "static"] = Run(folder / name / "static",
-                                   spice.deck(static, corner, kit, [netlist]), STATIC_FIGURES)
+                                   spice.deck(static, corner, kit, netlists), STATIC_FIGURES,
+                                   prefix)
     return runs
 
 
-def sweep_runs(sheet: Sheet, corners: dict[str, dict], netlist: Path, folder: Path, kit,
+def sweep_runs(cell: str, corners: dict[str, dict], netlists: list[Path], folder: Path, kit,
                root: Path, points=None) -> dict:
     """The edge bench and the energy bench at each VDDL of the sweep, for each plot corner."""
     edges = _read(root / EDGE_BENCH)
-    energy = _read(root / sheet.energy_bench)
+    energy = _read(root / ENERGY_BENCH)
+    prefix = f"{cell}_"
     runs = {}
     for base in PLOT_CORNERS:
         for vddl in points or SWEEP_VDDL:
             corner = dict(corners[base], vddl=vddl)
             where = folder / f"{base.rsplit('_vddl', 1)[0]}_vddl{vddl:.2f}".replace(".", "v")
             runs[base, vddl, "edges"] = Run(where / "edges",
-                                            spice.deck(edges, corner, kit, [netlist]),
-                                            EDGE_FIGURES)
+                                            spice.deck(edges, corner, kit, netlists),
+                                            EDGE_FIGURES, prefix)
             runs[base, vddl, "energy"] = Run(where / "energy",
-                                             spice.deck(energy, corner, kit, [netlist]),
-                                             ENERGY_FIGURES)
+                                             spice.deck(energy, corner, kit, netlists),
+                                             ENERGY_FIGURES, prefix)
     return runs
 
 
@@ -618,10 +687,11 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
 
     char_path = f"build/char/{cell}.json"
     lef_path = f"build/lef/{cell}.lef"
-    netlist_path = f"build/extracted/{cell}.spice"
+    # the benches run every converter's extracted netlist
+    netlist_paths = [key for key in digests if key.startswith("build/extracted/")]
     schematic_path = f"cells/{cell}/{cell}.spice"
     intent_path = f"cells/{cell}/{cell}.toml"
-    energy_path, static_path = str(sheet.energy_bench), str(sheet.static_bench)
+    energy_path, static_path = str(ENERGY_BENCH), str(STATIC_BENCH)
 
     out = [f"# {cell}", "",
            f"Generated by `{COMMAND} {cell}` (nushift/datasheet.py). Do not edit: `make views` "
@@ -721,13 +791,13 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
 
     # edge matching
     def bench_limit(deck: Path, name: str) -> str:
-        return limit_text(limits.of_bench(deck, name), f"{deck} {name}")
+        return limit_text(limits.of_bench(deck, f"{cell}_{name}"), f"{deck} {cell}_{name}")
 
     out += ["## Edge matching", "",
             f"The edge bench drives IN with a {si(edge_drive.edge_s, 's')} ramp from 0 to VDDL "
             f"and back ({si(0.8 * edge_drive.edge_s, 's')} from 10 % to 90 %), with "
             f"{si(edge_drive.load_f, 'F')} on OUT, at every corner. Its mismatches are the "
-            f"figures that the [[spec]] rows of {source(str(LIMITS))} judge, and the figures that "
+            f"figures that the [[spec]] rows of {source(str(LIMITS), str(ADDED))} judge, and the figures that "
             "`signoff/pending` gives for a corner that misses come from the same bench. "
             "Delays, slews and mismatches are measured as in the table above.", ""]
     rows = []
@@ -742,8 +812,8 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
                      "rise slew", "fall slew",
                      with_limit("slew mismatch", bench_limit(EDGE_BENCH, "slew_mismatch_pct"))],
                     rows)
-    out += ["", f"ngspice runs of {source(str(EDGE_BENCH))} on {source(netlist_path)}, limits "
-            f"from {source(str(LIMITS))}.", ""]
+    out += ["", f"ngspice runs of {source(str(EDGE_BENCH))} on {source(*netlist_paths)}, limits "
+            f"from {source(str(LIMITS), str(ADDED))}.", ""]
 
     out += ["## Input capacitance and pulse width", "",
             "Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest "
@@ -761,9 +831,9 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
 
     # power
     energy_drive = drives[energy_path]
-    energy_limit = bench_limit(sheet.energy_bench, "energy_per_cycle_fj")
-    low_limit = bench_limit(sheet.static_bench, "static_power_in_low_nw")
-    high_limit = bench_limit(sheet.static_bench, "static_power_in_high_nw")
+    energy_limit = bench_limit(ENERGY_BENCH, "energy_per_cycle_fj")
+    low_limit = bench_limit(STATIC_BENCH, "static_power_in_low_nw")
+    high_limit = bench_limit(STATIC_BENCH, "static_power_in_high_nw")
     out += ["## Energy and static power", "",
             "Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz "
             f"input, as in the study, with {si(energy_drive.edge_s, 's')} edges on IN and "
@@ -782,13 +852,13 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
                      si(static["static_power_in_low_nw"] * 1e-9, "W"),
                      si(static["static_power_in_high_nw"] * 1e-9, "W")])
     out += md_table(["corner", with_limit("energy per cycle", energy_limit),
-                     with_limit("swing high", bench_limit(sheet.energy_bench, "swing_high_pct")),
-                     with_limit("swing low", bench_limit(sheet.energy_bench, "swing_low_pct")),
+                     with_limit("swing high", bench_limit(ENERGY_BENCH, "swing_high_pct")),
+                     with_limit("swing low", bench_limit(ENERGY_BENCH, "swing_low_pct")),
                      with_limit("static, IN low", low_limit),
                      with_limit("static, IN high", high_limit)], rows)
     out += ["", f"ngspice runs of {source(energy_path, static_path)} on "
-            f"{source(netlist_path)}, one run folder each under build/datasheets/runs/, limits "
-            f"from {source(str(LIMITS))}.", ""]
+            f"{source(*netlist_paths)}, one run folder each under build/datasheets/runs/, limits "
+            f"from {source(str(LIMITS), str(ADDED))}.", ""]
 
     # sizing
     devices = sizing_rows(circ, sheet.roles)
@@ -818,7 +888,7 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
             f"{row.circuit} at {row.conditions}. The cell is built in another process and "
             f"runs from a higher VDDH, so the row is context for the {name} figures and sets "
             "no limit. The cell's core is the study's circuit and its output stage is added. "
-            f"The limit column holds the project's own limits from {source(str(LIMITS))}.", ""]
+            f"The limit column holds the project's own limits from {source(str(LIMITS), str(ADDED))}.", ""]
     rows = [["transistors", str(row.transistors),
              f"{len(core)} in the core, {len(devices)} in the cell", "-"],
             ["total width", f"{row.total_width_um:g} um",
@@ -879,8 +949,9 @@ def bound_fj(limit: Limit, value: float) -> float:
     return float(Decimal(repr(value)).scaleb(parsed[0] + 15))
 
 
-def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], energy_bench: Path,
-               out: Path, limits: Limits, drives: dict[str, Drive]) -> list[Path]:
+def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], out: Path, limits: Limits,
+               drives: dict[str, Drive]) -> list[Path]:
+    energy_bench = ENERGY_BENCH
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -923,8 +994,8 @@ def plot_sweep(cell: str, sweep: dict, corners: dict[str, dict], energy_bench: P
                     markeredgewidth=2, transform=stuck,
                     label=f"{label}: OUT does not follow 1 MHz")
     name = "energy_per_cycle_fj"
-    for limit in limits.of_bench(energy_bench, name):
-        text = limit_text([limit], f"{energy_bench} {name}")
+    for limit in limits.of_bench(energy_bench, f"{cell}_{name}"):
+        text = limit_text([limit], f"{energy_bench} {cell}_{name}")
         for value in (limit.low, limit.high):
             if value is not None:
                 ax.axhline(bound_fj(limit, value), color="black", linestyle=":",
@@ -1034,17 +1105,20 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
     check_frame(lef, frame, circ, lef_path)
     sizing_rows(circ, sheet.roles)
 
-    limits = read_limits(root / LIMITS)
-    drives = {str(deck): bench_drive(root / deck) for deck in (EDGE_BENCH, sheet.energy_bench)}
+    limits = read_limits(root / CONFIG, root)
+    drives = {str(deck): bench_drive(root / deck, cell) for deck in (EDGE_BENCH, ENERGY_BENCH)}
+    netlists = bench_netlists(root, library_cells(root))
+    if netlist.absolute() not in netlists:
+        raise DatasheetError(f"the benches do not instantiate {cell}")
 
-    inputs = [f"build/char/{cell}.json", f"build/extracted/{cell}.spice",
-              f"build/lef/{cell}.lef", f"cells/{cell}/{cell}.spice", f"cells/{cell}/{cell}.toml",
-              str(sheet.energy_bench), str(sheet.static_bench), str(EDGE_BENCH), str(LIMITS)]
+    inputs = [f"build/char/{cell}.json", f"build/lef/{cell}.lef", f"cells/{cell}/{cell}.spice",
+              f"cells/{cell}/{cell}.toml", str(ENERGY_BENCH), str(STATIC_BENCH), str(EDGE_BENCH),
+              str(LIMITS), str(ADDED), str(CONFIG)]
+    inputs += [str(path.relative_to(root.absolute())) for path in netlists]
     digests = {path: digest(root / path) for path in inputs}
 
     runs_folder = out / "runs" / cell
-    runs = bench_runs(sheet, corners, netlist.resolve(), _fresh(runs_folder / "corners"), kit,
-                      root)
+    runs = bench_runs(cell, corners, netlists, _fresh(runs_folder / "corners"), kit, root)
     benches = run_all(runs, kit, jobs)
     out.mkdir(parents=True, exist_ok=True)
     sheet_path = out / f"{cell}.md"
@@ -1053,11 +1127,10 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
     written = [sheet_path]
 
     if plots:
-        runs = sweep_runs(sheet, corners, netlist.resolve(), _fresh(runs_folder / "sweep"), kit,
-                          root)
+        runs = sweep_runs(cell, corners, netlists, _fresh(runs_folder / "sweep"), kit, root)
         sweep = run_all(runs, kit, jobs)
         print("\n".join(sweep_table(sweep)))
-        written += plot_sweep(cell, sweep, corners, sheet.energy_bench, out, limits, drives)
+        written += plot_sweep(cell, sweep, corners, out, limits, drives)
         written.append(plot_layout(cell, root / "build" / "gds" / f"{cell}.gds", kit, out))
     return written
 

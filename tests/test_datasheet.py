@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "nu_lc_tcm"
 CHAR = ROOT / "build" / "char" / f"{CELL}.json"
 LEF = ROOT / "build" / "lef" / f"{CELL}.lef"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 TT = "tt_025C_1v20_vddl0v25"
 JOBS = 2
 
@@ -38,8 +37,10 @@ def char():
 
 
 def bench_figures(folder, corner, bench, names):
+    """The cell's own figures of one bench run, without the cell's name in front."""
     log = (folder / "runs" / CELL / "corners" / corner / bench / "run.log").read_text()
-    return spice.figures(log, names)
+    printed = spice.figures(log, [f"{CELL}_{name}" for name in names])
+    return {name: printed[f"{CELL}_{name}"] for name in names}
 
 
 def table_rows(text, heading):
@@ -137,8 +138,8 @@ def test_sweep_matches_the_characterisation(tmp_path, char):
     load. The energy at 250 mV and at 500 mV is the hand sum of the two corners."""
     kit = kitmod.load()
     corners = spice.corners(ROOT / ds.LIMITS)
-    runs = ds.sweep_runs(ds.SHEETS[CELL], corners, NETLIST, tmp_path, kit, ROOT,
-                         points=[0.25, 0.5])
+    netlists = ds.bench_netlists(ROOT, ds.library_cells(ROOT))
+    runs = ds.sweep_runs(CELL, corners, netlists, tmp_path, kit, ROOT, points=[0.25, 0.5])
     runs = {key: run for key, run in runs.items()
             if key[0] == TT and (key[1] == 0.25 or key[2] == "energy")}
     found = ds.run_all(runs, kit, JOBS)
@@ -379,14 +380,13 @@ def test_plots_are_byte_stable(tmp_path):
                                        "tpd_fall_s": (n + 2) * 1e-9 / v}
             sweep[base, v, "energy"] = {"energy_per_cycle_fj": 300 * v, "swing_low_pct": 100.0,
                                         "swing_high_pct": 10.0 if n and v < 0.4 else 100.0}
-    limits = ds.read_limits(ROOT / ds.LIMITS)
-    drives = {str(deck): ds.bench_drive(ROOT / deck) for deck in (ds.EDGE_BENCH,
-                                                                  ds.SHEETS[CELL].energy_bench)}
+    limits = ds.read_limits(ROOT / ds.CONFIG)
+    drives = {str(deck): ds.bench_drive(ROOT / deck, CELL) for deck in (ds.EDGE_BENCH,
+                                                                        ds.ENERGY_BENCH)}
     paths = []
     for folder in (tmp_path / "a", tmp_path / "b"):
         folder.mkdir()
-        paths.append(ds.plot_sweep(CELL, sweep, corners, Path("benches/tcm_energy.sp"), folder,
-                                   limits, drives))
+        paths.append(ds.plot_sweep(CELL, sweep, corners, folder, limits, drives))
     for first, second in zip(*paths):
         assert first.read_bytes() == second.read_bytes()
         assert re.search(rb"20\d\d-\d\d-\d\d", first.read_bytes()) is None
@@ -394,8 +394,8 @@ def test_plots_are_byte_stable(tmp_path):
 
 # limits beside the figures
 
-ENERGY_BENCH = ds.SHEETS[CELL].energy_bench
-STATIC_BENCH = ds.SHEETS[CELL].static_bench
+ENERGY_BENCH = ds.ENERGY_BENCH
+STATIC_BENCH = ds.STATIC_BENCH
 
 
 def header_of(text, heading):
@@ -405,16 +405,16 @@ def header_of(text, heading):
 
 
 def expected_header(limits, deck, label, figure):
-    return ds.with_limit(label, ds.limit_text(limits.of_bench(deck, figure), figure))
+    return ds.with_limit(label, ds.limit_text(limits.of_bench(deck, f"{CELL}_{figure}"), figure))
 
 
 def test_limits_stand_beside_the_judged_figures(sheets):
     text = (sheets[0] / f"{CELL}.md").read_text()
-    limits = ds.read_limits(ROOT / ds.LIMITS)
+    limits = ds.read_limits(ROOT / ds.CONFIG)
     edges = header_of(text, "Edge matching")
     for label, figure in (("delay mismatch", "delay_mismatch_pct"),
                           ("slew mismatch", "slew_mismatch_pct")):
-        assert limits.of_bench(ds.EDGE_BENCH, figure)
+        assert limits.of_bench(ds.EDGE_BENCH, f"{CELL}_{figure}")
         assert expected_header(limits, ds.EDGE_BENCH, label, figure) in edges
     power = header_of(text, "Energy and static power")
     for deck, label, figure in ((ENERGY_BENCH, "energy per cycle", "energy_per_cycle_fj"),
@@ -422,7 +422,7 @@ def test_limits_stand_beside_the_judged_figures(sheets):
                                 (ENERGY_BENCH, "swing low", "swing_low_pct"),
                                 (STATIC_BENCH, "static, IN low", "static_power_in_low_nw"),
                                 (STATIC_BENCH, "static, IN high", "static_power_in_high_nw")):
-        assert limits.of_bench(deck, figure)
+        assert limits.of_bench(deck, f"{CELL}_{figure}")
         assert expected_header(limits, deck, label, figure) in power
     assert "delay mismatch" in header_of(text, "Timing")
 
@@ -449,12 +449,12 @@ def test_edge_bench_mismatch_by_hand(sheets):
 def test_conditions_of_table_and_bench_are_stated(sheets, char):
     text = (sheets[0] / f"{CELL}.md").read_text()
     timing = text.split("## Timing\n", 1)[1].split("\n## ", 1)[0]
-    drive = ds.bench_drive(ROOT / ds.EDGE_BENCH)
+    drive = ds.bench_drive(ROOT / ds.EDGE_BENCH, CELL)
     slews = [char["corners"][c]["slews_s"][ds.SPECIFY_POINT[0]] for c in char["corners"]]
     assert f"input slew is {ds.si(min(slews), 's')} to {ds.si(max(slews), 's')}" in timing
     assert f"edge bench has {ds.si(0.8 * drive.edge_s, 's')} at every corner" in timing
     plots = text.split("## Plots\n", 1)[1]
-    energy = ds.bench_drive(ROOT / ENERGY_BENCH)
+    energy = ds.bench_drive(ROOT / ENERGY_BENCH, CELL)
     assert (f"{ds.si(drive.edge_s, 's')} input edge and {ds.si(drive.load_f, 'F')} on OUT"
             in plots)
     assert (f"{ds.si(energy.edge_s, 's')} input edges and {ds.si(energy.load_f, 'F')} on OUT"
@@ -500,10 +500,10 @@ def logged_runs(sheets, monkeypatch):
 
 def test_changed_limit_shows_the_changed_value(tmp_path, logged_runs):
     limits = str(ds.LIMITS)
-    text = replaced(limits, 'figure = "tcm_energy.energy_per_cycle_fj"\nmax = 1000\n',
-                    'figure = "tcm_energy.energy_per_cycle_fj"\nmax = 800\n')
-    text = text.replace('figure = "edges.delay_mismatch_pct"\nmax = 10\n',
-                        'figure = "edges.delay_mismatch_pct"\nmax = 12.5\n')
+    text = replaced(limits, 'figure = "energy.nu_lc_tcm_energy_per_cycle_fj"\nmax = 1000\n',
+                    'figure = "energy.nu_lc_tcm_energy_per_cycle_fj"\nmax = 800\n')
+    text = text.replace('figure = "edges.nu_lc_tcm_delay_mismatch_pct"\nmax = 10\n',
+                        'figure = "edges.nu_lc_tcm_delay_mismatch_pct"\nmax = 12.5\n')
     root = edited_root(tmp_path, {limits: text})
     sheet = ds.build(CELL, root, tmp_path / "out", 1, plots=False)[0].read_text()
     assert "energy per cycle (max 800 fJ)" in header_of(sheet, "Energy and static power")
@@ -527,7 +527,7 @@ def test_missing_limits_file_fails(tmp_path, monkeypatch, capsys):
     assert code == 1 and "nushift.limits.toml" in err
     assert not (root / "out" / f"{CELL}.md").exists()
     with pytest.raises(ds.DatasheetError, match="nushift.limits.toml"):
-        ds.read_limits(root / ds.LIMITS)
+        ds.read_limits(root / ds.CONFIG, root)
 
 
 LIMITS_CASE = """
@@ -558,6 +558,38 @@ def test_garbled_limits_fail(tmp_path, old, new, words):
         ds.read_limits(path)
 
 
+def test_rows_come_from_every_included_file(tmp_path):
+    """The configuration holds the benches, its included files the rows, and a second
+    included file adds rows to the first."""
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "config.toml"
+    config.write_text('include = ["signoff/a.toml", "signoff/b.toml"]\n'
+                      + LIMITS_CASE.split("[[spec]]")[0])
+    (tmp_path / "signoff" / "a.toml").write_text("[[spec]]" + LIMITS_CASE.split("[[spec]]")[1])
+    (tmp_path / "signoff" / "b.toml").write_text(
+        '[[spec]]\nname = "tighter"\nfigure = "edges.delay_mismatch_pct"\nmax = 5\n')
+    limits = ds.read_limits(config)
+    rows = limits.of_bench(ds.EDGE_BENCH, "delay_mismatch_pct")
+    assert [(row.row, row.high) for row in rows] == [("delay_mismatch", 10.0), ("tighter", 5.0)]
+
+
+@pytest.mark.parametrize("include, words", [('"signoff/none.toml"', "none.toml"),
+                                            ("3", "include is not a path")])
+def test_a_missing_or_garbled_include_fails(tmp_path, include, words):
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "config.toml"
+    config.write_text(f"include = {include}\n" + LIMITS_CASE)
+    with pytest.raises(ds.DatasheetError, match=words):
+        ds.read_limits(config)
+
+
+def test_the_benches_hold_every_converter():
+    library = ds.library_cells(ROOT)
+    for deck in (ds.EDGE_BENCH, ds.ENERGY_BENCH, ds.STATIC_BENCH):
+        assert ds.deck_cells((ROOT / deck).read_text(), library) == ["nu_lc_tcm", "nu_lc_pccm4"]
+    assert ds.deck_cells("t\nX1 a b nu_lc_pccm4\nX2 a b other\n", library) == ["nu_lc_pccm4"]
+
+
 def test_row_under_other_conditions_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS_CASE + "at = { temp = [-40, 125] }\n")
@@ -570,7 +602,7 @@ def test_limit_of_a_bench_not_in_the_file_is_none(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS_CASE)
     limits = ds.read_limits(path)
-    assert limits.of_bench(Path("benches/tcm_energy.sp"), "energy_per_cycle_fj") == []
+    assert limits.of_bench(ds.ENERGY_BENCH, "energy_per_cycle_fj") == []
     assert ds.with_limit("energy per cycle", ds.limit_text([], "x")) == "energy per cycle"
 
 
@@ -593,15 +625,20 @@ def test_limit_text_of_bounds_corners_and_goals():
 # how a bench drives IN and loads OUT
 
 def test_drives_of_the_benches():
-    edges = ds.bench_drive(ROOT / ds.EDGE_BENCH)
-    energy = ds.bench_drive(ROOT / ENERGY_BENCH)
-    assert (edges.edge_s, edges.load_f) == (1e-8, 1e-14)
-    assert (energy.edge_s, energy.load_f) == (1e-9, 5e-15)
+    for cell in ("nu_lc_tcm", "nu_lc_pccm4"):
+        edges = ds.bench_drive(ROOT / ds.EDGE_BENCH, cell)
+        energy = ds.bench_drive(ROOT / ENERGY_BENCH, cell)
+        assert (edges.edge_s, edges.load_f) == (1e-8, 1e-14)
+        assert (energy.edge_s, energy.load_f) == (1e-9, 5e-15)
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("CL out 0 10f\n", "", "0 capacitors"),
-    ("CL out 0 10f\n", "CL out 0 10f\nCL2 0 out 1f\n", "2 capacitors"),
+    ("CL_TCM out_tcm 0 10f\n", "", "0 capacitors"),
+    ("CL_TCM out_tcm 0 10f\n", "CL_TCM out_tcm 0 10f\nCL2 0 out_tcm 1f\n", "2 capacitors"),
+    ("XTCM in out_tcm", "XTCM in_tcm out_tcm", "0 PULSE sources"),
+    ("XPCCM4 in out_pccm4 vddh vddl 0 nu_lc_pccm4\n",
+     "XPCCM4 in out_pccm4 vddh vddl 0 nu_lc_pccm4\nXTCM2 in out2 vddh vddl 0 nu_lc_tcm\n",
+     "2 instances of nu_lc_tcm"),
     ("{tr} {tr}", "{tr} {tf}", "no .param tf"),
     ("{tr} {tr}", "{tr} 5n", "falls in 5e-09"),
     (".param tr=10n ", ".param tr=ten ", "not a SPICE number"),
@@ -611,7 +648,7 @@ def test_garbled_bench_drive_fails(tmp_path, old, new, words):
     path = tmp_path / "edges.sp"
     path.write_text(replaced(str(ds.EDGE_BENCH), old, new))
     with pytest.raises(ds.DatasheetError, match=words):
-        ds.bench_drive(path)
+        ds.bench_drive(path, CELL)
 
 
 @pytest.mark.parametrize("text, value", [("10n", 1e-8), ("5f", 5e-15), ("1u", 1e-6),

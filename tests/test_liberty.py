@@ -176,12 +176,16 @@ def test_characterised_delays_agree_with_the_edge_bench(cell_text, tmp_path):
     slew_ns, load_pf = rise.slews[0], 0.010
     bench, n = re.subn(r"(?m)^\.param tr=10n ", f".param tr={slew_ns / 0.8:.6g}n ",
                        EDGES.read_text())
-    assert n == 1 and re.search(r"(?m)^CL out 0 10f$", bench)
-    deck = spice.deck(bench, corner, kit, [NETLIST])
+    assert n == 1 and re.search(r"(?m)^CL_TCM out_tcm 0 10f$", bench)
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("nu_lc_tcm",
+                                                                             "nu_lc_pccm4")]
+    deck = spice.deck(bench, corner, kit, netlists)
     found = spice.figures(spice.run(tmp_path / "edges", deck, kit),
-                          ["tpd_rise_s", "tpd_fall_s"])
-    assert rise.at(slew_ns, load_pf) == pytest.approx(found["tpd_rise_s"] * 1e9, rel=0.02)
-    assert fall.at(slew_ns, load_pf) == pytest.approx(found["tpd_fall_s"] * 1e9, rel=0.02)
+                          ["nu_lc_tcm_tpd_rise_s", "nu_lc_tcm_tpd_fall_s"])
+    assert rise.at(slew_ns, load_pf) == pytest.approx(found["nu_lc_tcm_tpd_rise_s"] * 1e9,
+                                                      rel=0.02)
+    assert fall.at(slew_ns, load_pf) == pytest.approx(found["nu_lc_tcm_tpd_fall_s"] * 1e9,
+                                                      rel=0.02)
 
 
 # second simulation between grid points: benches/table_point.sp

@@ -78,6 +78,30 @@ NMOS, Gat.a2 for PMOS) and each finger at least the least Activ width (Act.a) an
 a contact column. The build names the schematic's file and line of every device that misses
 one, before it places anything.
 
+## The specification and the benches
+
+`signoff/nushift.toml` is the sign-off configuration: the library's cells, where their views
+are built, the benches and the planted faults. It includes two files that hold the
+specification itself. `signoff/nushift.limits.toml` has the kind, the kit, the corners and
+the `[[spec]]` rows, and no paths of the implementation, because it will be locked at the next
+review. Once it is, new corners and rows go into `signoff/nushift.added.limits.toml`, which is
+included beside it. Included files add up and none can override another, so an added row can
+only tighten a limit.
+
+Every converter is held to the same rows, and each row names its cell (`nu_lc_pccm4_delay_mismatch`,
+`cell = "nu_lc_pccm4"`). The benches put every converter side by side in one ngspice run, each
+on its own OUT and, where charge is measured, its own supplies, and print each figure with the
+cell's name in front (`nu_lc_pccm4_delay_mismatch_pct`). A new converter therefore joins each
+deck as one more instance and gets its rows in the limits file (or the added file once the
+limits file is locked).
+
+| bench | deck | drive and load | figures, per converter |
+|---|---|---|---|
+| edges | `benches/edges.sp` | IN 0 to VDDL with 10 ns edges, 10 fF on OUT, period from the corner's device currents | rise and fall delay and slew, delay and slew mismatch |
+| energy | `benches/energy.sp` | IN 0 to VDDL at 1 MHz with 1 ns edges, 5 fF on OUT, second period | charge from VDDH and from VDDL, energy per cycle, swing in each half period; and the PCCM4's energy over the TCM's (a stretch row) |
+| static | `benches/static.sp` | IN held at 0 and at VDDL, one instance each | power from VDDH and VDDL together in each state |
+| tcm_parasitics | `benches/tcm_parasitics.py` | the extracted TCM beside its schematic, 1 MHz | energy and delay ratios, extracted over schematic |
+
 ## Placing the cells in a block
 
 The cells are 80 um wide so that they sit at the pad pitch and their Metal5 straps join from one
