@@ -69,18 +69,18 @@ From `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Edge matching
 
-The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (1a782e8a42d2f774) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above.
+The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above.
 
 | corner | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 186 ns | 175 ns | 5.92 % | 506 ps | 609 ps | 18.5 % |
-| tt_025C_1v20_vddl0v50 | 5.06 ns | 4.61 ns | 9.37 % | 150 ps | 131 ps | 13.3 % |
-| ss_m40C_1v08_vddl0v25 | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.48 % |
-| ss_m40C_1v08_vddl0v50 | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.39 % |
+| tt_025C_1v20_vddl0v25 | 186 ns | 175 ns | 5.91 % | 506 ps | 609 ps | 18.5 % |
+| tt_025C_1v20_vddl0v50 | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 131 ps | 13.2 % |
+| ss_m40C_1v08_vddl0v25 | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.63 % |
+| ss_m40C_1v08_vddl0v50 | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.34 % |
 | ss_125C_1v08_vddl0v25 | 69.7 ns | 65.4 ns | 6.28 % | 711 ps | 829 ps | 15.3 % |
-| ss_125C_1v08_vddl0v50 | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 196 ps | 12.7 % |
+| ss_125C_1v08_vddl0v50 | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.6 % |
 
-ngspice runs of `benches/edges.sp` (f8351bb89e1018eb) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Input capacitance and pulse width
 
@@ -110,7 +110,7 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 | ss_125C_1v08_vddl0v25 | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
 | ss_125C_1v08_vddl0v50 | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Sizing
 
@@ -133,7 +133,7 @@ From `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e), `cells/nu_lc_tcm/nu_l
 
 ## Beside the study
 
-Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core is the study's circuit and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (1a782e8a42d2f774).
+Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core is the study's circuit and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 | figure | study, TCM | nu_lc_tcm, tt_025C_1v20_vddl0v25 | limit |
 |---|---|---|---|
@@ -144,7 +144,7 @@ Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM
 | total energy per 1 MHz cycle | 111 fJ | 411 fJ | max 1 pJ |
 | average delay | 15.1 ns | 185 ns (mean of rise and fall at table entry (3, 2)) | - |
 
-From the tables above: `build/char/nu_lc_tcm.json` (2092bf3189e67bd3), `benches/tcm_energy.sp` (761c8662f56ec4ad), `benches/tcm_static.sp` (a5ff3d850584ebaf) and `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e).
+From the tables above: `build/char/nu_lc_tcm.json` (2092bf3189e67bd3), `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) and `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e).
 
 ## Plots
 
