@@ -178,24 +178,43 @@ def test_garbled_tables_and_attributes_fail(cell_text):
 
 # second simulation of a delay: the edge bench's own deck and driver
 
-def test_characterised_delays_agree_with_the_edge_bench(tmp_path):
-    """benches/edges.sp, with its PULSE edge set to the table's fastest slew, drives 10 fF and
-    measures on its second cycle; the tables' entries there agree within 2 %. The deck holds
-    the TCM only."""
+@pytest.fixture(scope="module")
+def edge_bench_run(tmp_path_factory):
+    """benches/edges.sp with its PULSE edge set to the tables' fastest slew, which is the same
+    for every cell of a corner."""
     corner = spice.corners(ROOT / "signoff" / "nushift.limits.toml")[CORNER]
     kit = kitmod.load()
-    cell_text = confirm.cell_text(LIB.read_text(), "nu_lc_tcm")
-    rise = confirm.table(cell_text, "cell_rise")
-    fall = confirm.table(cell_text, "cell_fall")
-    slew_ns, load_pf = rise.slews[0], 0.010
+    slews = {confirm.table(confirm.cell_text(LIB.read_text(), cell), "cell_rise").slews[0]
+             for cell in CHARACTERISED}
+    assert len(slews) == 1
+    slew_ns = slews.pop()
     bench, n = re.subn(r"(?m)^\.param tr=10n ", f".param tr={slew_ns / 0.8:.6g}n ",
                        EDGES.read_text())
-    assert n == 1 and re.search(r"(?m)^CL out 0 10f$", bench)
-    deck = spice.deck(bench, corner, kit, [NETLIST])
-    found = spice.figures(spice.run(tmp_path / "edges", deck, kit),
-                          ["tpd_rise_s", "tpd_fall_s"])
-    assert rise.at(slew_ns, load_pf) == pytest.approx(found["tpd_rise_s"] * 1e9, rel=0.02)
-    assert fall.at(slew_ns, load_pf) == pytest.approx(found["tpd_fall_s"] * 1e9, rel=0.02)
+    assert n == 1
+    loads = re.findall(r"(?m)^CL_\w+ out_\w+ 0 (\S+)$", bench)
+    assert len(loads) == len(CHARACTERISED) and set(loads) == {"10f"}
+    deck = spice.deck(bench, corner, kit, [netlist(cell) for cell in CHARACTERISED])
+    log = spice.run(tmp_path_factory.mktemp("edges") / "run", deck, kit)
+    return slew_ns, log
+
+
+# The tables start from the DC point. The PCCM4's x recovers over tens of microseconds after
+# IN falls, so the edge bench's second cycle, a 2.7 us half period on, rises early.
+EDGE_BENCH_MISSES = {("nu_lc_pccm4", "rise"): "brief:test:pccm4_edge_bench_rise_delay"}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_characterised_delays_agree_with_the_edge_bench(cell, cell_text, edge_bench_run, edge):
+    """The edge bench drives 10 fF and measures on its second cycle; the tables' entries at
+    its slew agree within 2 %."""
+    slew_ns, log = edge_bench_run
+    simulated = spice.figures(log, [f"{cell}_tpd_{edge}_s"])[f"{cell}_tpd_{edge}_s"] * 1e9
+    table = confirm.table(cell_text, f"cell_{edge}").at(slew_ns, 0.010)
+    if (cell, edge) in EDGE_BENCH_MISSES:
+        assert table != pytest.approx(simulated, rel=0.02)
+        assert EDGE_BENCH_MISSES[cell, edge] in pending_keys()
+    else:
+        assert table == pytest.approx(simulated, rel=0.02)
 
 
 # second simulation between grid points: benches/table_point.sp
