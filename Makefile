@@ -8,11 +8,9 @@ VENV := .venv/installed.stamp
 SIGNOFF ?= signoff
 CONFIG := signoff/nushift.toml
 CELLS := nu_lc_tcm nu_lc_pccm4
-# The cells the characteriser runs on; Liberty and Verilog follow them. A cell in CELLS alone
-# gets its layout, LEF and extraction only.
+# The cells the characteriser runs on; Liberty, Verilog and datasheets follow them. A cell
+# in CELLS alone gets its layout, LEF and extraction only.
 CHARACTERISED := nu_lc_tcm nu_lc_pccm4
-# The datasheet generator serves the TCM's benches only, until they hold both converters.
-DATASHEET_CELLS := nu_lc_tcm
 
 # The generator's own sources: a change to any of them rebuilds every layout.
 GEN := nushift/kit.py nushift/template.py nushift/circuit.py nushift/place.py \
@@ -38,12 +36,12 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHAR := $(CHARACTERISED:%=build/char/%.json)
 LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
-DATASHEETS := $(DATASHEET_CELLS:%=build/datasheets/%.md)
+DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 # The benches a datasheet runs at every corner
 DATASHEET_BENCHES := benches/energy.sp benches/static.sp benches/edges.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean help \
-        $(CELLS:%=%-extracted) datasheets $(DATASHEET_CELLS:%=%-datasheet)
+        $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)
 .DELETE_ON_ERROR:
 # Lets a rule name a cell's own folder twice (cells/CELL/CELL.spice) through $$*.
 .SECONDEXPANSION:
@@ -87,10 +85,10 @@ build/datasheets/%.md: build/char/%.json $(EXTRACTED) build/lef/%.lef \
 	$(PYTHON) -m nushift.datasheet $* -j $(JOBS)
 
 # The plots sweep VDDL with runs of their own, so they are made on request only.
-$(DATASHEET_CELLS:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds
+$(CHARACTERISED:%=%-datasheet): %-datasheet: build/datasheets/%.md build/gds/%.gds
 	$(PYTHON) -m nushift.datasheet $* --plots -j $(JOBS)
 
-datasheets: $(DATASHEET_CELLS:%=%-datasheet)
+datasheets: $(CHARACTERISED:%=%-datasheet)
 
 views-built: layouts $(LIBS) $(VERILOG) $(DATASHEETS)
 

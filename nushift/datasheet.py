@@ -272,15 +272,16 @@ def bench_drive(path: Path, cell: str) -> Drive:
 
 @dataclass(frozen=True)
 class StudyRow:
-    """One row of Table I of "Level Converters for Ultra Low Power IoT Applications"."""
+    """One row of Table I of "Level Converters for Ultra Low Power IoT Applications", its
+    figures written as the study prints them (2.0 um keeps its zero)."""
     circuit: str
     conditions: str
     transistors: int
-    total_width_um: float
-    input_cap_ff: float
-    static_power_uw: float
-    energy_fj: float
-    delay_ns: float
+    total_width_um: str
+    input_cap_ff: str
+    static_power_uw: str
+    energy_fj: str
+    delay_ns: str
 
 
 @dataclass(frozen=True)
@@ -291,6 +292,10 @@ class Sheet:
     study: StudyRow
     # the corner whose figures stand beside the study's row
     study_corner: str
+    # how the cell's core stands to the study's circuit
+    core_note: str
+    # what a user of the timing tables must know beyond them, if anything
+    timing_note: str = ""
 
 
 SHEETS = {
@@ -309,9 +314,48 @@ SHEETS = {
             "XMN4": ("output stage", "x1 output inverter yb to OUT, pull-down"),
             "XMP4": ("output stage", "x1 output inverter yb to OUT, pull-up"),
         },
-        study=StudyRow("TCM", "VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm", 6, 1.2, 0.27, 0.21,
-                       111, 15.1),
+        study=StudyRow("TCM", "VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm", 6, "1.2", "0.27",
+                       "0.21", "111", "15.1"),
         study_corner="tt_025C_1v20_vddl0v25",
+        core_note="The cell's core is the study's circuit and its output stage is added.",
+    ),
+    "nu_lc_pccm4": Sheet(
+        description="Current-mirror level converter with four cascode current limiters "
+                    "(PCCM4) from the VDDL domain to VDDH, non-inverting, with an x1 VDDH "
+                    "output stage. The two five-high PMOS stacks limit the current that the "
+                    "TCM's mirror draws with IN high, for less static power at 0.5 V and a "
+                    "slower edge.",
+        roles={
+            "XMPI": ("core", "input inverter pull-up, on VDDL"),
+            "XMNI": ("core", "input inverter pull-down, IN to inb"),
+            "XMN1": ("core", "pull-down of x, gate IN"),
+            "XMN2": ("core", "pull-down of y, gate inb"),
+            "XMPA1": ("core", "reference stack, diode from VDDH to a1"),
+            "XMPA2": ("core", "reference stack, cascode a1 to a2, gate x"),
+            "XMPA3": ("core", "reference stack, cascode a2 to a3, gate x"),
+            "XMPA4": ("core", "reference stack, cascode a3 to a4, gate x"),
+            "XMPA5": ("core", "reference stack, diode from a4 to x"),
+            "XMPB1": ("core", "output stack, VDDH to b1, gate a1"),
+            "XMPB2": ("core", "output stack, cascode b1 to b2, gate x"),
+            "XMPB3": ("core", "output stack, cascode b2 to b3, gate x"),
+            "XMPB4": ("core", "output stack, cascode b3 to b4, gate x"),
+            "XMPB5": ("core", "output stack, cascode b4 to y, gate x"),
+            "XMN3": ("output stage", "VDDH inverter y to yb, pull-down"),
+            "XMP3": ("output stage", "VDDH inverter y to yb, weak long pull-up"),
+            "XMN4": ("output stage", "x1 output inverter yb to OUT, pull-down"),
+            "XMP4": ("output stage", "x1 output inverter yb to OUT, pull-up"),
+        },
+        study=StudyRow("PCCM4", "VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm", 14, "2.0", "0.27",
+                       "0.031", "14.37", "26.7"),
+        study_corner="tt_025C_1v20_vddl0v25",
+        core_note="The cell's core has the study's 14 devices, with two diodes in the "
+                  "reference stack where the textbook cascode has five, and its output stage "
+                  "is added.",
+        timing_note="The tables start from the DC point. After IN falls, node x recovers over "
+                    "tens of microseconds, so a rise that follows a fall within a few "
+                    "microseconds comes earlier than the tables give, and the edge bench's "
+                    "rise below is such an edge. `signoff/pending` gives the difference at "
+                    "tt, 250 mV (brief:test:pccm4_edge_bench_rise_delay).",
     ),
 }
 
@@ -585,24 +629,33 @@ def library_cells(root: Path) -> list[str]:
     return cells
 
 
-def bench_runs(cell: str, corners: dict[str, dict], netlists: list[Path], folder: Path,
+def compared_cells(cell: str, root: Path, library: list[str]) -> list[str]:
+    """The cell, then every other converter that all three benches hold."""
+    held = [set(deck_cells(_read(root / deck), library))
+            for deck in (EDGE_BENCH, ENERGY_BENCH, STATIC_BENCH)]
+    if any(cell not in cells for cells in held):
+        raise DatasheetError(f"the benches do not all instantiate {cell}")
+    return [cell] + [c for c in library if c != cell and all(c in cells for cells in held)]
+
+
+def bench_runs(cells: list[str], corners: dict[str, dict], netlists: list[Path], folder: Path,
                kit, root: Path) -> dict:
-    energy = _read(root / ENERGY_BENCH)
-    static = _read(root / STATIC_BENCH)
-    edges = _read(root / EDGE_BENCH)
-    prefix = f"{cell}_"
+    """Each bench at each corner, reading the figures of every converter of cells."""
+    decks = {"edges": (EDGE_BENCH, EDGE_TABLE_FIGURES), "energy": (ENERGY_BENCH, ENERGY_FIGURES),
+             "static": (STATIC_BENCH, STATIC_FIGURES)}
+    texts = {key: _read(root / deck) for key, (deck, _) in decks.items()}
     runs = {}
     for name, corner in corners.items():
-        runs[name, "edges"] = Run(folder / name / "edges",
-                                  spice.deck(edges, corner, kit, netlists), EDGE_TABLE_FIGURES,
-                                  prefix)
-        runs[name, "energy"] = Run(folder / name / "energy",
-                                   spice.deck(energy, corner, kit, netlists), ENERGY_FIGURES,
-                                   prefix)
-        runs[name, "static"] = Run(folder / name / "static",
-                                   spice.deck(static, corner, kit, netlists), STATIC_FIGURES,
-                                   prefix)
+        for key, (_, figures) in decks.items():
+            runs[name, key] = Run(folder / name / key,
+                                  spice.deck(texts[key], corner, kit, netlists),
+                                  [f"{cell}_{figure}" for cell in cells for figure in figures])
     return runs
+
+
+def of_cell(figures: dict[str, float], cell: str, names: list[str]) -> dict[str, float]:
+    """One converter's figures of a bench run, without its name in front."""
+    return {name: figures[f"{cell}_{name}"] for name in names}
 
 
 def sweep_runs(cell: str, corners: dict[str, dict], netlists: list[Path], folder: Path, kit,
@@ -681,7 +734,9 @@ def table_point(data: dict) -> dict[str, float]:
 
 def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: templatemod.Template,
            circ: circuit.Cell, benches: dict, corners: dict[str, dict],
-           digests: dict[str, str], limits: Limits, drives: dict[str, Drive]) -> str:
+           digests: dict[str, str], limits: Limits, drives: dict[str, Drive],
+           cells: list[str]) -> str:
+    """cells: this cell, then the converters whose bench figures stand beside its own."""
     def source(*keys: str) -> str:
         return ", ".join(f"`{key}` ({digests[key]})" for key in keys)
 
@@ -777,6 +832,8 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
             f"not those of this table. This table's input slew is {value_range(points, 'slew_in_s', 's')} over the "
             f"corners, where the edge bench has {si(0.8 * edge_drive.edge_s, 's')} at "
             f"every corner. {loads_compared(points, edge_drive)}", ""]
+    if sheet.timing_note:
+        out += [sheet.timing_note, ""]
     rows = []
     for name in corners:
         p = points[name]
@@ -790,29 +847,45 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     out += ["", f"From {source(char_path)}.", ""]
 
     # edge matching
-    def bench_limit(deck: Path, name: str) -> str:
-        return limit_text(limits.of_bench(deck, f"{cell}_{name}"), f"{deck} {cell}_{name}")
+    def bench_limit(deck: Path, name: str, of: str = cell) -> str:
+        return limit_text(limits.of_bench(deck, f"{of}_{name}"), f"{deck} {of}_{name}")
 
+    # A bench table holds every compared converter. Its header carries a limit that all of
+    # them share; limits that differ are listed under the table instead.
+    def shared_limit(label: str, deck: Path, name: str, notes: list[str]) -> str:
+        texts = {c: bench_limit(deck, name, c) for c in cells}
+        if len(set(texts.values())) == 1:
+            return with_limit(label, texts[cell])
+        notes.append(f"{label}: " + ", ".join(f"{c} ({text or 'none'})"
+                                              for c, text in texts.items()))
+        return label
+
+    others = ", ".join(cells[1:])
+    beside = (f" Each corner has a row for {cell} and one for {others}, from the same ngspice "
+              "run, so the converters can be compared." if others else "")
     out += ["## Edge matching", "",
             f"The edge bench drives IN with a {si(edge_drive.edge_s, 's')} ramp from 0 to VDDL "
             f"and back ({si(0.8 * edge_drive.edge_s, 's')} from 10 % to 90 %), with "
             f"{si(edge_drive.load_f, 'F')} on OUT, at every corner. Its mismatches are the "
             f"figures that the [[spec]] rows of {source(str(LIMITS), str(ADDED))} judge, and the figures that "
             "`signoff/pending` gives for a corner that misses come from the same bench. "
-            "Delays, slews and mismatches are measured as in the table above.", ""]
+            "Delays, slews and mismatches are measured as in the table above." + beside, ""]
     rows = []
     for name in corners:
-        edges = benches[name, "edges"]
-        rows.append([name, si(edges["tpd_rise_s"], "s"), si(edges["tpd_fall_s"], "s"),
-                     sig3(edges["delay_mismatch_pct"]) + " %",
-                     si(edges["slew_rise_s"], "s"), si(edges["slew_fall_s"], "s"),
-                     sig3(edges["slew_mismatch_pct"]) + " %"])
-    out += md_table(["corner", "rise delay", "fall delay",
-                     with_limit("delay mismatch", bench_limit(EDGE_BENCH, "delay_mismatch_pct")),
+        for c in cells:
+            edges = of_cell(benches[name, "edges"], c, EDGE_TABLE_FIGURES)
+            rows.append([name, c, si(edges["tpd_rise_s"], "s"), si(edges["tpd_fall_s"], "s"),
+                         sig3(edges["delay_mismatch_pct"]) + " %",
+                         si(edges["slew_rise_s"], "s"), si(edges["slew_fall_s"], "s"),
+                         sig3(edges["slew_mismatch_pct"]) + " %"])
+    notes: list[str] = []
+    out += md_table(["corner", "cell", "rise delay", "fall delay",
+                     shared_limit("delay mismatch", EDGE_BENCH, "delay_mismatch_pct", notes),
                      "rise slew", "fall slew",
-                     with_limit("slew mismatch", bench_limit(EDGE_BENCH, "slew_mismatch_pct"))],
+                     shared_limit("slew mismatch", EDGE_BENCH, "slew_mismatch_pct", notes)],
                     rows)
-    out += ["", f"ngspice runs of {source(str(EDGE_BENCH))} on {source(*netlist_paths)}, limits "
+    out += [""] + [f"Limits of {note}." for note in notes] + ([""] if notes else [])
+    out += [f"ngspice runs of {source(str(EDGE_BENCH))} on {source(*netlist_paths)}, limits "
             f"from {source(str(LIMITS), str(ADDED))}.", ""]
 
     out += ["## Input capacitance and pulse width", "",
@@ -841,22 +914,28 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
             "its rails in each half period, in percent of VDDH. Where either is below "
             f"{SWING_MIN_PCT:g} % the cell does not follow 1 MHz, and no energy is given. "
             "Static power is drawn from both supplies with IN held low and held high, and "
-            "nothing on OUT.", ""]
+            "nothing on OUT." + beside, ""]
     rows = []
     for name in corners:
-        energy, static = benches[name, "energy"], benches[name, "static"]
-        joules = (si(energy["energy_per_cycle_fj"] * 1e-15, "J") if converts(energy)
-                  else "does not follow 1 MHz")
-        rows.append([name, joules, sig3(energy["swing_high_pct"]) + " %",
-                     sig3(energy["swing_low_pct"]) + " %",
-                     si(static["static_power_in_low_nw"] * 1e-9, "W"),
-                     si(static["static_power_in_high_nw"] * 1e-9, "W")])
-    out += md_table(["corner", with_limit("energy per cycle", energy_limit),
-                     with_limit("swing high", bench_limit(ENERGY_BENCH, "swing_high_pct")),
-                     with_limit("swing low", bench_limit(ENERGY_BENCH, "swing_low_pct")),
-                     with_limit("static, IN low", low_limit),
-                     with_limit("static, IN high", high_limit)], rows)
-    out += ["", f"ngspice runs of {source(energy_path, static_path)} on "
+        for c in cells:
+            energy = of_cell(benches[name, "energy"], c, ENERGY_FIGURES)
+            static = of_cell(benches[name, "static"], c, STATIC_FIGURES)
+            joules = (si(energy["energy_per_cycle_fj"] * 1e-15, "J") if converts(energy)
+                      else "does not follow 1 MHz")
+            rows.append([name, c, joules, sig3(energy["swing_high_pct"]) + " %",
+                         sig3(energy["swing_low_pct"]) + " %",
+                         si(static["static_power_in_low_nw"] * 1e-9, "W"),
+                         si(static["static_power_in_high_nw"] * 1e-9, "W")])
+    notes = []
+    out += md_table(["corner", "cell",
+                     shared_limit("energy per cycle", ENERGY_BENCH, "energy_per_cycle_fj", notes),
+                     shared_limit("swing high", ENERGY_BENCH, "swing_high_pct", notes),
+                     shared_limit("swing low", ENERGY_BENCH, "swing_low_pct", notes),
+                     shared_limit("static, IN low", STATIC_BENCH, "static_power_in_low_nw", notes),
+                     shared_limit("static, IN high", STATIC_BENCH, "static_power_in_high_nw",
+                                  notes)], rows)
+    out += [""] + [f"Limits of {note}." for note in notes] + ([""] if notes else [])
+    out += [f"ngspice runs of {source(energy_path, static_path)} on "
             f"{source(*netlist_paths)}, one run folder each under build/datasheets/runs/, limits "
             f"from {source(str(LIMITS), str(ADDED))}.", ""]
 
@@ -877,7 +956,8 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     data = char["corners"][name]
     core = [d for d, stage, _ in devices if stage == "core"]
     point = table_point(data)
-    energy, static = benches[name, "energy"], benches[name, "static"]
+    energy = of_cell(benches[name, "energy"], cell, ENERGY_FIGURES)
+    static = of_cell(benches[name, "static"], cell, STATIC_FIGURES)
     cell_energy = (si(energy["energy_per_cycle_fj"] * 1e-15, "J") if converts(energy)
                    else "does not follow 1 MHz")
     cell_cap = max(data["input_cap_rise_f"], data["input_cap_fall_f"])
@@ -887,22 +967,22 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
             f"Table I of \"Level Converters for Ultra Low Power IoT Applications\" gives the "
             f"{row.circuit} at {row.conditions}. The cell is built in another process and "
             f"runs from a higher VDDH, so the row is context for the {name} figures and sets "
-            "no limit. The cell's core is the study's circuit and its output stage is added. "
+            f"no limit. {sheet.core_note} "
             f"The limit column holds the project's own limits from {source(str(LIMITS), str(ADDED))}.", ""]
     rows = [["transistors", str(row.transistors),
              f"{len(core)} in the core, {len(devices)} in the cell", "-"],
-            ["total width", f"{row.total_width_um:g} um",
+            ["total width", f"{row.total_width_um} um",
              f"{sig3(sum(d.w_nm for d in core) / 1000)} um in the core, "
              f"{sig3(sum(d.w_nm for d, _, _ in devices) / 1000)} um in the cell", "-"],
-            ["input capacitance", f"{row.input_cap_ff:g} fF",
+            ["input capacitance", f"{row.input_cap_ff} fF",
              f"{si(cell_cap, 'F')} (greater of rise and fall)", "-"],
-            ["static power", f"{row.static_power_uw:g} uW",
+            ["static power", f"{row.static_power_uw} uW",
              f"{si(static['static_power_in_low_nw'] * 1e-9, 'W')} with IN low, "
              f"{si(static['static_power_in_high_nw'] * 1e-9, 'W')} with IN high",
              static_limit or "-"],
-            ["total energy per 1 MHz cycle", f"{row.energy_fj:g} fJ", cell_energy,
+            ["total energy per 1 MHz cycle", f"{row.energy_fj} fJ", cell_energy,
              energy_limit or "-"],
-            ["average delay", f"{row.delay_ns:g} ns",
+            ["average delay", f"{row.delay_ns} ns",
              f"{si((point['delay_rise_s'] + point['delay_fall_s']) / 2, 's')} (mean of rise "
              f"and fall at table entry {SPECIFY_POINT})", "-"]]
     out += md_table(["figure", f"study, {row.circuit}", f"{cell}, {name}", "limit"], rows)
@@ -1107,9 +1187,9 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
 
     limits = read_limits(root / CONFIG, root)
     drives = {str(deck): bench_drive(root / deck, cell) for deck in (EDGE_BENCH, ENERGY_BENCH)}
-    netlists = bench_netlists(root, library_cells(root))
-    if netlist.absolute() not in netlists:
-        raise DatasheetError(f"the benches do not instantiate {cell}")
+    library = library_cells(root)
+    netlists = bench_netlists(root, library)
+    cells = compared_cells(cell, root, library)
 
     inputs = [f"build/char/{cell}.json", f"build/lef/{cell}.lef", f"cells/{cell}/{cell}.spice",
               f"cells/{cell}/{cell}.toml", str(ENERGY_BENCH), str(STATIC_BENCH), str(EDGE_BENCH),
@@ -1118,12 +1198,12 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
     digests = {path: digest(root / path) for path in inputs}
 
     runs_folder = out / "runs" / cell
-    runs = bench_runs(cell, corners, netlists, _fresh(runs_folder / "corners"), kit, root)
+    runs = bench_runs(cells, corners, netlists, _fresh(runs_folder / "corners"), kit, root)
     benches = run_all(runs, kit, jobs)
     out.mkdir(parents=True, exist_ok=True)
     sheet_path = out / f"{cell}.md"
     sheet_path.write_text(render(cell, sheet, char, lef, frame, circ, benches, corners, digests,
-                                 limits, drives))
+                                 limits, drives, cells))
     written = [sheet_path]
 
     if plots:

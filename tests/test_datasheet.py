@@ -1,4 +1,5 @@
-"""nushift.datasheet on the built views of nu_lc_tcm, and its checks on broken inputs."""
+"""nushift.datasheet on the built views of every characterised cell, and its checks on broken
+inputs."""
 
 import dataclasses
 import json
@@ -13,8 +14,10 @@ from nushift import kit as kitmod
 from nushift import spice
 from nushift import template
 from nushift.spice import SpiceError
+from conftest import CHARACTERISED, pending_keys
 
 ROOT = Path(__file__).resolve().parents[1]
+# the broken-input cases edit the TCM's files
 CELL = "nu_lc_tcm"
 CHAR = ROOT / "build" / "char" / f"{CELL}.json"
 LEF = ROOT / "build" / "lef" / f"{CELL}.lef"
@@ -22,25 +25,47 @@ TT = "tt_025C_1v20_vddl0v25"
 JOBS = 2
 
 
+@pytest.fixture(scope="module", params=CHARACTERISED)
+def cell(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def sheets(tmp_path_factory):
+def sheets(cell, tmp_path_factory):
     """The datasheet built twice from the same inputs, each into its own folder."""
     folders = [tmp_path_factory.mktemp(f"sheet{n}") for n in (1, 2)]
     for folder in folders:
-        ds.build(CELL, ROOT, folder, JOBS, plots=False)
+        ds.build(cell, ROOT, folder, JOBS, plots=False)
     return folders
 
 
 @pytest.fixture(scope="module")
-def char():
+def tcm_sheets(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tcm_sheet")
+    ds.build(CELL, ROOT, folder, JOBS, plots=False)
+    return [folder]
+
+
+@pytest.fixture(scope="module")
+def char(cell):
+    return json.loads((ROOT / "build" / "char" / f"{cell}.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def tcm_char():
     return json.loads(CHAR.read_text())
 
 
-def bench_figures(folder, corner, bench, names):
-    """The cell's own figures of one bench run, without the cell's name in front."""
-    log = (folder / "runs" / CELL / "corners" / corner / bench / "run.log").read_text()
-    printed = spice.figures(log, [f"{CELL}_{name}" for name in names])
-    return {name: printed[f"{CELL}_{name}"] for name in names}
+def bench_figures(folder, corner, bench, names, cell=CELL, sheet=None):
+    """One converter's figures of one bench run of a sheet (by default the cell's own), without
+    the converter's name in front."""
+    log = (folder / "runs" / (sheet or cell) / "corners" / corner / bench / "run.log").read_text()
+    printed = spice.figures(log, [f"{cell}_{name}" for name in names])
+    return {name: printed[f"{cell}_{name}"] for name in names}
+
+
+def other_cells(cell):
+    return [c for c in ds.compared_cells(cell, ROOT, ds.library_cells(ROOT)) if c != cell]
 
 
 def table_rows(text, heading):
@@ -60,14 +85,14 @@ def seconds(text):
 
 # the real build
 
-def test_rebuild_gives_identical_bytes(sheets):
-    first, second = (folder / f"{CELL}.md" for folder in sheets)
+def test_rebuild_gives_identical_bytes(cell, sheets):
+    first, second = (folder / f"{cell}.md" for folder in sheets)
     assert first.read_bytes() == second.read_bytes()
     assert str(sheets[0]) not in first.read_text()
 
 
-def test_timing_row_is_the_json_rounded(sheets, char):
-    rows = {r["corner"]: r for r in table_rows((sheets[0] / f"{CELL}.md").read_text(), "Timing")}
+def test_timing_row_is_the_json_rounded(cell, sheets, char):
+    rows = {r["corner"]: r for r in table_rows((sheets[0] / f"{cell}.md").read_text(), "Timing")}
     assert set(rows) == set(char["corners"])
     i, j = ds.SPECIFY_POINT
     data = char["corners"][TT]
@@ -80,8 +105,8 @@ def test_timing_row_is_the_json_rounded(sheets, char):
     assert float(rows[TT]["delay mismatch"].rstrip(" %")) == pytest.approx(by_hand, rel=5e-3)
 
 
-def test_pin_table_holds_the_greatest_input_cap(sheets, char):
-    rows = {r["pin"]: r for r in table_rows((sheets[0] / f"{CELL}.md").read_text(), "Pins")}
+def test_pin_table_holds_the_greatest_input_cap(cell, sheets, char):
+    rows = {r["pin"]: r for r in table_rows((sheets[0] / f"{cell}.md").read_text(), "Pins")}
     greatest = max(c[f"input_cap_{e}_f"] for c in char["corners"].values() for e in ("rise",
                                                                                      "fall"))
     assert rows["IN"]["capacitance"].startswith(ds.si(greatest, "F"))
@@ -89,13 +114,20 @@ def test_pin_table_holds_the_greatest_input_cap(sheets, char):
     assert [rows[p]["direction"] for p in ("IN", "OUT")] == ["input", "output"]
 
 
-def test_power_rows_are_the_bench_rounded(sheets):
-    rows = {r["corner"]: r for r in table_rows((sheets[0] / f"{CELL}.md").read_text(),
-                                                "Energy and static power")}
+def rows_by_corner_and_cell(text, heading):
+    return {(r["corner"], r["cell"]): r for r in table_rows(text, heading)}
+
+
+def test_power_rows_are_the_bench_rounded(cell, sheets):
+    rows = rows_by_corner_and_cell((sheets[0] / f"{cell}.md").read_text(),
+                                   "Energy and static power")
+    compared = [cell] + other_cells(cell)
+    corners = list(spice.corners(ROOT / ds.LIMITS))
+    assert list(rows) == [(corner, c) for corner in corners for c in compared]
     followed = []
-    for corner, row in rows.items():
-        energy = bench_figures(sheets[0], corner, "energy", ds.ENERGY_FIGURES)
-        static = bench_figures(sheets[0], corner, "static", ds.STATIC_FIGURES)
+    for (corner, of), row in rows.items():
+        energy = bench_figures(sheets[0], corner, "energy", ds.ENERGY_FIGURES, of, cell)
+        static = bench_figures(sheets[0], corner, "static", ds.STATIC_FIGURES, of, cell)
         followed.append(ds.converts(energy))
         assert row["energy per cycle"] == (ds.si(energy["energy_per_cycle_fj"] * 1e-15, "J")
                                            if followed[-1] else "does not follow 1 MHz")
@@ -104,10 +136,22 @@ def test_power_rows_are_the_bench_rounded(sheets):
     assert any(followed)
 
 
-def test_static_power_is_the_characterised_leakage(sheets, char):
+def test_each_sheet_holds_the_other_converter_from_the_same_runs(sheets, cell):
+    """The PCCM4's sheet gives the TCM's figures beside its own and the TCM's the PCCM4's,
+    and both read the same converter's figures from their own runs."""
+    others = other_cells(cell)
+    assert others and set(others) | {cell} == set(CHARACTERISED)
+    text = (sheets[0] / f"{cell}.md").read_text()
+    for heading in ("Edge matching", "Energy and static power"):
+        rows = rows_by_corner_and_cell(text, heading)
+        assert {of for _, of in rows} == {cell, *others}
+    assert f"Each corner has a row for {cell} and one for {', '.join(others)}" in text
+
+
+def test_static_power_is_the_characterised_leakage(cell, sheets, char):
     """Second simulation: the static bench's two states against the characteriser's
     operating points. IN low and IN high differ a hundredfold at tt, so a swap shows."""
-    figures = bench_figures(sheets[0], TT, "static", ds.STATIC_FIGURES)
+    figures = bench_figures(sheets[0], TT, "static", ds.STATIC_FIGURES, cell)
     data = char["corners"][TT]
     assert figures["static_power_in_low_nw"] * 1e-9 == pytest.approx(data["leakage_low_w"],
                                                                      rel=0.01)
@@ -125,21 +169,26 @@ def energy_by_hand(data):
     return internal + static + 5e-15 * data["vdd"] ** 2
 
 
-def test_energy_per_cycle_by_hand(sheets, char):
-    figures = bench_figures(sheets[0], TT, "energy", ds.ENERGY_FIGURES)
+def test_energy_per_cycle_by_hand(cell, sheets, char):
+    figures = bench_figures(sheets[0], TT, "energy", ds.ENERGY_FIGURES, cell)
     assert ds.converts(figures)
     assert figures["energy_per_cycle_fj"] * 1e-15 == pytest.approx(
         energy_by_hand(char["corners"][TT]), rel=0.03)
 
 
-def test_sweep_matches_the_characterisation(tmp_path, char):
+# The sweep's edge bench, like the Liberty check of tests/test_liberty.py, runs a second cycle
+# 2.7 us after the first, before the PCCM4's x has recovered, and reads its rise early.
+SWEEP_MISSES = {("nu_lc_pccm4", "rise"): "brief:test:pccm4_edge_bench_rise_delay"}
+
+
+def test_sweep_matches_the_characterisation(cell, tmp_path, char):
     """Second simulation of the sweep's ends at tt. At 250 mV the edge bench's 10 ns input
     edge (8 ns from 10 to 90 %) into 10 fF is the characteriser's fastest ramp and middle
     load. The energy at 250 mV and at 500 mV is the hand sum of the two corners."""
     kit = kitmod.load()
     corners = spice.corners(ROOT / ds.LIMITS)
     netlists = ds.bench_netlists(ROOT, ds.library_cells(ROOT))
-    runs = ds.sweep_runs(CELL, corners, netlists, tmp_path, kit, ROOT, points=[0.25, 0.5])
+    runs = ds.sweep_runs(cell, corners, netlists, tmp_path, kit, ROOT, points=[0.25, 0.5])
     runs = {key: run for key, run in runs.items()
             if key[0] == TT and (key[1] == 0.25 or key[2] == "energy")}
     found = ds.run_all(runs, kit, JOBS)
@@ -147,8 +196,12 @@ def test_sweep_matches_the_characterisation(tmp_path, char):
     assert data["slews_s"][0] == pytest.approx(8e-9, rel=0.02)
     assert data["loads_f"][2] == pytest.approx(10e-15)
     edges = found[TT, 0.25, "edges"]
-    assert edges["tpd_rise_s"] == pytest.approx(data["delay_rise_s"][0][2], rel=0.03)
-    assert edges["tpd_fall_s"] == pytest.approx(data["delay_fall_s"][0][2], rel=0.03)
+    for edge in ("rise", "fall"):
+        agrees = edges[f"tpd_{edge}_s"] == pytest.approx(data[f"delay_{edge}_s"][0][2], rel=0.03)
+        if (cell, edge) in SWEEP_MISSES:
+            assert not agrees and SWEEP_MISSES[cell, edge] in pending_keys()
+        else:
+            assert agrees, edge
     for vddl, corner in ((0.25, TT), (0.5, "tt_025C_1v20_vddl0v50")):
         energy = found[TT, vddl, "energy"]
         assert ds.converts(energy)
@@ -251,8 +304,8 @@ def test_missing_char_fails(fake_root, monkeypatch, capsys):
 @pytest.mark.parametrize("where, key", [(None, "netlist_sha256"), (None, "max_load_f"),
                                         (TT, "min_pulse_low_s"), (TT, "delay_fall_s"),
                                         ("ss_m40C_1v08_vddl0v25", "leakage_high_w")])
-def test_char_lacking_a_key_fails(fake_root, monkeypatch, capsys, char, where, key):
-    data = json.loads(json.dumps(char))
+def test_char_lacking_a_key_fails(fake_root, monkeypatch, capsys, tcm_char, where, key):
+    data = json.loads(json.dumps(tcm_char))
     del (data if where is None else data["corners"][where])[key]
     write_char(fake_root, data)
     code, err = run_main(fake_root, monkeypatch, capsys)
@@ -272,8 +325,8 @@ def edited(char, edit):
     (lambda d: d["corners"].pop(TT), "corners"),
     (lambda d: d.__setitem__("netlist_sha256", "0" * 64), "another extracted netlist"),
     (lambda d: d.__setitem__("cell", "nu_lc_pccm4"), "nu_lc_pccm4")])
-def test_garbled_char_fails(fake_root, monkeypatch, capsys, char, edit, words):
-    write_char(fake_root, edited(char, edit))
+def test_garbled_char_fails(fake_root, monkeypatch, capsys, tcm_char, edit, words):
+    write_char(fake_root, edited(tcm_char, edit))
     code, err = run_main(fake_root, monkeypatch, capsys)
     assert code == 1 and words in err
 
@@ -361,12 +414,21 @@ def test_a_split_metal1_obs_fails(tmp_path):
         ds.device_region(lef, path)
 
 
-def test_every_device_needs_a_role(tcm):
-    roles = dict(ds.SHEETS[CELL].roles)
-    assert len(ds.sizing_rows(tcm, roles)) == len(tcm.devices)
-    for broken in ({k: v for k, v in roles.items() if k != "XMP2"}, dict(roles, XMP9=("core", "x"))):
+@pytest.mark.parametrize("cell", CHARACTERISED)
+def test_every_device_needs_a_role(cell):
+    circ = circuit.load(cell, ROOT)
+    roles = dict(ds.SHEETS[cell].roles)
+    assert len(ds.sizing_rows(circ, roles)) == len(circ.devices)
+    for broken in ({k: v for k, v in roles.items() if k != "XMN2"}, dict(roles, XMP9=("core", "x"))):
         with pytest.raises(ds.DatasheetError):
-            ds.sizing_rows(tcm, broken)
+            ds.sizing_rows(circ, broken)
+
+
+@pytest.mark.parametrize("cell", CHARACTERISED)
+def test_the_core_has_the_study_count_of_devices(cell):
+    sheet = ds.SHEETS[cell]
+    core = [name for name, (stage, _) in sheet.roles.items() if stage == "core"]
+    assert len(core) == sheet.study.transistors
 
 
 # plots
@@ -404,65 +466,81 @@ def header_of(text, heading):
     return [c.strip() for c in line.strip("|").split("|")]
 
 
-def expected_header(limits, deck, label, figure):
-    return ds.with_limit(label, ds.limit_text(limits.of_bench(deck, f"{CELL}_{figure}"), figure))
+def expected_header(limits, deck, label, figure, cell=CELL):
+    return ds.with_limit(label, ds.limit_text(limits.of_bench(deck, f"{cell}_{figure}"), figure))
 
 
-def test_limits_stand_beside_the_judged_figures(sheets):
-    text = (sheets[0] / f"{CELL}.md").read_text()
+def test_limits_stand_beside_the_judged_figures(cell, sheets):
+    """Both converters have the same rows, so the header carries them."""
+    text = (sheets[0] / f"{cell}.md").read_text()
     limits = ds.read_limits(ROOT / ds.CONFIG)
     edges = header_of(text, "Edge matching")
     for label, figure in (("delay mismatch", "delay_mismatch_pct"),
                           ("slew mismatch", "slew_mismatch_pct")):
-        assert limits.of_bench(ds.EDGE_BENCH, f"{CELL}_{figure}")
-        assert expected_header(limits, ds.EDGE_BENCH, label, figure) in edges
+        headers = {expected_header(limits, ds.EDGE_BENCH, label, figure, c)
+                   for c in CHARACTERISED}
+        assert limits.of_bench(ds.EDGE_BENCH, f"{cell}_{figure}") and len(headers) == 1
+        assert headers.pop() in edges
     power = header_of(text, "Energy and static power")
     for deck, label, figure in ((ENERGY_BENCH, "energy per cycle", "energy_per_cycle_fj"),
                                 (ENERGY_BENCH, "swing high", "swing_high_pct"),
                                 (ENERGY_BENCH, "swing low", "swing_low_pct"),
                                 (STATIC_BENCH, "static, IN low", "static_power_in_low_nw"),
                                 (STATIC_BENCH, "static, IN high", "static_power_in_high_nw")):
-        assert limits.of_bench(deck, f"{CELL}_{figure}")
-        assert expected_header(limits, deck, label, figure) in power
+        assert limits.of_bench(deck, f"{cell}_{figure}")
+        assert expected_header(limits, deck, label, figure, cell) in power
     assert "delay mismatch" in header_of(text, "Timing")
+    assert "Limits of" not in text
 
 
-def test_edge_rows_are_the_bench_rounded(sheets):
-    rows = {r["corner"]: r for r in table_rows((sheets[0] / f"{CELL}.md").read_text(),
-                                                "Edge matching")}
-    assert set(rows) == set(spice.corners(ROOT / ds.LIMITS))
-    for corner, row in rows.items():
-        edges = bench_figures(sheets[0], corner, "edges", ds.EDGE_TABLE_FIGURES)
+def test_limits_that_differ_between_the_converters_are_listed(tmp_path, logged_runs):
+    limits = str(ds.ADDED)
+    root = edited_root(tmp_path, {limits: (ROOT / limits).read_text() + (
+        '\n[[spec]]\nname = "pccm4_energy_tighter"\n'
+        'figure = "energy.nu_lc_pccm4_energy_per_cycle_fj"\nmax = 500\nunit = "fJ"\n')})
+    sheet = ds.build(CELL, root, tmp_path / "out", 1, plots=False)[0].read_text()
+    power = header_of(sheet, "Energy and static power")
+    assert "energy per cycle" in power and "swing high (min 90 %)" in power
+    assert ("Limits of energy per cycle: nu_lc_tcm (max 1 pJ), nu_lc_pccm4 (max 1 pJ; "
+            "max 500 fJ)." in sheet)
+
+
+def test_edge_rows_are_the_bench_rounded(cell, sheets):
+    rows = rows_by_corner_and_cell((sheets[0] / f"{cell}.md").read_text(), "Edge matching")
+    corners = list(spice.corners(ROOT / ds.LIMITS))
+    assert list(rows) == [(corner, c) for corner in corners for c in [cell] + other_cells(cell)]
+    for (corner, of), row in rows.items():
+        edges = bench_figures(sheets[0], corner, "edges", ds.EDGE_TABLE_FIGURES, of, cell)
         values = list(row.values())
-        assert values[1:] == [ds.si(edges["tpd_rise_s"], "s"), ds.si(edges["tpd_fall_s"], "s"),
+        assert values[2:] == [ds.si(edges["tpd_rise_s"], "s"), ds.si(edges["tpd_fall_s"], "s"),
                               ds.sig3(edges["delay_mismatch_pct"]) + " %",
                               ds.si(edges["slew_rise_s"], "s"), ds.si(edges["slew_fall_s"], "s"),
                               ds.sig3(edges["slew_mismatch_pct"]) + " %"]
 
 
-def test_edge_bench_mismatch_by_hand(sheets):
-    edges = bench_figures(sheets[0], TT, "edges", ds.EDGE_TABLE_FIGURES)
+def test_edge_bench_mismatch_by_hand(cell, sheets):
+    edges = bench_figures(sheets[0], TT, "edges", ds.EDGE_TABLE_FIGURES, cell)
     assert edges["delay_mismatch_pct"] == pytest.approx(
         ds.mismatch_pct(edges["tpd_rise_s"], edges["tpd_fall_s"]), rel=1e-4)
 
 
-def test_conditions_of_table_and_bench_are_stated(sheets, char):
-    text = (sheets[0] / f"{CELL}.md").read_text()
+def test_conditions_of_table_and_bench_are_stated(cell, sheets, char):
+    text = (sheets[0] / f"{cell}.md").read_text()
     timing = text.split("## Timing\n", 1)[1].split("\n## ", 1)[0]
-    drive = ds.bench_drive(ROOT / ds.EDGE_BENCH, CELL)
+    drive = ds.bench_drive(ROOT / ds.EDGE_BENCH, cell)
     slews = [char["corners"][c]["slews_s"][ds.SPECIFY_POINT[0]] for c in char["corners"]]
     assert f"input slew is {ds.si(min(slews), 's')} to {ds.si(max(slews), 's')}" in timing
     assert f"edge bench has {ds.si(0.8 * drive.edge_s, 's')} at every corner" in timing
     plots = text.split("## Plots\n", 1)[1]
-    energy = ds.bench_drive(ROOT / ENERGY_BENCH, CELL)
+    energy = ds.bench_drive(ROOT / ENERGY_BENCH, cell)
     assert (f"{ds.si(drive.edge_s, 's')} input edge and {ds.si(drive.load_f, 'F')} on OUT"
             in plots)
     assert (f"{ds.si(energy.edge_s, 's')} input edges and {ds.si(energy.load_f, 'F')} on OUT"
             in plots)
 
 
-def test_rings_are_at_least_the_edge_distance(sheets, frame):
-    rows = {r["item"]: r["value"] for r in table_rows((sheets[0] / f"{CELL}.md").read_text(),
+def test_rings_are_at_least_the_edge_distance(cell, sheets, frame):
+    rows = {r["item"]: r["value"] for r in table_rows((sheets[0] / f"{cell}.md").read_text(),
                                                        "Area and frame")}
     assert f"at least {ds.um(frame.edge_nm)} um from every cell edge" in rows["guard rings"]
 
@@ -490,20 +568,29 @@ def replaced(relative, old, new):
 
 
 @pytest.fixture
-def logged_runs(sheets, monkeypatch):
-    """run_all reads the figures of the first real build instead of running ngspice."""
+def logged_runs(tcm_sheets, monkeypatch):
+    """run_all reads the figures of a real build of the TCM's sheet instead of running
+    ngspice."""
     def from_logs(runs, kit, jobs):
-        return {key: bench_figures(sheets[0], key[0], key[1], run.names)
-                for key, run in runs.items()}
+        out = {}
+        for key, run in runs.items():
+            log = tcm_sheets[0] / "runs" / CELL / "corners" / key[0] / key[1] / "run.log"
+            out[key] = spice.figures(log.read_text(), run.names)
+        return out
     monkeypatch.setattr(ds, "run_all", from_logs)
 
 
 def test_changed_limit_shows_the_changed_value(tmp_path, logged_runs):
+    """The same change to both converters' rows moves the shared header."""
     limits = str(ds.LIMITS)
-    text = replaced(limits, 'figure = "energy.nu_lc_tcm_energy_per_cycle_fj"\nmax = 1000\n',
-                    'figure = "energy.nu_lc_tcm_energy_per_cycle_fj"\nmax = 800\n')
-    text = text.replace('figure = "edges.nu_lc_tcm_delay_mismatch_pct"\nmax = 10\n',
-                        'figure = "edges.nu_lc_tcm_delay_mismatch_pct"\nmax = 12.5\n')
+    text = (ROOT / limits).read_text()
+    for cell in CHARACTERISED:
+        for old, new in ((f'figure = "energy.{cell}_energy_per_cycle_fj"\nmax = 1000\n',
+                          f'figure = "energy.{cell}_energy_per_cycle_fj"\nmax = 800\n'),
+                         (f'figure = "edges.{cell}_delay_mismatch_pct"\nmax = 10\n',
+                          f'figure = "edges.{cell}_delay_mismatch_pct"\nmax = 12.5\n')):
+            assert text.count(old) == 1
+            text = text.replace(old, new)
     root = edited_root(tmp_path, {limits: text})
     sheet = ds.build(CELL, root, tmp_path / "out", 1, plots=False)[0].read_text()
     assert "energy per cycle (max 800 fJ)" in header_of(sheet, "Energy and static power")
@@ -702,3 +789,26 @@ def test_a_signal_pin_without_antenna_data_fails(tmp_path, logged_runs, monkeypa
     monkeypatch.setattr(ds, "read_lef", without_antenna)
     with pytest.raises(ds.DatasheetError, match="pin IN has no antenna gate area"):
         ds.build(CELL, edited_root(tmp_path, {}), tmp_path / "out", 1, plots=False)
+
+
+@pytest.mark.parametrize("cell", CHARACTERISED)
+def test_a_timing_note_names_only_rows_that_stand_in_pending(cell):
+    keys = re.findall(r"\bbrief:[\w:]+", ds.SHEETS[cell].timing_note)
+    assert set(keys) <= pending_keys()
+    if cell == "nu_lc_pccm4":
+        assert keys == ["brief:test:pccm4_edge_bench_rise_delay"]
+
+
+def test_a_converter_that_one_bench_leaves_out_is_not_compared(tmp_path):
+    bench = str(ds.STATIC_BENCH)
+    text = (ROOT / bench).read_text()
+    without = "\n".join(line for line in text.splitlines()
+                        if not line.startswith("XPCCM4_")) + "\n"
+    assert "XPCCM4_" in text and "XPCCM4_" not in without
+    root = edited_root(tmp_path, {bench: without})
+    library = ds.library_cells(root)
+    assert ds.compared_cells("nu_lc_tcm", root, library) == ["nu_lc_tcm"]
+    assert ds.compared_cells("nu_lc_tcm", ROOT, library) == ["nu_lc_tcm", "nu_lc_pccm4"]
+    assert ds.compared_cells("nu_lc_pccm4", ROOT, library) == ["nu_lc_pccm4", "nu_lc_tcm"]
+    with pytest.raises(ds.DatasheetError, match="do not all instantiate nu_lc_pccm4"):
+        ds.compared_cells("nu_lc_pccm4", root, library)

@@ -118,8 +118,12 @@ named:
 - A delay on the grid: `benches/edges.sp`, a separate deck with a PULSE source measured on its
   second cycle, is run with its edge set to the table's fastest slew and 10 fF at
   tt_025C_1v20_vddl0v25. Both tables agree with it within 2 %
-  (`tests/test_liberty.py::test_characterised_delays_agree_with_the_edge_bench`). The deck
-  holds the TCM only, so this check covers the TCM only.
+  (`tests/test_liberty.py::test_characterised_delays_agree_with_the_edge_bench`), except the
+  PCCM4's rise. Its table gives 298.9 ns and the bench 279.0 ns, 7.1 % less, because the
+  bench's second cycle comes 2.7 us after a fall and x has not recovered by then (see the
+  half period of the table-point bench below).
+  That case is a listed miss with its row in `signoff/pending`, and the PCCM4's datasheet
+  says so under its timing table.
 - Delays and slews between grid points: `benches/table_point.sp` drives one rise and one fall
   of IN at a chosen slew and load, and measures on the second cycle. At ss_125C_1v08_vddl0v50,
   35 ns and 35 fF, the four timing tables read by bilinear interpolation must agree with it

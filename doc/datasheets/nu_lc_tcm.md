@@ -69,16 +69,22 @@ From `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Edge matching
 
-The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above.
+The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_tcm and one for nu_lc_pccm4, from the same ngspice run, so the converters can be compared.
 
-| corner | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
-|---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 186 ns | 175 ns | 5.91 % | 506 ps | 609 ps | 18.5 % |
-| tt_025C_1v20_vddl0v50 | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 131 ps | 13.2 % |
-| ss_m40C_1v08_vddl0v25 | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.63 % |
-| ss_m40C_1v08_vddl0v50 | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.34 % |
-| ss_125C_1v08_vddl0v25 | 69.7 ns | 65.4 ns | 6.28 % | 711 ps | 829 ps | 15.3 % |
-| ss_125C_1v08_vddl0v50 | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.6 % |
+| corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 186 ns | 175 ns | 5.91 % | 506 ps | 609 ps | 18.5 % |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 279 ns | 338 ns | 19.2 % | 1.34 ns | 2.71 ns | 67.8 % |
+| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 131 ps | 13.2 % |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 10.6 ns | 6.74 ns | 44.2 % | 370 ps | 636 ps | 52.9 % |
+| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.63 % |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 60.9 us | 67.6 us | 10.4 % | 8.42 ns | 12.6 ns | 40.0 % |
+| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.34 % |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 64.2 ns | 20.9 ns | 102 % | 1.31 ns | 1.05 ns | 21.4 % |
+| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 69.7 ns | 65.4 ns | 6.28 % | 711 ps | 829 ps | 15.3 % |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 120 ns | 139 ns | 14.5 % | 1.36 ns | 3.17 ns | 80.0 % |
+| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.6 % |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 14.3 ns | 7.67 ns | 60.5 % | 619 ps | 1.07 ns | 53.3 % |
 
 ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
@@ -99,16 +105,22 @@ From `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Energy and static power
 
-Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz input, as in the study, with 1.00 ns edges on IN and 5.00 fF on OUT. The swing figures give how far OUT passes its rails in each half period, in percent of VDDH. Where either is below 90 % the cell does not follow 1 MHz, and no energy is given. Static power is drawn from both supplies with IN held low and held high, and nothing on OUT.
+Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz input, as in the study, with 1.00 ns edges on IN and 5.00 fF on OUT. The swing figures give how far OUT passes its rails in each half period, in percent of VDDH. Where either is below 90 % the cell does not follow 1 MHz, and no energy is given. Static power is drawn from both supplies with IN held low and held high, and nothing on OUT. Each corner has a row for nu_lc_tcm and one for nu_lc_pccm4, from the same ngspice run, so the converters can be compared.
 
-| corner | energy per cycle (max 1 pJ) | swing high (min 90 %) | swing low (min 90 %) | static, IN low (max 1 uW) | static, IN high (max 1 uW) |
-|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 411 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
-| tt_025C_1v20_vddl0v50 | 6.50 pJ | 100 % | 100 % | 462 pW | 12.9 uW |
-| ss_m40C_1v08_vddl0v25 | does not follow 1 MHz | 0.00266 % | 100 % | 3.55 pW | 190 pW |
-| ss_m40C_1v08_vddl0v50 | 735 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
-| ss_125C_1v08_vddl0v25 | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
-| ss_125C_1v08_vddl0v50 | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
+| corner | cell | energy per cycle (max 1 pJ) | swing high (min 90 %) | swing low (min 90 %) | static, IN low (max 1 uW) | static, IN high (max 1 uW) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 411 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 308 fJ | 100 % | 100 % | 328 pW | 31.5 nW |
+| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 6.50 pJ | 100 % | 100 % | 462 pW | 12.9 uW |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 574 fJ | 100 % | 100 % | 338 pW | 909 nW |
+| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | does not follow 1 MHz | 0.00266 % | 100 % | 3.55 pW | 190 pW |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | does not follow 1 MHz | 0.00499 % | 100 % | 10.1 pW | 115 pW |
+| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 735 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 105 fJ | 100 % | 100 % | 10.5 pW | 53.7 nW |
+| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 153 fJ | 100 % | 100 % | 2.19 nW | 63.3 nW |
+| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 316 fJ | 100 % | 100 % | 2.25 nW | 429 nW |
 
 ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
