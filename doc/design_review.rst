@@ -252,9 +252,18 @@ the repository.
      - The planned row against the VDDL logic's gate delay measured the converter with the
        Liberty's fastest input slew, which the logic at 250 mV cannot make.
      - medium
-     - IN is driven by a stage of the same fan-out-of-4 chain, with the converter as one of its
-       four loads, and the delay is taken on that edge.
-     - Not built yet: issue 15 builds the bench and its rows.
+     - ``benches/fo4.sp`` runs a fan-out-of-4 chain of the kit's sg13g2_inv_1 on VDDL beside
+       both converters. Each converter's IN is driven by a fifth stage on a branch of the
+       chain, with the converter as one of that stage's four loads and 10 fF on OUT, and the
+       delay is taken on that edge. Rows ``nu_lc_tcm_delay_over_fo4`` and
+       ``nu_lc_pccm4_delay_over_fo4`` allow at most 1 at every corner.
+     - ``tests/test_fo4_bench.py`` runs the bench at slow n, fast p, -40 C, 250 mV on the
+       kit's schematic inverter and holds the stage delays to the issue's table
+       (``test_stage_delays_agree_with_the_kit_table``), checks each ratio by hand from the
+       printed delays, and requires a converter that never switches to leave no figure.
+       ``signoff sim signoff/nushift.toml fo4`` on the extracted netlists gives 1.08 to 1.81
+       for nu_lc_tcm and 1.48 to 4.54 for nu_lc_pccm4, so both rows miss at every corner and
+       stand in ``signoff/pending``.
    * - R5
      - A clock-buffer mismatch row set tighter than the kit's buffer would be a listed miss at
        the slow-n, fast-p corner, so the halved-PMOS fault would turn no pass into a fail.
