@@ -20,7 +20,10 @@ IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 MODEL_LIB = "libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 EXTRACT_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"
-KIT_FILES = (RULE_TABLE, LAYER_PROPERTIES, STREAM_MAP, IO_LEF, MODEL_LIB, SPICEINIT, EXTRACT_TECH)
+# the FO4 bench's second simulation runs the kit's own sg13g2_inv_1
+STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_FILES = (RULE_TABLE, LAYER_PROPERTIES, STREAM_MAP, IO_LEF, MODEL_LIB, SPICEINIT, EXTRACT_TECH,
+             STDCELL_SPICE)
 
 # Magic's type groups for the routing layers the generator draws
 MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2"}
