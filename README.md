@@ -101,6 +101,12 @@ limits file is locked).
 | energy | `benches/energy.sp` | IN 0 to VDDL at 1 MHz with 1 ns edges, 5 fF on OUT, second period | charge from VDDH and from VDDL, energy per cycle, swing in each half period; and the PCCM4's energy over the TCM's (a stretch row) |
 | static | `benches/static.sp` | IN held at 0 and at VDDL, one instance each | power from VDDH and VDDL together in each state |
 | tcm_parasitics | `benches/tcm_parasitics.py` | the extracted TCM beside its schematic, 1 MHz | energy and delay ratios, extracted over schematic |
+| fo4 | `benches/fo4.sp` | IN driven by a stage of a fan-out-of-4 chain of the kit's sg13g2_inv_1 on VDDL, 10 fF on OUT | delay over the chain's stage delay, each edge and slew |
+
+The fo4 bench gives a converter's delay in units of the gate delay of the VDDL logic that
+drives it, on the edge that logic really makes: IN hangs on a chain stage as one of its four
+loads. The deck, its time scale, its figures, its check against the kit's own FO4 delays and
+the reason IN is not driven at the Liberty's fastest slew are in `doc/study/delay_over_fo4.md`.
 
 ## Placing the cells in a block
 
@@ -180,4 +186,6 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 | the same with 4 and with 2 ngspice runs at once, 5 slews against 13 | `-j 4`: 60.1 s against 98.2 s (224 s against 373 s of CPU); `-j 2`: 118.6 s against 223.5 s | `python -m nushift.characterise nu_lc_tcm -j 4` and `-j 2` before and after the change, back to back, while other builds shared the machine (load average 0.7 to 7), 2026-12-20 |
 | parasitics bench (`benches/tcm_parasitics.sp`), ngspice analysis time at its one corner | 2.1 s | `make test` then `make bench-times`, within `.ci/run`, 2026-12-20 |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |
+| FO4 bench (`benches/fo4.sp`), ngspice analysis time per corner | 26 to 37 s, 3 min 29 s wall for the six corners one at a time | `signoff sim signoff/nushift.toml fo4 -j 1` while other builds shared the machine, 2026-12-20 |
+| `tests/test_fo4_bench.py` (two runs of the FO4 bench and one stopped at its operating point) | 45 s wall | `.venv/bin/python -m pytest tests/test_fo4_bench.py`, same day |
 | `.ci/run` stages on a clean clone | install 46 s, layouts 22 s, characterisation 57 s, tests and sign-off 295 s | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine, 2026-12-20, with nu_lc_tcm and nu_lc_pccm4 |
