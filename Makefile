@@ -38,7 +38,7 @@ LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 # The benches a datasheet runs at every corner
-DATASHEET_BENCHES := benches/energy.sp benches/static.sp benches/edges.sp
+DATASHEET_BENCHES := benches/energy.sp benches/static.sp benches/edges.sp benches/fo4.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean help \
         $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)

@@ -272,7 +272,9 @@ the repository.
        printed delays, and requires a converter that never switches to leave no figure.
        ``signoff sim signoff/nushift.toml fo4`` on the extracted netlists gives 1.08 to 1.81
        for nu_lc_tcm and 1.48 to 4.54 for nu_lc_pccm4, so both rows miss at every corner and
-       stand in ``signoff/pending``.
+       stand in ``signoff/pending``. Both datasheets give the ratio at every corner for both
+       converters, on the kit's SPICE inverter
+       (``tests/test_datasheet.py::test_fo4_rows_are_the_bench_rounded_and_the_ratio_by_hand``).
    * - R5
      - A clock-buffer mismatch row set tighter than the kit's buffer would be a listed miss at
        the slow-n, fast-p corner, so the halved-PMOS fault would turn no pass into a fail.

@@ -37,6 +37,10 @@ OUT_FOLDER = Path("build/datasheets")
 EDGE_BENCH = Path("benches/edges.sp")
 ENERGY_BENCH = Path("benches/energy.sp")
 STATIC_BENCH = Path("benches/static.sp")
+FO4_BENCH = Path("benches/fo4.sp")
+# The FO4 bench's inverter is the kit's SPICE netlist here; signoff extracts it from the kit's
+# layout instead.
+STDCELL_KEY = kitmod.STDCELL_SPICE
 
 # The energy bench's swing rows: OUT must pass 90 % of VDDH and 10 % of VDDH in each half
 # period, or the cell does not follow 1 MHz and its energy figure means nothing.
@@ -47,6 +51,8 @@ STATIC_FIGURES = ["static_power_in_low_nw", "static_power_in_high_nw"]
 EDGE_FIGURES = ["tpd_rise_s", "tpd_fall_s"]
 EDGE_TABLE_FIGURES = ["tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s",
                       "delay_mismatch_pct", "slew_mismatch_pct"]
+FO4_STAGE_FIGURES = ["fo4_rise_s", "fo4_fall_s", "fo4_s"]
+FO4_FIGURES = ["rise_s", "fall_s", "delay_over_fo4"]
 
 # Keys of the [[bench]] and [[spec]] tables, as signoff reads them
 BENCH_KEYS = {"name", "deck", "as_printed", "cell", "command", "may_fail", "minutes",
@@ -617,7 +623,7 @@ def deck_cells(text: str, library: list[str]) -> list[str]:
 def bench_netlists(root: Path, library: list[str]) -> list[Path]:
     """The extracted netlist of every library cell that a bench instantiates."""
     cells = []
-    for deck in (EDGE_BENCH, ENERGY_BENCH, STATIC_BENCH):
+    for deck in (EDGE_BENCH, ENERGY_BENCH, STATIC_BENCH, FO4_BENCH):
         cells += [c for c in deck_cells(_read(root / deck), library) if c not in cells]
     return [(root / "build" / "extracted" / f"{cell}.spice").absolute() for cell in cells]
 
@@ -630,9 +636,9 @@ def library_cells(root: Path) -> list[str]:
 
 
 def compared_cells(cell: str, root: Path, library: list[str]) -> list[str]:
-    """The cell, then every other converter that all three benches hold."""
+    """The cell, then every other converter that all four benches hold."""
     held = [set(deck_cells(_read(root / deck), library))
-            for deck in (EDGE_BENCH, ENERGY_BENCH, STATIC_BENCH)]
+            for deck in (EDGE_BENCH, ENERGY_BENCH, STATIC_BENCH, FO4_BENCH)]
     if any(cell not in cells for cells in held):
         raise DatasheetError(f"the benches do not all instantiate {cell}")
     return [cell] + [c for c in library if c != cell and all(c in cells for cells in held)]
@@ -640,16 +646,22 @@ def compared_cells(cell: str, root: Path, library: list[str]) -> list[str]:
 
 def bench_runs(cells: list[str], corners: dict[str, dict], netlists: list[Path], folder: Path,
                kit, root: Path) -> dict:
-    """Each bench at each corner, reading the figures of every converter of cells."""
-    decks = {"edges": (EDGE_BENCH, EDGE_TABLE_FIGURES), "energy": (ENERGY_BENCH, ENERGY_FIGURES),
-             "static": (STATIC_BENCH, STATIC_FIGURES)}
-    texts = {key: _read(root / deck) for key, (deck, _) in decks.items()}
+    """Each bench at each corner, reading the figures of every converter of cells. The FO4
+    bench also gets the kit's stdcell netlist and gives the chain's own stage delays."""
+    decks = {"edges": (EDGE_BENCH, EDGE_TABLE_FIGURES, []),
+             "energy": (ENERGY_BENCH, ENERGY_FIGURES, []),
+             "static": (STATIC_BENCH, STATIC_FIGURES, []),
+             "fo4": (FO4_BENCH, FO4_FIGURES, FO4_STAGE_FIGURES)}
+    texts = {key: _read(root / deck) for key, (deck, _, _) in decks.items()}
+    stdcells = kit.root / kitmod.STDCELL_SPICE
     runs = {}
     for name, corner in corners.items():
-        for key, (_, figures) in decks.items():
+        for key, (_, figures, own) in decks.items():
+            included = netlists + ([stdcells] if key == "fo4" else [])
             runs[name, key] = Run(folder / name / key,
-                                  spice.deck(texts[key], corner, kit, netlists),
-                                  [f"{cell}_{figure}" for cell in cells for figure in figures])
+                                  spice.deck(texts[key], corner, kit, included),
+                                  own + [f"{cell}_{figure}" for cell in cells
+                                         for figure in figures])
     return runs
 
 
@@ -887,6 +899,32 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     out += [""] + [f"Limits of {note}." for note in notes] + ([""] if notes else [])
     out += [f"ngspice runs of {source(str(EDGE_BENCH))} on {source(*netlist_paths)}, limits "
             f"from {source(str(LIMITS), str(ADDED))}.", ""]
+
+    # delay against the VDDL logic
+    out += ["## Delay against the VDDL logic", "",
+            "A converter sits at the end of a path of VDDL logic, so its delay is also given in "
+            "units of that logic's own gate delay. The FO4 bench runs a fan-out-of-4 chain of "
+            "the kit's sg13g2_inv_1 on VDDL beside the converters, in the same ngspice run. "
+            "A stage of the chain drives IN with the converter as one of its four loads, so "
+            "IN carries the edge that the logic really makes, and OUT drives 10 fF. The stage "
+            "delay is the mean of the chain's rising and falling stage delay, and the ratio is "
+            "the mean of the converter's rise and fall delay over it. The inverter is the "
+            "kit's SPICE netlist here, while signoff's rows run the same deck on the inverter "
+            "it extracts from the kit's layout, so `signoff/pending` gives slightly different "
+            "ratios." + beside, ""]
+    rows = []
+    for name in corners:
+        stage = benches[name, "fo4"]
+        for c in cells:
+            fo4 = of_cell(benches[name, "fo4"], c, FO4_FIGURES)
+            rows.append([name, c, si(stage["fo4_s"], "s"), si(fo4["rise_s"], "s"),
+                         si(fo4["fall_s"], "s"), sig3(fo4["delay_over_fo4"])])
+    notes = []
+    out += md_table(["corner", "cell", "stage delay", "rise delay", "fall delay",
+                     shared_limit("delay over FO4", FO4_BENCH, "delay_over_fo4", notes)], rows)
+    out += [""] + [f"Limits of {note}." for note in notes] + ([""] if notes else [])
+    out += [f"ngspice runs of {source(str(FO4_BENCH))} on {source(*netlist_paths)} and the "
+            f"kit's {source(STDCELL_KEY)}, limits from {source(str(LIMITS), str(ADDED))}.", ""]
 
     out += ["## Input capacitance and pulse width", "",
             "Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest "
@@ -1193,9 +1231,10 @@ def build(cell: str, root: Path, out: Path, jobs: int, plots: bool) -> list[Path
 
     inputs = [f"build/char/{cell}.json", f"build/lef/{cell}.lef", f"cells/{cell}/{cell}.spice",
               f"cells/{cell}/{cell}.toml", str(ENERGY_BENCH), str(STATIC_BENCH), str(EDGE_BENCH),
-              str(LIMITS), str(ADDED), str(CONFIG)]
+              str(FO4_BENCH), str(LIMITS), str(ADDED), str(CONFIG)]
     inputs += [str(path.relative_to(root.absolute())) for path in netlists]
     digests = {path: digest(root / path) for path in inputs}
+    digests[STDCELL_KEY] = digest(kit.root / kitmod.STDCELL_SPICE)
 
     runs_folder = out / "runs" / cell
     runs = bench_runs(cells, corners, netlists, _fresh(runs_folder / "corners"), kit, root)

@@ -31,18 +31,22 @@ def cell(request):
 
 
 @pytest.fixture(scope="module")
-def sheets(cell, tmp_path_factory):
-    """The datasheet built twice from the same inputs, each into its own folder."""
-    folders = [tmp_path_factory.mktemp(f"sheet{n}") for n in (1, 2)]
+def tcm_sheets(tmp_path_factory):
+    """The TCM's datasheet built twice from the same inputs, each into its own folder."""
+    folders = [tmp_path_factory.mktemp(f"tcm_sheet{n}") for n in (1, 2)]
     for folder in folders:
-        ds.build(cell, ROOT, folder, JOBS, plots=False)
+        ds.build(CELL, ROOT, folder, JOBS, plots=False)
     return folders
 
 
 @pytest.fixture(scope="module")
-def tcm_sheets(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tcm_sheet")
-    ds.build(CELL, ROOT, folder, JOBS, plots=False)
+def sheets(cell, tcm_sheets, tmp_path_factory):
+    """The cell's datasheet; each build runs the FO4 bench at every corner (about 30 s a run),
+    so the other cells are built once."""
+    if cell == CELL:
+        return tcm_sheets
+    folder = tmp_path_factory.mktemp(f"sheet_{cell}")
+    ds.build(cell, ROOT, folder, JOBS, plots=False)
     return [folder]
 
 
@@ -85,10 +89,10 @@ def seconds(text):
 
 # the real build
 
-def test_rebuild_gives_identical_bytes(cell, sheets):
-    first, second = (folder / f"{cell}.md" for folder in sheets)
+def test_rebuild_gives_identical_bytes(tcm_sheets):
+    first, second = (folder / f"{CELL}.md" for folder in tcm_sheets)
     assert first.read_bytes() == second.read_bytes()
-    assert str(sheets[0]) not in first.read_text()
+    assert str(tcm_sheets[0]) not in first.read_text()
 
 
 def test_timing_row_is_the_json_rounded(cell, sheets, char):
@@ -516,6 +520,29 @@ def test_edge_rows_are_the_bench_rounded(cell, sheets):
                               ds.sig3(edges["delay_mismatch_pct"]) + " %",
                               ds.si(edges["slew_rise_s"], "s"), ds.si(edges["slew_fall_s"], "s"),
                               ds.sig3(edges["slew_mismatch_pct"]) + " %"]
+
+
+def test_fo4_rows_are_the_bench_rounded_and_the_ratio_by_hand(cell, sheets):
+    rows = rows_by_corner_and_cell((sheets[0] / f"{cell}.md").read_text(),
+                                   "Delay against the VDDL logic")
+    corners = list(spice.corners(ROOT / ds.LIMITS))
+    assert list(rows) == [(corner, c) for corner in corners for c in [cell] + other_cells(cell)]
+    for (corner, of), row in rows.items():
+        log = sheets[0] / "runs" / cell / "corners" / corner / "fo4" / "run.log"
+        stage = spice.figures(log.read_text(), ds.FO4_STAGE_FIGURES)
+        fo4 = bench_figures(sheets[0], corner, "fo4", ds.FO4_FIGURES, of, cell)
+        assert fo4["delay_over_fo4"] == pytest.approx(
+            (fo4["rise_s"] + fo4["fall_s"]) / 2 / stage["fo4_s"], rel=1e-4)
+        assert stage["fo4_s"] == pytest.approx(
+            (stage["fo4_rise_s"] + stage["fo4_fall_s"]) / 2, rel=1e-4)
+        assert list(row.values())[2:] == [ds.si(stage["fo4_s"], "s"), ds.si(fo4["rise_s"], "s"),
+                                          ds.si(fo4["fall_s"], "s"),
+                                          ds.sig3(fo4["delay_over_fo4"])]
+    limits = ds.read_limits(ROOT / ds.CONFIG)
+    header = header_of((sheets[0] / f"{cell}.md").read_text(), "Delay against the VDDL logic")
+    assert expected_header(limits, ds.FO4_BENCH, "delay over FO4", "delay_over_fo4",
+                           cell) in header
+    assert limits.of_bench(ds.FO4_BENCH, f"{cell}_delay_over_fo4")
 
 
 def test_edge_bench_mismatch_by_hand(cell, sheets):

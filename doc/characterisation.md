@@ -17,7 +17,7 @@ machine's core count).
 
 ## Time scale of a corner
 
-The converters' edges span five decades, from about a nanosecond at 0.5 V to tens of
+The converters' edges span four decades, from about a nanosecond at 0.5 V to tens of
 microseconds at ss, -40 C, 250 mV. As in the edge bench (study "Edge bench: period and step per
 corner"), each corner's time scale is an expected edge: 2 fC over the current of the weaker of
 two reference devices (1 um of `sg13_lv_nmos` and of `sg13_lv_pmos` at |Vgs| = |Vds| = VDDL),
@@ -77,6 +77,11 @@ twelve settling edges for the TCM and at most 42 % for the PCCM4:
 starts from four times the slowest delay of its edge plus four fastest slews, and the shortest
 pulses found lie at 1.3 % to 14 % of that for either cell. Twelve halvings then resolve the
 shortest pulse to within 1.9 % of its width, well inside the 10 % margins of its check.
+
+OUT settles within each run, but the PCCM4's node x does not. After IN falls it recovers over
+tens of microseconds, so its tables give the edges that follow a long quiet time at the DC
+point, and a rise that comes soon after a fall is faster than they say. The checks below show
+how far.
 
 ## Definitions
 

@@ -71,7 +71,7 @@ From `build/char/nu_lc_pccm4.json` (4f2559ef96d996d9).
 
 ## Edge matching
 
-The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
+The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
 
 | corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,28 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 14.3 ns | 7.67 ns | 60.5 % | 619 ps | 1.07 ns | 53.3 % |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.6 % |
 
-ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+
+## Delay against the VDDL logic
+
+A converter sits at the end of a path of VDDL logic, so its delay is also given in units of that logic's own gate delay. The FO4 bench runs a fan-out-of-4 chain of the kit's sg13g2_inv_1 on VDDL beside the converters, in the same ngspice run. A stage of the chain drives IN with the converter as one of its four loads, so IN carries the edge that the logic really makes, and OUT drives 10 fF. The stage delay is the mean of the chain's rising and falling stage delay, and the ratio is the mean of the converter's rise and fall delay over it. The inverter is the kit's SPICE netlist here, while signoff's rows run the same deck on the inverter it extracts from the kit's layout, so `signoff/pending` gives slightly different ratios. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
+
+| corner | cell | stage delay | rise delay | fall delay | delay over FO4 (max 1 x) |
+|---|---|---|---|---|---|
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 598 ns | 747 ns | 1.00 us | 1.46 |
+| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 598 ns | 544 ns | 868 ns | 1.18 |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 2.62 ns | 9.11 ns | 6.85 ns | 3.04 |
+| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 2.62 ns | 3.72 ns | 4.66 ns | 1.60 |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 186 us | 197 us | 345 us | 1.46 |
+| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 186 us | 152 us | 330 us | 1.30 |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 38.1 ns | 99.3 ns | 77.8 ns | 2.32 |
+| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 38.1 ns | 45.0 ns | 71.3 ns | 1.53 |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 198 ns | 281 ns | 262 ns | 1.37 |
+| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 198 ns | 196 ns | 203 ns | 1.01 |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 12.9 ns | 7.65 ns | 4.12 |
+| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 2.49 ns | 3.90 ns | 4.37 ns | 1.66 |
+
+ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Input capacitance and pulse width
 
@@ -124,7 +145,7 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 316 fJ | 100 % | 100 % | 2.25 nW | 429 nW |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Sizing
 
@@ -155,7 +176,7 @@ From `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (326a34f38769cab3), `cells/nu_lc_pccm
 
 ## Beside the study
 
-Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCCM4 at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core has the study's 14 devices, with two diodes in the reference stack where the textbook cascode has five, and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (c86baab763118a91), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCCM4 at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core has the study's 14 devices, with two diodes in the reference stack where the textbook cascode has five, and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 | figure | study, PCCM4 | nu_lc_pccm4, tt_025C_1v20_vddl0v25 | limit |
 |---|---|---|---|
