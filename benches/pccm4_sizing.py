@@ -1,15 +1,18 @@
-"""Sizing sweep of nu_lc_pccm4 on its schematic, beside the committed nu_lc_tcm in every run.
+"""Sizing sweeps of nu_lc_pccm4: on its schematic beside the committed nu_lc_tcm, and on its
+extracted netlist through the sign-off benches.
 
     python benches/pccm4_sizing.py                                   # every sizing, sizing corners
     python benches/pccm4_sizing.py --sizings d2_a0.25_b0.8_l0.13 --corners all   # one, every corner
     python benches/pccm4_sizing.py --second tt_025C_1v20_vddl0v25    # the committed cell, second benches
+    python benches/pccm4_sizing.py --extracted --summary             # extracted, every corner
 
-Each sizing and corner gets two ngspice runs under build/study/pccm4_sizing/SIZING/CORNER:
-a 1 MHz run (energy per cycle, OUT's swing, delays, static power) and a slow-input run
-(delays and slews where 1 MHz is too fast). Needs PDK_ROOT.
+On the schematic each sizing and corner gets two ngspice runs under
+build/study/pccm4_sizing/SIZING/CORNER: a 1 MHz run (energy per cycle, OUT's swing, delays,
+static power) and a slow-input run (delays and slews where 1 MHz is too fast). With
+--extracted, benches/sizing.py builds each candidate and runs the sign-off benches on it.
+Needs PDK_ROOT, and signoff on PATH for --extracted.
 """
 import argparse
-import concurrent.futures
 import itertools
 import re
 import shutil
@@ -18,12 +21,15 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
+sys.path.insert(0, str(REPO / "benches"))
 
+import sizing as sweep  # noqa: E402
 from nushift import kit as kitmod  # noqa: E402
 from nushift import spice  # noqa: E402
 from nushift.circuit import CircuitError, read_subckt  # noqa: E402
 from nushift.kit import KitError  # noqa: E402
 from nushift.spice import SpiceError  # noqa: E402
+from sizing import Bench, Converter, SizingError, number, worst  # noqa: E402
 
 CELL = "nu_lc_pccm4"
 TCM = "nu_lc_tcm"
@@ -31,8 +37,6 @@ TCM_SCHEMATIC = REPO / "cells" / TCM / f"{TCM}.spice"
 LIMITS = REPO / "signoff" / "nushift.limits.toml"
 TOP = REPO / "build" / "study" / "pccm4_sizing"
 STAGES = 4
-FINGER_MAX_UM = 3.0
-LENGTH_MIN_UM = 0.13
 LOAD = "5f"
 PERIOD_S = 1e-6
 
@@ -58,10 +62,6 @@ SIDES = ("mirror", "x")
 BULKS = ("vddh", "source")
 
 
-class SizingError(Exception):
-    pass
-
-
 # schematic of one sizing
 
 def tcm_devices(path: Path = TCM_SCHEMATIC) -> dict[str, dict]:
@@ -74,18 +74,7 @@ def tcm_devices(path: Path = TCM_SCHEMATIC) -> dict[str, dict]:
 
 
 def dimension(device: str, width: float, length: float, fingers: int = 1) -> None:
-    if width <= 0:
-        raise SizingError(f"{device}: width {width:g} um")
-    if length < LENGTH_MIN_UM - 1e-9:
-        raise SizingError(f"{device}: length {length:g} um is under {LENGTH_MIN_UM} um")
-    finger_nm = width * 1000 / fingers
-    if finger_nm > FINGER_MAX_UM * 1000 + 1e-6:
-        raise SizingError(f"{device}: {width:g} um in {fingers} finger(s) is over "
-                          f"{FINGER_MAX_UM} um a finger")
-    if abs(finger_nm - 10 * round(finger_nm / 10)) > 1e-6:
-        raise SizingError(f"{device}: a finger of {finger_nm:g} nm is off the 10 nm grid")
-    if abs(length * 1000 - 5 * round(length * 200)) > 1e-6:
-        raise SizingError(f"{device}: length {length:g} um is off the 5 nm grid")
+    sweep.check(device, width, fingers, length)
 
 
 def gate_nodes(stages: int, diodes: int) -> list[str]:
@@ -426,36 +415,11 @@ def simulate(names: list[str], corners: dict[str, dict], kit, workers: int) -> d
 def run_each(jobs: dict, kit, workers: int) -> dict:
     """As spice.run_all, but a failed run reads as its error, so one bad sizing does not hide
     the others."""
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {key: pool.submit(spice.run, folder, text, kit)
-                   for key, (folder, text) in jobs.items()}
-    out = {}
-    for key, future in futures.items():
-        try:
-            out[key] = future.result()
-        except SpiceError as err:
-            out[key] = err
-    return out
+    return sweep.run_each({key: (folder, text, kit) for key, (folder, text) in jobs.items()},
+                          spice.run, workers)
 
 
 # table
-
-def worst(values: dict[str, float | None], greatest: bool = True) -> tuple[str, float | None]:
-    """The corner with the greatest (or least) figure; a corner whose measure failed is worse
-    than any figure and reads None. The first corner wins a tie."""
-    if not values:
-        raise SizingError("no corner to pick from")
-    for corner, value in values.items():
-        if value is None:
-            return corner, None
-    pick = max if greatest else min
-    corner = pick(values, key=lambda c: values[c])
-    return corner, values[corner]
-
-
-def number(value: float | None, scale: float, digits: int) -> str:
-    return "failed" if value is None else f"{value * scale:.{digits}f}"
-
 
 def described(sizing: dict) -> str:
     return (f"{sizing['diodes']} diodes, B {sizing['side']}, bulk {sizing['bulk']}, A {sizing['wa']:.2f} B {sizing['wb']:.2f} "
@@ -504,10 +468,8 @@ def summary(name: str, result: dict) -> str:
 
 
 def table(results: dict[str, dict], with_tcm: bool = True) -> str:
-    lines = ["| " + " | ".join(HEAD) + " |", "|" + "---|" * len(HEAD)]
-    for name, result in results.items():
-        lines += ["| " + " | ".join(row) + " |" for row in rows(name, result, with_tcm)]
-    return "\n".join(lines)
+    return sweep.markdown(HEAD, [row for name, result in results.items()
+                                 for row in rows(name, result, with_tcm)])
 
 
 # second simulation
@@ -544,8 +506,63 @@ def second(corner_name: str, kit, schematic_path: Path = REPO / "cells" / CELL /
     return out
 
 
+# the extracted netlist
+
+STACK_A = [f"XMPA{k}" for k in range(1, STAGES + 2)]
+STACK_B = [f"XMPB{k}" for k in range(1, STAGES + 2)]
+SINGLE = ["XMPI", "XMNI", "XMN1", "XMN2", "XMN3", "XMP3", "XMN4", "XMP4"]
+
+# The committed cell, as the schematic sweep chose it.
+EXTRACTED_FIRST = {"XMPI": (9.0, 3, 0.13), "XMNI": (1.5, 1, 0.13), "XMN1": (2.0, 1, 0.13),
+                   "XMN2": (3.6, 2, 0.13), "XMN3": (0.3, 1, 0.13), "XMP3": (0.3, 1, 2.0),
+                   "XMN4": (0.74, 1, 0.13), "XMP4": (1.12, 1, 0.13)}
+EXTRACTED_FIRST.update({device: (0.3, 1, 0.18) for device in STACK_A})
+EXTRACTED_FIRST.update({device: (0.8, 1, 0.18) for device in STACK_B})
+
+# one device at a time
+EXTRACTED_STEPS = [{"B": [0.6, 1.0, 1.2, 1.5]}, {"B": [(0.8, 0.13), (0.8, 0.26)]},
+                   {"A": [(0.3, 0.13), (0.3, 0.26)]}, {"XMN2": [2.4, 3.0, 4.5]},
+                   {"XMNI": [1.0, 2.0]}, {"XMPI": [6.0]}, {"XMN3": [0.45, 0.6]},
+                   {"XMP3": [(0.3, 1.0), (0.45, 2.0), (0.3, 4.0)]}, {"XMN1": [1.5, 3.0]}]
+
+EXTRACTED = Converter(
+    cell=CELL,
+    columns=[(d, d) for d in SINGLE[:4]] + [("A", "XMPA1"), ("B", "XMPB1")]
+            + [(d, d) for d in SINGLE[4:]],
+    axes=dict({d: (d[2:].lower(), [d]) for d in SINGLE}, A=("a", STACK_A), B=("b", STACK_B)),
+    first=EXTRACTED_FIRST,
+    steps=EXTRACTED_STEPS,
+    benches=[Bench("edges", REPO / "benches" / "edges.sp",
+                   ("tpd_rise_s", "tpd_fall_s", "slew_rise_s", "slew_fall_s",
+                    "delay_mismatch_pct", "slew_mismatch_pct")),
+             Bench("energy", REPO / "benches" / "energy.sp",
+                   ("energy_per_cycle_fj", "swing_high_pct", "swing_low_pct")),
+             Bench("static", REPO / "benches" / "static.sp",
+                   ("static_power_in_low_nw", "static_power_in_high_nw"))],
+    rows=[("delay_mismatch", "edges", "delay_mismatch_pct", "delay mismatch (%)", 1.0, 1),
+          ("slew_mismatch", "edges", "slew_mismatch_pct", "slew mismatch (%)", 1.0, 1),
+          ("energy_per_cycle", "energy", "energy_per_cycle_fj", "energy per cycle (fJ)", 1.0, 1),
+          ("swing_1mhz_high", "energy", "swing_high_pct", "swing high (%)", 1.0, 1),
+          ("swing_1mhz_low", "energy", "swing_low_pct", "swing low (%)", 1.0, 1),
+          ("static_power_in_low", "static", "static_power_in_low_nw", "static, IN low (nW)", 1.0, 3),
+          ("static_power_in_high", "static", "static_power_in_high_nw", "static, IN high (nW)", 1.0, 1)],
+    folder="pccm4_extracted",
+    beside=[TCM],
+    # the generator contacts a strip only on 0.30 um of Activ
+    finger_min_um=0.30,
+    notes="A and B are the reference and output stacks, five devices each, sized alike.",
+).setup()
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if "--extracted" in argv:
+        return sweep.main(EXTRACTED, [a for a in argv if a != "--extracted"],
+                          "python benches/pccm4_sizing.py --extracted")
+
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--extracted", action="store_true",
+                    help="the sweep on the extracted netlist (its own options: --extracted --help)")
     ap.add_argument("--sizings", nargs="+", choices=list(SIZINGS), default=list(SIZINGS))
     ap.add_argument("--corners", nargs="+", default=SIZING_CORNERS,
                     help="corners of the limits file or sf_m40C_1v32_vddl0v25; 'all' for every one")

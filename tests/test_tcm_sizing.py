@@ -1,4 +1,5 @@
-"""benches/tcm_sizing.py: variants, mismatch picks and the 1 MHz verdict, without layout builds."""
+"""benches/tcm_sizing.py: the TCM's candidates, its worst row and its 1 MHz verdict, without layout
+builds."""
 
 import importlib.util
 import re
@@ -14,7 +15,6 @@ from nushift.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "benches" / "tcm_switch_dut.sp"
-LIMITS = {"delay_mismatch_pct": 10.0, "slew_mismatch_pct": 20.0}
 
 
 def load_script():
@@ -26,8 +26,12 @@ def load_script():
 
 
 script = load_script()
-SCHEMATIC = script.SCHEMATIC.read_text()
-INTENT = script.INTENT.read_text()
+sizing = sys.modules["sizing"]
+TCM = script.CONVERTER
+SCHEMATIC = TCM.schematic.read_text()
+INTENT = TCM.intent.read_text()
+RULES = [sizing.Criterion("delay_mismatch", "edges", "delay_mismatch_pct", "max", 10.0, "delay mismatch (%)"),
+         sizing.Criterion("slew_mismatch", "edges", "slew_mismatch_pct", "max", 20.0, "slew mismatch (%)")]
 
 
 @pytest.fixture(scope="module")
@@ -35,8 +39,12 @@ def kit():
     return kitmod.load()
 
 
+def variant(sizes):
+    return sizing.variant(SCHEMATIC, INTENT, sizes, TCM.finger_min_um)
+
+
 def written(tmp_path, sizes):
-    schematic, intent = script.variant(SCHEMATIC, INTENT, sizes)
+    schematic, intent = variant(sizes)
     folder = tmp_path / "cells" / "nu_lc_tcm"
     folder.mkdir(parents=True)
     (folder / "nu_lc_tcm.spice").write_text(schematic)
@@ -57,7 +65,7 @@ def test_the_variant_carries_width_fingers_and_length_to_the_generator(tmp_path)
 
 
 def test_the_variant_changes_only_the_sized_lines():
-    schematic, intent = script.variant(SCHEMATIC, INTENT, script.SIZINGS["first"])
+    schematic, intent = variant(script.SIZINGS["first"])
     for before, after in [(SCHEMATIC, schematic), (INTENT, intent)]:
         lines = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
         assert len(before.splitlines()) == len(after.splitlines())
@@ -65,41 +73,41 @@ def test_the_variant_changes_only_the_sized_lines():
 
 
 def test_an_empty_sizing_leaves_both_files_as_committed():
-    assert script.variant(SCHEMATIC, INTENT, {}) == (SCHEMATIC, INTENT)
+    assert variant({}) == (SCHEMATIC, INTENT)
 
 
 def test_an_unknown_device_fails():
-    with pytest.raises(script.SizingError, match="no device XMN9"):
-        script.variant(SCHEMATIC, INTENT, {"XMN2": 3.0, "XMN9": 1.0})
+    with pytest.raises(sizing.SizingError, match="no device XMN9"):
+        variant({"XMN2": 3.0, "XMN9": 1.0})
 
 
 @pytest.mark.parametrize("value", [3.0, (6.0, 2), (9.0, 3)])
 def test_three_um_a_finger_is_accepted(value):
-    script.variant(SCHEMATIC, INTENT, {"XMPI": value})
+    variant({"XMPI": value})
 
 
 @pytest.mark.parametrize("value", [3.01, (6.02, 2), (9.0, 2)])
 def test_a_finger_over_three_um_fails(value):
-    with pytest.raises(script.SizingError, match="over 3.0 um"):
-        script.variant(SCHEMATIC, INTENT, {"XMPI": value})
+    with pytest.raises(sizing.SizingError, match="over 3.0 um"):
+        variant({"XMPI": value})
 
 
 @pytest.mark.parametrize("value, message", [
     ((1.25, 2), "off the 10 nm grid"), ((1.0, 0), "fingers"), ((1.0, 1.5), "fingers"),
     ("1.0", "not a width"), ((1.0, 1, 0.12), "under 0.13 um"), (0.0, "width 0")])
 def test_a_garbled_size_fails(value, message):
-    with pytest.raises(script.SizingError, match=message):
-        script.variant(SCHEMATIC, INTENT, {"XMN1": value})
+    with pytest.raises(sizing.SizingError, match=message):
+        variant({"XMN1": value})
 
 
 def test_an_intent_without_the_device_fails():
     intent = re.sub(r"(?m)^XMN2 = \d+\n", "", INTENT)
-    with pytest.raises(script.SizingError, match="XMN2: 0 lines"):
-        script.variant(SCHEMATIC, intent, {"XMN2": 3.0})
+    with pytest.raises(sizing.SizingError, match="XMN2: 0 lines"):
+        sizing.variant(SCHEMATIC, intent, {"XMN2": 3.0})
 
 
 def test_the_grid_names_each_row_and_folds_wide_devices_over_the_first_sizing():
-    rows = script.grid({"XMPI": [6.0, 9.0], "XMN2": [4.5]})
+    rows = sizing.grid(TCM, {"XMPI": [6.0, 9.0], "XMN2": [4.5]})
     assert list(rows) == ["pi-6_n2-4.5", "pi-9_n2-4.5"]
     assert rows["pi-9_n2-4.5"] == dict(script.FIRST, XMPI=(9.0, 3, 0.13), XMN2=(4.5, 2, 0.13))
     assert rows["pi-6_n2-4.5"]["XMPI"] == (6.0, 2, 0.13)
@@ -107,52 +115,42 @@ def test_the_grid_names_each_row_and_folds_wide_devices_over_the_first_sizing():
 
 # picks
 
-@pytest.mark.parametrize("values, picked", [
-    ({"a": 5.0, "b": 12.0}, ("b", 12.0)), ({"b": 12.0, "a": 5.0}, ("b", 12.0)),
-    ({"a": 12.0, "b": 5.0}, ("a", 12.0)), ({"b": 5.0, "a": 12.0}, ("a", 12.0))])
-def test_the_worst_corner_is_the_greatest_figure(values, picked):
-    assert script.worst(values) == picked
-
-
-@pytest.mark.parametrize("values", [{"a": 50.0, "b": None}, {"b": None, "a": 50.0}])
-def test_a_failed_corner_is_worse_than_any_figure(values):
-    assert script.worst(values) == ("b", None)
-
-
 def edges(delay, slew):
     return {"delay_mismatch_pct": delay, "slew_mismatch_pct": slew}
 
 
 def test_a_corner_just_past_a_limit_is_a_miss():
-    found = script.misses({"a": edges(10.0, 20.0), "b": edges(10.01, 20.0),
-                           "c": edges(10.0, 20.01), "d": edges(None, 1.0)}, LIMITS)
-    assert found == ["delay_mismatch_pct at b", "slew_mismatch_pct at c", "delay_mismatch_pct at d"]
+    found = sizing.misses({c: {"edges": e} for c, e in [
+        ("a", edges(10.0, 20.0)), ("b", edges(10.01, 20.0)), ("c", edges(10.0, 20.01)),
+        ("d", edges(None, 1.0))]}, RULES)
+    assert found == ["delay_mismatch at b", "slew_mismatch at c", "delay_mismatch at d"]
 
 
 def test_the_worst_row_names_the_corner_and_counts_the_misses():
-    result = {"sizes": script.described(SCHEMATIC, INTENT),
-              "edges": {"a": dict(edges(4.0, 25.0), tpd_rise_s=1e-7, tpd_fall_s=1.1e-7,
-                                  slew_rise_s=1e-9, slew_fall_s=1.2e-9),
-                        "b": dict(edges(12.0, 3.0), tpd_rise_s=1e-7, tpd_fall_s=1.1e-7,
-                                  slew_rise_s=1e-9, slew_fall_s=1.2e-9)},
-              "energy": {"energy_ext_j": 3.4e-13, "energy_ratio": 0.66, "delay_ratio": 1.24,
-                         "follows": True}}
-    last = script.rows("s", result, LIMITS)[-1]
+    result = {"sizes": sizing.described(SCHEMATIC, INTENT, script.DEVICES),
+              "corners": {"a": {"edges": dict(edges(4.0, 25.0), tpd_rise_s=1e-7, tpd_fall_s=1.1e-7,
+                                              slew_rise_s=1e-9, slew_fall_s=1.2e-9)},
+                          "b": {"edges": dict(edges(12.0, 3.0), tpd_rise_s=1e-7, tpd_fall_s=1.1e-7,
+                                              slew_rise_s=1e-9, slew_fall_s=1.2e-9)}},
+              "special": {"energy_ext_j": 3.4e-13, "energy_ratio": 0.66, "delay_ratio": 1.24,
+                          "follows": True}}
+    last = sizing.rows(TCM, "s", result, RULES)[-1]
     assert last[2:] == ["worst", "", "", "", "", "12.0 (b)", "25.0 (a)", "340.0", "0.660",
                         "1.240", "yes", "2"]
-    assert script.rows("s", result, LIMITS, summary=True) == [
-        ["s", script.widths_text(result["sizes"])] + last[2:]]
+    assert sizing.rows(TCM, "s", result, RULES, summary=True) == [
+        ["s", sizing.widths_text(TCM, result["sizes"])] + last[2:]]
+    assert sizing.head(TCM, RULES)[-5:] == ["energy per cycle (fJ)", "energy ratio", "delay ratio",
+                                            "follows 1 MHz", "misses"]
 
 
-def test_the_limits_come_from_the_mismatch_rows_of_the_limits_file(tmp_path):
-    assert script.spec_limits() == LIMITS
-    other = tmp_path / "limits.toml"
-    other.write_text('[[spec]]\nname = "delay_mismatch"\nfigure = "edges.delay_mismatch_pct"\nmax = 10\n')
-    with pytest.raises(script.SizingError, match="missing"):
-        script.spec_limits(other)
-    other.write_text("[[spec]\n")
-    with pytest.raises(script.SizingError):
-        script.spec_limits(other)
+def test_the_rows_are_the_edge_benchs_mismatch_rows_of_the_limits_file():
+    assert [(r.row, r.bound, r.limit) for r in sizing.criteria(TCM)] == [
+        ("delay_mismatch", "max", 10.0), ("slew_mismatch", "max", 20.0)]
+
+
+def test_the_candidates_are_the_first_sweeps():
+    assert len(script.SIZINGS) == 111
+    assert list(script.SIZINGS)[:3] == ["first", "p3-0.45", "p3-0.6"]
 
 
 # the 1 MHz verdict
@@ -179,7 +177,7 @@ def stand_in(path, switch_at="{vddl/2}"):
 
 
 def test_the_one_mhz_run_reads_a_stand_in_that_follows(tmp_path, kit):
-    corner = spice.corners(script.LIMITS)[script.ENERGY_CORNER]
+    corner = spice.corners(sizing.LIMITS)[script.ENERGY_CORNER]
     f = script.one_mhz(tmp_path / "run", stand_in(tmp_path / "sch.sp"),
                        stand_in(tmp_path / "ext.sp"), corner, kit)
     assert f["follows"] is True
@@ -188,7 +186,7 @@ def test_the_one_mhz_run_reads_a_stand_in_that_follows(tmp_path, kit):
 
 
 def test_a_stand_in_that_never_switches_does_not_follow(tmp_path, kit):
-    corner = spice.corners(script.LIMITS)[script.ENERGY_CORNER]
+    corner = spice.corners(sizing.LIMITS)[script.ENERGY_CORNER]
     f = script.one_mhz(tmp_path / "run", stand_in(tmp_path / "sch.sp"),
                        stand_in(tmp_path / "ext.sp", "{2*vddl}"), corner, kit)
     assert f["tpd_rise_ext_s"] is None

@@ -1,0 +1,260 @@
+"""benches/sizing.py: variants, criteria, picks and tables of the shared sweep driver, without
+layout builds."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from nushift import circuit
+from nushift.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pccm4_sizing  # noqa: E402
+import sizing  # noqa: E402
+import tcm_sizing  # noqa: E402
+
+TCM = tcm_sizing.CONVERTER
+PCCM4 = pccm4_sizing.EXTRACTED
+PCCM4_SCHEMATIC = PCCM4.schematic.read_text()
+PCCM4_INTENT = PCCM4.intent.read_text()
+
+
+def load(tmp_path, converter, schematic, intent):
+    folder = tmp_path / "cells" / converter.cell
+    folder.mkdir(parents=True)
+    (folder / f"{converter.cell}.spice").write_text(schematic)
+    (folder / f"{converter.cell}.toml").write_text(intent)
+    return {d.name: d for d in circuit.load(converter.cell, tmp_path).devices}
+
+
+# variants
+
+def test_a_stack_is_resized_alike_and_its_intent_left_alone(tmp_path):
+    sizes = pccm4_sizing.EXTRACTED.sizings["b-1.2"]
+    schematic, intent = sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, sizes, 0.3)
+    assert intent == PCCM4_INTENT
+    devices = load(tmp_path, PCCM4, schematic, intent)
+    assert {(devices[d].w_nm, devices[d].l_nm, devices[d].fingers) for d in pccm4_sizing.STACK_B} \
+        == {(1200, 180, 1)}
+    assert "XMPB5 1 x 1.20 um" in schematic
+
+
+def test_a_stack_device_with_two_fingers_fails():
+    with pytest.raises(sizing.SizingError, match="XMPB1 is in a stack"):
+        sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, {"XMPB1": (1.2, 2)}, 0.3)
+
+
+@pytest.mark.parametrize("value", [0.3, (0.6, 2), (0.3, 1, 2.0)])
+def test_a_finger_of_the_least_width_is_accepted(value):
+    sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, {"XMN3": value}, 0.3)
+
+
+@pytest.mark.parametrize("value", [0.29, (0.58, 2), (0.8, 3)])
+def test_a_finger_under_the_least_width_fails(value):
+    with pytest.raises(sizing.SizingError, match="under 0.3 um"):
+        sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, {"XMN3": value}, 0.3)
+
+
+@pytest.mark.parametrize("value, message", [
+    ((1.0, 1, 0.132), "off the 5 nm grid"), ((1.0, 1, 0.125), "under 0.13 um"),
+    ((1.0, 1, 0.13, 1), "not a width"), (True, "not a width"), ([1.0], "not a width")])
+def test_a_garbled_length_or_size_fails(value, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, {"XMN2": value}, 0.3)
+
+
+def test_an_intent_without_fingers_or_unreadable_fails():
+    intent = PCCM4_INTENT.replace("[fingers]", "[finger]")
+    with pytest.raises(sizing.SizingError):
+        sizing.variant(PCCM4_SCHEMATIC, intent, {"XMN2": 3.0}, 0.3)
+    with pytest.raises(sizing.SizingError, match="does not read"):
+        sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT + "\n[stacks\n", {"XMN2": 3.0}, 0.3)
+
+
+def test_a_device_line_twice_fails():
+    line = next(l for l in PCCM4_SCHEMATIC.splitlines() if l.startswith("XMN2 "))
+    with pytest.raises(sizing.SizingError, match="two device lines"):
+        sizing.variant(PCCM4_SCHEMATIC.replace(line, line + "\n" + line), PCCM4_INTENT, {"XMN2": 3.0})
+
+
+def test_the_grid_keeps_the_first_length_unless_one_is_given():
+    rows = sizing.grid(PCCM4, {"B": [1.0, (1.0, 0.26)], "XMN2": [4.5]})
+    assert list(rows) == ["b-1_n2-4.5", "b-1@0.26_n2-4.5"]
+    assert rows["b-1_n2-4.5"]["XMPB3"] == (1.0, 1, 0.18)
+    assert rows["b-1@0.26_n2-4.5"]["XMPB1"] == (1.0, 1, 0.26)
+    assert rows["b-1_n2-4.5"]["XMN2"] == (4.5, 2, 0.13)
+    with pytest.raises(sizing.SizingError, match="no axis C"):
+        sizing.grid(PCCM4, {"C": [1.0]})
+
+
+def test_every_candidate_is_drawable_and_named_once(tmp_path):
+    devices = [d for _, d in PCCM4.columns]
+    seen = set()
+    for name, sizes in PCCM4.sizings.items():
+        schematic, intent = sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, sizes, 0.3)
+        key = repr(sizing.described(schematic, intent, devices))
+        assert key not in seen, name
+        seen.add(key)
+    assert PCCM4.sizings["first"] == pccm4_sizing.EXTRACTED_FIRST
+
+
+def test_the_first_sizing_is_the_committed_cell():
+    assert sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, PCCM4.first, 0.3) == (PCCM4_SCHEMATIC, PCCM4_INTENT)
+
+
+# criteria
+
+def limits_file(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def spec(figure, bound="max", value=10):
+    return f'[[spec]]\nname = "x"\nfigure = "{figure}"\n{bound} = {value}\n'
+
+
+EDGE_ROWS = (spec("edges.nu_lc_tcm_delay_mismatch_pct", "max", 10)
+             + spec("edges.nu_lc_tcm_slew_mismatch_pct", "max", 20))
+
+
+def test_the_criteria_take_their_bound_and_limit_from_the_limits_file(tmp_path):
+    rules = sizing.criteria(TCM, limits_file(tmp_path, EDGE_ROWS))
+    assert [(r.row, r.bound, r.limit) for r in rules] == [
+        ("delay_mismatch", "max", 10.0), ("slew_mismatch", "max", 20.0)]
+
+
+@pytest.mark.parametrize("text, message", [
+    (spec("edges.nu_lc_tcm_delay_mismatch_pct"), "0 \\[\\[spec\\]\\] rows on edges.nu_lc_tcm_slew"),
+    (EDGE_ROWS + spec("edges.nu_lc_tcm_slew_mismatch_pct"), "2 \\[\\[spec\\]\\] rows"),
+    (spec("edges.delay_mismatch_pct") + spec("edges.slew_mismatch_pct"), "0 \\[\\[spec\\]\\] rows"),
+    (EDGE_ROWS.replace("max = 20", "max = 20\nmin = 1"), "exactly one of max and min"),
+    (EDGE_ROWS.replace("max = 20", 'max = "twenty"'), "not a number"),
+    ("[[spec]\n", "limits.toml")])
+def test_a_missing_doubled_or_garbled_row_fails(tmp_path, text, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.criteria(TCM, limits_file(tmp_path, text))
+
+
+def test_a_missing_limits_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="nothing.toml"):
+        sizing.criteria(TCM, tmp_path / "nothing.toml")
+
+
+def rule(bound, limit):
+    return sizing.Criterion("row", "bench", "figure", bound, limit, "head")
+
+
+@pytest.mark.parametrize("bound, limit, value, missed", [
+    ("max", 10.0, 10.0, False), ("max", 10.0, 10.01, True), ("min", 90.0, 90.0, False),
+    ("min", 90.0, 89.99, True), ("max", 10.0, None, True), ("min", 90.0, None, True)])
+def test_a_figure_just_past_its_limit_misses(bound, limit, value, missed):
+    assert rule(bound, limit).misses(value) is missed
+
+
+def test_misses_name_the_row_and_corner():
+    rules = [sizing.Criterion("swing", "energy", "swing_high_pct", "min", 90, "s"),
+             sizing.Criterion("energy", "energy", "energy_fj", "max", 1000, "e")]
+    corners = {"a": {"energy": {"swing_high_pct": 89.9, "energy_fj": 1000.0}},
+               "b": {"energy": {"swing_high_pct": 90.0, "energy_fj": 1000.1}}}
+    assert sizing.misses(corners, rules) == ["swing at a", "energy at b"]
+
+
+# picks
+
+@pytest.mark.parametrize("values, greatest, picked", [
+    ({"a": 5.0, "b": 12.0}, True, ("b", 12.0)), ({"b": 12.0, "a": 5.0}, True, ("b", 12.0)),
+    ({"a": 5.0, "b": 12.0}, False, ("a", 5.0)), ({"b": 12.0, "a": 5.0}, False, ("a", 5.0)),
+    ({"a": 5.0, "b": 5.0}, True, ("a", 5.0)), ({"b": 5.0, "a": 5.0}, False, ("b", 5.0))])
+def test_the_worst_corner_in_both_orders(values, greatest, picked):
+    assert sizing.worst(values, greatest) == picked
+
+
+@pytest.mark.parametrize("values", [{"a": 50.0, "b": None}, {"b": None, "a": 50.0}])
+@pytest.mark.parametrize("greatest", [True, False])
+def test_a_failed_corner_is_worse_than_any_figure(values, greatest):
+    assert sizing.worst(values, greatest) == ("b", None)
+
+
+def test_no_corner_to_pick_from_fails():
+    with pytest.raises(sizing.SizingError, match="no corner"):
+        sizing.worst({})
+
+
+# figures
+
+LOG = """nu_lc_pccm4_delay_mismatch_pct = 12.5
+nu_lc_tcm_delay_mismatch_pct = 3.0
+.meas tran nu_lc_pccm4_slew_mismatch_pct PARAM=x failed!
+"""
+
+
+def test_a_bench_is_read_for_its_own_cell():
+    bench = sizing.Bench("edges", Path("edges.sp"), ("delay_mismatch_pct", "slew_mismatch_pct"))
+    assert sizing.read_bench(LOG, "nu_lc_pccm4", bench) == {"delay_mismatch_pct": 12.5,
+                                                            "slew_mismatch_pct": None}
+    with pytest.raises(SpiceError, match="nu_lc_tcm_slew_mismatch_pct was not printed"):
+        sizing.read_bench(LOG, "nu_lc_tcm", bench)
+
+
+def test_a_missing_netlist_beside_fails():
+    other = sizing.Converter(**{**PCCM4.__dict__, "beside": ["nu_lc_none"]})
+    with pytest.raises(sizing.SizingError, match="build/extracted/nu_lc_none.spice missing"):
+        sizing.beside_netlists(other)
+
+
+def test_a_failed_job_reads_as_its_error_and_a_worker_is_needed():
+    def work(value):
+        if value < 0:
+            raise sizing.SizingError("negative")
+        return 2 * value
+
+    found = sizing.run_each({"a": (1,), "b": (-1,), "c": (3,)}, work, 2)
+    assert found["a"] == 2 and found["c"] == 6 and str(found["b"]) == "negative"
+    with pytest.raises(sizing.SizingError, match="at least one"):
+        sizing.run_each({"a": (1,)}, work, 0)
+
+
+# table
+
+RULES = [sizing.Criterion("delay_mismatch", "edges", "delay_mismatch_pct", "max", 10, "delay (%)"),
+         sizing.Criterion("swing_1mhz_high", "energy", "swing_high_pct", "min", 90, "swing (%)")]
+
+
+def corner(delay, swing):
+    return {"edges": {"tpd_rise_s": 1e-7, "tpd_fall_s": 1.1e-7, "slew_rise_s": 1e-9,
+                      "slew_fall_s": 1.2e-9, "delay_mismatch_pct": delay},
+            "energy": {"swing_high_pct": swing}}
+
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+def test_the_worst_row_takes_the_greatest_or_least_as_each_row_bounds(order):
+    corners = {"a": corner(4.0, 95.0), "b": corner(12.0, 99.0)}
+    result = {"sizes": sizing.described(PCCM4_SCHEMATIC, PCCM4_INTENT, []),
+              "corners": {c: corners[c] for c in order}}
+    table = sizing.rows(PCCM4, "s", result, RULES)
+    assert len(table) == 3
+    assert table[-1][2:] == ["worst", "", "", "", "", "12.0 (b)", "95.0 (a)", "1"]
+    assert sizing.rows(PCCM4, "s", result, RULES, summary=True) == [
+        ["s", sizing.widths_text(PCCM4, result["sizes"])] + table[-1][2:]]
+
+
+def test_an_error_fills_one_row():
+    assert sizing.rows(PCCM4, "s", {"error": "build failed"}, RULES)[0][:4] == [
+        "s", "", "", "error: build failed"]
+
+
+def test_the_main_refuses_an_unknown_corner(capsys):
+    assert sizing.main(PCCM4, ["--sizings", "first", "--corners", "ff_x"], "sizing") == 1
+    assert "no corner ff_x" in capsys.readouterr().err
+
+
+def test_the_folder_of_a_build_stays_under_its_top(tmp_path):
+    outside = tmp_path / "first"
+    outside.mkdir()
+    with pytest.raises(sizing.SizingError, match="not emptied"):
+        sizing.build(PCCM4, outside, PCCM4_SCHEMATIC, PCCM4_INTENT, "")
+    assert outside.is_dir()
