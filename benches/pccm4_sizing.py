@@ -3,7 +3,7 @@ extracted netlist through the sign-off benches.
 
     python benches/pccm4_sizing.py                                   # every sizing, sizing corners
     python benches/pccm4_sizing.py --sizings d2_a0.25_b0.8_l0.13 --corners all   # one, every corner
-    python benches/pccm4_sizing.py --second tt_025C_1v20_vddl0v25    # the committed cell, second benches
+    python benches/pccm4_sizing.py --second tt_025C_1v20_vddl0v25    # the chosen sizing, second benches
     python benches/pccm4_sizing.py --extracted --summary             # extracted, every corner
 
 On the schematic each sizing and corner gets two ngspice runs under
@@ -14,7 +14,6 @@ Needs PDK_ROOT, and signoff on PATH for --extracted.
 """
 import argparse
 import itertools
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -474,32 +473,30 @@ def table(results: dict[str, dict], with_tcm: bool = True) -> str:
 
 # second simulation
 
-ENERGY_BENCH = REPO / "benches" / "tcm_energy.sp"
-STATIC_BENCH = REPO / "benches" / "tcm_static.sp"
+ENERGY_BENCH = REPO / "benches" / "energy.sp"
+STATIC_BENCH = REPO / "benches" / "static.sp"
 
 
-def for_cell(bench: str, cell: str) -> str:
-    """A TCM bench with its DUT lines on another cell."""
-    text, n = re.subn(rf"(?m)^(X\w+ .*\s){TCM}\s*$", rf"\g<1>{cell}", bench)
-    if n == 0:
-        raise SizingError(f"the bench has no instance of {TCM}")
-    return text
-
-
-def second(corner_name: str, kit, schematic_path: Path = REPO / "cells" / CELL / f"{CELL}.spice") -> dict:
-    """The committed cell through the project's own energy and static benches, beside this
-    study's 1 MHz bench, at one corner; three runs, one at a time."""
+def second(corner_name: str, kit) -> dict:
+    """The chosen sizing through the sign-off energy and static benches, which hold the TCM
+    beside it, and through this study's 1 MHz bench, at one corner; three runs, one at a time."""
     corner = study_corners([corner_name])[corner_name]
     folder = TOP / "second" / corner_name
     if folder.exists():
         shutil.rmtree(folder)
-    decks = {"energy": for_cell(ENERGY_BENCH.read_text(), CELL),
-             "static": for_cell(STATIC_BENCH.read_text(), CELL),
+    folder.mkdir(parents=True)
+    chosen = folder / f"{CELL}.spice"
+    chosen.write_text(schematic(CHOSEN))
+    decks = {"energy": ENERGY_BENCH.read_text(), "static": STATIC_BENCH.read_text(),
              "study": fast_bench({"tcm": TCM, "pccm": CELL})}
-    logs = {name: spice.run(folder / name, spice.deck(text, corner, kit, [TCM_SCHEMATIC, schematic_path]), kit)
+    logs = {name: spice.run(folder / name, spice.deck(text, corner, kit, [TCM_SCHEMATIC, chosen]), kit)
             for name, text in decks.items()}
-    out = spice.figures(logs["energy"], ["energy_per_cycle_fj"])
-    out.update(spice.figures(logs["static"], ["static_power_in_low_nw", "static_power_in_high_nw"]))
+    names = {"energy": ["energy_per_cycle_fj"],
+             "static": ["static_power_in_low_nw", "static_power_in_high_nw"]}
+    out = {}
+    for bench, figures in names.items():
+        found = spice.figures(logs[bench], [f"{CELL}_{name}" for name in figures])
+        out.update({name: found[f"{CELL}_{name}"] for name in figures})
     study = read_fast(logs["study"])["pccm"]
     out.update({"study_energy_fj": study["energy_fj"], "study_static_low_nw": study["static_low_nw"],
                 "study_static_high_nw": study["static_high_nw"]})
@@ -523,7 +520,27 @@ EXTRACTED_FIRST.update({device: (0.8, 1, 0.18) for device in STACK_B})
 EXTRACTED_STEPS = [{"B": [0.6, 1.0, 1.2, 1.5]}, {"B": [(0.8, 0.13), (0.8, 0.26)]},
                    {"A": [(0.3, 0.13), (0.3, 0.26)]}, {"XMN2": [2.4, 3.0, 4.5]},
                    {"XMNI": [1.0, 2.0]}, {"XMPI": [6.0]}, {"XMN3": [0.45, 0.6]},
-                   {"XMP3": [(0.3, 1.0), (0.45, 2.0), (0.3, 4.0)]}, {"XMN1": [1.5, 3.0]}]
+                   {"XMP3": [(0.3, 1.0), (0.45, 2.0), (0.3, 4.0)]}, {"XMN1": [1.5, 3.0]},
+                   {"XMP3": [(0.3, 0.5), (0.3, 0.13), (0.45, 0.13), (0.6, 0.13)]}]
+
+# the first inverter, and longer stacks, which carry more current when cold
+EXTRACTED_STEPS += [{"XMP3": [(0.3, 0.5), (0.45, 0.13)], "XMN3": [0.3, 0.6]},
+                    {"A": [(0.3, 0.26)], "B": [(0.8, 0.26), (1.0, 0.26), (1.2, 0.26)]},
+                    {"A": [(0.3, 0.35)], "B": [(0.8, 0.35), (1.2, 0.35)]}]
+
+# a wider output stack for the rise at 0.5 V, with XMN2 to keep the fall at 250 mV
+EXTRACTED_STEPS += [{"B": [1.0, 1.2], "XMN2": [4.5, 6.0]},
+                    {"B": [1.2, 1.5], "XMN2": [6.0, 7.5], "XMP3": [(0.3, 0.5), (0.3, 1.0)]},
+                    {"A": [(0.3, 0.26)], "B": [(1.2, 0.26), (1.5, 0.26)], "XMN2": [4.5, 6.0],
+                     "XMP3": [(0.3, 0.5)]},
+                    {"B": [1.2], "XMN2": [6.0], "XMP3": [(0.3, 0.5)], "XMN3": [0.6, 1.0]},
+                    {"XMNI": [1.0], "B": [1.0, 1.2], "XMN2": [4.5, 6.0], "XMP3": [(0.3, 0.5)]}]
+
+# A longer XMN2 gains more at 250 mV than at 0.5 V (3.6 against 2.0 times at tt, 25 C).
+EXTRACTED_STEPS += [{"B": [1.2, 1.5, 2.0], "XMN2": [(1.8, 0.18), (2.4, 0.18), (3.0, 0.18)],
+                     "XMP3": [(0.3, 0.5)]},
+                    {"B": [1.2], "XMN2": [(2.4, 0.18)], "XMN1": [1.5, (1.0, 0.18)],
+                     "XMP3": [(0.3, 0.5)]}]
 
 EXTRACTED = Converter(
     cell=CELL,
@@ -552,6 +569,7 @@ EXTRACTED = Converter(
     finger_min_um=0.30,
     notes="A and B are the reference and output stacks, five devices each, sized alike.",
 ).setup()
+EXTRACTED_CHOSEN = "first"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -569,7 +587,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, at most 3")
     ap.add_argument("--pccm-only", action="store_true", help="leave the TCM's rows out of the table")
     ap.add_argument("--second", metavar="CORNER",
-                    help="only the committed cell through benches/tcm_energy.sp and tcm_static.sp")
+                    help="only the chosen sizing through benches/energy.sp and static.sp")
     args = ap.parse_args(argv)
 
     if args.second:

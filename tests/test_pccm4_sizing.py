@@ -1,4 +1,5 @@
-"""benches/pccm4_sizing.py: the variant writer, the picks, the 1 MHz verdict and its benches."""
+"""benches/pccm4_sizing.py: the schematic variants, the picks, the 1 MHz verdict and its benches, and
+the candidates of the extracted sweep."""
 
 import importlib.util
 import sys
@@ -23,7 +24,9 @@ def load_script():
 
 
 script = load_script()
+sizing = sys.modules["sizing"]
 CELL = ROOT / "cells" / "nu_lc_pccm4" / "nu_lc_pccm4.spice"
+INTENT = ROOT / "cells" / "nu_lc_pccm4" / "nu_lc_pccm4.toml"
 
 
 def devices(text, tmp_path):
@@ -34,8 +37,15 @@ def devices(text, tmp_path):
 
 # variants
 
-def test_the_committed_cell_is_the_chosen_sizing():
-    assert script.device_lines(CELL.read_text()) == script.device_lines(script.schematic(script.CHOSEN))
+def test_the_extracted_sweep_starts_from_the_schematic_choice():
+    first = sizing.variant(CELL.read_text(), INTENT.read_text(), script.EXTRACTED_FIRST)[0]
+    assert script.device_lines(first) == script.device_lines(script.schematic(script.CHOSEN))
+
+
+def test_the_committed_cell_is_the_extracted_choice():
+    chosen = script.EXTRACTED.sizings[script.EXTRACTED_CHOSEN]
+    assert sizing.variant(CELL.read_text(), INTENT.read_text(), chosen, 0.3) == (
+        CELL.read_text(), INTENT.read_text())
 
 
 def test_the_textbook_mirror_has_every_reference_device_on_its_own_drain(tmp_path):
@@ -191,13 +201,12 @@ def test_the_fast_bench_runs_both_cells(tmp_path):
     assert found["pccm"]["static_high_nw"] < found["tcm"]["static_high_nw"]
 
 
-def test_the_second_benches_are_moved_onto_the_pccm4():
-    text = script.for_cell(script.ENERGY_BENCH.read_text(), script.CELL)
-    assert "XDUT in out vddh vddl 0 nu_lc_pccm4" in text
-    static = script.for_cell(script.STATIC_BENCH.read_text(), script.CELL)
-    assert static.count(" nu_lc_pccm4\n") == 2 and " nu_lc_tcm\n" not in static
-    with pytest.raises(script.SizingError, match="no instance of nu_lc_tcm"):
-        script.for_cell(text, script.CELL)
+def test_the_second_benches_hold_the_pccm4_and_name_its_figures():
+    energy = script.ENERGY_BENCH.read_text()
+    static = script.STATIC_BENCH.read_text()
+    assert " nu_lc_pccm4\n" in energy and " nu_lc_pccm4\n" in static
+    assert "nu_lc_pccm4_energy_per_cycle_fj" in energy
+    assert "nu_lc_pccm4_static_power_in_high_nw" in static
 
 
 def corner_figures(energy, rise, fall, follows):
