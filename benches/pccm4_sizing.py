@@ -542,6 +542,10 @@ EXTRACTED_STEPS += [{"B": [1.2, 1.5, 2.0], "XMN2": [(1.8, 0.18), (2.4, 0.18), (3
                     {"B": [1.2], "XMN2": [(2.4, 0.18)], "XMN1": [1.5, (1.0, 0.18)],
                      "XMP3": [(0.3, 0.5)]}]
 
+# around the best row so far, XMP3 at 0.3 um by 0.5 um
+EXTRACTED_STEPS += [{"XMP3": [(0.3, 0.35), (0.3, 0.5), (0.3, 0.7)], "XMN3": [0.3, 0.45], "B": [0.8, 1.0]},
+                    {"XMP3": [(0.3, 0.5)], "XMN2": [3.0, 4.5], "XMNI": [1.0, 1.5]}]
+
 EXTRACTED = Converter(
     cell=CELL,
     columns=[(d, d) for d in SINGLE[:4]] + [("A", "XMPA1"), ("B", "XMPB1")]
