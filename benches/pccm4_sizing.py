@@ -573,7 +573,7 @@ EXTRACTED = Converter(
     finger_min_um=0.30,
     notes="A and B are the reference and output stacks, five devices each, sized alike.",
 ).setup()
-EXTRACTED_CHOSEN = "first"
+EXTRACTED_CHOSEN = "p3-0.3@0.5"
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -101,8 +101,13 @@ def test_every_candidate_is_drawable_and_named_once(tmp_path):
     assert PCCM4.sizings["first"] == pccm4_sizing.EXTRACTED_FIRST
 
 
-def test_the_first_sizing_is_the_committed_cell():
-    assert sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, PCCM4.first, 0.3) == (PCCM4_SCHEMATIC, PCCM4_INTENT)
+def test_a_variant_changes_only_the_sized_lines():
+    schematic, intent = sizing.variant(PCCM4_SCHEMATIC, PCCM4_INTENT, {"XMP3": (0.3, 1, 2.0)}, 0.3)
+    changed = [(a, b) for a, b in zip(PCCM4_SCHEMATIC.splitlines(), schematic.splitlines()) if a != b]
+    assert len(schematic.splitlines()) == len(PCCM4_SCHEMATIC.splitlines())
+    assert changed == [(a, a.replace("l=0.50u", "l=2.00u")) for a, _ in changed]
+    assert [a.split()[0] for a, _ in changed] == ["XMP3"]
+    assert intent == PCCM4_INTENT
 
 
 # criteria

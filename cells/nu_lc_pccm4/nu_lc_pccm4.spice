@@ -2,7 +2,8 @@
 * Topology: "Level Converters for Ultra Low Power IoT Applications", section 3, Fig. 2 and
 * Table I (PCCM4, 14 devices in the core), reconstructed in doc/study/topologies.md; followed
 * by a VDDH stage y -> yb -> OUT whose last inverter has the x1 drive of sg13g2_inv_1.
-* Sizes: chosen on the schematic with benches/pccm4_sizing.py (doc/study/pccm4_sizing.md).
+* Sizes: chosen on the extracted netlist with benches/pccm4_sizing.py --extracted, from the
+* schematic sweep's choice (doc/study/pccm4_sizing.md).
 * Devices sg13_lv_nmos / sg13_lv_pmos only. Always ng=1 m=1: the layout draws each finger
 * as a separate parallel device (at most 3.0 um wide), which LVS merges.
 .subckt nu_lc_pccm4 IN OUT VDDH VDDL VSS
@@ -30,11 +31,12 @@ XMPB2 b2 x b1 VDDH sg13_lv_pmos w=0.80u l=0.18u ng=1 m=1
 XMPB3 b3 x b2 VDDH sg13_lv_pmos w=0.80u l=0.18u ng=1 m=1
 XMPB4 b4 x b3 VDDH sg13_lv_pmos w=0.80u l=0.18u ng=1 m=1
 XMPB5 y x b4 VDDH sg13_lv_pmos w=0.80u l=0.18u ng=1 m=1
-* output stage, VDDH. y -> yb is skewed low: the weak, long XMP3 limits the current the stage
-* draws while y ramps, which set most of the energy per cycle.
+* output stage, VDDH. y -> yb is skewed low: the long XMP3 limits the current the stage draws
+* while y ramps. At 0.50 um rather than 2 um it lets yb rise fast enough that OUT's two slews
+* match at 0.5 V, for the same energy per cycle.
 * fingers: XMN3 1 x 0.30 um, XMP3 1 x 0.30 um
 XMN3 yb y VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMP3 yb y VDDH VDDH sg13_lv_pmos w=0.30u l=2.00u ng=1 m=1
+XMP3 yb y VDDH VDDH sg13_lv_pmos w=0.30u l=0.50u ng=1 m=1
 * yb -> OUT, x1 drive (sizes of sg13g2_inv_1)
 * fingers: XMN4 1 x 0.74 um, XMP4 1 x 1.12 um
 XMN4 OUT yb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
