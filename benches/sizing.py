@@ -355,7 +355,8 @@ def read_bench(log: str, cell: str, bench: Bench) -> dict[str, float | None]:
 
 
 def simulate(converter: Converter, folder: Path, netlist: Path, corners: dict, kit) -> dict:
-    """corner -> bench -> figures; one ngspice run at a time."""
+    """corner -> bench -> figures, and corner -> cell -> bench -> figures for each cell beside
+    it in the same runs; one ngspice run at a time."""
     runs = folder / "sim"
     if runs.exists():
         shutil.rmtree(runs)
@@ -368,6 +369,8 @@ def simulate(converter: Converter, folder: Path, netlist: Path, corners: dict, k
             log = spice.run(runs / name / bench.name,
                             spice.deck(bench.deck.read_text(), corner, kit, includes), kit)
             out[name][bench.name] = read_bench(log, converter.cell, bench)
+            for cell in converter.beside:
+                out[name].setdefault(cell, {})[bench.name] = read_bench(log, cell, bench)
     return out
 
 
@@ -467,21 +470,29 @@ def head(converter: Converter, rules: list[Criterion]) -> list[str]:
             + [r.head for r in rules] + [e.head for e in converter.extras] + ["misses"])
 
 
+def corner_row(benches: dict, rules: list[Criterion]) -> list[str]:
+    edges = benches["edges"]
+    return ([number(edges[figure], scale, digits) for _, figure, scale, digits in EDGE_COLUMNS]
+            + [number(benches[r.bench][r.figure], r.scale, r.digits) for r in rules])
+
+
 def rows(converter: Converter, name: str, result: dict, rules: list[Criterion],
-         summary: bool = False) -> list[list[str]]:
+         summary: bool = False, beside: bool = False) -> list[list[str]]:
     """One row per corner, then the sizing's worst figure of each row with its corner and the
-    special run's figures; in a summary only the last, with the sizing's name and widths."""
+    special run's figures; in a summary only the last, with the sizing's name and widths.
+    With beside, each corner row is followed by the other cells' figures from the same runs."""
     width = len(head(converter, rules))
     if "error" in result:
         return [[name, "", "", f"error: {result['error']}"] + [""] * (width - 4)]
     out = []
     for i, (corner, benches) in enumerate(result["corners"].items()):
-        edges = benches["edges"]
         out.append([name if i == 0 else "",
                     widths_text(converter, result["sizes"]) if i == 0 else "", corner]
-                   + [number(edges[figure], scale, digits) for _, figure, scale, digits in EDGE_COLUMNS]
-                   + [number(benches[r.bench][r.figure], r.scale, r.digits) for r in rules]
-                   + [""] * (len(converter.extras) + 1))
+                   + corner_row(benches, rules) + [""] * (len(converter.extras) + 1))
+        if beside and not summary:
+            for cell in converter.beside:
+                out.append(["", cell, corner] + corner_row(benches[cell], rules)
+                           + [""] * (len(converter.extras) + 1))
     picks = []
     for r in rules:
         corner, value = worst({c: b[r.bench][r.figure] for c, b in result["corners"].items()},
@@ -502,9 +513,9 @@ def markdown(head_row: list[str], body: list[list[str]]) -> str:
 
 
 def table(converter: Converter, results: dict[str, dict], rules: list[Criterion],
-          summary: bool = False) -> str:
+          summary: bool = False, beside: bool = False) -> str:
     body = [row for name, result in results.items()
-            for row in rows(converter, name, result, rules, summary)]
+            for row in rows(converter, name, result, rules, summary, beside)]
     return markdown(head(converter, rules), body)
 
 
@@ -516,6 +527,8 @@ def main(converter: Converter, argv: list[str] | None, command: str) -> int:
     ap.add_argument("--corners", nargs="+", help="corners of the limits file (default: every one)")
     ap.add_argument("--jobs", type=int, default=3, help="sizings built and simulated at a time")
     ap.add_argument("--summary", action="store_true", help="only each sizing's worst row")
+    ap.add_argument("--beside", action="store_true",
+                    help="after each corner, the figures of the committed cells beside it")
     args = ap.parse_args(argv)
 
     try:
@@ -550,7 +563,7 @@ def main(converter: Converter, argv: list[str] | None, command: str) -> int:
     if converter.notes:
         print(converter.notes)
     print()
-    print(table(converter, results, rules, args.summary))
+    print(table(converter, results, rules, args.summary, args.beside))
     failed = [name for name, result in results.items() if "error" in result]
     if failed:
         print(f"\n{converter.cell} sizing: no figures for {', '.join(failed)}", file=sys.stderr)

@@ -247,6 +247,19 @@ def test_the_worst_row_takes_the_greatest_or_least_as_each_row_bounds(order):
         ["s", sizing.widths_text(PCCM4, result["sizes"])] + table[-1][2:]]
 
 
+def test_the_cell_beside_follows_each_corner_row_only_when_asked():
+    corners = {"a": dict(corner(4.0, 95.0), nu_lc_tcm=corner(7.0, 100.0)),
+               "b": dict(corner(12.0, 99.0), nu_lc_tcm=corner(8.0, 100.0))}
+    result = {"sizes": sizing.described(PCCM4_SCHEMATIC, PCCM4_INTENT, []), "corners": corners}
+    table = sizing.rows(PCCM4, "s", result, RULES, beside=True)
+    assert [row[:3] for row in table] == [["s", table[0][1], "a"], ["", "nu_lc_tcm", "a"],
+                                          ["", "", "b"], ["", "nu_lc_tcm", "b"], ["", "", "worst"]]
+    assert table[1][7:9] == ["7.0", "100.0"]
+    assert table[-1][7:9] == ["12.0 (b)", "95.0 (a)"]
+    assert len(sizing.rows(PCCM4, "s", result, RULES)) == 3
+    assert len(sizing.rows(PCCM4, "s", result, RULES, summary=True, beside=True)) == 1
+
+
 def test_an_error_fills_one_row():
     assert sizing.rows(PCCM4, "s", {"error": "build failed"}, RULES)[0][:4] == [
         "s", "", "", "error: build failed"]
