@@ -1,4 +1,4 @@
-# nu_lc_pccm4: sizing on the schematic
+# nu_lc_pccm4: sizing on the schematic and on the extracted netlist
 
 nu_lc_pccm4 keeps the TCM's input inverter, pull-downs and x1 output inverter and replaces its
 two mirror PMOS by two five-high PMOS stacks (topology in `doc/study/topologies.md`). The
@@ -8,7 +8,9 @@ puts each gate on the gate of its partner and is 2.7 times as wide. Every PMOS b
 VDDH. The first VDDH inverter is skewed low, with a weak, long XMP3. No finger is narrower
 than 0.30 um, the least Activ on which the generator can contact a strip (Cnt.a plus two
 Cnt.c); the section "Drawable sizing" below explains how this moved the choice away from the
-best schematic row.
+best schematic row. The table gives the schematic sweep's choice. The committed cell differs
+from it in XMP3 only, which is 0.50 um long instead of 2.00 um since the sizing on the
+extracted netlist (last section but two).
 
 | device | role | w (um) | l (um) | fingers |
 |---|---|---|---|---|
@@ -227,22 +229,302 @@ it is the reference stack's current, and the x1 output stage adds nothing in eit
 ## Second simulation
 
 The study's own 1 MHz bench holds two cells and three instances each, so its energy and
-static figures were also taken from the project's single-cell benches, with the DUT lines
-moved onto nu_lc_pccm4 and the committed cell included. Commands:
+static figures were also taken from the sign-off benches `benches/energy.sp` and
+`benches/static.sp`, which hold the TCM and the PCCM4 side by side. The script writes the
+chosen sizing's schematic and includes it with the committed TCM's. Commands:
 
     python benches/pccm4_sizing.py --second tt_025C_1v20_vddl0v25
     python benches/pccm4_sizing.py --second tt_025C_1v20_vddl0v50
 
-| corner | figure | benches/tcm_energy.sp, tcm_static.sp | study bench |
+| corner | figure | benches/energy.sp, static.sp | study bench |
 |---|---|---|---|
-| tt, 25 C, 250 mV | energy per cycle (fJ) | 370.172 | 370.162 |
-| | static power, IN low / high (nW) | 0.331113 / 31.5385 | 0.331114 / 31.5385 |
+| tt, 25 C, 250 mV | energy per cycle (fJ) | 370.156 | 370.162 |
+| | static power, IN low / high (nW) | 0.331114 / 31.5385 | 0.331114 / 31.5385 |
 | tt, 25 C, 0.5 V | energy per cycle (fJ) | 546.135 | 546.135 |
-| | static power, IN low / high (nW) | 0.341911 / 908.968 | 0.341912 / 908.968 |
+| | static power, IN low / high (nW) | 0.341912 / 908.968 | 0.341912 / 908.968 |
 
 The TCM's 675.6 fJ at tt, 25 C, 250 mV in the study bench also matches its schematic figure
 in the note on the TCM after extraction (410.9 fJ extracted at a ratio of 0.608, so 675.8 fJ
 on the schematic).
+
+## Sizing on the extracted netlist
+
+The schematic sizing above was never judged on its edges, and the layout slowed its falling
+edge at 250 mV, as it did the TCM's. On the landed cell's extracted netlist the sign-off
+benches found 13 misses over the six corners of the limits file: the delay mismatch at every
+corner (10.4 to 19.2 % at 250 mV, where the fall is the slow edge, and 44 to 102 % at 0.5 V,
+where the rise is), the slew mismatch at every corner, and OUT's swing at ss, -40 C,
+250 mV. Energy, the low swing and static power met their rows everywhere. This
+section sizes the cell on its extracted netlist, in the way the TCM's sizing study did.
+
+The sweep ends with a single change, XMP3 at 0.30 by 0.50 um instead of 0.30 by 2.00 um. It
+meets the delay row at the three 250 mV corners, the slew row at tt and ss, 125 C at 0.5 V,
+and every energy, low-swing and static row, and leaves 8 misses. No sizing of the sweep met
+the delay row at the 0.5 V corners, the slew row at the 250 mV corners, or OUT's swing at
+ss, -40 C, 250 mV (the last subsection).
+
+### How the sweep runs
+
+`benches/pccm4_sizing.py --extracted` holds the candidates as steps over the landed sizing:
+one device at a time, then grids. `benches/sizing.py` is the driver that the TCM's sweep
+uses as well. For each candidate it copies `cells/`, `nushift/`, `signoff/` and the
+Makefile to `build/study/pccm4_extracted/SIZING`, rewrites the device lines there (and the
+`[fingers]` table for a device outside the stacks), builds the GDS with the Makefile's rule
+and runs `signoff extract`. It then runs the sign-off decks `benches/edges.sp` (10 ns input
+edges, 10 fF), `benches/energy.sp` (1 MHz, 1 ns edges, 5 fF) and `benches/static.sp` at each
+corner of the limits file, each with the committed TCM's extracted netlist beside the
+candidate, as `signoff run` does. The limits come from the limits file's `[[spec]]` rows of
+nu_lc_pccm4, and a corner whose measure failed counts as a miss. At most three candidates are
+built or simulated at a time, each with one ngspice run at a time.
+
+A and B name the reference and the output stack, whose five devices are always sized alike.
+Every finger is at least 0.30 um wide, and each stack device has one finger, since the
+generator draws a stack as one strip. The two diodes of stack A stay. A build that the
+placer or router cannot complete is recorded with its error.
+
+The sweep measures what `signoff run` will judge: `signoff sim signoff/nushift.toml edges
+energy static` on the chosen cell, built with `make build/gds/nu_lc_pccm4.gds
+build/lef/nu_lc_pccm4.lef build/extracted/nu_lc_pccm4.spice`, printed the figures of the
+table under "Chosen sizing" to the digits shown (for example 98.26 % delay and 62.50 % slew
+mismatch, 564.2 fJ and 908.93 nW).
+
+### Effect of one device
+
+Rows from the sweep's output (command under "Sweep"), each changing one device of the landed
+sizing ("first"). "misses" counts the corners past a row, so a corner that misses two rows
+counts two.
+
+| row | change | tt, 250 mV: rise / fall delay (ns) | tt, 250 mV: rise / fall slew (ns) | tt, 0.5 V: rise / fall delay (ns) | tt, 0.5 V: rise / fall slew (ns) | ss, -40 C, 0.5 V: rise / fall delay (ns) | static, IN high, tt, 0.5 V (nW) | misses |
+|---|---|---|---|---|---|---|---|---|
+| first |  | 279.0 / 338.1 | 1.340 / 2.714 | 10.6 / 6.7 | 0.370 / 0.636 | 64.2 / 20.9 | 908.9 | 13 |
+| b-0.6 | B 0.60 um | 318.2 / 294.7 | 1.500 / 2.677 | 12.1 / 6.7 | 0.419 / 0.636 | 85.4 / 19.6 | 908.9 | 12 |
+| b-1.5 | B 1.50 um | 233.3 / 546.6 | 1.138 / 2.855 | 8.5 / 7.2 | 0.301 / 0.648 | 39.9 / 29.8 | 909.0 | 14 |
+| b-0.8@0.26 | B 0.80 by 0.26 um | 278.4 / 382.4 | 1.413 / 2.718 | 11.3 / 6.8 | 0.416 / 0.632 | 48.9 / 23.4 | 909.0 | 12 |
+| a-0.3@0.13 | A 0.30 by 0.13 um | 268.8 / 349.2 | 1.250 / 2.720 | 10.3 / 6.7 | 0.361 / 0.639 | 60.0 / 22.6 | 1005.9 | 13 |
+| a-0.3@0.26 | A 0.30 by 0.26 um | 306.9 / 335.2 | 1.059 / 2.742 | 11.0 / 7.0 | 0.342 / 0.683 | 69.8 / 20.6 | 831.6 | 10 |
+| n2-2.4 | XMN2 2.40 um | 267.5 / 409.5 | 1.337 / 3.122 | 10.3 / 6.9 | 0.370 / 0.645 | 61.0 / 22.2 | 908.9 | 12 |
+| n2-4.5 | XMN2 4.50 um | 296.7 / 281.9 | 1.401 / 2.534 | 10.8 / 6.6 | 0.377 / 0.635 | 67.4 / 19.3 | 909.0 | 12 |
+| ni-1 | XMNI 1.00 um | 336.8 / 336.2 | 1.405 / 2.715 | 10.7 / 6.7 | 0.371 / 0.637 | 65.9 / 20.8 | 908.9 | 11 |
+| pi-6 | XMPI 6.00 um | 276.8 / 374.7 | 1.257 / 2.536 | 10.8 / 7.1 | 0.375 / 0.650 | 66.9 / 23.5 | 908.9 | 12 |
+| n3-0.6 | XMN3 0.60 um | 272.1 / 357.8 | 1.272 / 2.634 | 10.2 / 6.8 | 0.337 / 0.645 | 62.0 / 21.2 | 908.9 | 12 |
+| n1-1.5 | XMN1 1.50 um | 361.8 / 330.7 | 1.489 / 2.708 | 10.9 / 6.7 | 0.371 / 0.636 | 66.3 / 20.9 | 896.8 | 12 |
+| p3-0.3@1 | XMP3 0.30 by 1.00 um | 279.9 / 304.1 | 0.783 / 1.905 | 9.7 / 5.8 | 0.318 / 0.437 | 53.5 / 18.3 | 908.9 | 9 |
+| p3-0.3@0.5 | XMP3 0.30 by 0.50 um | 270.1 / 289.8 | 0.659 / 1.258 | 9.3 / 5.4 | 0.312 / 0.295 | 50.6 / 17.3 | 908.9 | 8 |
+| p3-0.3@0.13 | XMP3 0.30 by 0.13 um | 255.8 / 262.5 | 0.769 / 1.736 | 8.6 / 4.9 | 0.312 / 0.160 | 43.2 / 16.2 | 908.9 | 11 |
+| p3-0.3@4 | XMP3 0.30 by 4.00 um | 341.8 / 403.7 | 1.469 / 4.631 | 12.9 / 9.5 | 0.402 / 1.254 | 84.6 / 26.4 | 908.9 | 12 |
+
+What the rows show:
+
+- At 250 mV the falling edge is the slow one. A wider output stack B makes it slower
+  (B 1.5 um) and a narrower one (B 0.6 um) faster, because XMN2 pulls y down against the
+  current that B still sources. A wider XMN2 or a narrower XMNI makes it relatively faster.
+- At 0.5 V the rising edge is the slow one at every corner, most at ss, -40 C. XMN2 no longer
+  sets the fall there: from 2.4 to 4.5 um it moved the falling delay at tt, 0.5 V by 0.3 ns of
+  6.7 ns. The rise is carried by the output stack's current, a copy of the reference
+  current, which stack A draws from VDDH. With IN high that same current is the static power,
+  909 nW at tt, 0.5 V against the 1000 nW row, and 54 nW (50 nA) at ss, -40 C, 0.5 V, where
+  the rise takes three times the fall.
+- A longer stack carries more current when cold. B at 0.26 um brought the rise at ss,
+  -40 C, 0.5 V from 64.2 to 48.9 ns, but slowed the fall at tt, 250 mV from 338 to 382 ns.
+  A at 0.26 um drew 832 nW with IN high at tt, 0.5 V, and A at 0.13 um 1006 nW, over the
+  static row.
+- XMP3 sets OUT's falling slew. yb rises through it, and the x1 stage passes yb's slope to
+  OUT. At 0.50 um instead of 2.00 um the falling slew at tt, 0.5 V halved (0.295 against
+  0.636 ns) and the slew mismatch there fell from 53 % to 5 %, with the energy per cycle a
+  little lower (297 against 308 fJ at tt, 250 mV). At 0.13 um OUT falls faster than it rises
+  at 0.5 V (0.160 against 0.312 ns), a mismatch of 64 % the other way.
+
+### Sweep
+
+Command (every candidate at every corner, about 30 minutes with three candidates at a time):
+
+    python benches/pccm4_sizing.py --extracted --jobs 3
+
+The script prints every corner of every row and then its worst line, which `--summary`
+prints alone. The table gives each row's worst line without the corner names, to fit the
+page. Widths are in um in the order XMPI XMNI XMN1 XMN2 A B XMN3 XMP3 XMN4 XMP4, /N
+gives the fingers and @L a length other than 0.13 um. At ss, -40 C, 250 mV no row follows
+1 MHz, so every row misses the high swing there (0.0 %).
+
+| sizing | widths (um) | delay mismatch, worst (%) | slew mismatch, worst (%) | energy per cycle, most (fJ) | swing high, least (%) | static, IN high, most (nW) | misses |
+|---|---|---|---|---|---|---|---|
+| first | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 101.6 (ss_m40C_1v08_vddl0v50) | 80.0 (ss_125C_1v08_vddl0v25) | 574.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 13 |
+| b-0.6 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.60@0.18 0.30 0.30@2.00 0.74 1.12 | 125.5 (ss_m40C_1v08_vddl0v50) | 66.7 (ss_125C_1v08_vddl0v25) | 561.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| b-1 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.00@0.18 0.30 0.30@2.00 0.74 1.12 | 79.7 (ss_m40C_1v08_vddl0v50) | 88.5 (ss_125C_1v08_vddl0v25) | 589.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| b-1.2 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.20@0.18 0.30 0.30@2.00 0.74 1.12 | 59.0 (ss_m40C_1v08_vddl0v50) | 94.3 (ss_125C_1v08_vddl0v25) | 606.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 12 |
+| b-1.5 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.50@0.18 0.30 0.30@2.00 0.74 1.12 | 82.0 (ss_125C_1v08_vddl0v25) | 100.1 (ss_125C_1v08_vddl0v25) | 636.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 14 |
+| b-0.8@0.13 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80 0.30 0.30@2.00 0.74 1.12 | 149.2 (ss_m40C_1v08_vddl0v50) | 73.8 (ss_m40C_1v08_vddl0v50) | 565.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 13 |
+| b-0.8@0.26 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.26 0.30 0.30@2.00 0.74 1.12 | 70.5 (ss_m40C_1v08_vddl0v50) | 77.4 (ss_125C_1v08_vddl0v25) | 586.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 12 |
+| a-0.3@0.13 | 9.00/3 1.50 2.00 3.60/2 0.30 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 90.7 (ss_m40C_1v08_vddl0v50) | 93.4 (ss_125C_1v08_vddl0v25) | 621.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 1005.9 (tt_025C_1v20_vddl0v50) | 13 |
+| a-0.3@0.26 | 9.00/3 1.50 2.00 3.60/2 0.30@0.26 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 108.7 (ss_m40C_1v08_vddl0v50) | 93.4 (ss_125C_1v08_vddl0v25) | 534.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.6 (tt_025C_1v20_vddl0v50) | 10 |
+| n2-2.4 | 9.00/3 1.50 2.00 2.40 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 93.2 (ss_m40C_1v08_vddl0v50) | 90.8 (ss_125C_1v08_vddl0v25) | 571.9 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| n2-3 | 9.00/3 1.50 2.00 3.00 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 105.3 (ss_m40C_1v08_vddl0v50) | 80.7 (ss_125C_1v08_vddl0v25) | 573.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| n2-4.5 | 9.00/3 1.50 2.00 4.50/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 110.9 (ss_m40C_1v08_vddl0v50) | 69.3 (ss_125C_1v08_vddl0v25) | 576.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 12 |
+| ni-1 | 9.00/3 1.00 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 104.2 (ss_m40C_1v08_vddl0v50) | 75.1 (ss_125C_1v08_vddl0v25) | 574.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 11 |
+| ni-2 | 9.00/3 2.00 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 100.7 (ss_m40C_1v08_vddl0v50) | 81.3 (ss_125C_1v08_vddl0v25) | 574.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 13 |
+| pi-6 | 6.00/2 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 96.0 (ss_m40C_1v08_vddl0v50) | 81.4 (ss_125C_1v08_vddl0v25) | 576.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| n3-0.45 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.45 0.30@2.00 0.74 1.12 | 99.5 (ss_m40C_1v08_vddl0v50) | 80.8 (ss_125C_1v08_vddl0v25) | 574.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| n3-0.6 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.60 0.30@2.00 0.74 1.12 | 98.1 (ss_m40C_1v08_vddl0v50) | 81.3 (ss_125C_1v08_vddl0v25) | 575.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| p3-0.3@1 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@1.00 0.74 1.12 | 97.9 (ss_m40C_1v08_vddl0v50) | 83.4 (tt_025C_1v20_vddl0v25) | 565.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 9 |
+| p3-0.45@2 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.45@2.00 0.74 1.12 | 113.7 (ss_m40C_1v08_vddl0v50) | 66.9 (ss_125C_1v08_vddl0v25) | 577.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.3@4 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@4.00 0.74 1.12 | 104.9 (ss_m40C_1v08_vddl0v50) | 115.1 (ss_125C_1v08_vddl0v25) | 599.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 12 |
+| n1-1.5 | 9.00/3 1.50 1.50 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 104.1 (ss_m40C_1v08_vddl0v50) | 69.3 (ss_125C_1v08_vddl0v25) | 565.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 896.8 (tt_025C_1v20_vddl0v50) | 12 |
+| n1-3 | 9.00/3 1.50 3.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | 99.6 (ss_m40C_1v08_vddl0v50) | 92.9 (ss_125C_1v08_vddl0v25) | 584.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 920.1 (tt_025C_1v20_vddl0v50) | 13 |
+| p3-0.3@0.5 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@0.50 0.74 1.12 | 98.3 (ss_m40C_1v08_vddl0v50) | 62.5 (tt_025C_1v20_vddl0v25) | 564.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 8 |
+| p3-0.3@0.13 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30 0.74 1.12 | 90.7 (ss_m40C_1v08_vddl0v50) | 79.6 (ss_m40C_1v08_vddl0v25) | 561.5 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.45@0.13 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.45 0.74 1.12 | 94.0 (ss_m40C_1v08_vddl0v50) | 88.9 (ss_m40C_1v08_vddl0v50) | 563.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.6@0.13 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.60 0.74 1.12 | 96.3 (ss_m40C_1v08_vddl0v50) | 94.9 (ss_m40C_1v08_vddl0v50) | 581.4 (tt_025C_1v20_vddl0v25) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.5_n3-0.6 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.60 0.30@0.50 0.74 1.12 | 94.7 (ss_m40C_1v08_vddl0v50) | 66.8 (ss_125C_1v08_vddl0v25) | 565.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.45@0.13_n3-0.6 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.60 0.45 0.74 1.12 | 90.6 (ss_m40C_1v08_vddl0v50) | 77.7 (tt_025C_1v20_vddl0v25) | 709.0 (tt_025C_1v20_vddl0v25) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+| a-0.3@0.26_b-0.8@0.26 | 9.00/3 1.50 2.00 3.60/2 0.30@0.26 0.80@0.26 0.30 0.30@2.00 0.74 1.12 | 80.3 (ss_m40C_1v08_vddl0v50) | 73.5 (ss_125C_1v08_vddl0v25) | 549.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.6 (tt_025C_1v20_vddl0v50) | 12 |
+| a-0.3@0.26_b-1@0.26 | 9.00/3 1.50 2.00 3.60/2 0.30@0.26 1.00@0.26 0.30 0.30@2.00 0.74 1.12 | 56.9 (ss_125C_1v08_vddl0v50) | 81.5 (ss_125C_1v08_vddl0v25) | 569.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.6 (tt_025C_1v20_vddl0v50) | 12 |
+| a-0.3@0.26_b-1.2@0.26 | 9.00/3 1.50 2.00 3.60/2 0.30@0.26 1.20@0.26 0.30 0.30@2.00 0.74 1.12 | 68.4 (tt_025C_1v20_vddl0v25) | 87.0 (ss_125C_1v08_vddl0v25) | 592.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.6 (tt_025C_1v20_vddl0v50) | 13 |
+| a-0.3@0.35_b-0.8@0.35 | 9.00/3 1.50 2.00 3.60/2 0.30@0.35 0.80@0.35 0.30 0.30@2.00 0.74 1.12 | 80.0 (ss_125C_1v08_vddl0v50) | 71.1 (ss_125C_1v08_vddl0v25) | 521.9 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 744.4 (tt_025C_1v20_vddl0v50) | 12 |
+| a-0.3@0.35_b-1.2@0.35 | 9.00/3 1.50 2.00 3.60/2 0.30@0.35 1.20@0.35 0.30 0.30@2.00 0.74 1.12 | 76.6 (tt_025C_1v20_vddl0v25) | 83.9 (ss_125C_1v08_vddl0v25) | 574.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 744.5 (tt_025C_1v20_vddl0v50) | 13 |
+| b-1_n2-4.5 | 9.00/3 1.50 2.00 4.50/2 0.30@0.18 1.00@0.18 0.30 0.30@2.00 0.74 1.12 | 92.1 (ss_m40C_1v08_vddl0v50) | 78.5 (ss_125C_1v08_vddl0v25) | 591.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1_n2-6 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.00@0.18 0.30 0.30@2.00 0.74 1.12 | 104.0 (ss_m40C_1v08_vddl0v50) | 63.6 (ss_125C_1v08_vddl0v25) | 594.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 13 |
+| b-1.2_n2-4.5 | 9.00/3 1.50 2.00 4.50/2 0.30@0.18 1.20@0.18 0.30 0.30@2.00 0.74 1.12 | 74.6 (ss_m40C_1v08_vddl0v50) | 84.9 (ss_125C_1v08_vddl0v25) | 608.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 12 |
+| b-1.2_n2-6 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.30 0.30@2.00 0.74 1.12 | 89.5 (ss_m40C_1v08_vddl0v50) | 70.7 (ss_125C_1v08_vddl0v25) | 611.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.2_n2-6_p3-0.3@0.5 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 88.8 (ss_m40C_1v08_vddl0v50) | 55.4 (tt_025C_1v20_vddl0v25) | 599.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.2_n2-6_p3-0.3@1 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.30 0.30@1.00 0.74 1.12 | 87.4 (ss_m40C_1v08_vddl0v50) | 75.2 (tt_025C_1v20_vddl0v25) | 601.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.2_n2-7.5_p3-0.3@0.5 | 9.00/3 1.50 2.00 7.50/3 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 94.8 (ss_m40C_1v08_vddl0v50) | 57.9 (ss_m40C_1v08_vddl0v25) | 601.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.2_n2-7.5_p3-0.3@1 | 9.00/3 1.50 2.00 7.50/3 0.30@0.18 1.20@0.18 0.30 0.30@1.00 0.74 1.12 | 93.5 (ss_m40C_1v08_vddl0v50) | 85.3 (ss_m40C_1v08_vddl0v25) | 610.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 13 |
+| b-1.5_n2-6_p3-0.3@0.5 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.50@0.18 0.30 0.30@0.50 0.74 1.12 | 71.4 (ss_m40C_1v08_vddl0v50) | 59.5 (tt_025C_1v20_vddl0v25) | 628.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.5_n2-6_p3-0.3@1 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.50@0.18 0.30 0.30@1.00 0.74 1.12 | 69.4 (ss_m40C_1v08_vddl0v50) | 79.9 (tt_025C_1v20_vddl0v25) | 629.5 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.5_n2-7.5_p3-0.3@0.5 | 9.00/3 1.50 2.00 7.50/3 0.30@0.18 1.50@0.18 0.30 0.30@0.50 0.74 1.12 | 78.2 (ss_m40C_1v08_vddl0v50) | 61.1 (tt_025C_1v20_vddl0v25) | 629.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.2 (tt_025C_1v20_vddl0v50) | 9 |
+| b-1.5_n2-7.5_p3-0.3@1 | 9.00/3 1.50 2.00 7.50/3 0.30@0.18 1.50@0.18 0.30 0.30@1.00 0.74 1.12 | 76.2 (ss_m40C_1v08_vddl0v50) | 88.5 (ss_m40C_1v08_vddl0v25) | 639.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.2 (tt_025C_1v20_vddl0v50) | 10 |
+| a-0.3@0.26_b-1.2@0.26_n2-4.5_p3-0.3@0.5 | 9.00/3 1.50 2.00 4.50/2 0.30@0.26 1.20@0.26 0.30 0.30@0.50 0.74 1.12 | 75.3 (ss_125C_1v08_vddl0v50) | 59.5 (tt_025C_1v20_vddl0v25) | 580.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.7 (tt_025C_1v20_vddl0v50) | 11 |
+| a-0.3@0.26_b-1.2@0.26_n2-6_p3-0.3@0.5 | 9.00/3 1.50 2.00 6.00/2 0.30@0.26 1.20@0.26 0.30 0.30@0.50 0.74 1.12 | 80.8 (ss_125C_1v08_vddl0v50) | 53.5 (ss_m40C_1v08_vddl0v25) | 583.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.8 (tt_025C_1v20_vddl0v50) | 9 |
+| a-0.3@0.26_b-1.5@0.26_n2-4.5_p3-0.3@0.5 | 9.00/3 1.50 2.00 4.50/2 0.30@0.26 1.50@0.26 0.30 0.30@0.50 0.74 1.12 | 68.0 (ss_125C_1v08_vddl0v50) | 62.7 (tt_025C_1v20_vddl0v25) | 618.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.7 (tt_025C_1v20_vddl0v50) | 10 |
+| a-0.3@0.26_b-1.5@0.26_n2-6_p3-0.3@0.5 | 9.00/3 1.50 2.00 6.00/2 0.30@0.26 1.50@0.26 0.30 0.30@0.50 0.74 1.12 | 73.8 (ss_125C_1v08_vddl0v50) | 54.0 (ss_m40C_1v08_vddl0v25) | 620.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 831.8 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.2_n2-6_p3-0.3@0.5_n3-0.6 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.60 0.30@0.50 0.74 1.12 | 84.9 (ss_m40C_1v08_vddl0v50) | 59.0 (tt_025C_1v20_vddl0v25) | 601.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 9 |
+| b-1.2_n2-6_p3-0.3@0.5_n3-1 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 1.00 0.30@0.50 0.74 1.12 | 82.7 (ss_m40C_1v08_vddl0v50) | 60.7 (tt_025C_1v20_vddl0v25) | 603.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 9 |
+| ni-1_b-1_n2-4.5_p3-0.3@0.5 | 9.00/3 1.00 2.00 4.50/2 0.30@0.18 1.00@0.18 0.30 0.30@0.50 0.74 1.12 | 93.1 (ss_m40C_1v08_vddl0v50) | 58.1 (tt_025C_1v20_vddl0v25) | 580.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+| ni-1_b-1_n2-6_p3-0.3@0.5 | 9.00/3 1.00 2.00 6.00/2 0.30@0.18 1.00@0.18 0.30 0.30@0.50 0.74 1.12 | 104.7 (ss_m40C_1v08_vddl0v50) | 54.7 (ss_m40C_1v08_vddl0v50) | 583.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| ni-1_b-1.2_n2-4.5_p3-0.3@0.5 | 9.00/3 1.00 2.00 4.50/2 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 77.5 (ss_m40C_1v08_vddl0v50) | 62.5 (tt_025C_1v20_vddl0v25) | 596.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 9 |
+| ni-1_b-1.2_n2-6_p3-0.3@0.5 | 9.00/3 1.00 2.00 6.00/2 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 91.7 (ss_m40C_1v08_vddl0v50) | 51.9 (tt_025C_1v20_vddl0v25) | 600.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.2_n2-1.8@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 1.80@0.18 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 77.1 (ss_m40C_1v08_vddl0v50) | 65.7 (tt_025C_1v20_vddl0v25) | 587.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 9 |
+| b-1.2_n2-2.4@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 2.40@0.18 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 88.8 (ss_m40C_1v08_vddl0v50) | 55.9 (ss_m40C_1v08_vddl0v25) | 589.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.2_n2-3@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 3.00@0.18 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 95.9 (ss_m40C_1v08_vddl0v50) | 58.6 (ss_m40C_1v08_vddl0v50) | 590.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.5_n2-1.8@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 1.80@0.18 0.30@0.18 1.50@0.18 0.30 0.30@0.50 0.74 1.12 | 57.8 (ss_m40C_1v08_vddl0v50) | 68.9 (tt_025C_1v20_vddl0v25) | 615.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.5_n2-2.4@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 2.40@0.18 0.30@0.18 1.50@0.18 0.30 0.30@0.50 0.74 1.12 | 73.8 (ss_m40C_1v08_vddl0v50) | 58.7 (tt_025C_1v20_vddl0v25) | 617.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.5_n2-3@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 3.00@0.18 0.30@0.18 1.50@0.18 0.30 0.30@0.50 0.74 1.12 | 82.8 (ss_m40C_1v08_vddl0v50) | 53.7 (ss_m40C_1v08_vddl0v25) | 619.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-2_n2-1.8@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 1.80@0.18 0.30@0.18 2.00@0.18 0.30 0.30@0.50 0.74 1.12 | 62.7 (tt_025C_1v20_vddl0v25) | 71.0 (tt_025C_1v20_vddl0v25) | 673.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| b-2_n2-2.4@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 2.40@0.18 0.30@0.18 2.00@0.18 0.30 0.30@0.50 0.74 1.12 | 49.7 (ss_m40C_1v08_vddl0v50) | 61.3 (tt_025C_1v20_vddl0v25) | 674.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 11 |
+| b-2_n2-3@0.18_p3-0.3@0.5 | 9.00/3 1.50 2.00 3.00@0.18 0.30@0.18 2.00@0.18 0.30 0.30@0.50 0.74 1.12 | 63.5 (ss_m40C_1v08_vddl0v50) | 53.2 (tt_025C_1v20_vddl0v25) | 675.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.2 (tt_025C_1v20_vddl0v50) | 9 |
+| b-1.2_n2-2.4@0.18_n1-1.5_p3-0.3@0.5 | 9.00/3 1.50 1.50 2.40@0.18 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 93.0 (ss_m40C_1v08_vddl0v50) | 51.5 (ss_m40C_1v08_vddl0v50) | 579.5 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 896.9 (tt_025C_1v20_vddl0v50) | 11 |
+| b-1.2_n2-2.4@0.18_n1-1@0.18_p3-0.3@0.5 | 9.00/3 1.50 1.00@0.18 2.40@0.18 0.30@0.18 1.20@0.18 0.30 0.30@0.50 0.74 1.12 | 86.2 (ss_m40C_1v08_vddl0v50) | 64.5 (ss_m40C_1v08_vddl0v25) | 589.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 904.2 (tt_025C_1v20_vddl0v50) | 9 |
+| p3-0.3@0.35_n3-0.3_b-0.8 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@0.35 0.74 1.12 | 98.7 (ss_m40C_1v08_vddl0v50) | 56.9 (tt_025C_1v20_vddl0v25) | 561.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.35_n3-0.3_b-1 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.00@0.18 0.30 0.30@0.35 0.74 1.12 | 79.1 (ss_m40C_1v08_vddl0v50) | 62.0 (tt_025C_1v20_vddl0v25) | 574.9 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.3@0.35_n3-0.45_b-0.8 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.45 0.30@0.35 0.74 1.12 | 96.6 (ss_m40C_1v08_vddl0v50) | 59.0 (tt_025C_1v20_vddl0v25) | 561.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 8 |
+| p3-0.3@0.35_n3-0.45_b-1 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.00@0.18 0.45 0.30@0.35 0.74 1.12 | 76.6 (ss_m40C_1v08_vddl0v50) | 64.7 (ss_125C_1v08_vddl0v25) | 575.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.5_n3-0.3_b-1 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.00@0.18 0.30 0.30@0.50 0.74 1.12 | 78.5 (ss_m40C_1v08_vddl0v50) | 67.8 (tt_025C_1v20_vddl0v25) | 578.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.3@0.5_n3-0.45_b-0.8 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.45 0.30@0.50 0.74 1.12 | 96.2 (ss_m40C_1v08_vddl0v50) | 64.7 (ss_125C_1v08_vddl0v25) | 564.9 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 9 |
+| p3-0.3@0.5_n3-0.45_b-1 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 1.00@0.18 0.45 0.30@0.50 0.74 1.12 | 76.0 (ss_m40C_1v08_vddl0v50) | 71.0 (ss_125C_1v08_vddl0v25) | 578.9 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.7_n3-0.3_b-0.8 | | error: build failed: ValueError: nu_lc_pccm4: Metal2 spacing 5 nm is inside the model's offset -33 nm | | | | | |
+| p3-0.3@0.7_n3-0.3_b-1 | | error: build failed: ValueError: nu_lc_pccm4: Metal2 spacing 5 nm is inside the model's offset -33 nm | | | | | |
+| p3-0.3@0.7_n3-0.45_b-0.8 | | error: build failed: ValueError: nu_lc_pccm4: Metal2 spacing 5 nm is inside the model's offset -33 nm | | | | | |
+| p3-0.3@0.7_n3-0.45_b-1 | | error: build failed: ValueError: nu_lc_pccm4: Metal2 spacing 5 nm is inside the model's offset -33 nm | | | | | |
+| p3-0.3@0.5_n2-3_ni-1 | 9.00/3 1.00 2.00 3.00 0.30@0.18 0.80@0.18 0.30 0.30@0.50 0.74 1.12 | 103.4 (ss_m40C_1v08_vddl0v50) | 68.5 (tt_025C_1v20_vddl0v25) | 560.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.3@0.5_n2-3_ni-1.5 | 9.00/3 1.50 2.00 3.00 0.30@0.18 0.80@0.18 0.30 0.30@0.50 0.74 1.12 | 100.8 (ss_m40C_1v08_vddl0v50) | 70.7 (tt_025C_1v20_vddl0v25) | 560.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 8 |
+| p3-0.3@0.5_n2-4.5_ni-1 | 9.00/3 1.00 2.00 4.50/2 0.30@0.18 0.80@0.18 0.30 0.30@0.50 0.74 1.12 | 110.1 (ss_m40C_1v08_vddl0v50) | 52.4 (ss_m40C_1v08_vddl0v50) | 566.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+| p3-0.3@0.5_n2-4.5_ni-1.5 | 9.00/3 1.50 2.00 4.50/2 0.30@0.18 0.80@0.18 0.30 0.30@0.50 0.74 1.12 | 107.4 (ss_m40C_1v08_vddl0v50) | 55.5 (tt_025C_1v20_vddl0v25) | 566.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 11 |
+
+Four rows have no figures: with XMP3 0.70 um long the router stopped with "Metal2 spacing
+5 nm is inside the model's offset -33 nm", so the generator cannot draw that length in this
+cell. XMP3 at 0.35, 0.50, 1.00 and 2.00 um built.
+
+### Chosen sizing
+
+The chosen row is p3-0.3@0.5, the landed cell with XMP3 at 0.30 by 0.50 um. It shares the
+fewest misses, 8, with two other rows. p3-0.3@0.35_n3-0.45_b-0.8
+keeps the delay row at 250 mV by less (9.7 % at tt, 25 C), and p3-0.3@0.5_n2-3_ni-1.5 has a
+larger slew mismatch at each 250 mV corner. Its energy per cycle is at most 564 fJ (tt,
+0.5 V) and its static power at most 909 nW with IN high (tt, 0.5 V).
+
+| device | role | w (um) | l (um) | fingers | change |
+|---|---|---|---|---|---|
+| XMPI, XMNI, XMN1, XMN2 | as in nu_lc_tcm | 9.00, 1.50, 2.00, 3.60 | 0.13 | 3, 1, 1, 2 | |
+| XMPA1..XMPA5 | reference stack | 0.30 | 0.18 | 1 each | |
+| XMPB1..XMPB5 | output stack | 0.80 | 0.18 | 1 each | |
+| XMN3 | y -> yb | 0.30 | 0.13 | 1 | |
+| XMP3 | y -> yb, long | 0.30 | 0.50 | 1 | 2.00 um long in the landed cell |
+| XMN4, XMP4 | yb -> OUT, x1 drive | 0.74, 1.12 | 0.13 | 1, 1 | |
+
+`make build/gds/nu_lc_pccm4.gds build/lef/nu_lc_pccm4.lef build/extracted/nu_lc_pccm4.spice`
+builds the committed cell, and `signoff run signoff/nushift.toml --only drc,lvs` passes both
+checks on it.
+
+Command for the table below, the chosen row with the landed one, and the committed TCM from
+the same runs:
+
+    python benches/pccm4_sizing.py --extracted --sizings first p3-0.3@0.5 --beside
+
+| sizing | widths (um) | corner | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) | delay mismatch (%) | slew mismatch (%) | energy per cycle (fJ) | swing high (%) | swing low (%) | static, IN low (nW) | static, IN high (nW) | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@2.00 0.74 1.12 | tt_025C_1v20_vddl0v25 | 279.0 | 338.1 | 1.340 | 2.714 | 19.2 | 67.8 | 308.4 | 100.0 | 100.0 | 0.328 | 31.5 |  |
+|  | nu_lc_tcm | tt_025C_1v20_vddl0v25 | 185.6 | 174.9 | 0.506 | 0.609 | 5.9 | 18.5 | 411.0 | 100.0 | 100.0 | 0.453 | 53.9 |  |
+|  |  | tt_025C_1v20_vddl0v50 | 10.6 | 6.7 | 0.370 | 0.636 | 44.2 | 52.9 | 574.1 | 100.0 | 100.0 | 0.338 | 908.9 |  |
+|  | nu_lc_tcm | tt_025C_1v20_vddl0v50 | 5.1 | 4.6 | 0.150 | 0.131 | 9.4 | 13.2 | 6503.8 | 100.0 | 100.0 | 0.462 | 12888.9 |  |
+|  |  | ss_m40C_1v08_vddl0v25 | 60908.0 | 67614.0 | 8.418 | 12.622 | 10.4 | 40.0 | 0.1 | 0.0 | 100.0 | 0.010 | 0.1 |  |
+|  | nu_lc_tcm | ss_m40C_1v08_vddl0v25 | 43976.4 | 45406.4 | 2.717 | 2.962 | 3.2 | 8.6 | 0.1 | 0.0 | 100.0 | 0.004 | 0.2 |  |
+|  |  | ss_m40C_1v08_vddl0v50 | 64.2 | 20.9 | 1.306 | 1.053 | 101.6 | 21.4 | 104.8 | 100.0 | 100.0 | 0.011 | 53.7 |  |
+|  | nu_lc_tcm | ss_m40C_1v08_vddl0v50 | 11.5 | 13.8 | 0.277 | 0.290 | 18.9 | 4.3 | 734.9 | 100.0 | 100.0 | 0.004 | 1360.5 |  |
+|  |  | ss_125C_1v08_vddl0v25 | 119.9 | 138.6 | 1.359 | 3.170 | 14.5 | 80.0 | 152.6 | 100.0 | 100.0 | 2.193 | 63.3 |  |
+|  | nu_lc_tcm | ss_125C_1v08_vddl0v25 | 69.7 | 65.4 | 0.711 | 0.829 | 6.3 | 15.3 | 166.8 | 100.0 | 100.0 | 2.705 | 116.4 |  |
+|  |  | ss_125C_1v08_vddl0v50 | 14.3 | 7.7 | 0.619 | 1.068 | 60.5 | 53.3 | 315.8 | 100.0 | 100.0 | 2.253 | 428.7 |  |
+|  | nu_lc_tcm | ss_125C_1v08_vddl0v50 | 5.1 | 4.4 | 0.223 | 0.197 | 14.8 | 12.6 | 5210.1 | 100.0 | 100.0 | 2.767 | 10315.1 |  |
+|  |  | worst |  |  |  |  | 101.6 (ss_m40C_1v08_vddl0v50) | 80.0 (ss_125C_1v08_vddl0v25) | 574.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 100.0 (tt_025C_1v20_vddl0v25) | 2.253 (ss_125C_1v08_vddl0v50) | 908.9 (tt_025C_1v20_vddl0v50) | 13 |
+| p3-0.3@0.5 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.30 0.30@0.50 0.74 1.12 | tt_025C_1v20_vddl0v25 | 270.1 | 289.8 | 0.659 | 1.258 | 7.0 | 62.5 | 296.7 | 100.0 | 100.0 | 0.289 | 31.5 |  |
+|  | nu_lc_tcm | tt_025C_1v20_vddl0v25 | 185.6 | 174.9 | 0.506 | 0.609 | 5.9 | 18.5 | 411.0 | 100.0 | 100.0 | 0.453 | 53.9 |  |
+|  |  | tt_025C_1v20_vddl0v50 | 9.3 | 5.4 | 0.312 | 0.295 | 54.3 | 5.4 | 564.2 | 100.0 | 100.0 | 0.298 | 908.9 |  |
+|  | nu_lc_tcm | tt_025C_1v20_vddl0v50 | 5.1 | 4.6 | 0.150 | 0.132 | 9.4 | 13.2 | 6503.8 | 100.0 | 100.0 | 0.462 | 12888.9 |  |
+|  |  | ss_m40C_1v08_vddl0v25 | 59445.4 | 63152.8 | 3.182 | 5.204 | 6.0 | 48.2 | 0.1 | 0.0 | 100.0 | 0.004 | 0.1 |  |
+|  | nu_lc_tcm | ss_m40C_1v08_vddl0v25 | 43976.6 | 45407.4 | 2.721 | 2.962 | 3.2 | 8.5 | 0.1 | 0.0 | 100.0 | 0.004 | 0.2 |  |
+|  |  | ss_m40C_1v08_vddl0v50 | 50.6 | 17.3 | 0.818 | 0.544 | 98.3 | 40.2 | 99.8 | 100.0 | 100.0 | 0.004 | 53.7 |  |
+|  | nu_lc_tcm | ss_m40C_1v08_vddl0v50 | 11.5 | 13.8 | 0.277 | 0.290 | 18.9 | 4.3 | 734.9 | 100.0 | 100.0 | 0.004 | 1360.5 |  |
+|  |  | ss_125C_1v08_vddl0v25 | 114.9 | 117.5 | 0.853 | 1.599 | 2.2 | 60.9 | 142.3 | 100.0 | 100.0 | 2.181 | 63.3 |  |
+|  | nu_lc_tcm | ss_125C_1v08_vddl0v25 | 69.7 | 65.4 | 0.711 | 0.829 | 6.3 | 15.3 | 166.8 | 100.0 | 100.0 | 2.705 | 116.4 |  |
+|  |  | ss_125C_1v08_vddl0v50 | 12.4 | 5.4 | 0.520 | 0.483 | 78.0 | 7.4 | 309.7 | 100.0 | 100.0 | 2.242 | 428.7 |  |
+|  | nu_lc_tcm | ss_125C_1v08_vddl0v50 | 5.1 | 4.4 | 0.223 | 0.197 | 14.8 | 12.7 | 5210.1 | 100.0 | 100.0 | 2.767 | 10315.1 |  |
+|  |  | worst |  |  |  |  | 98.3 (ss_m40C_1v08_vddl0v50) | 62.5 (tt_025C_1v20_vddl0v25) | 564.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 100.0 (ss_125C_1v08_vddl0v50) | 2.242 (ss_125C_1v08_vddl0v50) | 908.9 (tt_025C_1v20_vddl0v50) | 8 |
+
+### What no sizing met
+
+The chosen cell's three unmet rows, with `signoff sim` figures identical to the table above:
+
+| row | corners missed | figures | why |
+|---|---|---|---|
+| delay mismatch, at most 10 % | the three 0.5 V corners | 54.3 % tt, 98.3 % ss -40 C, 78.0 % ss 125 C | The rise is the slow edge. It rides on the reference current, which also sets the static power with IN high |
+| slew mismatch, at most 20 % | the three 250 mV corners and ss, -40 C, 0.5 V | 62.5 % tt, 48.2 % ss -40 C, 60.9 % ss 125 C at 250 mV, 40.2 % ss -40 C at 0.5 V | OUT's fall slew at 250 mV is 1.6 to 1.9 times its rise slew |
+| swing, OUT high, at least 90 % | ss, -40 C, 250 mV | 0.004 % | OUT rises 59 us after IN, beyond the 500 ns half period |
+
+At 0.5 V the rise waits for the output stack to charge y with a copy of the reference
+current, which stack A draws from VDDH, while XMN2 pulls y down with a VDDL gate drive that
+is strong at 0.5 V. Raising the reference current raises the static power with IN high by the
+same factor, and the chosen cell is at 909 of 1000 nW at tt, 0.5 V. A higher mirror gain
+(a wider B) speeds the rise at 0.5 V but slows the fall at 250 mV, where XMN2 is weak against
+what B still sources. A wider XMN2 gives the fall back at 250 mV and takes the gain at 0.5 V
+back with it: with B at 1.2 um, XMN2 at 6 um instead of 3.6 um moved the edges at ss, -40 C,
+0.5 V from 46.2 / 25.2 ns to 51.7 / 19.7 ns. Across the sweep the least delay mismatch at the three 0.5 V corners was
+17.0 % (tt, b-1.5), 24.3 % (ss -40 C, b-2_n2-1.8@0.18_p3-0.3@0.5) and 29.9 % (ss 125 C,
+b-1.5), in rows whose delay mismatch at 250 mV reached 82 % and 63 %.
+
+At 250 mV OUT's falling slew follows yb's rise, which follows y's fall through the threshold
+of XMN3 and XMP3. y falls on XMN2's subthreshold current less what B still sources, and rises
+on B's full current, so yb rises more slowly than it falls. With XMP3 as in the TCM (0.45 um
+at 0.13 um, row p3-0.45@0.13) OUT's fall slew at tt, 250 mV was still 1.628 ns against
+0.748 ns rising. The least slew mismatch of the sweep at the three 250 mV corners was 46.2 %
+(tt), 30.6 % (ss -40 C) and 34.3 % (ss 125 C), each in a different row.
+
+At ss, -40 C, 250 mV the edges take 32 to 115 us in every row, 60 to 230 times the half
+period, so no sizing follows 1 MHz there. The TCM misses the same row at that corner.
+
+These rows stand in `signoff/pending` under the keys nushift:spec:nu_lc_pccm4_delay_mismatch,
+nushift:spec:nu_lc_pccm4_slew_mismatch and nushift:spec:nu_lc_pccm4_swing_1mhz_high. The
+three delay rows at 0.5 V and the slew rows at 250 mV are where a next sweep would look at
+the topology rather than sizes: the reference current is tied to the static power, and y's
+fall at 250 mV to XMN2's subthreshold current.
 
 ## Table I of the study, for context
 
@@ -264,12 +546,9 @@ about half of the TCM's energy at 1.5 times its mean delay (222.5 against 144.4 
 
 ## Not run
 
-- No figure here is from the extracted netlist. The cell is drawn (`make
-  build/gds/nu_lc_pccm4.gds`, each stack one multi-gate unit) and passes signoff's drc, lvs,
-  pex, lef and original checks, but it is not characterised yet, and wiring on x, y and the
-  inner nodes will add to the delays, as it did for the TCM.
-- The edge bench (10 fF) was not run on the PCCM4, so its edge-matching rows are open. With
-  5 fF the delays above differ by 3 % of their mean at tt, 250 mV and 6 % at ss, 125 C,
-  250 mV (1 MHz runs), by 20 % at ss, -40 C, 250 mV (slow run), and by far more than 10 %
-  at the 0.5 V corners. Edges were not a criterion of this sizing.
+- The schematic sweep used a 5 fF load and its own slow-input bench, so its edges were not a
+  criterion there. The edge rows were judged on the extracted netlist (section "Sizing on
+  the extracted netlist"), with the sign-off edge bench.
+- The sizing on the extracted netlist did not run the slow-NMOS, fast-PMOS corner, which is
+  not in the limits file yet. The cell is not characterised yet.
 - Not run: mos_fs, Monte Carlo mismatch, and VDDL between 250 mV and 0.5 V.
