@@ -1,10 +1,5 @@
-"""Sizing sweeps of the converters on their extracted netlists: the driver they share.
-
-Each converter script describes its cell in a Converter (devices, candidates, benches,
-criteria, its own special run) and hands it to main(). Every candidate is built in its own
-copy of the project under build/study/FOLDER/SIZING (layout, then signoff extract) and
-simulated there at every corner of the limits file. Needs PDK_ROOT and signoff on PATH.
-"""
+"""The sizing sweeps' shared driver: variants, builds in copies of the project, sign-off benches
+at every corner, and their tables. Each converter's script describes its cell in a Converter."""
 from __future__ import annotations
 
 import argparse
