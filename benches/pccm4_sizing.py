@@ -546,6 +546,14 @@ EXTRACTED_STEPS += [{"B": [1.2, 1.5, 2.0], "XMN2": [(1.8, 0.18), (2.4, 0.18), (3
 EXTRACTED_STEPS += [{"XMP3": [(0.3, 0.35), (0.3, 0.5), (0.3, 0.7)], "XMN3": [0.3, 0.45], "B": [0.8, 1.0]},
                     {"XMP3": [(0.3, 0.5)], "XMN2": [3.0, 4.5], "XMNI": [1.0, 1.5]}]
 
+# a wider XMN3 for OUT's rise slew at ss, -40 C, 0.5 V, with a shorter XMP3 for its fall
+EXTRACTED_STEPS += [{"B": [1.2], "XMN2": [6.0], "XMP3": [(0.3, 0.35), (0.3, 0.5)], "XMN3": [0.8, 0.9]},
+                    {"XMP3": [(0.3, 0.35), (0.3, 0.5)], "XMN3": [0.6, 0.8, 0.9]}]
+
+# the last rows' rise at 250 mV, cold, is the slow edge by 10 to 11 %
+EXTRACTED_STEPS += [{"B": [1.2], "XMN2": [5.4, 5.7], "XMP3": [(0.3, 0.35)], "XMN3": [0.8, 0.9],
+                     "XMNI": [1.5, 2.0]}]
+
 EXTRACTED = Converter(
     cell=CELL,
     columns=[(d, d) for d in SINGLE[:4]] + [("A", "XMPA1"), ("B", "XMPB1")]

@@ -341,8 +341,8 @@ Command (every candidate at every corner, about 30 minutes with three candidates
     python benches/pccm4_sizing.py --extracted --jobs 3
 
 The script prints every corner of every row and then its worst line, which `--summary`
-prints alone. The table gives each row's worst line without the corner names, to fit the
-page. Widths are in um in the order XMPI XMNI XMN1 XMN2 A B XMN3 XMP3 XMN4 XMP4, /N
+prints alone. The table gives each row's worst line, less the low swing and the static power
+with IN low, which no row comes near. Widths are in um in the order XMPI XMNI XMN1 XMN2 A B XMN3 XMP3 XMN4 XMP4, /N
 gives the fingers and @L a length other than 0.13 um. At ss, -40 C, 250 mV no row follows
 1 MHz, so every row misses the high swing there (0.0 %).
 
@@ -434,12 +434,56 @@ Four rows have no figures: with XMP3 0.70 um long the router stopped with "Metal
 5 nm is inside the model's offset -33 nm", so the generator cannot draw that length in this
 cell. XMP3 at 0.35, 0.50, 1.00 and 2.00 um built.
 
+### Rows with a wider XMN3
+
+The last 17 rows of the script came after the sweep above. A wider XMN3 sharpens yb's fall,
+which OUT's rise at ss, -40 C, 0.5 V needed, and a shorter XMP3 keeps yb's rise as fast.
+Commands:
+
+    python benches/pccm4_sizing.py --extracted --jobs 4 --sizings b-1.2_n2-6_p3-0.3@0.35_n3-0.8 \
+        b-1.2_n2-6_p3-0.3@0.35_n3-0.9 b-1.2_n2-6_p3-0.3@0.5_n3-0.8 b-1.2_n2-6_p3-0.3@0.5_n3-0.9 \
+        p3-0.3@0.35_n3-0.6 p3-0.3@0.35_n3-0.8 p3-0.3@0.35_n3-0.9 p3-0.3@0.5_n3-0.8 p3-0.3@0.5_n3-0.9
+    python benches/pccm4_sizing.py --extracted --jobs 4 --sizings \
+        b-1.2_n2-5.4_p3-0.3@0.35_n3-0.8_ni-1.5 b-1.2_n2-5.4_p3-0.3@0.35_n3-0.8_ni-2 \
+        b-1.2_n2-5.4_p3-0.3@0.35_n3-0.9_ni-1.5 b-1.2_n2-5.4_p3-0.3@0.35_n3-0.9_ni-2 \
+        b-1.2_n2-5.7_p3-0.3@0.35_n3-0.8_ni-1.5 b-1.2_n2-5.7_p3-0.3@0.35_n3-0.8_ni-2 \
+        b-1.2_n2-5.7_p3-0.3@0.35_n3-0.9_ni-1.5 b-1.2_n2-5.7_p3-0.3@0.35_n3-0.9_ni-2
+
+| sizing | widths (um) | delay mismatch, worst (%) | slew mismatch, worst (%) | energy per cycle, most (fJ) | swing high, least (%) | static, IN high, most (nW) | misses |
+|---|---|---|---|---|---|---|---|
+| b-1.2_n2-6_p3-0.3@0.35_n3-0.8 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.80 0.30@0.35 0.74 1.12 | 84.3 (ss_m40C_1v08_vddl0v50) | 56.0 (tt_025C_1v20_vddl0v25) | 598.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 8 |
+| b-1.2_n2-6_p3-0.3@0.35_n3-0.9 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.90 0.30@0.35 0.74 1.12 | 83.8 (ss_m40C_1v08_vddl0v50) | 56.3 (tt_025C_1v20_vddl0v25) | 599.3 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 8 |
+| b-1.2_n2-6_p3-0.3@0.5_n3-0.8 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.80 0.30@0.50 0.74 1.12 | 83.6 (ss_m40C_1v08_vddl0v50) | 60.0 (tt_025C_1v20_vddl0v25) | 602.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.2_n2-6_p3-0.3@0.5_n3-0.9 | 9.00/3 1.50 2.00 6.00/2 0.30@0.18 1.20@0.18 0.90 0.30@0.50 0.74 1.12 | 83.1 (ss_m40C_1v08_vddl0v50) | 60.4 (tt_025C_1v20_vddl0v25) | 602.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 9 |
+| p3-0.3@0.35_n3-0.6 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.60 0.30@0.35 0.74 1.12 | 95.2 (ss_m40C_1v08_vddl0v50) | 61.3 (ss_125C_1v08_vddl0v25) | 562.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 908.9 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.35_n3-0.8 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.80 0.30@0.35 0.74 1.12 | 94.0 (ss_m40C_1v08_vddl0v50) | 63.2 (ss_125C_1v08_vddl0v25) | 563.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.35_n3-0.9 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.90 0.30@0.35 0.74 1.12 | 93.6 (ss_m40C_1v08_vddl0v50) | 63.8 (ss_125C_1v08_vddl0v25) | 564.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.5_n3-0.8 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.80 0.30@0.50 0.74 1.12 | 93.5 (ss_m40C_1v08_vddl0v50) | 68.5 (ss_125C_1v08_vddl0v25) | 566.8 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| p3-0.3@0.5_n3-0.9 | 9.00/3 1.50 2.00 3.60/2 0.30@0.18 0.80@0.18 0.90 0.30@0.50 0.74 1.12 | 93.1 (ss_m40C_1v08_vddl0v50) | 69.1 (ss_125C_1v08_vddl0v25) | 567.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.0 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.2_n2-5.4_p3-0.3@0.35_n3-0.8_ni-1.5 | 9.00/3 1.50 2.00 5.40/2 0.30@0.18 1.20@0.18 0.80 0.30@0.35 0.74 1.12 | 79.6 (ss_m40C_1v08_vddl0v50) | 59.2 (tt_025C_1v20_vddl0v25) | 597.4 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 8 |
+| b-1.2_n2-5.4_p3-0.3@0.35_n3-0.8_ni-2 | 9.00/3 2.00 2.00 5.40/2 0.30@0.18 1.20@0.18 0.80 0.30@0.35 0.74 1.12 | 77.3 (ss_m40C_1v08_vddl0v50) | 61.7 (tt_025C_1v20_vddl0v25) | 597.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.2_n2-5.4_p3-0.3@0.35_n3-0.9_ni-1.5 | 9.00/3 1.50 2.00 5.40/2 0.30@0.18 1.20@0.18 0.90 0.30@0.35 0.74 1.12 | 79.1 (ss_m40C_1v08_vddl0v50) | 59.6 (ss_125C_1v08_vddl0v25) | 598.0 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 8 |
+| b-1.2_n2-5.4_p3-0.3@0.35_n3-0.9_ni-2 | 9.00/3 2.00 2.00 5.40/2 0.30@0.18 1.20@0.18 0.90 0.30@0.35 0.74 1.12 | 76.8 (ss_m40C_1v08_vddl0v50) | 61.9 (tt_025C_1v20_vddl0v25) | 597.6 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 10 |
+| b-1.2_n2-5.7_p3-0.3@0.35_n3-0.8_ni-1.5 | 9.00/3 1.50 2.00 5.70/2 0.30@0.18 1.20@0.18 0.80 0.30@0.35 0.74 1.12 | 82.1 (ss_m40C_1v08_vddl0v50) | 57.5 (tt_025C_1v20_vddl0v25) | 598.1 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 7 |
+| b-1.2_n2-5.7_p3-0.3@0.35_n3-0.8_ni-2 | 9.00/3 2.00 2.00 5.70/2 0.30@0.18 1.20@0.18 0.80 0.30@0.35 0.74 1.12 | 79.8 (ss_m40C_1v08_vddl0v50) | 60.1 (tt_025C_1v20_vddl0v25) | 597.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 9 |
+| b-1.2_n2-5.7_p3-0.3@0.35_n3-0.9_ni-1.5 | 9.00/3 1.50 2.00 5.70/2 0.30@0.18 1.20@0.18 0.90 0.30@0.35 0.74 1.12 | 81.6 (ss_m40C_1v08_vddl0v50) | 57.8 (tt_025C_1v20_vddl0v25) | 598.7 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 7 |
+| b-1.2_n2-5.7_p3-0.3@0.35_n3-0.9_ni-2 | 9.00/3 2.00 2.00 5.70/2 0.30@0.18 1.20@0.18 0.90 0.30@0.35 0.74 1.12 | 79.3 (ss_m40C_1v08_vddl0v50) | 60.5 (tt_025C_1v20_vddl0v25) | 598.2 (tt_025C_1v20_vddl0v50) | 0.0 (ss_m40C_1v08_vddl0v25) | 909.1 (tt_025C_1v20_vddl0v50) | 9 |
+
+Two rows, b-1.2_n2-5.7_p3-0.3@0.35_n3-0.8_ni-1.5 and its twin with XMN3 at 0.9 um, miss only
+7 times: they meet the slew row at ss, -40 C, 0.5 V as well (15.5 and 12.3 %), and the delay
+row at 250 mV with 4 to 6 % to spare. They pay for it in energy at 250 mV, where XMN3 and XMP3
+conduct together while y ramps: 401 and 416 fJ per cycle at tt, 25 C, against 297 fJ for the
+chosen row and 411 fJ for the TCM in the same runs. `signoff sim` on the second of them, built
+into the cell, gave the same figures and an energy over the TCM's of 1.01 at tt, 250 mV.
+
 ### Chosen sizing
 
-The chosen row is p3-0.3@0.5, the landed cell with XMP3 at 0.30 by 0.50 um. It shares the
-fewest misses, 8, with two other rows. p3-0.3@0.35_n3-0.45_b-0.8
-keeps the delay row at 250 mV by less (9.7 % at tt, 25 C), and p3-0.3@0.5_n2-3_ni-1.5 has a
-larger slew mismatch at each 250 mV corner. Its energy per cycle is at most 564 fJ (tt,
+The chosen row is p3-0.3@0.5, the landed cell with XMP3 at 0.30 by 0.50 um. Of the rows
+with 8 misses it needs the least energy at tt, 250 mV (297 fJ, 0.72 of the TCM's).
+p3-0.3@0.5_n2-3_ni-1.5 needs 299 fJ but has a larger slew mismatch at each 250 mV corner, and
+p3-0.3@0.35_n3-0.45_b-0.8 keeps the delay row at 250 mV by less (9.7 % at tt, 25 C). The two
+rows with 7 misses would give up the PCCM4's lower energy at 250 mV, its reason to exist
+beside the TCM, for one slew corner, so we did not take them. The chosen cell's energy per cycle is at most 564 fJ (tt,
 0.5 V) and its static power at most 909 nW with IN high (tt, 0.5 V).
 
 | device | role | w (um) | l (um) | fingers | change |
@@ -496,7 +540,7 @@ The chosen cell's three unmet rows, with `signoff sim` figures identical to the 
 | row | corners missed | figures | why |
 |---|---|---|---|
 | delay mismatch, at most 10 % | the three 0.5 V corners | 54.3 % tt, 98.3 % ss -40 C, 78.0 % ss 125 C | The rise is the slow edge. It rides on the reference current, which also sets the static power with IN high |
-| slew mismatch, at most 20 % | the three 250 mV corners and ss, -40 C, 0.5 V | 62.5 % tt, 48.2 % ss -40 C, 60.9 % ss 125 C at 250 mV, 40.2 % ss -40 C at 0.5 V | OUT's fall slew at 250 mV is 1.6 to 1.9 times its rise slew |
+| slew mismatch, at most 20 % | the three 250 mV corners and ss, -40 C, 0.5 V | 62.5 % tt, 48.2 % ss -40 C, 60.9 % ss 125 C at 250 mV, 40.2 % ss -40 C at 0.5 V | OUT's fall slew at 250 mV is 1.6 to 1.9 times its rise slew. At ss, -40 C, 0.5 V the rise is the slower, and a wider XMN3 meets the row there at 1.35 to 1.4 times the energy at tt, 250 mV (section above) |
 | swing, OUT high, at least 90 % | ss, -40 C, 250 mV | 0.004 % | OUT rises 59 us after IN, beyond the 500 ns half period |
 
 At 0.5 V the rise waits for the output stack to charge y with a copy of the reference
