@@ -340,11 +340,11 @@ Command (every candidate at every corner, about 30 minutes with three candidates
 
     python benches/pccm4_sizing.py --extracted --jobs 3
 
-The script prints every corner of every row and then its worst line, which `--summary`
-prints alone. The table gives each row's worst line, less the low swing and the static power
-with IN low, which no row comes near. Widths are in um in the order XMPI XMNI XMN1 XMN2 A B XMN3 XMP3 XMN4 XMP4, /N
-gives the fingers and @L a length other than 0.13 um. At ss, -40 C, 250 mV no row follows
-1 MHz, so every row misses the high swing there (0.0 %).
+The script prints every corner of every row and then its worst line, which `--summary` prints
+alone. The table gives each row's worst line, less the low swing and the static power with IN
+low, which no row comes near. Widths are in um in the order XMPI XMNI XMN1 XMN2 A B XMN3 XMP3
+XMN4 XMP4, /N gives the fingers and @L a length other than 0.13 um. At ss, -40 C, 250 mV no row
+follows 1 MHz, so every row misses the high swing there (0.0 %).
 
 | sizing | widths (um) | delay mismatch, worst (%) | slew mismatch, worst (%) | energy per cycle, most (fJ) | swing high, least (%) | static, IN high, most (nW) | misses |
 |---|---|---|---|---|---|---|---|
@@ -478,13 +478,13 @@ into the cell, gave the same figures and an energy over the TCM's of 1.01 at tt,
 
 ### Chosen sizing
 
-The chosen row is p3-0.3@0.5, the landed cell with XMP3 at 0.30 by 0.50 um. Of the rows
-with 8 misses it needs the least energy at tt, 250 mV (297 fJ, 0.72 of the TCM's).
+The chosen row is p3-0.3@0.5, the landed cell with XMP3 at 0.30 by 0.50 um. Of the rows with 8
+misses it needs the least energy at tt, 250 mV (297 fJ, 0.72 of the TCM's).
 p3-0.3@0.5_n2-3_ni-1.5 needs 299 fJ but has a larger slew mismatch at each 250 mV corner, and
 p3-0.3@0.35_n3-0.45_b-0.8 keeps the delay row at 250 mV by less (9.7 % at tt, 25 C). The two
-rows with 7 misses would give up the PCCM4's lower energy at 250 mV, its reason to exist
-beside the TCM, for one slew corner, so we did not take them. The chosen cell's energy per cycle is at most 564 fJ (tt,
-0.5 V) and its static power at most 909 nW with IN high (tt, 0.5 V).
+rows with 7 misses would give up the PCCM4's lower energy at 250 mV, its reason to exist beside
+the TCM, for one slew corner, so we did not take them. The chosen cell's energy per cycle is at
+most 564 fJ (tt, 0.5 V) and its static power at most 909 nW with IN high (tt, 0.5 V).
 
 | device | role | w (um) | l (um) | fingers | change |
 |---|---|---|---|---|---|
@@ -543,16 +543,16 @@ The chosen cell's three unmet rows, with `signoff sim` figures identical to the 
 | slew mismatch, at most 20 % | the three 250 mV corners and ss, -40 C, 0.5 V | 62.5 % tt, 48.2 % ss -40 C, 60.9 % ss 125 C at 250 mV, 40.2 % ss -40 C at 0.5 V | OUT's fall slew at 250 mV is 1.6 to 1.9 times its rise slew. At ss, -40 C, 0.5 V the rise is the slower, and a wider XMN3 meets the row there at 1.35 to 1.4 times the energy at tt, 250 mV (section above) |
 | swing, OUT high, at least 90 % | ss, -40 C, 250 mV | 0.004 % | OUT rises 59 us after IN, beyond the 500 ns half period |
 
-At 0.5 V the rise waits for the output stack to charge y with a copy of the reference
-current, which stack A draws from VDDH, while XMN2 pulls y down with a VDDL gate drive that
-is strong at 0.5 V. Raising the reference current raises the static power with IN high by the
-same factor, and the chosen cell is at 909 of 1000 nW at tt, 0.5 V. A higher mirror gain
-(a wider B) speeds the rise at 0.5 V but slows the fall at 250 mV, where XMN2 is weak against
-what B still sources. A wider XMN2 gives the fall back at 250 mV and takes the gain at 0.5 V
-back with it: with B at 1.2 um, XMN2 at 6 um instead of 3.6 um moved the edges at ss, -40 C,
-0.5 V from 46.2 / 25.2 ns to 51.7 / 19.7 ns. Across the sweep the least delay mismatch at the three 0.5 V corners was
-17.0 % (tt, b-1.5), 24.3 % (ss -40 C, b-2_n2-1.8@0.18_p3-0.3@0.5) and 29.9 % (ss 125 C,
-b-1.5), in rows whose delay mismatch at 250 mV reached 82 % and 63 %.
+At 0.5 V the rise waits for the output stack to charge y with a copy of the reference current,
+which stack A draws from VDDH, while XMN2 pulls y down with a VDDL gate drive that is strong at
+0.5 V. Raising the reference current raises the static power with IN high by the same factor,
+and the chosen cell is at 909 of 1000 nW at tt, 0.5 V. A higher mirror gain (a wider B) speeds
+the rise at 0.5 V but slows the fall at 250 mV, where XMN2 is weak against what B still
+sources. A wider XMN2 gives the fall back at 250 mV and takes the gain at 0.5 V back with it:
+with B at 1.2 um, XMN2 at 6 um instead of 3.6 um moved the edges at ss, -40 C, 0.5 V from
+46.2 / 25.2 ns to 51.7 / 19.7 ns. Across the sweep the least delay mismatch at the three 0.5 V
+corners was 17.0 % (tt, b-1.5), 24.3 % (ss -40 C, b-2_n2-1.8@0.18_p3-0.3@0.5) and 29.9 %
+(ss 125 C, b-1.5), in rows whose delay mismatch at 250 mV reached 82 % and 63 %.
 
 At 250 mV OUT's falling slew follows yb's rise, which follows y's fall through the threshold
 of XMN3 and XMP3. y falls on XMN2's subthreshold current less what B still sources, and rises
