@@ -33,17 +33,19 @@ largest step a tenth of one. We ran the deck once more with a twentieth of that 
 = edge / 200`) through `nushift.spice` with the kit's schematic inverter, at tt, 25 C, 250 mV
 and at ss, 125 C, 0.5 V. No printed delay, slew or ratio moved by more than 0.11 %.
 
-These are the figures on the extracted netlists (`signoff sim signoff/nushift.toml fo4 -j 1`,
-on the cells of `make layouts`). Rise and fall are OUT's edges, and a stage's output edges.
+These are the figures on the extracted netlists (`signoff sim signoff/nushift.toml fo4`, on
+the cells of `make layouts`, the PCCM4 as sized on its extracted netlist; the chain and TCM
+columns read the same in the run before that sizing). Rise and fall are OUT's edges, and a
+stage's output edges.
 
 | corner | stage rise / fall | nu_lc_tcm rise / fall | nu_lc_tcm over FO4 | nu_lc_pccm4 rise / fall | nu_lc_pccm4 over FO4 |
 |---|---|---|---|---|---|
-| tt, 25 C, 250 mV | 510.9 / 571.6 ns | 522.4 / 857.8 ns | 1.27 | 724.4 / 989.9 ns | 1.58 |
-| tt, 25 C, 0.5 V | 2.354 / 2.328 ns | 3.626 / 4.585 ns | 1.75 | 9.018 / 6.772 ns | 3.37 |
-| ss, -40 C, 250 mV | 164.0 / 173.2 us | 146.3 / 325.3 us | 1.40 | 190.8 / 339.6 us | 1.57 |
-| ss, -40 C, 0.5 V | 35.53 / 32.97 ns | 43.87 / 70.13 ns | 1.66 | 98.12 / 76.61 ns | 2.55 |
-| ss, 125 C, 250 mV | 162.7 / 200.3 ns | 188.9 / 202.5 ns | 1.08 | 273.4 / 262.1 ns | 1.48 |
-| ss, 125 C, 0.5 V | 2.261 / 2.236 ns | 3.817 / 4.305 ns | 1.81 | 12.81 / 7.591 ns | 4.54 |
+| tt, 25 C, 250 mV | 510.9 / 571.6 ns | 522.4 / 857.8 ns | 1.27 | 706.7 / 929.5 ns | 1.51 |
+| tt, 25 C, 0.5 V | 2.354 / 2.328 ns | 3.626 / 4.585 ns | 1.75 | 7.783 / 5.353 ns | 2.81 |
+| ss, -40 C, 250 mV | 164.0 / 173.2 us | 146.3 / 325.3 us | 1.40 | 190.7 / 331.4 us | 1.55 |
+| ss, -40 C, 0.5 V | 35.53 / 32.97 ns | 43.87 / 70.13 ns | 1.66 | 85.79 / 72.60 ns | 2.31 |
+| ss, 125 C, 250 mV | 162.7 / 200.3 ns | 188.9 / 202.5 ns | 1.08 | 265.1 / 238.1 ns | 1.39 |
+| ss, 125 C, 0.5 V | 2.261 / 2.236 ns | 3.817 / 4.305 ns | 1.81 | 10.83 / 5.337 ns | 3.59 |
 
 Neither converter meets its row at any corner, and both rows stand in `signoff/pending`. Note
 that the converter also slows the stage that drives it. That stage takes 1.5 to 1.9 stage delays
