@@ -268,8 +268,8 @@ the repository.
        (``test_stage_delays_agree_with_the_kit_table``), checks each ratio by hand from the
        printed delays, and requires a converter that never switches to leave no figure.
        ``signoff sim signoff/nushift.toml fo4`` on the extracted netlists gives 1.08 to 1.81
-       for nu_lc_tcm and 1.39 to 3.59 for nu_lc_pccm4 (as sized on its extracted netlist), so both rows miss at every corner and
-       stand in ``signoff/pending``.
+       for nu_lc_tcm and 1.39 to 3.59 for nu_lc_pccm4 (as sized on its extracted netlist), so
+       both rows miss at every corner and stand in ``signoff/pending``.
    * - R5
      - A clock-buffer mismatch row set tighter than the kit's buffer would be a listed miss at
        the slow-n, fast-p corner, so the halved-PMOS fault would turn no pass into a fail.
