@@ -47,7 +47,7 @@ SLEW_IN_TOLERANCE = 1e-3
 # cell's inner nodes can settle far slower than OUT (the PCCM4's x recovers over tens of
 # microseconds after IN falls), so the half period is doubled until the second cycle's delays
 # agree with the first's.
-SETTLE_DOUBLINGS = 4
+SETTLE_DOUBLINGS = 5
 HISTORY_TOLERANCE = 0.005
 FIRST_CYCLE_LINES = (
     ".meas tran first_delay_rise_s TRIG v(in) VAL={vddl/2} RISE=1 TARG v(out) VAL={vdd/2} RISE=1",

@@ -542,8 +542,8 @@ def test_the_half_period_doubles_until_the_cycles_agree(monkeypatch, tmp_path):
 
 
 def test_cycles_that_still_differ_after_the_last_doubling_fail(monkeypatch, tmp_path):
-    halves = fake_point(monkeypatch, 640)
-    with pytest.raises(ConfirmError, match="half period of 320 delays .* 2.00 %"):
+    halves = fake_point(monkeypatch, 1280)
+    with pytest.raises(ConfirmError, match="half period of 640 delays .* 2.00 %"):
         confirm.simulate_point("x", CORNER, NETLIST, tmp_path / "run", 8.0, 0.001, 10.0)
     assert len(halves) == confirm.SETTLE_DOUBLINGS + 1
 

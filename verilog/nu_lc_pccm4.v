@@ -8,7 +8,7 @@ module nu_lc_pccm4 (IN, OUT);
   buf (OUT, IN);
 
   specify
-    (IN => OUT) = (305.211, 341.35);
+    (IN => OUT) = (288.578, 292.742);
   endspecify
 endmodule
 `endcelldefine

@@ -182,7 +182,7 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 | nu_lc_pccm4 placement and routing (two five-high stacks as units) | placement 7.8 s wall, 0.74 deterministic; routing 6.0 s wall, 0.63 deterministic | `python -m nushift.layout nu_lc_pccm4`, same run |
 | nu_lc_tcm characterisation, six corners (130 transients, 2 leakage points and two pulse-width searches a corner, on 13 input slews) | 58.3 s wall with 8 ngspice runs at once | `python -m nushift.characterise nu_lc_tcm -j 8` in the characterisation stage of `.ci/run`, 2026-12-20 |
 | the same before the slew axis had 13 points (50 transients a corner, 5 input slews) | 28.9 s wall with 8 ngspice runs at once | `make -j8 views-built` on the commit before the change, on this 8-core machine with nothing else running, 2026-12-20 |
-| nu_lc_pccm4 characterisation, the same runs | 297.6 s wall with 2 ngspice runs at once, against 203.1 s for nu_lc_tcm in the same build | `python -m nushift.characterise CELL -j 2` in `make -j1 JOBS=2 views-built`, one cell after the other, while other builds shared the machine (load average about 4), 2026-12-20 |
+| nu_lc_pccm4 characterisation, the same runs | 278.4 s wall with 2 ngspice runs at once, where nu_lc_tcm took 203.1 and 206.4 s in two earlier builds | `python -m nushift.characterise CELL -j 2` in `make -j1 JOBS=2 views`, one cell after the other, while other builds shared the machine (load average about 4), 2026-12-20 |
 | the same with 4 and with 2 ngspice runs at once, 5 slews against 13 | `-j 4`: 60.1 s against 98.2 s (224 s against 373 s of CPU); `-j 2`: 118.6 s against 223.5 s | `python -m nushift.characterise nu_lc_tcm -j 4` and `-j 2` before and after the change, back to back, while other builds shared the machine (load average 0.7 to 7), 2026-12-20 |
 | parasitics bench (`benches/tcm_parasitics.sp`), ngspice analysis time at its one corner | 2.1 s | `make test` then `make bench-times`, within `.ci/run`, 2026-12-20 |
 | edge bench (`benches/edges.sp`), ngspice analysis time per corner | 1.3 to 2.0 s, 9.1 s for the six corners (105 to 148 s a corner with the former 1 ns step) | the deck rows of `python benches/edges_step.py --all --versions default_tol deck fine`, 2026-12-20; the former figures from `python benches/edges_step.py --all --versions 1ns deck fine` (`doc/study/edge_bench_step.md`) |

@@ -62,20 +62,20 @@ each run. Every run checks that it was long enough. A table run whose OUT has no
 pulse search whose longest pulse gives no full swing, and a second simulation whose OUT is not
 back at its rail all stop with an error, so a sizing that outgrows them fails rather than
 reading short. With the cells as drawn now, the slowest table delay uses at most 18 % of the
-twelve settling edges for the TCM and at most 42 % for the PCCM4:
+twelve settling edges for the TCM and at most 37 % for the PCCM4:
 
 | corner | expected edge | slowest table delay, nu_lc_tcm | slowest table delay, nu_lc_pccm4 |
 |---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 268 ns | 518 ns | 650 ns |
-| tt_025C_1v20_vddl0v50 | 20 ns | 22.8 ns | 30.0 ns |
-| ss_m40C_1v08_vddl0v25 | 74.8 us | 150 us | 174 us |
-| ss_m40C_1v08_vddl0v50 | 20 ns | 42.7 ns | 100 ns |
-| ss_125C_1v08_vddl0v25 | 94.6 ns | 183 ns | 242 ns |
-| ss_125C_1v08_vddl0v50 | 20 ns | 20.9 ns | 30.4 ns |
+| tt_025C_1v20_vddl0v25 | 268 ns | 518 ns | 634 ns |
+| tt_025C_1v20_vddl0v50 | 20 ns | 22.8 ns | 29.1 ns |
+| ss_m40C_1v08_vddl0v25 | 74.8 us | 150 us | 171 us |
+| ss_m40C_1v08_vddl0v50 | 20 ns | 42.7 ns | 87.0 ns |
+| ss_125C_1v08_vddl0v25 | 94.6 ns | 183 ns | 236 ns |
+| ss_125C_1v08_vddl0v50 | 20 ns | 20.9 ns | 28.8 ns |
 
 (the greatest entry of the two delay tables, from the same JSON files.) The pulse search
 starts from four times the slowest delay of its edge plus four fastest slews, and the shortest
-pulses found lie at 1.3 % to 14 % of that for either cell. Twelve halvings then resolve the
+pulses found lie at 1.3 % to 13 % of that for either cell. Twelve halvings then resolve the
 shortest pulse to within 1.9 % of its width, well inside the 10 % margins of its check.
 
 OUT settles within each run, but the PCCM4's node x does not. After IN falls it recovers over
@@ -110,7 +110,7 @@ the converter, so the slower PCCM4 keeps the same point.
 | cell | specify rise / fall |
 |---|---|
 | nu_lc_tcm | 188 / 182 ns |
-| nu_lc_pccm4 | 305 / 341 ns |
+| nu_lc_pccm4 | 289 / 293 ns |
 
 (from `verilog/CELL.v`, written by `python -m nushift.liberty nu_lc_tcm nu_lc_pccm4`.)
 
@@ -124,7 +124,7 @@ named:
   second cycle, is run with its edge set to the table's fastest slew and 10 fF at
   tt_025C_1v20_vddl0v25. Both tables agree with it within 2 %
   (`tests/test_liberty.py::test_characterised_delays_agree_with_the_edge_bench`), except the
-  PCCM4's rise. Its table gives 298.9 ns and the bench 279.0 ns, 7.1 % less, because the
+  PCCM4's rise. Its table gives 282.1 ns and the bench 270.1 ns, 4.3 % less, because the
   bench's second cycle comes 2.7 us after a fall and x has not recovered by then (see the
   half period of the table-point bench below).
   That case is a listed miss with its row in `signoff/pending`, and the PCCM4's datasheet
@@ -138,16 +138,15 @@ named:
   of the built Liberty.
 - The half period of that bench: the tables are measured from the DC point, so the second
   cycle must start from the same state. The bench's half period starts at the input edge plus
-  20 delays of the slower edge and is doubled, at most four times, until both second-cycle
+  20 delays of the slower edge and is doubled, at most five times, until both second-cycle
   delays are within 0.5 % of the first cycle's. The TCM agrees at once. The PCCM4 does not,
   because its node x recovers over tens of microseconds after IN falls, so a second cycle
   that comes too soon rises early. At ss_125C_1v08_vddl0v50, 27.85 ns and 25 fF (a grid
-  point), the second cycle's rise was 2.23 % from the first with 20 delays, 1.51 % with 40,
-  0.88 % with 80 and 0.38 % with 160, where the tables agree with it within 0.38 %
-  (`python -m nushift.confirm nu_lc_pccm4 ss_125C_1v08_vddl0v50 --point 27.85 25`). Without
-  the doubling the bench's rise delay at 35 ns and 35 fF read 1.93 % under the Liberty, and
-  0.09 % with it (the same command with `--point 35 35`, before and after the doubling was
-  added).
+  point), the second cycle's rise was 3.19 % from the first with 20 delays, 2.22 % with 40,
+  1.35 % with 80, 0.65 % with 160 and 0.20 % with 320, where the tables agree with it within
+  0.20 % (`python -m nushift.confirm nu_lc_pccm4 ss_125C_1v08_vddl0v50 --point 27.85 25`). At
+  35 ns and 35 fF it also took 320 delays, and the four tables then agree within 0.66 % (the
+  same command with `--point 35 35`).
 - The slew axis: in every table of every built Liberty, neighbouring input slews must be at
   most a factor of 2 apart (`tests/test_liberty.py::test_built_liberty_has_neighbouring_slews_at_most_2_apart`).
 - Input capacitance: `python -m nushift.confirm CELL CORNER --input-cap` measures IN's charge
@@ -157,8 +156,8 @@ named:
   The window matters for the PCCM4, whose node x keeps drawing charge through IN after OUT has
   settled: over a longer window, or on a second cycle, the fall figure moves by up to 2 %.
   In CI this runs at tt_025C_1v20_vddl0v25, where the Liberty's figures are within 0.24 % of
-  the bench for the TCM (24.07 and 24.13 fF) and within 0.04 % for the PCCM4 (25.75 and
-  25.27 fF) (`python -m nushift.confirm CELL tt_025C_1v20_vddl0v25 --input-cap`).
+  the bench for the TCM (24.07 and 24.13 fF) and within 0.55 % for the PCCM4 (22.64 and
+  22.47 fF) (`python -m nushift.confirm CELL tt_025C_1v20_vddl0v25 --input-cap`).
 - min_pulse_width, which signoff does not simulate: `python -m nushift.confirm CELL CORNER`
   runs `benches/min_pulse.sp` with pulses of 1.1 and 0.9 times each value in both polarities.
   The longer pulses must give a full swing and the shorter ones must not. In CI this runs at

@@ -12,13 +12,13 @@ OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell nee
 
 | pin | direction | use | domain | shape | capacitance |
 |---|---|---|---|---|---|
-| IN | input | signal | VDDL | Metal2, x 6.38 to 7.06 um, y 0.00 to 1.51 um | 25.8 fF (greatest, at tt_025C_1v20_vddl0v25) |
+| IN | input | signal | VDDL | Metal2, x 6.38 to 7.06 um, y 0.00 to 1.51 um | 24.0 fF (greatest, at tt_025C_1v20_vddl0v50) |
 | OUT | output | signal | VDDH | Metal2, x 16.46 to 17.14 um, y 23.41 to 30.24 um | 50.0 fF (max load) |
 | VDDH | inout | power | - | Metal5, x 0.00 to 80.00 um, y 19.32 to 21.00 um | - |
 | VDDL | inout | power | - | Metal5, x 0.00 to 80.00 um, y 14.28 to 15.96 um | - |
 | VSS | inout | ground | - | Metal5, x 0.00 to 80.00 um, y 5.88 to 7.56 um | - |
 
-From `build/lef/nu_lc_pccm4.lef` (6c4390ec86d42e95), `build/char/nu_lc_pccm4.json` (4f2559ef96d996d9).
+From `build/lef/nu_lc_pccm4.lef` (623203a61e60e481), `build/char/nu_lc_pccm4.json` (cce9147cbb668cf9).
 
 ## Supplies
 
@@ -30,7 +30,7 @@ Each supply is a Metal5 strap across the full width, so abutted cells continue t
 | VDDL | 14.28 to 15.96 um | 0.25 to 0.50 V |
 | VSS | 5.88 to 7.56 um | 0 V |
 
-From `build/lef/nu_lc_pccm4.lef` (6c4390ec86d42e95) and the corners of `signoff/nushift.limits.toml`.
+From `build/lef/nu_lc_pccm4.lef` (623203a61e60e481) and the corners of `signoff/nushift.limits.toml`.
 
 ## Area and frame
 
@@ -43,12 +43,12 @@ The outline and straps are the library's cell template, and the pins sit where t
 | width | the pad pitch of the kit's sg13g2_io pads |
 | symmetry | Y (a flip about the x axis would move the straps) |
 | guard rings | 1.00 um wide, outer edge at least 1.30 um from every cell edge |
-| device region | x 1.30 to 30.78 um, y 1.30 to 23.62 um, OBS on Metal1 to Metal4 and Via1 to Via4 |
+| device region | x 1.30 to 31.58 um, y 1.30 to 23.62 um, OBS on Metal1 to Metal4 and Via1 to Via4 |
 | feed-through band | x 50.40 to 80.00 um, no device and no OBS on Metal2 to Metal4 |
 | IN pin | Metal2 head 0.68 um wide at x 6.72 um, bottom edge; antenna gate area 1.6250 um² |
 | OUT pin | Metal2 head 0.68 um wide at x 16.80 um, top edge; antenna diffusion area 1.3392 um² |
 
-From `build/lef/nu_lc_pccm4.lef` (6c4390ec86d42e95), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (1ca6fecec77a1871) and the cell template.
+From `build/lef/nu_lc_pccm4.lef` (623203a61e60e481), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (32ae452d8a59b1cc) and the cell template.
 
 ## Timing
 
@@ -60,14 +60,14 @@ The tables start from the DC point. After IN falls, node x recovers over tens of
 
 | corner | input slew | load | rise delay | fall delay | delay mismatch | rise slew | fall slew | slew mismatch |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 25.5 ns | 10.0 fF | 305 ns | 341 ns | 11.2 % | 1.33 ns | 2.71 ns | 68.3 % |
-| tt_025C_1v20_vddl0v50 | 1.90 ns | 10.0 fF | 8.03 ns | 4.16 ns | 63.6 % | 370 ps | 637 ps | 53.0 % |
-| ss_m40C_1v08_vddl0v25 | 7.10 us | 10.0 fF | 68.3 us | 69.5 us | 1.72 % | 8.42 ns | 12.6 ns | 40.0 % |
-| ss_m40C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 67.2 ns | 17.8 ns | 116 % | 1.31 ns | 1.06 ns | 20.9 % |
-| ss_125C_1v08_vddl0v25 | 8.98 ns | 10.0 fF | 128 ns | 139 ns | 7.78 % | 1.35 ns | 3.17 ns | 80.4 % |
-| ss_125C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 12.0 ns | 5.34 ns | 76.8 % | 618 ps | 1.07 ns | 53.3 % |
+| tt_025C_1v20_vddl0v25 | 25.5 ns | 10.0 fF | 289 ns | 293 ns | 1.43 % | 657 ps | 1.26 ns | 62.7 % |
+| tt_025C_1v20_vddl0v50 | 1.90 ns | 10.0 fF | 6.90 ns | 2.77 ns | 85.4 % | 312 ps | 296 ps | 5.21 % |
+| ss_m40C_1v08_vddl0v25 | 7.10 us | 10.0 fF | 65.1 us | 64.9 us | 0.351 % | 3.17 ns | 5.20 ns | 48.4 % |
+| ss_m40C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 54.6 ns | 14.1 ns | 118 % | 819 ps | 548 ps | 39.6 % |
+| ss_125C_1v08_vddl0v25 | 8.98 ns | 10.0 fF | 122 ns | 118 ns | 3.76 % | 851 ps | 1.60 ns | 61.1 % |
+| ss_125C_1v08_vddl0v50 | 1.90 ns | 10.0 fF | 10.2 ns | 3.12 ns | 106 % | 520 ps | 483 ps | 7.28 % |
 
-From `build/char/nu_lc_pccm4.json` (4f2559ef96d996d9).
+From `build/char/nu_lc_pccm4.json` (cce9147cbb668cf9).
 
 ## Edge matching
 
@@ -75,20 +75,20 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 
 | corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 279 ns | 338 ns | 19.2 % | 1.34 ns | 2.71 ns | 67.8 % |
-| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 186 ns | 175 ns | 5.91 % | 506 ps | 609 ps | 18.5 % |
-| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 10.6 ns | 6.74 ns | 44.2 % | 370 ps | 636 ps | 52.9 % |
-| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 131 ps | 13.2 % |
-| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 60.9 us | 67.6 us | 10.4 % | 8.42 ns | 12.6 ns | 40.0 % |
-| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.63 % |
-| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 64.2 ns | 20.9 ns | 102 % | 1.31 ns | 1.05 ns | 21.4 % |
-| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.34 % |
-| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 120 ns | 139 ns | 14.5 % | 1.36 ns | 3.17 ns | 80.0 % |
-| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 69.7 ns | 65.4 ns | 6.28 % | 711 ps | 829 ps | 15.3 % |
-| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 14.3 ns | 7.67 ns | 60.5 % | 619 ps | 1.07 ns | 53.3 % |
-| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.6 % |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 270 ns | 290 ns | 7.03 % | 659 ps | 1.26 ns | 62.5 % |
+| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 186 ns | 175 ns | 5.92 % | 506 ps | 609 ps | 18.5 % |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 9.34 ns | 5.35 ns | 54.3 % | 312 ps | 295 ps | 5.41 % |
+| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 132 ps | 13.2 % |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 59.4 us | 63.2 us | 6.05 % | 3.18 ns | 5.20 ns | 48.2 % |
+| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.49 % |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 50.6 ns | 17.3 ns | 98.3 % | 818 ps | 544 ps | 40.2 % |
+| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.31 % |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 115 ns | 117 ns | 2.22 % | 853 ps | 1.60 ns | 60.9 % |
+| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 69.7 ns | 65.4 ns | 6.29 % | 711 ps | 829 ps | 15.3 % |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 12.4 ns | 5.44 ns | 78.0 % | 520 ps | 483 ps | 7.36 % |
+| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.7 % |
 
-ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Delay against the VDDL logic
 
@@ -96,20 +96,20 @@ A converter sits at the end of a path of VDDL logic, so its delay is also given 
 
 | corner | cell | stage delay | rise delay | fall delay | delay over FO4 (max 1 x) |
 |---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 598 ns | 747 ns | 1.00 us | 1.46 |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 598 ns | 729 ns | 941 ns | 1.40 |
 | tt_025C_1v20_vddl0v25 | nu_lc_tcm | 598 ns | 544 ns | 868 ns | 1.18 |
-| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 2.62 ns | 9.11 ns | 6.85 ns | 3.04 |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 2.62 ns | 7.87 ns | 5.43 ns | 2.54 |
 | tt_025C_1v20_vddl0v50 | nu_lc_tcm | 2.62 ns | 3.72 ns | 4.66 ns | 1.60 |
-| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 186 us | 197 us | 345 us | 1.46 |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 186 us | 197 us | 337 us | 1.44 |
 | ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 186 us | 152 us | 330 us | 1.30 |
-| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 38.1 ns | 99.3 ns | 77.8 ns | 2.32 |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 38.1 ns | 87.0 ns | 73.8 ns | 2.11 |
 | ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 38.1 ns | 45.0 ns | 71.3 ns | 1.53 |
-| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 198 ns | 281 ns | 262 ns | 1.37 |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 198 ns | 272 ns | 238 ns | 1.29 |
 | ss_125C_1v08_vddl0v25 | nu_lc_tcm | 198 ns | 196 ns | 203 ns | 1.01 |
-| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 12.9 ns | 7.65 ns | 4.12 |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 10.9 ns | 5.40 ns | 3.27 |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 2.49 ns | 3.90 ns | 4.37 ns | 1.66 |
 
-ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Input capacitance and pulse width
 
@@ -117,14 +117,14 @@ Input capacitance is IN's charge over VDDL on the fastest ramp into the lightest
 
 | corner | IN cap, rise | IN cap, fall | min pulse, high | min pulse, low | pulse slew and load |
 |---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | 25.8 fF | 25.3 fF | 260 ns | 194 ns | 8.05 ns, 10.0 fF |
-| tt_025C_1v20_vddl0v50 | 25.5 fF | 24.7 fF | 6.52 ns | 1.13 ns | 600 ps, 10.0 fF |
-| ss_m40C_1v08_vddl0v25 | 25.2 fF | 25.3 fF | 58.9 us | 33.3 us | 2.24 us, 10.0 fF |
-| ss_m40C_1v08_vddl0v50 | 24.7 fF | 23.3 fF | 57.3 ns | 5.88 ns | 600 ps, 10.0 fF |
-| ss_125C_1v08_vddl0v25 | 25.1 fF | 24.7 fF | 107 ns | 79.7 ns | 2.84 ns, 10.0 fF |
-| ss_125C_1v08_vddl0v50 | 24.7 fF | 24.1 fF | 10.5 ns | 1.10 ns | 600 ps, 10.0 fF |
+| tt_025C_1v20_vddl0v25 | 22.6 fF | 22.5 fF | 245 ns | 158 ns | 8.05 ns, 10.0 fF |
+| tt_025C_1v20_vddl0v50 | 24.0 fF | 23.2 fF | 5.42 ns | 988 ps | 600 ps, 10.0 fF |
+| ss_m40C_1v08_vddl0v25 | 22.6 fF | 22.9 fF | 55.7 us | 30.9 us | 2.24 us, 10.0 fF |
+| ss_m40C_1v08_vddl0v50 | 23.3 fF | 21.9 fF | 44.8 ns | 5.59 ns | 600 ps, 10.0 fF |
+| ss_125C_1v08_vddl0v25 | 22.4 fF | 22.2 fF | 102 ns | 63.5 ns | 2.84 ns, 10.0 fF |
+| ss_125C_1v08_vddl0v50 | 23.3 fF | 22.7 fF | 8.72 ns | 966 ps | 600 ps, 10.0 fF |
 
-From `build/char/nu_lc_pccm4.json` (4f2559ef96d996d9).
+From `build/char/nu_lc_pccm4.json` (cce9147cbb668cf9).
 
 ## Energy and static power
 
@@ -132,20 +132,20 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 
 | corner | cell | energy per cycle (max 1 pJ) | swing high (min 90 %) | swing low (min 90 %) | static, IN low (max 1 uW) | static, IN high (max 1 uW) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 308 fJ | 100 % | 100 % | 328 pW | 31.5 nW |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 297 fJ | 100 % | 100 % | 289 pW | 31.5 nW |
 | tt_025C_1v20_vddl0v25 | nu_lc_tcm | 411 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
-| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 574 fJ | 100 % | 100 % | 338 pW | 909 nW |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 564 fJ | 100 % | 100 % | 298 pW | 909 nW |
 | tt_025C_1v20_vddl0v50 | nu_lc_tcm | 6.50 pJ | 100 % | 100 % | 462 pW | 12.9 uW |
-| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | does not follow 1 MHz | 0.00499 % | 100 % | 10.1 pW | 115 pW |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | does not follow 1 MHz | 0.00433 % | 100 % | 3.98 pW | 115 pW |
 | ss_m40C_1v08_vddl0v25 | nu_lc_tcm | does not follow 1 MHz | 0.00266 % | 100 % | 3.55 pW | 190 pW |
-| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 105 fJ | 100 % | 100 % | 10.5 pW | 53.7 nW |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 99.8 fJ | 100 % | 100 % | 4.36 pW | 53.7 nW |
 | ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 735 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
-| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 153 fJ | 100 % | 100 % | 2.19 nW | 63.3 nW |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 142 fJ | 100 % | 100 % | 2.18 nW | 63.3 nW |
 | ss_125C_1v08_vddl0v25 | nu_lc_tcm | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
-| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 316 fJ | 100 % | 100 % | 2.25 nW | 429 nW |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 310 fJ | 100 % | 100 % | 2.24 nW | 429 nW |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Sizing
 
@@ -168,11 +168,11 @@ Every device is sg13_lv_nmos or sg13_lv_pmos. A device wider than one finger is 
 | XMPB4 | core | output stack, cascode b3 to b4, gate x | pmos | 0.80 | 0.18 | 1 | 0.80 |
 | XMPB5 | core | output stack, cascode b4 to y, gate x | pmos | 0.80 | 0.18 | 1 | 0.80 |
 | XMN3 | output stage | VDDH inverter y to yb, pull-down | nmos | 0.30 | 0.13 | 1 | 0.30 |
-| XMP3 | output stage | VDDH inverter y to yb, weak long pull-up | pmos | 0.30 | 2.00 | 1 | 0.30 |
+| XMP3 | output stage | VDDH inverter y to yb, weak long pull-up | pmos | 0.30 | 0.50 | 1 | 0.30 |
 | XMN4 | output stage | x1 output inverter yb to OUT, pull-down | nmos | 0.74 | 0.13 | 1 | 0.74 |
 | XMP4 | output stage | x1 output inverter yb to OUT, pull-up | pmos | 1.12 | 0.13 | 1 | 1.12 |
 
-From `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (326a34f38769cab3), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (1ca6fecec77a1871).
+From `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (36423f5e0ff08010), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (32ae452d8a59b1cc).
 
 ## Beside the study
 
@@ -182,12 +182,12 @@ Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCC
 |---|---|---|---|
 | transistors | 14 | 14 in the core, 18 in the cell | - |
 | total width | 2.0 um | 21.6 um in the core, 24.1 um in the cell | - |
-| input capacitance | 0.27 fF | 25.8 fF (greater of rise and fall) | - |
-| static power | 0.031 uW | 328 pW with IN low, 31.5 nW with IN high | max 1 uW with IN low, max 1 uW with IN high |
-| total energy per 1 MHz cycle | 14.37 fJ | 308 fJ | max 1 pJ |
-| average delay | 26.7 ns | 323 ns (mean of rise and fall at table entry (3, 2)) | - |
+| input capacitance | 0.27 fF | 22.6 fF (greater of rise and fall) | - |
+| static power | 0.031 uW | 289 pW with IN low, 31.5 nW with IN high | max 1 uW with IN low, max 1 uW with IN high |
+| total energy per 1 MHz cycle | 14.37 fJ | 297 fJ | max 1 pJ |
+| average delay | 26.7 ns | 291 ns (mean of rise and fall at table entry (3, 2)) | - |
 
-From the tables above: `build/char/nu_lc_pccm4.json` (4f2559ef96d996d9), `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) and `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (326a34f38769cab3).
+From the tables above: `build/char/nu_lc_pccm4.json` (cce9147cbb668cf9), `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) and `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (36423f5e0ff08010).
 
 ## Plots
 

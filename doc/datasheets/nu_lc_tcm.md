@@ -73,20 +73,20 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 
 | corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 186 ns | 175 ns | 5.91 % | 506 ps | 609 ps | 18.5 % |
-| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 279 ns | 338 ns | 19.2 % | 1.34 ns | 2.71 ns | 67.8 % |
-| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 131 ps | 13.2 % |
-| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 10.6 ns | 6.74 ns | 44.2 % | 370 ps | 636 ps | 52.9 % |
-| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.63 % |
-| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 60.9 us | 67.6 us | 10.4 % | 8.42 ns | 12.6 ns | 40.0 % |
-| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.34 % |
-| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 64.2 ns | 20.9 ns | 102 % | 1.31 ns | 1.05 ns | 21.4 % |
-| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 69.7 ns | 65.4 ns | 6.28 % | 711 ps | 829 ps | 15.3 % |
-| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 120 ns | 139 ns | 14.5 % | 1.36 ns | 3.17 ns | 80.0 % |
-| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.6 % |
-| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 14.3 ns | 7.67 ns | 60.5 % | 619 ps | 1.07 ns | 53.3 % |
+| tt_025C_1v20_vddl0v25 | nu_lc_tcm | 186 ns | 175 ns | 5.92 % | 506 ps | 609 ps | 18.5 % |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 270 ns | 290 ns | 7.03 % | 659 ps | 1.26 ns | 62.5 % |
+| tt_025C_1v20_vddl0v50 | nu_lc_tcm | 5.06 ns | 4.61 ns | 9.38 % | 150 ps | 132 ps | 13.2 % |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 9.34 ns | 5.35 ns | 54.3 % | 312 ps | 295 ps | 5.41 % |
+| ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 44.0 us | 45.4 us | 3.20 % | 2.72 ns | 2.96 ns | 8.49 % |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 59.4 us | 63.2 us | 6.05 % | 3.18 ns | 5.20 ns | 48.2 % |
+| ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 11.5 ns | 13.8 ns | 18.9 % | 277 ps | 290 ps | 4.31 % |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 50.6 ns | 17.3 ns | 98.3 % | 818 ps | 544 ps | 40.2 % |
+| ss_125C_1v08_vddl0v25 | nu_lc_tcm | 69.7 ns | 65.4 ns | 6.29 % | 711 ps | 829 ps | 15.3 % |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 115 ns | 117 ns | 2.22 % | 853 ps | 1.60 ns | 60.9 % |
+| ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.7 % |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 12.4 ns | 5.44 ns | 78.0 % | 520 ps | 483 ps | 7.36 % |
 
-ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Delay against the VDDL logic
 
@@ -95,19 +95,19 @@ A converter sits at the end of a path of VDDL logic, so its delay is also given 
 | corner | cell | stage delay | rise delay | fall delay | delay over FO4 (max 1 x) |
 |---|---|---|---|---|---|
 | tt_025C_1v20_vddl0v25 | nu_lc_tcm | 598 ns | 544 ns | 868 ns | 1.18 |
-| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 598 ns | 747 ns | 1.00 us | 1.46 |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 598 ns | 729 ns | 941 ns | 1.40 |
 | tt_025C_1v20_vddl0v50 | nu_lc_tcm | 2.62 ns | 3.72 ns | 4.66 ns | 1.60 |
-| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 2.62 ns | 9.11 ns | 6.85 ns | 3.04 |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 2.62 ns | 7.87 ns | 5.43 ns | 2.54 |
 | ss_m40C_1v08_vddl0v25 | nu_lc_tcm | 186 us | 152 us | 330 us | 1.30 |
-| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 186 us | 197 us | 345 us | 1.46 |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | 186 us | 197 us | 337 us | 1.44 |
 | ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 38.1 ns | 45.0 ns | 71.3 ns | 1.53 |
-| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 38.1 ns | 99.3 ns | 77.8 ns | 2.32 |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 38.1 ns | 87.0 ns | 73.8 ns | 2.11 |
 | ss_125C_1v08_vddl0v25 | nu_lc_tcm | 198 ns | 196 ns | 203 ns | 1.01 |
-| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 198 ns | 281 ns | 262 ns | 1.37 |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 198 ns | 272 ns | 238 ns | 1.29 |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 2.49 ns | 3.90 ns | 4.37 ns | 1.66 |
-| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 12.9 ns | 7.65 ns | 4.12 |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 10.9 ns | 5.40 ns | 3.27 |
 
-ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Input capacitance and pulse width
 
@@ -131,19 +131,19 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 | corner | cell | energy per cycle (max 1 pJ) | swing high (min 90 %) | swing low (min 90 %) | static, IN low (max 1 uW) | static, IN high (max 1 uW) |
 |---|---|---|---|---|---|---|
 | tt_025C_1v20_vddl0v25 | nu_lc_tcm | 411 fJ | 100 % | 100 % | 453 pW | 53.9 nW |
-| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 308 fJ | 100 % | 100 % | 328 pW | 31.5 nW |
+| tt_025C_1v20_vddl0v25 | nu_lc_pccm4 | 297 fJ | 100 % | 100 % | 289 pW | 31.5 nW |
 | tt_025C_1v20_vddl0v50 | nu_lc_tcm | 6.50 pJ | 100 % | 100 % | 462 pW | 12.9 uW |
-| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 574 fJ | 100 % | 100 % | 338 pW | 909 nW |
+| tt_025C_1v20_vddl0v50 | nu_lc_pccm4 | 564 fJ | 100 % | 100 % | 298 pW | 909 nW |
 | ss_m40C_1v08_vddl0v25 | nu_lc_tcm | does not follow 1 MHz | 0.00266 % | 100 % | 3.55 pW | 190 pW |
-| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | does not follow 1 MHz | 0.00499 % | 100 % | 10.1 pW | 115 pW |
+| ss_m40C_1v08_vddl0v25 | nu_lc_pccm4 | does not follow 1 MHz | 0.00433 % | 100 % | 3.98 pW | 115 pW |
 | ss_m40C_1v08_vddl0v50 | nu_lc_tcm | 735 fJ | 100 % | 100 % | 3.93 pW | 1.36 uW |
-| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 105 fJ | 100 % | 100 % | 10.5 pW | 53.7 nW |
+| ss_m40C_1v08_vddl0v50 | nu_lc_pccm4 | 99.8 fJ | 100 % | 100 % | 4.36 pW | 53.7 nW |
 | ss_125C_1v08_vddl0v25 | nu_lc_tcm | 167 fJ | 100 % | 100 % | 2.71 nW | 116 nW |
-| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 153 fJ | 100 % | 100 % | 2.19 nW | 63.3 nW |
+| ss_125C_1v08_vddl0v25 | nu_lc_pccm4 | 142 fJ | 100 % | 100 % | 2.18 nW | 63.3 nW |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
-| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 316 fJ | 100 % | 100 % | 2.25 nW | 429 nW |
+| ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 310 fJ | 100 % | 100 % | 2.24 nW | 429 nW |
 
-ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (a83fb8b417a45811), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
 
 ## Sizing
 
