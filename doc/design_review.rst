@@ -139,16 +139,21 @@ the repository.
        rise against fall before release 3.
      - high
      - Rows ``CELL_delay_mismatch`` (10 %) and ``CELL_slew_mismatch`` (20 %) for every
-       converter at every corner on the extracted netlist. The coupling-aware layout (``doc/study/tcm_parasitics.md``) met its
-       energy and delay targets but left the edges unbalanced (falling delay about 1.5 times
-       the rising one). The sizing study (``doc/study/tcm_sizing.md``) then sized the cell on
-       its extracted netlist over 107 candidate layouts.
+       converter at every corner on the extracted netlist. The TCM's coupling-aware layout
+       (``doc/study/tcm_parasitics.md``) met its energy and delay targets but left the edges
+       unbalanced (falling delay about 1.5 times the rising one), so the TCM was sized on its
+       extracted netlist over 107 candidate layouts (``doc/study/tcm_sizing.md``), and the
+       PCCM4 over 98 (``doc/study/pccm4_sizing.md``, issue 15).
      - ``signoff run``, check ``spec`` (``benches/edges.sp``), and ``tests/test_edges_bench.py``
        against a stand-in with closed-form edges. The sized cell meets both rows at the three
        250 mV corners and the slew row at every corner; ``delay_mismatch`` misses at ss,
        -40 C, 0.50 V (18.9 %) and ss, 125 C, 0.50 V (14.8 %, both from the ``signoff run``
        on the layout with 0.68 um pins), listed with their figures. The slew row's margin at
        tt, 25 C, 250 mV (18.5 %) depends on the pin positions (``doc/study/pin_positions.md``).
+       The sized PCCM4 meets the delay row at the three 250 mV corners and the slew row at tt
+       and ss, 125 C, 0.50 V; its delay row misses at every 0.50 V corner (54 to 98 %, the
+       rise slow) and its slew row at the 250 mV corners and ss, -40 C, 0.50 V, listed with
+       their figures and the study's reason.
    * - N1
      - The PCCM4 gate-cut fault built through ``signoff extract``, which refuses a layout that
        does not match, so a correct library failed ``faults``.
@@ -170,8 +175,8 @@ the repository.
        1.6 % (slews). On the coupling-aware layout the default chgtol and abstol let a 4.7 ns
        edge at ss, -40 C, 250 mV read 97 ns; with both tightened the deck is within 0.33 % of
        a 200 times shorter step at every corner.
-       ``tests/test_edges_bench.py::test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_tcm``
-       at the three 250 mV corners in every CI run.
+       ``tests/test_edges_bench.py::test_step_rule_agrees_with_a_ten_times_shorter_step_on_the_extracted_cells``
+       at the three 250 mV corners, for both converters, in every CI run.
    * - N3
      - ``signoff`` judges every cell at every corner, so the slow-n, fast-p corner holds for
        all cells, and the TCM's first sizing is 2.9 times slower rising than falling there.
