@@ -273,7 +273,7 @@ the repository.
        ``nu_lc_pccm4_delay_over_fo4`` allow at most 1 at every corner.
      - ``tests/test_fo4_bench.py`` runs the bench at slow n, fast p, -40 C, 250 mV on the
        kit's schematic inverter and holds the stage delays to the issue's table
-       (``test_stage_delays_agree_with_the_kit_table``), checks each ratio by hand from the
+       (``test_stage_delays_agree_with_the_kit_table``), recomputes each ratio from the
        printed delays, and requires a converter that never switches to leave no figure.
        ``signoff sim signoff/nushift.toml fo4`` on the extracted netlists gives 1.08 to 1.81
        for nu_lc_tcm and 1.39 to 3.59 for nu_lc_pccm4 (as sized on its extracted netlist), so

@@ -304,21 +304,29 @@ class Sheet:
     timing_note: str = ""
 
 
+# The VDDL input inverter, the pull-downs and the x1 stage are the same in both converters.
+INPUT_ROLES = {
+    "XMPI": ("core", "input inverter pull-up, on VDDL"),
+    "XMNI": ("core", "input inverter pull-down, IN to inb"),
+    "XMN1": ("core", "pull-down of x, gate IN"),
+    "XMN2": ("core", "pull-down of y, gate inb"),
+}
+OUTPUT_ROLES = {
+    "XMN4": ("output stage", "x1 output inverter yb to OUT, pull-down"),
+    "XMP4": ("output stage", "x1 output inverter yb to OUT, pull-up"),
+}
+
 SHEETS = {
     "nu_lc_tcm": Sheet(
         description="Current-mirror level converter (TCM) from the VDDL domain to VDDH, "
                     "non-inverting, with an x1 VDDH output stage.",
         roles={
-            "XMPI": ("core", "input inverter pull-up, on VDDL"),
-            "XMNI": ("core", "input inverter pull-down, IN to inb"),
-            "XMN1": ("core", "pull-down of x, gate IN"),
-            "XMN2": ("core", "pull-down of y, gate inb"),
+            **INPUT_ROLES,
             "XMP1": ("core", "mirror diode on x"),
             "XMP2": ("core", "mirror output, x to y"),
             "XMN3": ("output stage", "VDDH inverter y to yb, pull-down"),
             "XMP3": ("output stage", "VDDH inverter y to yb, pull-up"),
-            "XMN4": ("output stage", "x1 output inverter yb to OUT, pull-down"),
-            "XMP4": ("output stage", "x1 output inverter yb to OUT, pull-up"),
+            **OUTPUT_ROLES,
         },
         study=StudyRow("TCM", "VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm", 6, "1.2", "0.27",
                        "0.21", "111", "15.1"),
@@ -332,10 +340,7 @@ SHEETS = {
                     "TCM's mirror draws with IN high, for less static power at 0.5 V and a "
                     "slower edge.",
         roles={
-            "XMPI": ("core", "input inverter pull-up, on VDDL"),
-            "XMNI": ("core", "input inverter pull-down, IN to inb"),
-            "XMN1": ("core", "pull-down of x, gate IN"),
-            "XMN2": ("core", "pull-down of y, gate inb"),
+            **INPUT_ROLES,
             "XMPA1": ("core", "reference stack, diode from VDDH to a1"),
             "XMPA2": ("core", "reference stack, cascode a1 to a2, gate x"),
             "XMPA3": ("core", "reference stack, cascode a2 to a3, gate x"),
@@ -348,8 +353,7 @@ SHEETS = {
             "XMPB5": ("core", "output stack, cascode b4 to y, gate x"),
             "XMN3": ("output stage", "VDDH inverter y to yb, pull-down"),
             "XMP3": ("output stage", "VDDH inverter y to yb, weak long pull-up"),
-            "XMN4": ("output stage", "x1 output inverter yb to OUT, pull-down"),
-            "XMP4": ("output stage", "x1 output inverter yb to OUT, pull-up"),
+            **OUTPUT_ROLES,
         },
         study=StudyRow("PCCM4", "VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm", 14, "2.0", "0.27",
                        "0.031", "14.37", "26.7"),

@@ -300,7 +300,7 @@ def test_a_capacitor_on_out_adds_its_cv2_on_the_extracted_cells(tmp_path, kit, c
     step_fj = more["energy_per_cycle_fj"] - base["energy_per_cycle_fj"]
     step_fc = more["q_vddh_fc"] - base["q_vddh_fc"]
     print(f"{cell}: {step_fj:.1f} fJ and {step_fc:.1f} fC for {hand_fj:.1f} fJ and "
-          f"{hand_fc:.1f} fC by hand")
+          f"{hand_fc:.1f} fC from C VDDH^2 and C VDDH")
     within = (0.98 * hand_fj <= step_fj <= 1.10 * hand_fj
               and 0.98 * hand_fc <= step_fc <= 1.10 * hand_fc)
     if cell in LOAD_STEP_MISSES:

@@ -78,7 +78,7 @@ def test_stage_delays_agree_with_the_kit_table(sf_log):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_ratio_is_the_converter_mean_over_the_stage_mean(sf_log, cell):
-    """By hand from the printed delays. At this corner the TCM's OUT falls before its IN has
+    """Recomputed from the printed delays. At this corner the TCM's OUT falls before its IN has
     crossed half of VDDL, so its fall delay is negative and counts as such."""
     f = spice.figures(sf_log, STAGE + converter_figures(cell))
     stage = 0.5 * (f["fo4_rise_s"] + f["fo4_fall_s"])

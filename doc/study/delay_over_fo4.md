@@ -77,7 +77,7 @@ the loads draw, which depends on what the loads themselves drive, and our loads 
 inverters. The slow n, fast p corner has edges 5 times apart, so `tests/test_fo4_bench.py` runs the bench there (VDDH 1.32 V, the last row above,
 from its own run) and requires the mean and the fall within 15 % of the table and the fall at
 least 2.5 times the rise. Twice the table, or rise and fall swapped, fails. The same run checks
-each printed ratio by hand against the printed delays.
+each printed ratio against one recomputed from the printed delays.
 
 ## Why not the Liberty's fastest slew
 
