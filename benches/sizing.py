@@ -25,6 +25,8 @@ from nushift.kit import KitError  # noqa: E402
 from nushift.spice import SpiceError  # noqa: E402
 
 LIMITS = REPO / "signoff" / "nushift.limits.toml"
+ADDED = REPO / "signoff" / "nushift.added.limits.toml"
+SPEC_FILES = (LIMITS, ADDED)
 COPIED = ["cells", "nushift", "signoff", "Makefile"]
 FINGER_MAX_UM = 3.0
 LENGTH_MIN_UM = 0.13
@@ -400,27 +402,44 @@ def run_each(jobs: dict, work: Callable, workers: int) -> dict:
 
 # criteria
 
-def criteria(converter: Converter, path: Path = LIMITS) -> list[Criterion]:
-    """The converter's rows with their limits from the limits file. Each row must be there
-    once, on the bench and figure the converter names, with exactly one of max and min."""
-    try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise SizingError(f"{path}: {err}") from err
+def criteria(converter: Converter, paths: Path | tuple[Path, ...] = SPEC_FILES) -> list[Criterion]:
+    """The converter's rows with their limits from the limits file and the rows added to it.
+    Each file holds a row at most once, on the bench and figure the converter names, with
+    exactly one of max and min; the files together hold it at least once. Added rows can
+    only tighten, so where two files bound one figure the tighter limit is taken."""
+    paths = (paths,) if isinstance(paths, Path) else tuple(paths)
+    files = []
+    for path in paths:
+        try:
+            files.append((path, tomllib.loads(path.read_text()).get("spec", [])))
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise SizingError(f"{path}: {err}") from err
+    names = ", ".join(str(path) for path in paths)
     out = []
     for row, bench, figure, head, scale, digits in converter.rows:
         wanted = spec_figure(converter.cell, bench, figure)
-        found = [r for r in rows if r.get("figure") == wanted]
-        if len(found) != 1:
-            raise SizingError(f"{path}: {len(found)} [[spec]] rows on {wanted}, expected 1")
-        bounds = [b for b in ("max", "min") if b in found[0]]
-        if len(bounds) != 1:
-            raise SizingError(f"{path}: row {found[0].get('name')} needs exactly one of max and min")
-        try:
-            limit = float(found[0][bounds[0]])
-        except (TypeError, ValueError) as err:
-            raise SizingError(f"{path}: row {found[0].get('name')}: {bounds[0]} is not a number") from err
-        out.append(Criterion(row, bench, figure, bounds[0], limit, head, scale, digits))
+        bounds = []
+        for path, rows in files:
+            found = [r for r in rows if r.get("figure") == wanted]
+            if len(found) > 1:
+                raise SizingError(f"{path}: {len(found)} [[spec]] rows on {wanted}, expected 1")
+            for entry in found:
+                kinds = [b for b in ("max", "min") if b in entry]
+                if len(kinds) != 1:
+                    raise SizingError(f"{path}: row {entry.get('name')} needs exactly one of max "
+                                      "and min")
+                try:
+                    bounds.append((kinds[0], float(entry[kinds[0]])))
+                except (TypeError, ValueError) as err:
+                    raise SizingError(f"{path}: row {entry.get('name')}: {kinds[0]} is not a "
+                                      "number") from err
+        if not bounds:
+            raise SizingError(f"{names}: 0 [[spec]] rows on {wanted}, expected 1")
+        if len({kind for kind, _ in bounds}) != 1:
+            raise SizingError(f"{names}: the rows on {wanted} bound it from both sides")
+        kind = bounds[0][0]
+        limit = (min if kind == "max" else max)(value for _, value in bounds)
+        out.append(Criterion(row, bench, figure, kind, limit, head, scale, digits))
     return out
 
 
@@ -554,7 +573,7 @@ def main(converter: Converter, argv: list[str] | None, command: str) -> int:
           f"@L a length other than {LENGTH_MIN_UM} um. Benches: "
           f"{', '.join(str(b.deck.relative_to(REPO)) for b in converter.benches)} with "
           f"{', '.join(converter.beside)} beside, extracted. misses: corners past a row of "
-          f"{LIMITS.relative_to(REPO)} ({', '.join(f'{r.row} {r.bound} {r.limit:g}' for r in rules)})")
+          f"{' and '.join(str(f.relative_to(REPO)) for f in SPEC_FILES)} ({', '.join(f'{r.row} {r.bound} {r.limit:g}' for r in rules)})")
     if converter.notes:
         print(converter.notes)
     print()

@@ -144,6 +144,34 @@ def test_a_missing_doubled_or_garbled_row_fails(tmp_path, text, message):
         sizing.criteria(TCM, limits_file(tmp_path, text))
 
 
+@pytest.mark.parametrize("first, added, limit", [(10, 8, 8.0), (8, 10, 8.0)])
+def test_an_added_row_tightens_the_limit_in_either_order(tmp_path, first, added, limit):
+    """The limits file and the file of added rows: the tighter bound is taken, whichever file
+    holds it."""
+    base = limits_file(tmp_path, EDGE_ROWS.replace("max = 10", f"max = {first}"))
+    more = tmp_path / "added.toml"
+    more.write_text(spec("edges.nu_lc_tcm_delay_mismatch_pct", "max", added))
+    rules = sizing.criteria(TCM, (base, more))
+    assert [(r.row, r.limit) for r in rules] == [("delay_mismatch", limit), ("slew_mismatch", 20.0)]
+
+
+def test_a_row_only_in_the_added_file_is_read(tmp_path):
+    base = limits_file(tmp_path, spec("edges.nu_lc_tcm_delay_mismatch_pct", "max", 10))
+    more = tmp_path / "added.toml"
+    more.write_text(spec("edges.nu_lc_tcm_slew_mismatch_pct", "max", 20))
+    assert [r.limit for r in sizing.criteria(TCM, (base, more))] == [10.0, 20.0]
+    with pytest.raises(sizing.SizingError, match="0 \\[\\[spec\\]\\] rows on edges.nu_lc_tcm_slew"):
+        sizing.criteria(TCM, base)
+
+
+def test_rows_that_bound_a_figure_from_both_sides_fail(tmp_path):
+    base = limits_file(tmp_path, EDGE_ROWS)
+    more = tmp_path / "added.toml"
+    more.write_text(spec("edges.nu_lc_tcm_delay_mismatch_pct", "min", 1))
+    with pytest.raises(sizing.SizingError, match="from both sides"):
+        sizing.criteria(TCM, (base, more))
+
+
 def test_a_missing_limits_file_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="nothing.toml"):
         sizing.criteria(TCM, tmp_path / "nothing.toml")
