@@ -7,10 +7,10 @@ PYTHON ?= .venv/bin/python
 VENV := .venv/installed.stamp
 SIGNOFF ?= signoff
 CONFIG := signoff/nushift.toml
-CELLS := nu_lc_tcm nu_lc_pccm4 nu_lc_ptsm
+CELLS := nu_lc_tcm nu_lc_pccm4 nu_lc_ptsm nu_clkbuf_x8
 # The cells the characteriser runs on; Liberty, Verilog and datasheets follow them. A cell
 # in CELLS alone gets its layout, LEF and extraction only.
-CHARACTERISED := nu_lc_tcm nu_lc_pccm4
+CHARACTERISED := nu_lc_tcm nu_lc_pccm4 nu_clkbuf_x8
 
 # The generator's own sources: a change to any of them rebuilds every layout.
 GEN := nushift/kit.py nushift/template.py nushift/circuit.py nushift/place.py \
@@ -37,8 +37,12 @@ CHAR := $(CHARACTERISED:%=build/char/%.json)
 LIBS := $(CORNERS:%=build/lib/nushift_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
-# The benches a datasheet runs at every corner
-DATASHEET_BENCHES := benches/energy.sp benches/static.sp benches/edges.sp benches/fo4.sp
+# The benches a datasheet runs: the converters' four at every corner, and the clock
+# buffer's own once for each process, VDDH and temperature
+CONVERTER_BENCHES := benches/energy.sp benches/static.sp benches/edges.sp benches/fo4.sp
+BENCHES_nu_lc_tcm := $(CONVERTER_BENCHES)
+BENCHES_nu_lc_pccm4 := $(CONVERTER_BENCHES)
+BENCHES_nu_clkbuf_x8 := benches/clkbuf_edges.sp
 
 .PHONY: all setup layouts views-built signoff test views bench-times clean help \
         $(CELLS:%=%-extracted) datasheets $(CHARACTERISED:%=%-datasheet)
@@ -66,22 +70,24 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice $(CONFIG)
 
 $(CELLS:%=%-extracted): %-extracted: build/extracted/%.spice
 
-build/char/%.json: build/extracted/%.spice build/lef/%.lef nushift/characterise.py \
-                   nushift/spice.py signoff/nushift.limits.toml | $(VENV)
+build/char/%.json: build/extracted/%.spice build/lef/%.lef cells/$$*/$$*.toml \
+                   nushift/characterise.py nushift/circuit.py nushift/spice.py \
+                   signoff/nushift.limits.toml | $(VENV)
 	$(PYTHON) -m nushift.characterise $* -j $(JOBS)
 
 # One run writes every corner's Liberty and every cell's Verilog.
-$(LIBS) $(VERILOG) &: $(CHAR) nushift/liberty.py | $(VENV)
+$(LIBS) $(VERILOG) &: $(CHAR) $(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).toml) nushift/liberty.py \
+                      nushift/circuit.py | $(VENV)
 	$(PYTHON) -m nushift.liberty $(CHARACTERISED)
 
 layouts: $(GDS) $(LEF) $(EXTRACTED)
 
-# The benches hold every converter, so each datasheet runs every extracted netlist.
+# The converter benches hold every converter, so each datasheet runs every extracted netlist.
 build/datasheets/%.md: build/char/%.json $(EXTRACTED) build/lef/%.lef \
-                       cells/$$*/$$*.spice cells/$$*/$$*.toml $(DATASHEET_BENCHES) \
+                       cells/$$*/$$*.spice cells/$$*/$$*.toml $$(BENCHES_$$*) \
                        $(CONFIG) signoff/nushift.limits.toml signoff/nushift.added.limits.toml \
                        nushift/datasheet.py nushift/spice.py nushift/liberty.py \
-                       nushift/template.py nushift/circuit.py | $(VENV)
+                       nushift/template.py nushift/circuit.py nushift/lef.py | $(VENV)
 	$(PYTHON) -m nushift.datasheet $* -j $(JOBS)
 
 # The plots sweep VDDL with runs of their own, so they are made on request only.

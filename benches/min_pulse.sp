@@ -2,14 +2,15 @@ nushift minimum pulse width bench: one IN pulse into nu_lc_tcm, OUT's extreme an
 
 * The models, the temperature, {vdd} (VDDH) and {vddl} come from the caller; the cell is the
 * extracted netlist. nushift/confirm.py sets the pulse on the .param line below: its width
-* between the 50 % points of IN, its polarity (v0 before and after, v1 during), its edge
+* between the 50 % points of IN, IN's high level (vin, the supply of the cell's IN), OUT's load
+* (cl, the characteriser's pulse load), its polarity (v0 before and after, v1 during), its edge
 * (0 to 100 %) and the run's length and step.
 XDUT in out vddh vddl 0 nu_lc_tcm
-CL out 0 10f
+CL out 0 {cl}
 VDDH vddh 0 {vdd}
 VDDL vddl 0 {vddl}
 
-.param width=100n v0=0 v1={vddl} tr=10n td=200n tstop=4u tmax=0.5n
+.param width=100n vin={vddl} cl=10f v0=0 v1={vin} tr=10n td=200n tstop=4u tmax=0.5n
 * PULSE's pw is the time at v1, so the 50 % to 50 % width is pw plus one edge
 VIN in 0 PULSE({v0} {v1} {td} {tr} {tr} {width-tr} {100*tstop})
 

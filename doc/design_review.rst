@@ -220,13 +220,16 @@ the repository.
      - medium
      - One corner gets a second simulation at 1.1 and 0.9 times each value in both
        polarities, and swapped or halved values must fail.
-     - ``tests/test_liberty.py``, for nu_lc_tcm and nu_lc_pccm4 (each test is parametrised
-       over ``CHARACTERISED`` in ``tests/conftest.py``):
+     - ``tests/test_liberty.py``, for nu_lc_tcm, nu_lc_pccm4 and nu_clkbuf_x8:
        ``test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9`` and
-       ``test_a_halved_min_pulse_width_is_caught`` at tt, 25 C, 250 mV, and
-       ``test_swapped_min_pulse_widths_are_caught`` at the corner where the two values
-       differ most (``test_the_swap_corner_is_the_one_with_the_widths_furthest_apart``), all
-       with ``benches/min_pulse.sp`` (``python -m nushift.confirm CELL CORNER``).
+       ``test_a_halved_min_pulse_width_is_caught`` at tt, 25 C, 250 mV, and for the two
+       converters ``test_swapped_min_pulse_widths_are_caught`` at the corner where the two
+       values differ most (``test_the_swap_corner_is_the_one_with_the_widths_furthest_apart``),
+       all with ``benches/min_pulse.sp`` (``python -m nushift.confirm CELL CORNER``), which
+       takes IN's level from the intent and the load from the characterisation. The clock
+       buffer's two widths lie within 1.6 % of each other at every corner, so a swap cannot be
+       seen through the 10 % margins and it has no swap test;
+       ``test_a_doubled_min_pulse_width_of_the_buffer_is_caught`` stands beside the halved one.
    * - P1
      - A PCCM4-sized model with every PMOS placed on its own ended the span stage FEASIBLE at
        the library's count limit, so the cell could not be placed.
@@ -309,7 +312,23 @@ the repository.
      - medium
      - The row that the fault names passes on the clean cell at every corner, its limit set from
        the sizing study's worst corner with a margin. The tighter goal is a stretch row.
-     - Not built yet: issue 17 builds nu_clkbuf_x8, its rows and the fault.
+       nu_clkbuf_x8 is judged on ``benches/clkbuf_edges.sp``, the third buffer of a chain of four
+       at 100 fF on its own edge, beside a chain of sg13g2_buf_8 in the same run. Rows in the
+       added limits file: ``nu_clkbuf_x8_delay_mismatch`` at most 3 % (the extracted cell's
+       worst corner is 0.97 % at ss, -40 C, and 0.56 % at slow n, fast p),
+       ``nu_clkbuf_x8_slew_mismatch`` at most 15 % (12.9 % at slow n, fast p, 3.3 % at tt and ss)
+       and ``nu_clkbuf_x8_dcd_chain4`` at most 10 ps (4.1 ps), and two stretch rows holding each
+       mismatch to at most that of sg13g2_buf_8 (0.21 to 0.27 and 0.003 to 0.18 at tt and ss,
+       1.76 and 1.47 at slow n, fast p). The fault ``clkbuf_x8_pmos_halved`` halves XMP2 in the
+       schematic, and the delay mismatch then reads 36 to 42 % at every corner, slow n, fast p
+       included.
+     - ``python benches/clkbuf_sizing.py --extracted`` (the cell and the fault, laid out and
+       extracted, at the six corners and slow n, fast p), and in every ``signoff run`` the spec
+       rows at the three 0.25 V corners and the faults check, which builds the halved cell with
+       ``make nu_clkbuf_x8-extracted`` and expects ``spec:nu_clkbuf_x8_delay_mismatch`` to fail.
+       ``tests/test_clkbuf_edges_bench.py`` holds the bench's figures to closed forms on
+       stand-ins in both orders of the edges. Slow n, fast p joins the library's corners with
+       issue 25, so until then the rows are not judged there by signoff.
    * - U1
      - A misspelled ``[sensitve]`` table in an intent file was read as no sensitive pair, so the
        2.00 um hardening spacing was silently dropped and the build ended with exit 0. A

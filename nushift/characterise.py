@@ -1,9 +1,10 @@
-"""Characterisation of a level converter on its extracted netlist, at every corner.
+"""Characterisation of a cell on its extracted netlist, at every corner.
 
     python -m nushift.characterise CELL [-j JOBS]
 
-reads build/extracted/CELL.spice (from `signoff extract`) and build/lef/CELL.lef (area), and
-writes build/char/CELL.json, which nushift.views turns into Liberty and Verilog.
+reads build/extracted/CELL.spice (from `signoff extract`), build/lef/CELL.lef (area) and the
+cell's intent (the supply IN swings to), and writes build/char/CELL.json, which
+nushift.liberty turns into Liberty and Verilog.
 """
 
 from __future__ import annotations
@@ -21,6 +22,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from nushift import circuit
 from nushift import kit as kitmod
 from nushift import lef as lefmod
 from nushift import spice
@@ -30,14 +32,13 @@ LIMITS = Path("signoff/nushift.limits.toml")
 OUT_FOLDER = Path("build/char")
 PORTS = ("IN", "OUT", "VDDH", "VDDL", "VSS")
 
-# Table grid. Input slews are multiples of the corner's expected core edge (below), six a
-# decade from 0.03 to 3. Delay is concave in input slew, and STA reads it linearly between
-# grid points: with two slews a decade that reading fell 6.7 % under the simulated delay, with
-# four 1.7 %, with six 0.9 % (study "Liberty slew axis"). Loads run from a short wire to five
-# x1 inputs and a long wire.
+# Table grid of an input on VDDL. Input slews are multiples of the corner's expected core edge
+# (below), six a decade from 0.03 to 3. Delay is concave in input slew, and STA reads it
+# linearly between grid points: with two slews a decade that reading fell 6.7 % under the
+# simulated delay, with four 1.7 %, with six 0.9 % (study "Liberty slew axis"). Loads run from a
+# short wire to five x1 inputs and a long wire.
 SLEW_FACTORS = tuple(0.03 * 10 ** (k / 6) for k in range(13))
 LOADS_F = (1e-15, 3e-15, 10e-15, 25e-15, 50e-15)
-MAX_LOAD_F = LOADS_F[-1]
 
 # Thresholds, in percent of each pin's own swing
 DELAY_PCT = 50.0
@@ -53,6 +54,17 @@ EDGE_CHARGE_C = 2e-15
 EDGE_MIN_S = 20e-9
 SETTLE_EDGES = 12
 STEP_PER_EDGE = 1 / 50
+
+# An input on VDDH comes from the 1.2 V clock (the ring's clock edge is 50 to 150 ps), so the
+# reference devices run at VDDH and the 20 ns floor of the VDDL core is dropped. 70 fC over the
+# weaker device's current is 331 ps at tt, so the slews run from 10 ps to 1 ns there, four a
+# decade, and the loads from a short wire to a 500 fF clock net. The runs settle for four edges,
+# not twelve, which takes nu_clkbuf_x8's table runs at tt from 13 s to 8 s. Its OUT was within
+# 0.01 % of the rail two and a half edges after the ramp there.
+VDDH_EDGE_CHARGE_C = 70e-15
+VDDH_SLEW_FACTORS = tuple(0.03 * 10 ** (k / 4) for k in range(9))
+VDDH_LOADS_F = (5e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15)
+VDDH_SETTLE_EDGES = 4
 OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-18 abstol=1e-15 seed=1"
 
 # Pulse-width search: halvings of the bracket, and OUT's settled level at the end of a run,
@@ -63,6 +75,29 @@ SETTLED_PCT = 2.0
 
 class CharError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Time scale and table grid of an input that swings to one supply."""
+    level: str                      # the corner's key for the supply's voltage
+    charge_c: float
+    floor_s: float
+    slew_factors: tuple[float, ...]
+    loads_f: tuple[float, ...]
+    settle_edges: int
+
+
+GRIDS = {"VDDL": Grid("vddl", EDGE_CHARGE_C, EDGE_MIN_S, SLEW_FACTORS, LOADS_F, SETTLE_EDGES),
+         "VDDH": Grid("vdd", VDDH_EDGE_CHARGE_C, 0.0, VDDH_SLEW_FACTORS, VDDH_LOADS_F,
+                      VDDH_SETTLE_EDGES)}
+
+
+def grid_of(supply: str) -> Grid:
+    if supply not in GRIDS:
+        raise CharError(f"no time scale for an input on {supply}; inputs swing to "
+                        f"{' or '.join(GRIDS)}")
+    return GRIDS[supply]
 
 
 @dataclass
@@ -90,12 +125,14 @@ def _dut(cell: str) -> list[str]:
 
 # expected edge
 
-def reference_edge_s(corner: dict, kit, folder: Path) -> float:
-    """2 fC over the weaker reference device's current, at least 20 ns."""
+def reference_edge_s(corner: dict, kit, folder: Path, supply: str = "VDDL") -> float:
+    """The grid's charge over the weaker reference device's current at the supply, at least the
+    grid's floor."""
+    level = grid_of(supply).level
     deck = spice.deck("nushift reference currents\n", corner, kit, []) + "\n".join([
-        "VREFN refn 0 {vddl}",
+        f"VREFN refn 0 {{{level}}}",
         "XREFN refn refn 0 0 sg13_lv_nmos w=1u l=0.13u",
-        "VREFP refp 0 {-vddl}",
+        f"VREFP refp 0 {{-{level}}}",
         "XREFP refp refp 0 0 sg13_lv_pmos w=1u l=0.13u",
         ".control",
         "op",
@@ -107,19 +144,20 @@ def reference_edge_s(corner: dict, kit, folder: Path) -> float:
         ".endc",
         ".end", ""])
     found, _ = _run(Job(folder, deck, ["iref_n_a", "iref_p_a"]), kit)
-    return expected_edge_s(found["iref_n_a"], found["iref_p_a"])
+    return expected_edge_s(found["iref_n_a"], found["iref_p_a"], supply)
 
 
-def expected_edge_s(iref_n: float, iref_p: float) -> float:
+def expected_edge_s(iref_n: float, iref_p: float, supply: str = "VDDL") -> float:
+    scale = grid_of(supply)
     iref = min(iref_n, iref_p)
     if not iref > 0:
-        raise CharError("no current in a reference device, so no time scale (is VDDL 0?)")
-    return max(EDGE_CHARGE_C / iref, EDGE_MIN_S)
+        raise CharError(f"no current in a reference device, so no time scale (is {supply} 0?)")
+    return max(scale.charge_c / iref, scale.floor_s)
 
 
-def grid(edge_s: float) -> list[float]:
-    """Input slews (10-90 % of VDDL) of the table, in seconds."""
-    return [edge_s * f for f in SLEW_FACTORS]
+def grid(edge_s: float, supply: str = "VDDL") -> list[float]:
+    """Input slews (10-90 % of IN's swing) of the table, in seconds."""
+    return [edge_s * f for f in grid_of(supply).slew_factors]
 
 
 # delay, slew, energy and input charge over the table
@@ -131,10 +169,10 @@ def ramp_points(v0: float, v1: float, start_s: float, slew_s: float) -> list[flo
 
 
 def table_deck(cell: str, corner: dict, kit, netlist: Path, edge: str, edge_s: float,
-               slews: list[float], loads: list[float]) -> Job:
+               slews: list[float], loads: list[float], supply: str = "VDDL") -> Job:
     """One run for one OUT edge: a transient from the DC point at every grid point."""
-    vdd, vddl = corner["vdd"], corner["vddl"]
-    v0, v1 = (0.0, vddl) if edge == "rise" else (vddl, 0.0)
+    vdd, swing = corner["vdd"], corner[grid_of(supply).level]
+    v0, v1 = (0.0, swing) if edge == "rise" else (swing, 0.0)
     sense = "RISE" if edge == "rise" else "FALL"
     lo, hi = vdd * SLEW_LOW_PCT / 100, vdd * SLEW_HIGH_PCT / 100
     first, last = (lo, hi) if edge == "rise" else (hi, lo)
@@ -146,18 +184,18 @@ def table_deck(cell: str, corner: dict, kit, netlist: Path, edge: str, edge_s: f
     names = []
     for i, slew in enumerate(slews):
         ramp = ramp_points(v0, v1, start, slew)
-        stop = ramp[2] + SETTLE_EDGES * edge_s
+        stop = ramp[2] + grid_of(supply).settle_edges * edge_s
         for j, load in enumerate(loads):
             tag = f"{i}_{j}"
             lines += [f"alter @vin[pwl] = [ 0 {v0:g} {ramp[0]:.6g} {ramp[1]:g} "
                       f"{ramp[2]:.6g} {ramp[3]:g} {10 * stop:.6g} {v1:g} ]",
                       f"alter cload = {load:g}",
                       f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                      f"meas tran d_{tag} TRIG v(in) VAL={vddl * DELAY_PCT / 100:g} {sense}=1 "
+                      f"meas tran d_{tag} TRIG v(in) VAL={swing * DELAY_PCT / 100:g} {sense}=1 "
                       f"TARG v(out) VAL={vdd * DELAY_PCT / 100:g} {sense}=1",
                       f"meas tran s_{tag} TRIG v(out) VAL={first:g} {sense}=1 "
                       f"TARG v(out) VAL={last:g} {sense}=1",
-                      f"meas tran tin_{tag} WHEN v(in)={vddl * DELAY_PCT / 100:g} {sense}=1",
+                      f"meas tran tin_{tag} WHEN v(in)={swing * DELAY_PCT / 100:g} {sense}=1",
                       f"meas tran qh_{tag} INTEG i(vddh) FROM=0 TO={stop:.6g}",
                       f"meas tran ql_{tag} INTEG i(vddl) FROM=0 TO={stop:.6g}",
                       f"meas tran qin_{tag} INTEG i(vin) FROM=0 TO={stop:.6g}",
@@ -171,7 +209,7 @@ def table_deck(cell: str, corner: dict, kit, netlist: Path, edge: str, edge_s: f
     return Job(Path(), "\n".join(lines), names)
 
 
-def leakage_deck(cell: str, corner: dict, kit, netlist: Path) -> Job:
+def leakage_deck(cell: str, corner: dict, kit, netlist: Path, supply: str = "VDDL") -> Job:
     """DC power from both supplies with IN held low and held high."""
     lines = [_header(corner, kit, netlist, f"nushift leakage of {cell}")]
     lines += _dut(cell)
@@ -181,7 +219,7 @@ def leakage_deck(cell: str, corner: dict, kit, netlist: Path) -> Job:
               'echo "p_low_w = $&p_low"',
               "let v_out_low = v(out)",
               'echo "v_out_low = $&v_out_low"',
-              f"alter vin dc = {corner['vddl']:g}", "op",
+              f"alter vin dc = {corner[grid_of(supply).level]:g}", "op",
               "let p_high = -(v(vddh)*i(vddh) + v(vddl)*i(vddl))",
               'echo "p_high_w = $&p_high"',
               "let v_out_high = v(out)",
@@ -191,15 +229,15 @@ def leakage_deck(cell: str, corner: dict, kit, netlist: Path) -> Job:
 
 
 def pulse_deck(cell: str, corner: dict, kit, netlist: Path, level: str, width_s: float,
-               slew_s: float, edge_s: float, load_f: float) -> Job:
+               slew_s: float, edge_s: float, load_f: float, supply: str = "VDDL") -> Job:
     """One IN pulse of width_s between its 50 % points, high (from low) or low (from high);
     prints OUT's extreme during the run and its value at the end."""
-    vdd, vddl = corner["vdd"], corner["vddl"]
-    v0, v1 = (0.0, vddl) if level == "high" else (vddl, 0.0)
+    swing = corner[grid_of(supply).level]
+    v0, v1 = (0.0, swing) if level == "high" else (swing, 0.0)
     full = slew_s * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
     start = edge_s
     back = start + width_s
-    stop = back + full + SETTLE_EDGES * edge_s
+    stop = back + full + grid_of(supply).settle_edges * edge_s
     step = edge_s * STEP_PER_EDGE
     extreme = "MAX" if level == "high" else "MIN"
     lines = [_header(corner, kit, netlist, f"nushift pulse width of {cell}, {level} pulse")]
@@ -256,15 +294,17 @@ def _energy(found: dict[str, float], tag: str, corner: dict, p_before: float,
 
 
 def characterise_corner(cell: str, name: str, corner: dict, kit, netlist: Path,
-                        folder: Path, pool) -> dict:
-    edge_s = pool.submit(reference_edge_s, corner, kit, folder / "reference").result()
-    slews = grid(edge_s)
-    loads = list(LOADS_F)
-    vdd, vddl = corner["vdd"], corner["vddl"]
+                        folder: Path, pool, supply: str) -> dict:
+    """Every figure of one corner, for IN swinging to supply (VDDL or VDDH)."""
+    scale = grid_of(supply)
+    edge_s = pool.submit(reference_edge_s, corner, kit, folder / "reference", supply).result()
+    slews = grid(edge_s, supply)
+    loads = list(scale.loads_f)
+    vdd, swing = corner["vdd"], corner[scale.level]
 
-    jobs = {"leakage": leakage_deck(cell, corner, kit, netlist)}
+    jobs = {"leakage": leakage_deck(cell, corner, kit, netlist, supply)}
     for edge in ("rise", "fall"):
-        jobs[edge] = table_deck(cell, corner, kit, netlist, edge, edge_s, slews, loads)
+        jobs[edge] = table_deck(cell, corner, kit, netlist, edge, edge_s, slews, loads, supply)
     for key, job in jobs.items():
         job.folder = folder / key
     futures = {key: pool.submit(_run, job, kit) for key, job in jobs.items()}
@@ -298,8 +338,8 @@ def characterise_corner(cell: str, name: str, corner: dict, kit, netlist: Path,
         out[f"delay_{edge}_s"] = delay
         out[f"slew_{edge}_s"] = slew
         out[f"energy_{edge}_j"] = energy
-        # input charge at the lightest load and the fastest ramp, over VDDL
-        out[f"input_cap_{edge}_f"] = abs(figs["qin_0_0"]) / vddl
+        # input charge at the lightest load and the fastest ramp, over IN's swing
+        out[f"input_cap_{edge}_f"] = abs(figs["qin_0_0"]) / swing
 
     # shortest pulses, at the fastest ramp and the middle load
     def search(level: str) -> float:
@@ -307,7 +347,7 @@ def characterise_corner(cell: str, name: str, corner: dict, kit, netlist: Path,
 
         def passes(width: float) -> bool:
             job = pulse_deck(cell, corner, kit, netlist, level, width, slews[0], edge_s,
-                             loads[len(loads) // 2])
+                             loads[len(loads) // 2], supply)
             job.folder = folder / f"pulse_{level}_{next(runs):02d}"
             return full_swing(level, vdd, _run(job, kit)[0])
 
@@ -342,11 +382,42 @@ def check_netlist(path: Path, cell: str) -> str:
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def input_supply(cell: circuit.Cell) -> str:
+    supply = cell.pin("IN").supply
+    grid_of(supply)
+    return supply
+
+
+def uses_vddl(cell: circuit.Cell) -> bool:
+    """Whether any device or pin of the schematic is on VDDL."""
+    return (any("VDDL" in (d.d, d.g, d.s, d.b) for d in cell.devices)
+            or any(p.supply == "VDDL" for p in cell.pins))
+
+
+def simulated_corners(corners: dict[str, dict], vddl_matters: bool) -> dict[str, str]:
+    """Corner -> the corner whose simulation serves it. A cell with no device or pin on VDDL
+    gives the same figures at every VDDL, so the first corner of each (process, VDDH,
+    temperature) is simulated and the others repeat it."""
+    first: dict[tuple, str] = {}
+    served = {}
+    for name, corner in corners.items():
+        key = (corner["process"], corner["vdd"], corner["temp"]) if not vddl_matters else name
+        served[name] = first.setdefault(key, name)
+    return served
+
+
 def characterise(cell: str, root: Path, jobs: int) -> dict:
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     digest = check_netlist(netlist, cell)
     area = lef_area_um2(root / "build" / "lef" / f"{cell}.lef", cell)
+    try:
+        intent = circuit.load(cell, root)
+    except circuit.CircuitError as err:
+        raise CharError(str(err)) from None
+    supply = input_supply(intent)
     corners = spice.corners(root / LIMITS)
+    served = simulated_corners(corners, uses_vddl(intent))
+    simulated = [name for name in corners if served[name] == name]
     kit = kitmod.load()
     folder = root / OUT_FOLDER / cell
     if folder.exists():
@@ -355,14 +426,17 @@ def characterise(cell: str, root: Path, jobs: int) -> dict:
     # (one serial chain each) run beside the next corner's tables
     result = {"cell": cell, "netlist": str(netlist.relative_to(root)), "netlist_sha256": digest,
               "area_um2": area, "delay_pct": DELAY_PCT, "slew_low_pct": SLEW_LOW_PCT,
-              "slew_high_pct": SLEW_HIGH_PCT, "max_load_f": MAX_LOAD_F, "corners": {}}
+              "slew_high_pct": SLEW_HIGH_PCT, "max_load_f": grid_of(supply).loads_f[-1],
+              "corners": {}}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool, \
-            concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as outer:
-        futures = {name: outer.submit(characterise_corner, cell, name, corner, kit, netlist,
-                                      folder / name, pool)
-                   for name, corner in corners.items()}
-        for name, future in futures.items():
-            result["corners"][name] = dict(corners[name], **future.result())
+            concurrent.futures.ThreadPoolExecutor(max_workers=len(simulated)) as outer:
+        futures = {name: outer.submit(characterise_corner, cell, name, corners[name], kit,
+                                      netlist, folder / name, pool, supply)
+                   for name in simulated}
+        for name in corners:
+            result["corners"][name] = dict(corners[name], **futures[served[name]].result())
+            if served[name] != name:
+                result["corners"][name]["repeat_of"] = served[name]
     return result
 
 
@@ -375,12 +449,13 @@ def main(argv: list[str]) -> int:
     started = time.monotonic()
     try:
         result = characterise(args.cell, root, args.jobs)
-    except (CharError, SpiceError, kitmod.KitError) as err:
+    except (CharError, SpiceError, kitmod.KitError, circuit.CircuitError) as err:
         print(f"characterise: {err}", file=sys.stderr)
         return 1
     out = root / OUT_FOLDER / f"{args.cell}.json"
     out.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
-    print(f"wrote {out}: {len(result['corners'])} corners in "
+    repeated = sum("repeat_of" in corner for corner in result["corners"].values())
+    print(f"wrote {out}: {len(result['corners'])} corners ({repeated} repeated) in "
           f"{time.monotonic() - started:.1f} s wall, {args.jobs} ngspice runs at once")
     return 0
 

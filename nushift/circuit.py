@@ -65,6 +65,7 @@ class Pin:
     net: str
     x_nm: int
     edge: str          # bottom or top
+    supply: str        # the supply whose level the pin swings to
 
 
 @dataclass(frozen=True)
@@ -79,6 +80,12 @@ class Cell:
     opposing: tuple[tuple[str, str], ...] = ()
     weak: tuple[str, ...] = ()
     stacks: tuple[Stack, ...] = ()
+
+    def pin(self, net: str) -> Pin:
+        for p in self.pins:
+            if p.net == net:
+                return p
+        raise CircuitError(f"{self.name}: no pin {net} in the intent's [pins]")
 
 
 def _length_nm(text: str, where: str) -> int:
@@ -267,15 +274,24 @@ def _fingers(intent: Path, table: dict) -> dict[str, int]:
     return dict(table)
 
 
-def _pins(intent: Path, table: dict) -> tuple[Pin, ...]:
+def _pins(intent: Path, table: dict, supplies: tuple[str, ...],
+          ports: tuple[str, ...]) -> tuple[Pin, ...]:
     pins = []
     for net, entry in table.items():
         where = f"[pins] {net}"
-        _table(intent, where, entry, ("x_um", "edge"))
+        _table(intent, where, entry, ("x_um", "edge", "supply"))
         x = entry["x_um"]
         if isinstance(x, bool) or not isinstance(x, (int, float)):
             raise CircuitError(f"{intent}: {where}: x_um must be a number")
-        pins.append(Pin(net, round(x * 1000), entry["edge"]))
+        supply = entry["supply"]
+        if not isinstance(supply, str):
+            raise CircuitError(f"{intent}: {where}: supply must be a net name")
+        if supply not in ports:
+            raise CircuitError(f"{intent}: {where}: supply {supply} is no port of the cell")
+        if supply not in supplies:
+            raise CircuitError(f"{intent}: {where}: supply {supply} is not one of the cell's "
+                               f"supplies {', '.join(supplies)}")
+        pins.append(Pin(net, round(x * 1000), entry["edge"], supply))
     return tuple(pins)
 
 
@@ -358,7 +374,7 @@ def load(cell: str, root: Path = Path(".")) -> Cell:
     lists = _stack_lists(intent, t.get("stacks", {}))
     sensitive = _sensitive(intent, t["sensitive"])
     opposing, weak = _coupling(intent, t["coupling"])
-    pins = _pins(intent, t["pins"])
+    pins = _pins(intent, t["pins"], supplies, ports)
     in_stack = {m for members in lists.values() for m in members}
 
     by_supply = {(r.kind, r.supply): r.name for r in regions if not r.devices}

@@ -3,6 +3,8 @@
 from __future__ import annotations
 
 import argparse
+import json
+import math
 import re
 import shutil
 import sys
@@ -11,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nushift import characterise
+from nushift import circuit
 from nushift import kit as kitmod
 from nushift import spice
 from nushift.spice import SpiceError
@@ -28,7 +31,12 @@ PARAM_LINE = re.compile(r"(?m)^\.param width=.*$")
 DUT_LINE = re.compile(r"(?m)^XDUT in out vddh vddl 0 \w+$")
 # run length and step after the pulse, in multiples of the longest pulse tried
 STOP_PULSES = 8
-STEP_PER_PULSE = 1 / 400
+# Steps a pulse, by IN's supply. The buffer on VDDH takes 100, because in runs of this bench at
+# tt a quarter of the converters' 400 moved OUT's extremes by under 0.1 mV, against margins of
+# 71 mV and more to its thresholds, and cut its four runs from 4.5 s to 1.9 s.
+STEPS_PER_PULSE = {"VDDL": 400, "VDDH": 100}
+# the characterisation's pulse slew against the Liberty's fastest slew, written to six digits
+PULSE_SLEW_TOLERANCE = 1e-5
 
 POINT_BENCH = Path("benches/table_point.sp")
 POINT_LINE = re.compile(r"(?m)^\.param tr=.*$")
@@ -50,15 +58,15 @@ SLEW_IN_TOLERANCE = 1e-3
 SETTLE_DOUBLINGS = 5
 HISTORY_TOLERANCE = 0.005
 FIRST_CYCLE_LINES = (
-    ".meas tran first_delay_rise_s TRIG v(in) VAL={vddl/2} RISE=1 TARG v(out) VAL={vdd/2} RISE=1",
-    ".meas tran first_delay_fall_s TRIG v(in) VAL={vddl/2} FALL=1 TARG v(out) VAL={vdd/2} FALL=1")
+    ".meas tran first_delay_rise_s TRIG v(in) VAL={vin/2} RISE=1 TARG v(out) VAL={vdd/2} RISE=1",
+    ".meas tran first_delay_fall_s TRIG v(in) VAL={vin/2} FALL=1 TARG v(out) VAL={vdd/2} FALL=1")
 CONTROL_LINE = re.compile(r"(?m)^\.control$")
 
 # IN's charge is taken on the bench's first cycle, from the DC point, over the characteriser's
-# own window: the input ramp and SETTLE_EDGES expected edges. The PCCM4's x keeps drawing
-# charge through IN long after OUT has settled, so a longer window or a second cycle reads a
-# different figure by up to 2 %. The step is a tenth of the characteriser's, since no delay
-# is read from this run.
+# own window: the input ramp and the settling edges of its grid (twelve expected edges for an
+# input on VDDL, four on VDDH). The PCCM4's x keeps drawing charge through IN long after OUT
+# has settled, so a longer window or a second cycle reads a different figure by up to 2 %. The
+# step is a tenth of the characteriser's, since no delay is read from this run.
 CAP_ATTRIBUTES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
 CAP_STEP_PER_EDGE = characterise.STEP_PER_EDGE / 10
 
@@ -146,6 +154,16 @@ def table(text: str, kind: str) -> Table:
     return Table(slews, loads, values)
 
 
+def input_supply(cell: str, root: Path) -> str:
+    """The supply IN swings to, from the cell's intent."""
+    try:
+        supply = circuit.load(cell, root).pin("IN").supply
+        characterise.grid_of(supply)
+    except (circuit.CircuitError, characterise.CharError) as err:
+        raise ConfirmError(str(err)) from None
+    return supply
+
+
 def corner_of(root: Path, name: str) -> dict:
     corners = spice.corners(root / LIMITS)
     if name not in corners:
@@ -169,19 +187,64 @@ def with_cell(bench_text: str, cell: str) -> str:
 # the pulse bench
 
 def pulse_bench(bench_text: str, level: str, width_s: float, edge_s: float, stop_s: float,
-                step_s: float) -> str:
-    """The bench with one pulse: high (from 0 to VDDL and back) or low (from VDDL to 0)."""
+                step_s: float, swing: str, load_f: float) -> str:
+    """The bench with one pulse, high (from 0 to IN's high level and back) or low (from there to
+    0), into load_f. swing is the corner's parameter for IN's supply (vddl or vdd)."""
     if level not in ("high", "low"):
         raise ConfirmError(f"no pulse level {level!r}")
+    levels = sorted(grid.level for grid in characterise.GRIDS.values())
+    if swing not in levels:
+        raise ConfirmError(f"no supply level {swing!r}; IN swings to {' or '.join(levels)}")
+    if not load_f > 0:
+        raise ConfirmError(f"a load of {load_f:g} F is not positive")
     if width_s <= edge_s:
         raise ConfirmError(f"a pulse of {width_s:g} s is no longer than its edge {edge_s:g} s")
-    v0, v1 = ("0", "{vddl}") if level == "high" else ("{vddl}", "0")
-    line = (f".param width={width_s:.6g} v0={v0} v1={v1} tr={edge_s:.6g} td={edge_s:.6g} "
-            f"tstop={stop_s:.6g} tmax={step_s:.6g}")
+    v0, v1 = ("0", "{vin}") if level == "high" else ("{vin}", "0")
+    line = (f".param width={width_s:.6g} vin={{{swing}}} cl={load_f:.6g} v0={v0} v1={v1} "
+            f"tr={edge_s:.6g} td={edge_s:.6g} tstop={stop_s:.6g} tmax={step_s:.6g}")
     text, n = PARAM_LINE.subn(line, bench_text)
     if n != 1:
         raise ConfirmError(f"the bench holds {n} '.param width=' lines, expected 1")
     return text
+
+
+def pulse_point(cell: str, corner_name: str, root: Path) -> tuple[float, float]:
+    """The input slew and the load of the characteriser's pulse search at one corner, s and F,
+    from build/char/CELL.json."""
+    path = root / characterise.OUT_FOLDER / f"{cell}.json"
+    try:
+        data = json.loads(path.read_text())
+    except OSError as err:
+        raise ConfirmError(f"{path}: {err.strerror}") from None
+    except json.JSONDecodeError as err:
+        raise ConfirmError(f"{path}: not JSON ({err})") from None
+    if not isinstance(data, dict) or data.get("cell") != cell:
+        raise ConfirmError(f"{path}: not the characterisation of {cell}")
+    corners = data.get("corners")
+    if not isinstance(corners, dict) or not isinstance(corners.get(corner_name), dict):
+        raise ConfirmError(f"{path}: no corner {corner_name}")
+    values = []
+    for key in ("pulse_slew_s", "pulse_load_f"):
+        if key not in corners[corner_name]:
+            raise ConfirmError(f"{path}: corner {corner_name} has no {key}")
+        value = corners[corner_name][key]
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value <= 0):
+            raise ConfirmError(f"{path}: {key} of {corner_name} is {value!r}, not a positive "
+                               "number")
+        values.append(float(value))
+    return values[0], values[1]
+
+
+def pulse_edge(cell_body: str, slew_s: float, corner_name: str) -> float:
+    """The input edge (0 to 100 %) of the Liberty's fastest slew, which the characteriser's
+    pulses have. slew_s, the characterisation's pulse slew, must be that slew, or the Liberty
+    and the characterisation are out of step."""
+    fastest = table(cell_body, "cell_rise").slews[0] * 1e-9
+    if abs(slew_s / fastest - 1) > PULSE_SLEW_TOLERANCE:
+        raise ConfirmError(f"the characterisation's pulse slew at {corner_name} is "
+                           f"{slew_s:.6g} s, not the Liberty's fastest slew {fastest:.6g} s")
+    return fastest * 100 / 80
 
 
 def swung(level: str, vdd: float, found: dict[str, float]) -> bool:
@@ -204,21 +267,26 @@ def confirm_min_pulse(lib_path: Path, cell: str, corner_name: str, netlist: Path
         bench_text = with_cell((root / BENCH).read_text(), cell)
     except OSError as err:
         raise ConfirmError(f"{err.filename}: {err.strerror}") from None
+    supply = input_supply(cell, root)
+    swing = characterise.grid_of(supply).level
+    if supply not in STEPS_PER_PULSE:
+        raise ConfirmError(f"no pulse bench step for an input on {supply}")
+    slew, load = pulse_point(cell, corner_name, root)
     body = cell_text(lib_text, cell)
     widths = {"high": attribute(body, "min_pulse_width_high") * 1e-9,
               "low": attribute(body, "min_pulse_width_low") * 1e-9}
-    # the characteriser's pulses have the table's fastest ramp
-    edge = table(body, "cell_rise").slews[0] * 1e-9 * 100 / 80
+    edge = pulse_edge(body, slew, corner_name)
     corner = corner_of(root, corner_name)
     kit = kitmod.load()
     longest = max(FACTORS) * max(widths.values())
-    stop, step = STOP_PULSES * longest, longest * STEP_PER_PULSE
+    stop, step = STOP_PULSES * longest, longest / STEPS_PER_PULSE[supply]
     if folder.exists():
         shutil.rmtree(folder)
     misses = []
     for level, width in widths.items():
         for factor in FACTORS:
-            text = pulse_bench(bench_text, level, factor * width, edge, stop, step)
+            text = pulse_bench(bench_text, level, factor * width, edge, stop, step, swing,
+                               load)
             deck = spice.deck(text, corner, kit, [Path(netlist).resolve()])
             log = spice.run(folder / f"{level}_{factor:g}", deck, kit)
             found = spice.figures(log, ["out_max", "out_min", "out_end"])
@@ -260,12 +328,14 @@ def slew_axis_misses(lib_text: str) -> list[str]:
 # a table point off the grid
 
 def point_bench(bench_text: str, slew_s: float, load_f: float, half_s: float,
-                step_s: float) -> str:
-    """The bench with its input edge set for a 10-90 % slew of slew_s, and its load."""
+                step_s: float, level: str = "vddl") -> str:
+    """The bench with its input edge set for a 10-90 % slew of slew_s, its load, and IN's high
+    level, the corner parameter of IN's supply (vddl or vdd)."""
     edge = slew_s * 100 / 80
     if half_s <= edge:
         raise ConfirmError(f"a half period of {half_s:g} s is no longer than the edge {edge:g} s")
-    line = f".param tr={edge:.6g} cl={load_f:.6g} half={half_s:.6g} tmax={step_s:.6g}"
+    line = (f".param tr={edge:.6g} cl={load_f:.6g} half={half_s:.6g} tmax={step_s:.6g} "
+            f"vin={{{level}}}")
     text, n = POINT_LINE.subn(line, bench_text)
     if n != 1:
         raise ConfirmError(f"the bench holds {n} '.param tr=' lines, expected 1")
@@ -301,8 +371,9 @@ def run_point(cell: str, corner_name: str, netlist: Path, folder: Path, slew_ns:
         raise ConfirmError(f"{err.filename}: {err.strerror}") from None
     slew_s = slew_ns * 1e-9
     corner = corner_of(root, corner_name)
+    level = characterise.grid_of(input_supply(cell, root)).level
     kit = kitmod.load()
-    text = point_bench(bench_text, slew_s, load_pf * 1e-12, half_s, step_s)
+    text = point_bench(bench_text, slew_s, load_pf * 1e-12, half_s, step_s, level)
     deck = spice.deck(text, corner, kit, [Path(netlist).resolve()])
     log = spice.run(folder, deck, kit)
     found = spice.figures(log, list(POINT_FIGURES.values())
@@ -313,7 +384,7 @@ def run_point(cell: str, corner_name: str, netlist: Path, folder: Path, slew_ns:
     if abs(found["slew_in_s"] / slew_s - 1) > SLEW_IN_TOLERANCE:
         raise ConfirmError(f"the bench's input slew is {found['slew_in_s']:.4g} s, not "
                            f"{slew_s:.4g} s")
-    return dict(found, vddl=corner["vddl"])
+    return dict(found, vin=corner[level])
 
 
 def _check_positive(**values: float) -> None:
@@ -358,18 +429,19 @@ def simulate_point(cell: str, corner_name: str, netlist: Path, folder: Path, sle
 def simulate_input_cap(cell: str, corner_name: str, netlist: Path, folder: Path,
                        slew_ns: float, load_pf: float, edge_ns: float,
                        root: Path = Path(".")) -> dict[str, float]:
-    """IN's charge over each edge over VDDL, pF, by edge of OUT (rise, fall). edge_ns is the
-    corner's expected edge; the window, and the half period, is the input ramp and
-    SETTLE_EDGES of them."""
+    """IN's charge over each edge over IN's swing, pF, by edge of OUT (rise, fall). edge_ns is
+    the corner's expected edge; the window, and the half period, is the input ramp and the
+    settling edges of the characteriser's grid for IN's supply."""
     _check_positive(slew_ns=slew_ns, load_pf=load_pf, edge_ns=edge_ns)
     edge = slew_ns * 1e-9 * 100 / 80
-    window = edge + characterise.SETTLE_EDGES * edge_ns * 1e-9
+    settle = characterise.grid_of(input_supply(cell, root)).settle_edges
+    window = edge + settle * edge_ns * 1e-9
     if folder.exists():
         shutil.rmtree(folder)
     found = run_point(cell, corner_name, netlist, folder, slew_ns, load_pf, window,
                       edge_ns * 1e-9 * CAP_STEP_PER_EDGE, charge_lines(window, window),
                       ["q_in_rise_c", "q_in_fall_c"], root)
-    return {edge: abs(found[f"q_in_{edge}_c"]) / found["vddl"] * 1e12
+    return {edge: abs(found[f"q_in_{edge}_c"]) / found["vin"] * 1e12
             for edge in CAP_ATTRIBUTES}
 
 
@@ -428,9 +500,9 @@ def input_cap_errors(cell_body: str,
     return {name: (lib, sim, 100 * (lib / sim - 1)) for name, (lib, sim) in out.items()}
 
 
-def expected_edge_ns(cell_body: str) -> float:
+def expected_edge_ns(cell_body: str, supply: str = "VDDL") -> float:
     """The corner's expected edge, from the tables' fastest input slew."""
-    return table(cell_body, "cell_rise").slews[0] / characterise.SLEW_FACTORS[0]
+    return table(cell_body, "cell_rise").slews[0] / characterise.grid_of(supply).slew_factors[0]
 
 
 def confirm_input_cap(cell: str, cell_body: str, corner_name: str, netlist: Path, folder: Path,
@@ -440,7 +512,7 @@ def confirm_input_cap(cell: str, cell_body: str, corner_name: str, netlist: Path
     delays = table(cell_body, "cell_rise")
     slew_ns, load_pf = delays.slews[0], delays.loads[0]
     simulated = simulate_input_cap(cell, corner_name, netlist, folder, slew_ns, load_pf,
-                                   expected_edge_ns(cell_body), root)
+                                   expected_edge_ns(cell_body, input_supply(cell, root)), root)
     return input_cap_errors(cell_body, simulated)
 
 
@@ -492,8 +564,9 @@ def main(argv: list[str]) -> int:
             what = "IN's capacitance"
             limit = f"within {100 * POINT_TOLERANCE:g} %"
         else:
+            # a folder of its own, because each check clears its folder before it runs
             misses = confirm_min_pulse(lib, cell, corner, netlist,
-                                       Path(f"build/confirm/{cell}/{corner}"))
+                                       Path(f"build/confirm/{cell}/{corner}/min_pulse"))
             what = "min_pulse_width"
             limit = f"at {' and '.join(f'{f:g}' for f in FACTORS)} times each value"
     except OSError as err:

@@ -1,9 +1,12 @@
-"""Liberty and Verilog views of characterised level converters."""
+"""Liberty and Verilog views of characterised cells: level converters and VDDH buffers."""
 
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from nushift import circuit
 
 # Units of every library: ns, pF, V, uA, kohm, nW. Internal energy is then in pJ
 # (voltage_unit squared times capacitive_load_unit).
@@ -52,7 +55,8 @@ class Arc:
 
 @dataclass
 class Converter:
-    """One level converter at one corner. Times in ns, capacitances in pF, power in nW."""
+    """One cell at one corner, a level converter where IN and OUT swing to different supplies
+    and a buffer where they do not. Times in ns, capacitances in pF, power in nW."""
     name: str
     area_um2: float
     input_pin: str
@@ -66,6 +70,11 @@ class Converter:
     leakage_high_nw: float
     min_pulse_high_ns: float
     min_pulse_low_ns: float
+    input_supply: str
+    output_supply: str
+    # the corner whose simulation the figures repeat, for a cell with nothing on VDDL
+    repeat_of: str = ""
+    repeat_vddl_v: float = 0.0
 
 
 @dataclass
@@ -177,56 +186,68 @@ def write(corner: Corner, header: list[str]) -> str:
 def _cell(cell: Converter) -> list[str]:
     arc = cell.arc
     a, y = cell.input_pin, cell.output_pin
+    shifter = cell.input_supply != cell.output_supply
+    if (cell.input_supply, cell.output_supply) not in (("VDDL", "VDDH"), ("VDDH", "VDDH")):
+        raise LibertyError(f"{cell.name}: {a} on {cell.input_supply} and {y} on "
+                           f"{cell.output_supply}; a cell is a VDDL to VDDH converter or a "
+                           "VDDH buffer")
     leak_mean = (cell.leakage_low_nw + cell.leakage_high_nw) / 2
-    out = [f"  cell ({cell.name}) {{",
-           f"    area : {_num(cell.area_um2)};",
-           "    is_level_shifter : true;",
-           "    level_shifter_type : LH;",
-           "    pg_pin (VDDH) {",
-           "      voltage_name : VDDH;",
-           "      pg_type : primary_power;",
-           "    }",
-           "    pg_pin (VDDL) {",
-           "      voltage_name : VDDL;",
-           "      pg_type : primary_power;",
-           "      std_cell_main_rail : false;",
-           "    }",
-           "    pg_pin (VSS) {",
-           "      voltage_name : VSS;",
-           "      pg_type : primary_ground;",
-           "    }",
-           f"    cell_leakage_power : {_num(leak_mean)};",
-           "    leakage_power () {",
-           f'      when : "!{a}";',
-           f"      value : {_num(cell.leakage_low_nw)};",
-           "    }",
-           "    leakage_power () {",
-           f'      when : "{a}";',
-           f"      value : {_num(cell.leakage_high_nw)};",
-           "    }",
-           f"    pin ({a}) {{",
-           "      direction : input;",
-           "      related_power_pin : VDDL;",
-           "      related_ground_pin : VSS;",
-           "      input_signal_level : VDDL;",
-           "      level_shifter_data_pin : true;",
-           f"      capacitance : {_num(max(cell.input_cap_rise_pf, cell.input_cap_fall_pf))};",
-           f"      rise_capacitance : {_num(cell.input_cap_rise_pf)};",
-           f"      fall_capacitance : {_num(cell.input_cap_fall_pf)};",
-           f"      min_pulse_width_high : {_num(cell.min_pulse_high_ns)};",
-           f"      min_pulse_width_low : {_num(cell.min_pulse_low_ns)};",
-           "    }",
-           f"    pin ({y}) {{",
-           "      direction : output;",
-           f'      function : "{a}";',
-           "      related_power_pin : VDDH;",
-           "      related_ground_pin : VSS;",
-           "      output_signal_level : VDDH;",
-           f"      max_capacitance : {_num(cell.max_capacitance_pf)};",
-           "      timing () {",
-           f'        related_pin : "{a}";',
-           "        timing_sense : positive_unate;",
-           "        timing_type : combinational;"]
+    out = [f"  cell ({cell.name}) {{"]
+    if cell.repeat_of:
+        out.append(f"    /* The tables and figures of this cell repeat {cell.repeat_of}, simulated "
+                   f"at VDDL = {_num(cell.repeat_vddl_v)} V, because no device of the cell is "
+                   "on VDDL. */")
+    out.append(f"    area : {_num(cell.area_um2)};")
+    if shifter:
+        out += ["    is_level_shifter : true;",
+                "    level_shifter_type : LH;"]
+    out += ["    pg_pin (VDDH) {",
+            "      voltage_name : VDDH;",
+            "      pg_type : primary_power;",
+            "    }",
+            "    pg_pin (VDDL) {",
+            "      voltage_name : VDDL;",
+            "      pg_type : primary_power;",
+            "      std_cell_main_rail : false;",
+            "    }",
+            "    pg_pin (VSS) {",
+            "      voltage_name : VSS;",
+            "      pg_type : primary_ground;",
+            "    }",
+            f"    cell_leakage_power : {_num(leak_mean)};",
+            "    leakage_power () {",
+            f'      when : "!{a}";',
+            f"      value : {_num(cell.leakage_low_nw)};",
+            "    }",
+            "    leakage_power () {",
+            f'      when : "{a}";',
+            f"      value : {_num(cell.leakage_high_nw)};",
+            "    }",
+            f"    pin ({a}) {{",
+            "      direction : input;",
+            f"      related_power_pin : {cell.input_supply};",
+            "      related_ground_pin : VSS;"]
+    if shifter:
+        out += [f"      input_signal_level : {cell.input_supply};",
+                "      level_shifter_data_pin : true;"]
+    out += [f"      capacitance : {_num(max(cell.input_cap_rise_pf, cell.input_cap_fall_pf))};",
+            f"      rise_capacitance : {_num(cell.input_cap_rise_pf)};",
+            f"      fall_capacitance : {_num(cell.input_cap_fall_pf)};",
+            f"      min_pulse_width_high : {_num(cell.min_pulse_high_ns)};",
+            f"      min_pulse_width_low : {_num(cell.min_pulse_low_ns)};",
+            "    }",
+            f"    pin ({y}) {{",
+            "      direction : output;",
+            f'      function : "{a}";',
+            f"      related_power_pin : {cell.output_supply};",
+            "      related_ground_pin : VSS;"]
+    if shifter:
+        out.append(f"      output_signal_level : {cell.output_supply};")
+    out += [f"      max_capacitance : {_num(cell.max_capacitance_pf)};",
+            "      timing () {",
+            f'        related_pin : "{a}";',
+            "        timing_sense : positive_unate;",
+            "        timing_type : combinational;"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         out += _table(kind, getattr(arc, kind), "        ")
     out += ["      }",
@@ -265,9 +286,11 @@ def verilog(cell: Converter, header: list[str], delays_ns: dict[str, float]) -> 
 
 # build/char/CELL.json -> build/lib/nushift_CORNER.lib and build/verilog/CELL.v
 
-# The Verilog delays are the typical corner's tables at this grid point: the fourth input
-# slew (0.095 of the corner's expected edge, the grid point nearest the tenth used before
-# the axis had six slews a decade) and the middle load (10 fF).
+# The Verilog delays are the typical corner's tables at this grid point. For a converter it is
+# the fourth input slew (0.095 of the corner's expected edge, the grid point nearest the tenth
+# used before the axis had six slews a decade) and the middle load (10 fF). On a VDDH buffer's
+# grid the same entry is 0.17 expected edges (56 ps, inside the ring's 50 to 150 ps clock edge)
+# and 50 fF.
 SPECIFY_CORNER = "tt_025C_1v20_vddl0v25"
 SPECIFY_POINT = (3, 2)
 
@@ -281,10 +304,51 @@ def _table_of(data: dict, key: str, scale: float) -> Table:
         raise LibertyError(f"characterisation lacks {err}") from None
 
 
-def converter(char: dict, corner_name: str) -> Converter:
-    """The Converter of one corner of a characterisation (nushift.characterise's JSON)."""
+def pin_supplies(cell: str, root: Path = Path(".")) -> dict[str, str]:
+    """Each signal pin's supply, from the cell's intent."""
+    try:
+        return {p.net: p.supply for p in circuit.load(cell, root).pins}
+    except circuit.CircuitError as err:
+        raise LibertyError(str(err)) from None
+
+
+# a corner's own conditions; every other key of a repeated corner equals its source's
+CONDITIONS = ("process", "temp", "vdd", "vddl")
+
+
+def _repeated(char: dict, corner_name: str, data: dict, source: str) -> float:
+    """Checks a corner that repeats another's figures; the VDDL the source was simulated at."""
+    where = f"{char['cell']} at {corner_name} repeats {source}"
+    if source not in char["corners"]:
+        raise LibertyError(f"{where}, which the characterisation lacks")
+    simulated = char["corners"][source]
+    if "repeat_of" in simulated:
+        raise LibertyError(f"{where}, itself a repeat of {simulated['repeat_of']}")
+    for key in ("process", "temp", "vdd"):
+        if simulated[key] != data[key]:
+            raise LibertyError(f"{where}, whose {key} is {simulated[key]!r}, not {data[key]!r}")
+    own = set(data) - set(CONDITIONS) - {"repeat_of"}
+    differ = sorted(k for k in own | (set(simulated) - set(CONDITIONS))
+                    if data.get(k) != simulated.get(k))
+    if differ:
+        raise LibertyError(f"{where}, but its {', '.join(differ)} differ")
+    return simulated["vddl"]
+
+
+def converter(char: dict, corner_name: str, supplies: dict[str, str]) -> Converter:
+    """The Converter of one corner of a characterisation (nushift.characterise's JSON), with
+    each pin's supply from the cell's intent (pin_supplies)."""
+    for pin in ("IN", "OUT"):
+        if pin not in supplies:
+            raise LibertyError(f"{char.get('cell', '?')}: no supply for pin {pin}")
     try:
         data = char["corners"][corner_name]
+        source = data.get("repeat_of", "")
+        vddl = _repeated(char, corner_name, data, source) if source else 0.0
+        if char["max_load_f"] != data["loads_f"][-1]:
+            raise LibertyError(f"{char['cell']} at {corner_name}: max_load_f "
+                               f"{char['max_load_f']:g} is not the largest load of the tables "
+                               f"{data['loads_f'][-1]:g}")
         arc = Arc(_table_of(data, "delay_rise_s", TIME_NS), _table_of(data, "delay_fall_s", TIME_NS),
                   _table_of(data, "slew_rise_s", TIME_NS), _table_of(data, "slew_fall_s", TIME_NS),
                   _table_of(data, "energy_rise_j", ENERGY_PJ),
@@ -293,15 +357,16 @@ def converter(char: dict, corner_name: str) -> Converter:
                          data["input_cap_rise_f"] / CAP_PF, data["input_cap_fall_f"] / CAP_PF,
                          char["max_load_f"] / CAP_PF,
                          data["leakage_low_w"] / POWER_NW, data["leakage_high_w"] / POWER_NW,
-                         data["min_pulse_high_s"] / TIME_NS, data["min_pulse_low_s"] / TIME_NS)
-    except (KeyError, TypeError) as err:
+                         data["min_pulse_high_s"] / TIME_NS, data["min_pulse_low_s"] / TIME_NS,
+                         supplies["IN"], supplies["OUT"], source, vddl)
+    except (KeyError, TypeError, IndexError) as err:
         raise LibertyError(f"characterisation of {char.get('cell', '?')} at {corner_name} "
                            f"lacks {err}") from None
 
 
-def specify_delays(char: dict) -> dict[str, float]:
+def specify_delays(char: dict, supplies: dict[str, str]) -> dict[str, float]:
     """Rise and fall delay, ns, at the Verilog's table entry."""
-    cell = converter(char, SPECIFY_CORNER)
+    cell = converter(char, SPECIFY_CORNER, supplies)
     i, j = SPECIFY_POINT
     return {"rise": cell.arc.cell_rise.values[i][j], "fall": cell.arc.cell_fall.values[i][j]}
 
@@ -309,7 +374,6 @@ def specify_delays(char: dict) -> dict[str, float]:
 def main(argv: list[str]) -> int:
     import json
     import sys
-    from pathlib import Path
 
     if not argv:
         print("usage: python -m nushift.liberty CELL [CELL ...]", file=sys.stderr)
@@ -324,6 +388,7 @@ def main(argv: list[str]) -> int:
             return 1
     names = list(chars[0]["corners"])
     try:
+        supplies = {char["cell"]: pin_supplies(char["cell"]) for char in chars}
         for char in chars:
             if list(char["corners"]) != names:
                 raise LibertyError(f"{char['cell']}: corners differ from {chars[0]['cell']}'s")
@@ -333,7 +398,8 @@ def main(argv: list[str]) -> int:
             first = chars[0]["corners"][name]
             corner = Corner(name, first["process"], first["temp"], first["vdd"], first["vddl"],
                             chars[0]["slew_low_pct"], chars[0]["slew_high_pct"],
-                            chars[0]["delay_pct"], [converter(c, name) for c in chars])
+                            chars[0]["delay_pct"],
+                            [converter(c, name, supplies[c["cell"]]) for c in chars])
             header = [f"nushift library at {name}: generated by nushift.liberty from "
                       "nushift.characterise,",
                       "on the extracted netlists " + ", ".join(
@@ -346,7 +412,9 @@ def main(argv: list[str]) -> int:
             header = [f"{char['cell']}: generated by nushift.liberty; specify delays from the "
                       f"Liberty at {SPECIFY_CORNER}, table entry {SPECIFY_POINT}. Do not edit."]
             out = Path("build/verilog") / f"{char['cell']}.v"
-            out.write_text(verilog(converter(char, names[0]), header, specify_delays(char)))
+            cell_supplies = supplies[char["cell"]]
+            out.write_text(verilog(converter(char, names[0], cell_supplies), header,
+                                   specify_delays(char, cell_supplies)))
             print(f"wrote {out}")
     except LibertyError as err:
         print(f"liberty: {err}", file=sys.stderr)

@@ -8,8 +8,8 @@ from nushift import layout
 
 ROOT = Path(__file__).resolve().parents[1]
 # the library's cells, and those with Liberty and Verilog views (the Makefile's CHARACTERISED)
-CELLS = ["nu_lc_tcm", "nu_lc_pccm4", "nu_lc_ptsm"]
-CHARACTERISED = ["nu_lc_tcm", "nu_lc_pccm4"]
+CELLS = ["nu_lc_tcm", "nu_lc_pccm4", "nu_lc_ptsm", "nu_clkbuf_x8"]
+CHARACTERISED = ["nu_lc_tcm", "nu_lc_pccm4", "nu_clkbuf_x8"]
 
 
 @pytest.fixture(scope="session")

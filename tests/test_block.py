@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "block"
 SCRIPT = CASES / "block.tcl"
 LEF_DIR = ROOT / "lef"
-SIGNAL_NETS = {"a", "n01", "n12", "y", "cross0", "cross1"}
+SIGNAL_NETS = {"a", "n01", "n12", "n23", "n34", "y", "cross0", "cross1"}
 CROSSING_NETS = ("cross0", "cross1")
 SUPPLIES = ("VSS", "VDDL", "VDDH")
 # Every run of this block gives these two whatever the cells, because no timing is loaded and
@@ -315,7 +315,7 @@ def test_the_row_holds_every_cell_at_an_exact_80_um_pitch_in_both_flips(committe
     width = template.load().width_nm
     assert width == 80_000
     row = sorted(committed.insts.values(), key=lambda inst: inst[2][0])
-    assert [box[0] for _, _, box in row] == [0, width, 2 * width]
+    assert [box[0] for _, _, box in row] == [k * width for k in range(5)]
     assert len({box[1] for _, _, box in row}) == 1
     assert {orientation for _, orientation, _ in row} == {"R0", "MY"}
     assert {master for master, _, _ in row} == set(abstracts)
@@ -351,7 +351,7 @@ def test_the_crossing_nets_have_no_way_around_the_row(committed):
 
 def test_no_net_runs_over_a_device_region(committed, abstracts):
     regions = device_regions(committed, abstracts, template.load().pin_clear_nm)
-    assert len(regions) == 3
+    assert len(regions) == 5
     assert over_device(committed, regions) == []
 
 

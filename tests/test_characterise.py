@@ -1,5 +1,5 @@
-"""nushift.characterise against an ideal converter with closed-form tables, and its own
-checks on runs, pulses and inputs."""
+"""nushift.characterise against ideal cells with closed-form tables, a converter and a VDDH
+buffer, and its own checks on runs, pulses, inputs and repeated corners."""
 
 import concurrent.futures
 import math
@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from nushift import characterise as char
+from nushift import circuit
 from nushift import kit as kitmod
 from nushift import spice
 from nushift.characterise import CharError
@@ -18,6 +19,8 @@ STAND_IN = ROOT / "tests" / "cases" / "characterise" / "rc_converter.sp"
 CORNER = "tt_025C_1v20_vddl0v25"
 # the stand-in's own values
 RUP, RDN, COUT, CVDDL = 1e3, 2e3, 20e-12, 100e-12
+BUFFER_STAND_IN = ROOT / "tests" / "cases" / "characterise" / "rc_buffer.sp"
+BUFFER_RUP, BUFFER_RDN, BUFFER_COUT, BUFFER_CVDDL, BUFFER_CIN = 150.0, 300.0, 300e-15, 1e-12, 10e-15
 
 
 @pytest.fixture(scope="module")
@@ -26,7 +29,18 @@ def stand_in(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rc_converter")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         found = char.characterise_corner("nu_lc_tcm", CORNER, corner, kitmod.load(), STAND_IN,
-                                         folder / CORNER, pool)
+                                         folder / CORNER, pool, "VDDL")
+    return corner, found
+
+
+@pytest.fixture(scope="module")
+def buffer_stand_in(tmp_path_factory):
+    """At 250 mV VDDL, so a VDDL swing on IN would never reach the switches' VDDH / 2."""
+    corner = spice.corners(ROOT / char.LIMITS)[CORNER]
+    folder = tmp_path_factory.mktemp("rc_buffer")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = char.characterise_corner("nu_clkbuf_x8", CORNER, corner, kitmod.load(),
+                                         BUFFER_STAND_IN, folder / CORNER, pool, "VDDH")
     return corner, found
 
 
@@ -78,6 +92,96 @@ def test_grid_spans_the_expected_edge(stand_in):
     slews = found["slews_s"]
     assert len(slews) >= 5 and len(found["loads_f"]) >= 5
     assert slews[0] < found["edge_s"] < slews[-1]
+
+
+# a cell whose IN swings to VDDH
+
+@pytest.mark.parametrize("edge, resistance", [("rise", BUFFER_RUP), ("fall", BUFFER_RDN)])
+def test_a_vddh_input_gives_tables_that_follow_the_rc_of_each_edge(buffer_stand_in, edge,
+                                                                  resistance):
+    _, found = buffer_stand_in
+    for i in range(len(found["slews_s"])):
+        for j, load in enumerate(found["loads_f"]):
+            tau = resistance * (BUFFER_COUT + load)
+            assert found[f"delay_{edge}_s"][i][j] == pytest.approx(tau * math.log(2), rel=5e-3)
+            assert found[f"slew_{edge}_s"][i][j] == pytest.approx(tau * math.log(9), rel=5e-3)
+
+
+def test_a_vddh_input_gives_energy_pulses_and_charge_over_vddh(buffer_stand_in):
+    corner, found = buffer_stand_in
+    assert all(v == pytest.approx(BUFFER_COUT * corner["vdd"] ** 2, rel=5e-3)
+               for row in found["energy_rise_j"] for v in row)
+    assert all(v == pytest.approx(BUFFER_CVDDL * corner["vddl"] ** 2, rel=5e-3)
+               for row in found["energy_fall_j"] for v in row)
+    c = BUFFER_COUT + found["pulse_load_f"]
+    assert found["min_pulse_high_s"] == pytest.approx(BUFFER_RUP * c * math.log(10), rel=5e-3)
+    assert found["min_pulse_low_s"] == pytest.approx(BUFFER_RDN * c * math.log(10), rel=5e-3)
+    # IN's charge over VDDL would read 4.8 times CIN here
+    assert found["input_cap_rise_f"] == pytest.approx(BUFFER_CIN, rel=5e-3)
+    assert found["input_cap_fall_f"] == pytest.approx(BUFFER_CIN, rel=5e-3)
+
+
+def test_a_vddh_input_has_its_own_time_scale_and_grid(buffer_stand_in):
+    """70 fC over the PMOS reference at 1.2 V, 25 C: 331 ps, with no 20 ns floor."""
+    _, found = buffer_stand_in
+    assert found["edge_s"] == pytest.approx(331e-12, rel=0.01)
+    slews = found["slews_s"]
+    assert slews[0] == pytest.approx(10e-12, rel=0.02)
+    assert slews[-1] == pytest.approx(1e-9, rel=0.02)
+    assert all(a < b <= 1.78 * a for a, b in zip(slews, slews[1:]))
+    assert found["loads_f"] == [5e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15]
+
+
+def test_the_vddh_grid_has_four_slews_a_decade_and_loads_of_5_to_500_ff():
+    slews = char.grid(1.0, "VDDH")
+    assert slews[0] == pytest.approx(0.03) and slews[-1] == pytest.approx(3.0)
+    assert all(a < b <= 1.78 * a for a, b in zip(slews, slews[1:]))
+    loads = char.GRIDS["VDDH"].loads_f
+    assert (loads[0], loads[-1], len(loads)) == (5e-15, 500e-15, 6)
+
+
+def test_a_vddh_time_scale_has_no_floor_and_follows_the_weaker_device():
+    assert char.expected_edge_s(1e-3, 2e-4, "VDDH") == pytest.approx(70e-15 / 2e-4)
+    assert char.expected_edge_s(2e-4, 1e-3, "VDDH") == pytest.approx(70e-15 / 2e-4)
+    assert char.expected_edge_s(1.0, 1.0, "VDDH") == pytest.approx(70e-15)
+    with pytest.raises(CharError, match="is VDDH 0"):
+        char.expected_edge_s(0.0, 1e-3, "VDDH")
+
+
+def test_an_input_on_no_supply_with_a_grid_fails():
+    with pytest.raises(CharError, match="no time scale for an input on VSS"):
+        char.grid(1.0, "VSS")
+
+
+def test_in_follows_the_intent():
+    assert char.input_supply(circuit.load("nu_lc_tcm", ROOT)) == "VDDL"
+    assert char.input_supply(circuit.load("nu_clkbuf_x8", ROOT)) == "VDDH"
+
+
+# repeated corners
+
+def test_only_a_cell_with_nothing_on_vddl_is_free_of_it():
+    assert not char.uses_vddl(circuit.load("nu_clkbuf_x8", ROOT))
+    assert char.uses_vddl(circuit.load("nu_lc_tcm", ROOT))
+
+
+def some_corners(*names):
+    return {name: {"process": name[:2], "temp": float(name[3:6].replace("m", "-")),
+                   "vdd": 1.2, "vddl": float(name[-4:].replace("v", "."))}
+            for name in names}
+
+
+@pytest.mark.parametrize("order", [("tt_025_0v25", "tt_025_0v50"), ("tt_025_0v50", "tt_025_0v25")])
+def test_the_first_corner_of_each_vddh_process_and_temperature_is_simulated(order):
+    corners = some_corners(*order, "ss_m40_0v25", "ss_125_0v50", "ss_125_0v25")
+    assert char.simulated_corners(corners, vddl_matters=False) == {
+        order[0]: order[0], order[1]: order[0], "ss_m40_0v25": "ss_m40_0v25",
+        "ss_125_0v50": "ss_125_0v50", "ss_125_0v25": "ss_125_0v50"}
+
+
+def test_a_cell_on_vddl_is_simulated_at_every_corner():
+    corners = some_corners("tt_025_0v25", "tt_025_0v50")
+    assert char.simulated_corners(corners, vddl_matters=True) == {n: n for n in corners}
 
 
 def test_slews_run_from_0p03_to_3_edges_at_most_2_apart():

@@ -59,10 +59,21 @@ def test_a_missing_intent_fails(tmp_path):
         circuit.load("nu_lc_tcm", root)
 
 
+def test_each_pin_names_the_supply_it_swings_to():
+    assert {p.net: p.supply for p in circuit.load("nu_lc_tcm", ROOT).pins} == {"IN": "VDDL", "OUT": "VDDH"}
+    buffer = circuit.load("nu_clkbuf_x8", ROOT)
+    assert (buffer.pin("IN").supply, buffer.pin("OUT").supply) == ("VDDH", "VDDH")
+    with pytest.raises(circuit.CircuitError, match="no pin VDDL"):
+        buffer.pin("VDDL")
+
+
 def test_the_tcm_reads_its_coupling():
     c = circuit.load("nu_lc_tcm", ROOT)
     assert c.weak == ("x", "y")
     assert ("y", "yb") in c.opposing
+
+
+PIN_IN = 'IN = { x_um = 6.72, edge = "bottom", supply = "VDDL" }'
 
 
 def _intent_edit(tmp_path, old, new):
@@ -133,17 +144,24 @@ def test_an_empty_sensitive_list_with_its_reason_reads(tmp_path):
     ('weak = ["x", "y"]', 'weaks = ["x", "y"]', r"\[coupling\]: unknown key weaks"),
     ('weak = ["x", "y"]', 'weak = []', r"\[coupling\]: weak empty without a reason"),
     ('weak = ["x", "y"]', 'weak = ["x", "y"]\nreason = "none"', r"\[coupling\]: a reason is given beside non-empty"),
-    ('IN = { x_um = 6.72, edge = "bottom" }', 'IN = { x_um = 6.72, edge = "bottom", layer = "Metal2" }',
+    (PIN_IN, 'IN = { x_um = 6.72, edge = "bottom", supply = "VDDL", layer = "Metal2" }',
      r"\[pins\] IN: unknown key layer"),
-    ('IN = { x_um = 6.72, edge = "bottom" }', 'IN = { edge = "bottom" }', r"\[pins\] IN: missing key x_um"),
-    ('IN = { x_um = 6.72, edge = "bottom" }', 'IN = { x_um = "6.72", edge = "bottom" }', r"\[pins\] IN: x_um must be"),
+    (PIN_IN, 'IN = { edge = "bottom", supply = "VDDL" }', r"\[pins\] IN: missing key x_um"),
+    (PIN_IN, 'IN = { x_um = "6.72", edge = "bottom", supply = "VDDL" }', r"\[pins\] IN: x_um must be"),
+    (PIN_IN, 'IN = { x_um = 6.72, edge = "bottom" }', r"\[pins\] IN: missing key supply"),
+    (PIN_IN, 'IN = { x_um = 6.72, edge = "bottom", supply = "VDDX" }',
+     r"\[pins\] IN: supply VDDX is no port of the cell"),
+    (PIN_IN, 'IN = { x_um = 6.72, edge = "bottom", supply = "OUT" }',
+     r"\[pins\] IN: supply OUT is not one of the cell's supplies VDDH, VDDL, VSS"),
+    (PIN_IN, 'IN = { x_um = 6.72, edge = "bottom", supply = ["VDDL"] }', r"\[pins\] IN: supply must be a net"),
     ('cell = "nu_lc_tcm"', 'cell = "nu_lc_pccm4"', r"cell is 'nu_lc_pccm4', expected 'nu_lc_tcm'"),
     ('cell = "nu_lc_tcm"', '', r"missing key cell"),
     ('supplies = ["VDDH", "VDDL", "VSS"]', 'supplies = "VDDH"', r"supplies must be a list"),
 ], ids=["region_unknown", "region_missing", "region_kind", "fingers_unknown", "fingers_string", "fingers_zero",
         "sensitive_unknown", "sensitive_misspelled", "sensitive_triple", "sensitive_blank_reason",
         "coupling_unknown", "coupling_misspelled", "coupling_empty", "coupling_reason", "pin_unknown",
-        "pin_missing", "pin_string", "cell_other", "cell_missing", "supplies_string"])
+        "pin_missing", "pin_string", "pin_no_supply", "pin_supply_unknown", "pin_supply_signal",
+        "pin_supply_list", "cell_other", "cell_missing", "supplies_string"])
 def test_an_unknown_or_missing_key_in_an_entry_fails(tmp_path, old, new, message):
     root = _intent_edit(tmp_path, old, new)
     with pytest.raises(circuit.CircuitError, match=rf"nu_lc_tcm\.toml: {message}"):
@@ -273,6 +291,15 @@ def test_a_bad_region_list_or_order_fails_naming_the_file(tmp_path, old, new, me
     root = _ptsm_edit(tmp_path, old, new)
     with pytest.raises(circuit.CircuitError, match=rf"nu_lc_ptsm\.toml: .*{message}"):
         circuit.load("nu_lc_ptsm", root)
+
+
+def test_a_pin_on_a_supply_of_other_cells_only_fails(tmp_path):
+    """stack_cell has no VDDL port."""
+    root = _stack_cell(tmp_path, "stack_good.toml", 'edge = "bottom", supply = "VDDH"',
+                       'edge = "bottom", supply = "VDDL"')
+    with pytest.raises(circuit.CircuitError,
+                       match=r"stack_cell\.toml: \[pins\] IN: supply VDDL is no port of the cell"):
+        circuit.load("stack_cell", root)
 
 
 def test_a_region_order_names_a_stack_by_its_own_name(tmp_path):

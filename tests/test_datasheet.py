@@ -23,9 +23,11 @@ CHAR = ROOT / "build" / "char" / f"{CELL}.json"
 LEF = ROOT / "build" / "lef" / f"{CELL}.lef"
 TT = "tt_025C_1v20_vddl0v25"
 JOBS = 2
+# the characterised cells that have a converter's sheet
+CONVERTERS = [c for c in CHARACTERISED if isinstance(ds.SHEETS.get(c), ds.Sheet)]
 
 
-@pytest.fixture(scope="module", params=CHARACTERISED)
+@pytest.fixture(scope="module", params=CONVERTERS)
 def cell(request):
     return request.param
 
@@ -144,7 +146,7 @@ def test_each_sheet_holds_the_other_converter_from_the_same_runs(sheets, cell):
     """The PCCM4's sheet gives the TCM's figures beside its own and the TCM's the PCCM4's,
     and both read the same converter's figures from their own runs."""
     others = other_cells(cell)
-    assert others and set(others) | {cell} == set(CHARACTERISED)
+    assert others and set(others) | {cell} == set(CONVERTERS)
     text = (sheets[0] / f"{cell}.md").read_text()
     for heading in ("Edge matching", "Energy and static power"):
         rows = rows_by_corner_and_cell(text, heading)
@@ -418,7 +420,7 @@ def test_a_split_metal1_obs_fails(tmp_path):
         ds.device_region(lef, path)
 
 
-@pytest.mark.parametrize("cell", CHARACTERISED)
+@pytest.mark.parametrize("cell", sorted(ds.SHEETS))
 def test_every_device_needs_a_role(cell):
     circ = circuit.load(cell, ROOT)
     roles = dict(ds.SHEETS[cell].roles)
@@ -428,7 +430,7 @@ def test_every_device_needs_a_role(cell):
             ds.sizing_rows(circ, broken)
 
 
-@pytest.mark.parametrize("cell", CHARACTERISED)
+@pytest.mark.parametrize("cell", CONVERTERS)
 def test_the_core_has_the_study_count_of_devices(cell):
     sheet = ds.SHEETS[cell]
     core = [name for name, (stage, _) in sheet.roles.items() if stage == "core"]
@@ -482,7 +484,7 @@ def test_limits_stand_beside_the_judged_figures(cell, sheets):
     for label, figure in (("delay mismatch", "delay_mismatch_pct"),
                           ("slew mismatch", "slew_mismatch_pct")):
         headers = {expected_header(limits, ds.EDGE_BENCH, label, figure, c)
-                   for c in CHARACTERISED}
+                   for c in CONVERTERS}
         assert limits.of_bench(ds.EDGE_BENCH, f"{cell}_{figure}") and len(headers) == 1
         assert headers.pop() in edges
     power = header_of(text, "Energy and static power")
@@ -611,7 +613,7 @@ def test_changed_limit_shows_the_changed_value(tmp_path, logged_runs):
     """The same change to both converters' rows moves the shared header."""
     limits = str(ds.LIMITS)
     text = (ROOT / limits).read_text()
-    for cell in CHARACTERISED:
+    for cell in CONVERTERS:
         for old, new in ((f'figure = "energy.{cell}_energy_per_cycle_fj"\nmax = 1000\n',
                           f'figure = "energy.{cell}_energy_per_cycle_fj"\nmax = 800\n'),
                          (f'figure = "edges.{cell}_delay_mismatch_pct"\nmax = 10\n',
@@ -818,7 +820,7 @@ def test_a_signal_pin_without_antenna_data_fails(tmp_path, logged_runs, monkeypa
         ds.build(CELL, edited_root(tmp_path, {}), tmp_path / "out", 1, plots=False)
 
 
-@pytest.mark.parametrize("cell", CHARACTERISED)
+@pytest.mark.parametrize("cell", sorted(ds.SHEETS))
 def test_a_timing_note_names_only_rows_that_stand_in_pending(cell):
     keys = re.findall(r"\bbrief:[\w:]+", ds.SHEETS[cell].timing_note)
     assert set(keys) <= pending_keys()
@@ -839,3 +841,350 @@ def test_a_converter_that_one_bench_leaves_out_is_not_compared(tmp_path):
     assert ds.compared_cells("nu_lc_pccm4", ROOT, library) == ["nu_lc_pccm4", "nu_lc_tcm"]
     with pytest.raises(ds.DatasheetError, match="do not all instantiate nu_lc_pccm4"):
         ds.compared_cells("nu_lc_pccm4", root, library)
+
+
+# the clock buffer, from a small characterisation and bench figures made up here
+
+BUFFER = "nu_clkbuf_x8"
+KIT = "sg13g2_buf_8"
+CASES = Path(__file__).parent / "cases" / "datasheet"
+# temperature of a point -> its factor in the made-up figures, so a point mixed up shows
+POINT_FACTORS = {25.0: 1.0, -40.0: 1.5, 125.0: 1.75}
+
+
+def buffer_char():
+    """Four input slews and three loads at each point, the first corner of a point simulated
+    and the others repeating it, as the characteriser writes a VDDH cell."""
+    corners = spice.corners(ROOT / ds.LIMITS)
+    netlist = ROOT / "build" / "extracted" / f"{BUFFER}.spice"
+    char = {"cell": BUFFER, "netlist_sha256": ds._full_digest(netlist), "max_load_f": 500e-15,
+            "corners": {}}
+    for point, names in ds.corner_points(corners).items():
+        k = POINT_FACTORS[corners[names[0]]["temp"]]
+
+        def table(base):
+            return [[base * k * (1 + i + 0.1 * j) for j in range(3)] for i in range(4)]
+        data = {"edge_s": 331e-12 * k, "slews_s": [10e-12 * k * 3 ** i for i in range(4)],
+                "loads_f": [5e-15, 20e-15, 50e-15],
+                "delay_rise_s": table(20e-12), "delay_fall_s": table(22e-12),
+                "slew_rise_s": table(15e-12), "slew_fall_s": table(14e-12),
+                "input_cap_rise_f": 12e-15 * k, "input_cap_fall_f": 12.5e-15 * k,
+                "leakage_low_w": 0.8e-9 * k, "leakage_high_w": 0.6e-9 * k,
+                "min_pulse_high_s": 106e-12 * k, "min_pulse_low_s": 108e-12 * k,
+                "pulse_slew_s": 10e-12 * k, "pulse_load_f": 100e-15}
+        for name in names:
+            char["corners"][name] = dict(corners[name], **json.loads(json.dumps(data)))
+            if name != names[0]:
+                char["corners"][name]["repeat_of"] = names[0]
+    return char
+
+
+def buffer_root(tmp_path, char, added=""):
+    """A project root of links to the real one, with the given characterisation of the
+    buffer and the given added limits file, so that the rows of the real one do not show."""
+    root = tmp_path / "root"
+    root.mkdir()
+    edited_root(root, {str(ds.ADDED): added})
+    (root / "build").unlink()
+    (root / "build").mkdir()
+    for name in ("extracted", "lef", "gds"):
+        (root / "build" / name).symlink_to(ROOT / "build" / name)
+    (root / "build" / "char").mkdir()
+    (root / "build" / "char" / f"{BUFFER}.json").write_text(json.dumps(char))
+    return root
+
+
+SCALES = {"_s": 1e-10, "_pct": 1.0, "_fj": 30.0, "_ff": 10.0, "_nw": 0.5, "_ps": 5.0,
+          "_kit": 0.2}
+
+
+def bench_values(temp, ours, theirs):
+    """Made-up figures of one run: each name its own value, the kit's scaled by theirs and
+    the buffer's by ours, and every point by its factor."""
+    values = {}
+    for n, name in enumerate(ds.clkbuf_names(BUFFER, KIT), 1):
+        scale = next(v for end, v in SCALES.items() if name.endswith(end))
+        owner = theirs if KIT in name else ours
+        values[name] = scale * (1 + n / 100) * owner * POINT_FACTORS[temp]
+    return values
+
+
+@pytest.fixture
+def fake_bench(monkeypatch):
+    """spice.run prints made-up figures instead of running ngspice; set ours, theirs and
+    left_out before a build."""
+    made = {"ours": 2.0, "theirs": 3.0, "left_out": (), "decks": []}
+
+    def run(folder, deck, kit):
+        made["decks"].append(deck)
+        temp = float(re.search(r"(?m)^\.temp (\S+)$", deck)[1])
+        values = bench_values(temp, made["ours"], made["theirs"])
+        return "".join(f"{name} = {value!r}\n" for name, value in values.items()
+                       if name not in made["left_out"])
+    monkeypatch.setattr(spice, "run", run)
+    return made
+
+
+def tables_under(text, heading):
+    """Every table of a section, each a list of rows keyed by its header."""
+    section = text.split(f"## {heading}\n", 1)[1].split("\n## ", 1)[0]
+    tables = []
+    for block in section.split("\n\n"):
+        lines = [line for line in block.splitlines() if line.startswith("|")]
+        if lines:
+            header = [c.strip() for c in lines[0].strip("|").split("|")]
+            tables.append([dict(zip(header, (c.strip() for c in line.strip("|").split("|"))))
+                           for line in lines[2:]])
+    return tables
+
+
+def percent(value):
+    return ds.sig3(value) + " %"
+
+
+# label -> figure with {c} for the cell, and how the sheet writes it
+BESIDE_ROWS = {
+    "rise delay": ("anchor_{c}_tpd_rise_s", lambda v: ds.si(v, "s")),
+    "fall delay": ("anchor_{c}_tpd_fall_s", lambda v: ds.si(v, "s")),
+    "rise slew": ("anchor_{c}_slew_rise_s", lambda v: ds.si(v, "s")),
+    "fall slew": ("anchor_{c}_slew_fall_s", lambda v: ds.si(v, "s")),
+    "delay mismatch": ("anchor_{c}_delay_mismatch_pct", percent),
+    "slew mismatch": ("anchor_{c}_slew_mismatch_pct", percent),
+    "energy per transition": ("anchor_{c}_energy_per_transition_fj",
+                              lambda v: ds.si(v * 1e-15, "J")),
+    "input capacitance": ("{c}_input_cap_ff", lambda v: ds.si(v * 1e-15, "F")),
+    "leakage, IN low": ("{c}_leakage_in_low_nw", lambda v: ds.si(v * 1e-9, "W")),
+    "leakage, IN high": ("{c}_leakage_in_high_nw", lambda v: ds.si(v * 1e-9, "W")),
+}
+CHAIN_ROWS = {
+    "rise delay": ("{c}_tpd_rise_s", lambda v: ds.si(v, "s")),
+    "fall delay": ("{c}_tpd_fall_s", lambda v: ds.si(v, "s")),
+    "rise slew": ("{c}_slew_rise_s", lambda v: ds.si(v, "s")),
+    "fall slew": ("{c}_slew_fall_s", lambda v: ds.si(v, "s")),
+    "delay mismatch": ("{c}_delay_mismatch_pct", percent),
+    "slew mismatch": ("{c}_slew_mismatch_pct", percent),
+    "duty-cycle distortion": ("{c}_dcd_chain4_ps", lambda v: ds.si(v * 1e-12, "s")),
+    "duty-cycle distortion, of the period": ("{c}_dcd_chain4_pct", percent),
+    "delay mismatch over the kit's": ("{c}_delay_mismatch_over_kit", ds.sig3),
+    "slew mismatch over the kit's": ("{c}_slew_mismatch_over_kit", ds.sig3),
+}
+
+
+@pytest.mark.parametrize("ours, theirs", [(2.0, 3.0), (3.0, 2.0)])
+def test_buffer_figures_stand_in_their_own_columns(tmp_path, fake_bench, ours, theirs):
+    fake_bench.update(ours=ours, theirs=theirs)
+    root = buffer_root(tmp_path, buffer_char())
+    text = ds.build(BUFFER, root, tmp_path / "out", 1, plots=False)[0].read_text()
+    beside, area = tables_under(text, f"Beside {KIT}")
+    chain, = tables_under(text, "Chain of four")
+    corners = spice.corners(ROOT / ds.LIMITS)
+    points = ds.corner_points(corners)
+    for rows, expected in ((beside, BESIDE_ROWS), (chain, CHAIN_ROWS)):
+        assert [(r["point"], r["figure"]) for r in rows] == [(p, label) for p in points
+                                                              for label in expected]
+        for row in rows:
+            values = bench_values(corners[points[row["point"]][0]]["temp"], ours, theirs)
+            figure, text_of = expected[row["figure"]]
+            assert row[BUFFER] == text_of(values[figure.format(c=BUFFER)])
+            kit_figure = figure.format(c=KIT)
+            assert row[KIT] == (text_of(values[kit_figure]) if kit_figure in values else "-")
+            assert row["limit"] == "-"
+    assert [(r["item"], r[BUFFER], r[KIT]) for r in area] == [
+        ("size", "80.00 x 30.24 um", "6.24 x 3.78 um"), ("area", "2419.20 um²", "23.59 um²")]
+    assert "library's 80 um pad-pitch frame" in text
+    # one run a point, at its first corner (VDDL 0.25 V)
+    assert len(fake_bench["decks"]) == 3
+    assert all(".param vdd=" in deck and "vddl=0.25" in deck for deck in fake_bench["decks"])
+    assert all(str(kitmod.load().root / kitmod.STDCELL_SPICE) in deck
+               for deck in fake_bench["decks"])
+
+
+def test_buffer_sheet_states_the_repeat_of_each_vddl_corner(tmp_path, fake_bench):
+    char = buffer_char()
+    root = buffer_root(tmp_path, char)
+    text = ds.build(BUFFER, root, tmp_path / "out", 1, plots=False)[0].read_text()
+    points, = tables_under(text, "Function")
+    assert [(r["point"], r["simulated at"], r["repeated at"]) for r in points] == [
+        ("tt_025C_1v20", "tt_025C_1v20_vddl0v25", "tt_025C_1v20_vddl0v50"),
+        ("ss_m40C_1v08", "ss_m40C_1v08_vddl0v25", "ss_m40C_1v08_vddl0v50"),
+        ("ss_125C_1v08", "ss_125C_1v08_vddl0v25", "ss_125C_1v08_vddl0v50")]
+    assert "figures therefore do not depend on VDDL" in text
+    assert "No device connects to VDDL" in text
+    timing = {r["point"]: r for r in table_rows(text, "Timing")}
+    assert list(timing) == [r["point"] for r in points]
+    i, j = ds.SPECIFY_POINT
+    data = char["corners"]["ss_m40C_1v08_vddl0v25"]
+    assert timing["ss_m40C_1v08"]["rise delay"] == ds.si(data["delay_rise_s"][i][j], "s")
+    assert timing["ss_m40C_1v08"]["fall slew"] == ds.si(data["slew_fall_s"][i][j], "s")
+    pins = {r["pin"]: r for r in table_rows(text, "Pins")}
+    assert pins["IN"]["domain"] == "VDDH"
+    assert pins["IN"]["capacitance"] == "21.9 fF (greatest, at ss_125C_1v08)"
+    for heading in ("Edge matching", "Delay against the VDDL logic", "Energy and static power",
+                    "Beside the study"):
+        assert f"## {heading}\n" not in text
+
+
+@pytest.mark.parametrize("name", [f"{KIT}_input_cap_ff", f"anchor_{BUFFER}_tpd_fall_s",
+                                  f"{BUFFER}_dcd_chain4_pct"])
+def test_buffer_sheet_without_a_bench_figure_fails(tmp_path, fake_bench, monkeypatch, capsys,
+                                                   name):
+    fake_bench["left_out"] = (name,)
+    root = buffer_root(tmp_path, buffer_char())
+    monkeypatch.chdir(root)
+    assert ds.main([BUFFER, "-j", "1", "--out", str(root / "out")]) == 1
+    assert name in capsys.readouterr().err
+    assert not (root / "out" / f"{BUFFER}.md").exists()
+
+
+@pytest.mark.parametrize("where, key", [(None, "max_load_f"),
+                                        ("tt_025C_1v20_vddl0v25", "min_pulse_low_s"),
+                                        ("ss_125C_1v08_vddl0v25", "delay_fall_s"),
+                                        ("ss_m40C_1v08_vddl0v50", "repeat_of")])
+def test_buffer_char_lacking_a_key_fails(tmp_path, fake_bench, monkeypatch, capsys, where,
+                                         key):
+    char = buffer_char()
+    del (char if where is None else char["corners"][where])[key]
+    root = buffer_root(tmp_path, char)
+    monkeypatch.chdir(root)
+    assert ds.main([BUFFER, "-j", "1", "--out", str(root / "out")]) == 1
+    assert key in capsys.readouterr().err
+    assert fake_bench["decks"] == []
+
+
+CLKBUF_ROWS = """
+[[spec]]
+name = "clkbuf_delay_mismatch"
+cell = "nu_clkbuf_x8"
+figure = "clkbuf_edges.nu_clkbuf_x8_delay_mismatch_pct"
+max = 5
+unit = "%"
+
+[[spec]]
+name = "clkbuf_delay_mismatch_over_kit"
+cell = "nu_clkbuf_x8"
+figure = "clkbuf_edges.nu_clkbuf_x8_delay_mismatch_over_kit"
+max = 0.5
+unit = "x"
+stretch = true
+corners = ["ss_m40C_1v08_vddl0v50"]
+"""
+
+
+def test_buffer_rows_stand_at_the_points_they_judge(tmp_path, fake_bench):
+    root = buffer_root(tmp_path, buffer_char(), CLKBUF_ROWS)
+    text = ds.build(BUFFER, root, tmp_path / "out", 1, plots=False)[0].read_text()
+    chain = {(r["point"], r["figure"]): r["limit"] for r in tables_under(text, "Chain of four")[0]}
+    for point in ("tt_025C_1v20", "ss_m40C_1v08", "ss_125C_1v08"):
+        assert chain[point, "delay mismatch"] == "max 5 %"
+        assert chain[point, "slew mismatch"] == "-"
+        assert chain[point, "delay mismatch over the kit's"] == (
+            "goal max 0.5 x at ss_m40C_1v08_vddl0v50" if point == "ss_m40C_1v08" else "-")
+
+
+def test_buffer_row_on_a_figure_the_sheet_leaves_out_fails(tmp_path, fake_bench):
+    row = CLKBUF_ROWS.split("\n\n")[0].replace("delay_mismatch_pct", "in_slew_rise_s")
+    root = buffer_root(tmp_path, buffer_char(), row)
+    with pytest.raises(ds.DatasheetError, match="clkbuf_delay_mismatch judges a figure"):
+        ds.build(BUFFER, root, tmp_path / "out", 1, plots=False)
+
+
+def test_repeat_that_differs_or_names_no_corner_fails():
+    path = Path("nu_clkbuf_x8.json")
+    points = ds.corner_points(spice.corners(ROOT / ds.LIMITS))
+    ds.check_repeats(path, buffer_char(), points)
+    char = buffer_char()
+    char["corners"]["tt_025C_1v20_vddl0v50"]["delay_rise_s"][3][2] *= 1.001
+    with pytest.raises(ds.DatasheetError, match="vddl0v50 repeats .* differs in delay_rise_s"):
+        ds.check_repeats(path, char, points)
+    char = buffer_char()
+    char["corners"]["tt_025C_1v20_vddl0v50"]["repeat_of"] = "ss_m40C_1v08_vddl0v25"
+    with pytest.raises(ds.DatasheetError, match="differs in"):
+        ds.check_repeats(path, char, points)
+    char = buffer_char()
+    char["corners"]["tt_025C_1v20_vddl0v50"]["repeat_of"] = "tt_025C_1v20_vddl0v75"
+    with pytest.raises(ds.DatasheetError, match="no simulated corner"):
+        ds.check_repeats(path, char, points)
+    # a converter's sheet gives every corner, so a repeat there is refused
+    with pytest.raises(ds.DatasheetError, match="gives every corner"):
+        ds.check_repeats(path, buffer_char(), None)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_corner_points_in_either_order(order):
+    corners = [("a_vddl0v25", "tt", 1.2, 25.0), ("a_vddl0v50", "tt", 1.2, 25.0),
+               ("b_vddl0v25", "ss", 1.08, 125.0), ("b_vddl0v50", "ss", 1.08, 125.0)]
+    picked = {corners[k][0]: dict(zip(("process", "vdd", "temp"), corners[k][1:]))
+              for k in order}
+    points = ds.corner_points(picked)
+    assert {p: sorted(names) for p, names in points.items()} == {
+        "a": ["a_vddl0v25", "a_vddl0v50"], "b": ["b_vddl0v25", "b_vddl0v50"]}
+    assert list(points) == (["a", "b"] if order[0] == 0 else ["b", "a"])
+
+
+@pytest.mark.parametrize("corners, words", [
+    ({"a_vddl0v25": {"process": "tt", "vdd": 1.2, "temp": 25.0},
+      "a_vddl0v50": {"process": "tt", "vdd": 1.08, "temp": 25.0}}, "share the name a"),
+    ({"a_vddl0v25": {"process": "tt", "vdd": 1.2, "temp": 25.0},
+      "b_vddl0v25": {"process": "tt", "vdd": 1.2, "temp": 25.0}}, "points a and b"),
+    ({"tt_025C_1v20": {"process": "tt", "vdd": 1.2, "temp": 25.0}}, "no _vddl part")])
+def test_corners_that_make_no_points_fail(corners, words):
+    with pytest.raises(ds.DatasheetError, match=words):
+        ds.corner_points(corners)
+
+
+def test_only_a_cell_that_nothing_puts_on_vddl_gets_points():
+    ds.check_vddh_cell(circuit.load(BUFFER, ROOT))
+    with pytest.raises(ds.DatasheetError, match="pin IN swings to VDDL"):
+        ds.check_vddh_cell(circuit.load(CELL, ROOT))
+    buffer = circuit.load(BUFFER, ROOT)
+    moved = [dataclasses.replace(d, b="VDDL") if d.name == "XMP1" else d
+             for d in buffer.devices]
+    with pytest.raises(ds.DatasheetError, match="device XMP1 connects to VDDL"):
+        ds.check_vddh_cell(dataclasses.replace(buffer, devices=tuple(moved)))
+
+
+def test_kit_buffer_area_is_the_kit_lef_and_liberty_outline(tmp_path):
+    """The LEF's SIZE against the kit Liberty's own area (23.5872 um² for sg13g2_buf_8)."""
+    kit = kitmod.load()
+    width, height = ds.kit_size_nm(kit.root / ds.STDCELL_LEF, KIT)
+    liberty = (kit.root / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    area = re.search(rf"cell \({KIT}\) {{\s*area : ([\d.]+);", liberty.read_text())
+    assert (width, height) == (6240, 3780)
+    assert width * height / 1e6 == pytest.approx(float(area[1]), abs=1e-4)
+    lef = tmp_path / "cells.lef"
+    lef.write_text(f"MACRO {KIT}\n  CLASS CORE ;\nEND {KIT}\n")
+    with pytest.raises(ds.DatasheetError, match="0 SIZE lines"):
+        ds.kit_size_nm(lef, KIT)
+    with pytest.raises(ds.DatasheetError, match="no MACRO sg13g2_buf_4"):
+        ds.kit_size_nm(lef, "sg13g2_buf_4")
+
+
+CHAINS = {BUFFER: (0, 1), KIT: (1, 0)}
+
+
+def test_clock_bench_of_the_case_and_of_the_real_deck():
+    assert ds.clock_bench(CASES / "clock_chain.sp", CHAINS) == ds.ClockBench(40e-12, 2e-9,
+                                                                            50e-15, 3)
+    assert ds.clock_bench(ROOT / ds.CLKBUF_BENCH, CHAINS) == ds.ClockBench(50e-12, 4e-9,
+                                                                          100e-15, 4)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("CK3 k3 0 50f", "CK3 k3 0 60f", "2 values of load capacitors"),
+    ("CN3 n3 0 50f\n", "", "no load on the chain's net n3"),
+    ("CN1 n1 0 50f", "CN1 n1 n2 50f", "not from a net to ground"),
+    ("XK3 k3 k2 vddh 0 sg13g2_buf_8\n", "", "chains of 3 nu_clkbuf_x8, 2 sg13g2_buf_8"),
+    ("XN2 n1 n2 vddh vddl 0 nu_clkbuf_x8\n",
+     "XN2 n1 n2 vddh vddl 0 nu_clkbuf_x8\nXN2B n1 m2 vddh vddl 0 nu_clkbuf_x8\n",
+     "2 instances of nu_clkbuf_x8 on net n1"),
+    ("{tr} {tr}", "{tr} 30p", "rises in 4e-11 s and falls in 3e-11 s"),
+    ("{period})", "{per})", "no .param per"),
+    ("VAN an_in 0 0", "VAN an_in 0 PULSE(0 1 0 1p 1p 1n 2n)", "2 PULSE sources"),
+    ("XN1 clk n1", "XN1 clk0 n1", "no chain of nu_clkbuf_x8")])
+def test_garbled_clock_bench_fails(tmp_path, old, new, words):
+    text = (CASES / "clock_chain.sp").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "chain.sp"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ds.DatasheetError, match=re.escape(words)):
+        ds.clock_bench(path, CHAINS)

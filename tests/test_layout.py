@@ -309,3 +309,10 @@ def test_the_ptsm_rows_keep_the_free_order_that_its_intent_names():
     free = layout.free_orders("nu_lc_ptsm", ROOT)
     assert {name: free[name] for name in fixed} == fixed
     assert set(free) - set(fixed) == {"pl"} and free["pl"] == ["XMPI"]
+
+
+def test_the_clock_buffer_rows_keep_the_free_order_that_its_intent_names():
+    cell = circuit.load("nu_clkbuf_x8", ROOT)
+    fixed = {r.name: list(r.order) for r in cell.regions}
+    assert all(fixed.values())
+    assert layout.free_orders("nu_clkbuf_x8", ROOT) == fixed

@@ -1,9 +1,11 @@
 """Liberty and Verilog views: the writer's own checks, the slew axis, the Verilog's table entry,
-and second simulations of delays, slews, input capacitance and min_pulse_width."""
+the VDDH buffer and its repeated corners, and second simulations of delays, slews, input
+capacitance and min_pulse_width."""
 
 import copy
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -23,6 +25,12 @@ LIB = ROOT / "build" / "lib" / f"nushift_{CORNER}.lib"
 EDGES = ROOT / "benches" / "edges.sp"
 LIMITS = ROOT / "signoff" / "nushift.limits.toml"
 CASES = ROOT / "tests" / "cases" / "liberty"
+BUFFER = "nu_clkbuf_x8"
+# every cell with views, and the converters among them, whose IN is on VDDL; the edge bench
+# drives IN to VDDL, so it serves the converters only
+VIEWS = list(dict.fromkeys(CHARACTERISED + [BUFFER]))
+SUPPLIES = {cell: liberty.pin_supplies(cell, ROOT) for cell in VIEWS}
+CONVERTERS = [cell for cell in VIEWS if SUPPLIES[cell]["IN"] == "VDDL"]
 
 
 def netlist(cell):
@@ -33,7 +41,7 @@ def built_lib(corner):
     return ROOT / "build" / "lib" / f"nushift_{corner}.lib"
 
 
-@pytest.fixture(scope="module", params=CHARACTERISED)
+@pytest.fixture(scope="module", params=VIEWS)
 def cell(request):
     return request.param
 
@@ -63,11 +71,11 @@ def test_a_table_that_is_not_increasing_or_not_finite_fails():
         liberty.Table([0.1, 1.0], [0.001, 0.01], [[1.0, 2.0]]).check("t")
 
 
-def test_a_characterisation_lacking_a_table_fails(characterised):
+def test_a_characterisation_lacking_a_table_fails(cell, characterised):
     broken = copy.deepcopy(characterised)
     del broken["corners"][CORNER]["slew_fall_s"]
     with pytest.raises(LibertyError, match="slew_fall_s"):
-        liberty.converter(broken, CORNER)
+        liberty.converter(broken, CORNER, SUPPLIES[cell])
 
 
 def test_written_tables_read_back_as_characterised(characterised, cell_text):
@@ -82,12 +90,27 @@ def test_written_tables_read_back_as_characterised(characterised, cell_text):
             assert row == pytest.approx([v / scale for v in expected], rel=1e-5)
 
 
-def test_level_shifter_pins_and_supplies(cell_text):
-    assert "is_level_shifter : true;" in cell_text
-    assert "level_shifter_type : LH;" in cell_text
-    pins = dict(re.findall(r"pin \((\w+)\) \{\s*direction : \w+;\s*(?:function : \S+;\s*)?"
+SHIFTER_ATTRIBUTES = ("is_level_shifter", "level_shifter_type", "input_signal_level",
+                      "level_shifter_data_pin", "output_signal_level")
+
+
+def related_power(cell_text):
+    return dict(re.findall(r"pin \((\w+)\) \{\s*direction : \w+;\s*(?:function : \S+;\s*)?"
                            r"related_power_pin : (\w+);", cell_text))
-    assert pins == {"IN": "VDDL", "OUT": "VDDH"}
+
+
+def test_pins_and_supplies_follow_the_intent(cell, cell_text):
+    assert related_power(cell_text) == SUPPLIES[cell]
+    present = [a for a in SHIFTER_ATTRIBUTES if re.search(rf"\b{a} :", cell_text)]
+    if SUPPLIES[cell]["IN"] == "VDDL":
+        assert present == list(SHIFTER_ATTRIBUTES)
+        assert "is_level_shifter : true;" in cell_text
+        assert "level_shifter_type : LH;" in cell_text
+    else:
+        assert present == []
+    # VDDL stays a pg_pin of every cell, which the LEF's strap pin needs, and is never the main rail
+    assert re.search(r"pg_pin \(VDDL\) \{\s*voltage_name : VDDL;\s*pg_type : primary_power;\s*"
+                     r"std_cell_main_rail : false;", cell_text)
 
 
 # the slew axis
@@ -129,7 +152,7 @@ def test_a_slew_index_that_falls_or_a_liberty_without_cells_fails():
 
 # the Verilog's delays
 
-def test_verilog_delays_are_the_typical_tables_near_a_tenth_edge_and_middle_load(
+def test_verilog_delays_are_the_typical_tables_at_their_own_grid_point(
         cell, characterised, cell_text):
     verilog = ROOT / "build" / "verilog" / f"{cell}.v"
     m = re.search(r"\(IN => OUT\) = \(([\d.e+-]+), ([\d.e+-]+)\);", verilog.read_text())
@@ -141,14 +164,16 @@ def test_verilog_delays_are_the_typical_tables_near_a_tenth_edge_and_middle_load
     assert float(m.group(1)) == pytest.approx(rise.values[i][j], rel=1e-5)
     assert float(m.group(2)) == pytest.approx(fall.values[i][j], rel=1e-5)
     edge_ns = characterised["corners"][CORNER]["edge_s"] * 1e9
-    assert rise.slews[i] == pytest.approx(0.0949 * edge_ns, rel=1e-3)
-    assert rise.loads[j] == pytest.approx(0.010)
+    # a converter's tenth of an edge and 10 fF; on the buffer's grid 56 ps and 50 fF
+    factor, load = (0.0949, 0.010) if SUPPLIES[cell]["IN"] == "VDDL" else (0.1687, 0.050)
+    assert rise.slews[i] == pytest.approx(factor * edge_ns, rel=1e-3)
+    assert rise.loads[j] == pytest.approx(load)
 
 
-def test_verilog_without_a_delay_fails(characterised):
-    cell = liberty.converter(characterised, CORNER)
+def test_verilog_without_a_delay_fails(cell, characterised):
+    view = liberty.converter(characterised, CORNER, SUPPLIES[cell])
     with pytest.raises(LibertyError, match="fall"):
-        liberty.verilog(cell, ["t"], {"rise": 1.0})
+        liberty.verilog(view, ["t"], {"rise": 1.0})
 
 
 # reading Liberty back
@@ -185,15 +210,15 @@ def edge_bench_run(tmp_path_factory):
     corner = spice.corners(ROOT / "signoff" / "nushift.limits.toml")[CORNER]
     kit = kitmod.load()
     slews = {confirm.table(confirm.cell_text(LIB.read_text(), cell), "cell_rise").slews[0]
-             for cell in CHARACTERISED}
+             for cell in CONVERTERS}
     assert len(slews) == 1
     slew_ns = slews.pop()
     bench, n = re.subn(r"(?m)^\.param tr=10n ", f".param tr={slew_ns / 0.8:.6g}n ",
                        EDGES.read_text())
     assert n == 1
     loads = re.findall(r"(?m)^CL_\w+ out_\w+ 0 (\S+)$", bench)
-    assert len(loads) == len(CHARACTERISED) and set(loads) == {"10f"}
-    deck = spice.deck(bench, corner, kit, [netlist(cell) for cell in CHARACTERISED])
+    assert len(loads) == len(CONVERTERS) and set(loads) == {"10f"}
+    deck = spice.deck(bench, corner, kit, [netlist(cell) for cell in CONVERTERS])
     log = spice.run(tmp_path_factory.mktemp("edges") / "run", deck, kit)
     return slew_ns, log
 
@@ -203,6 +228,7 @@ def edge_bench_run(tmp_path_factory):
 EDGE_BENCH_MISSES = {("nu_lc_pccm4", "rise"): "brief:test:pccm4_edge_bench_rise_delay"}
 
 
+@pytest.mark.parametrize("cell", CONVERTERS, scope="module")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_characterised_delays_agree_with_the_edge_bench(cell, cell_text, edge_bench_run, edge):
     """The edge bench drives 10 fF and measures on its second cycle; the tables' entries at
@@ -237,7 +263,7 @@ def tcm_off_grid(tmp_path_factory):
     return point_run("nu_lc_tcm", tmp_path_factory.mktemp("point") / "run")[1]
 
 
-@pytest.mark.parametrize("cell", CHARACTERISED)
+@pytest.mark.parametrize("cell", CONVERTERS)
 def test_tables_between_grid_points_agree_with_a_second_simulation(cell, tcm_off_grid, tmp_path):
     if cell == "nu_lc_tcm":
         body = confirm.cell_text(built_lib(POINT_CORNER).read_text(), cell)
@@ -321,6 +347,7 @@ def test_a_point_at_an_unknown_corner_fails(tmp_path):
 def test_a_point_bench_whose_input_slew_is_not_the_one_asked_for_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "signoff").mkdir()
+    shutil.copytree(ROOT / "cells" / "nu_lc_tcm", tmp_path / "cells" / "nu_lc_tcm")
     bench = (ROOT / confirm.POINT_BENCH).read_text()
     assert "{tr} {tr}" in bench
     (tmp_path / confirm.POINT_BENCH).write_text(bench.replace("{tr} {tr}", "{1.01*tr} {tr}"))
@@ -350,9 +377,19 @@ def pulse_values(cell_text):
             confirm.attribute(cell_text, "min_pulse_width_low"))
 
 
+# IN's high level and OUT's load in the pulse bench, by IN's supply: the middle load of each
+# grid, as in the characteriser's search
+PULSE_DECKS = {"VDDL": ("vddl", "1e-14"), "VDDH": ("vdd", "1e-13")}
+
+
+@pytest.mark.parametrize("cell", VIEWS, scope="module")
 def test_min_pulse_widths_hold_at_1p1_and_fail_at_0p9(cell, tmp_path):
     misses = confirm.confirm_min_pulse(LIB, cell, CORNER, netlist(cell), tmp_path / "run", ROOT)
     assert misses == []
+    swing, load = PULSE_DECKS[SUPPLIES[cell]["IN"]]
+    for run in ("high_1.1", "high_0.9", "low_1.1", "low_0.9"):
+        deck = (tmp_path / "run" / run / "run.sp").read_text()
+        assert re.search(rf"(?m)^\.param width=\S+ vin=\{{{swing}\}} cl={load} ", deck), run
 
 
 def swap_corner(cell, libs):
@@ -372,6 +409,7 @@ def swap_corner(cell, libs):
     return corner
 
 
+@pytest.mark.parametrize("cell", CONVERTERS, scope="module")
 def test_swapped_min_pulse_widths_are_caught(cell, tmp_path):
     corner = swap_corner(cell, {c: built_lib(c).read_text() for c in spice.corners(LIMITS)})
     high, low = pulse_values(confirm.cell_text(built_lib(corner).read_text(), cell))
@@ -384,14 +422,20 @@ def test_swapped_min_pulse_widths_are_caught(cell, tmp_path):
     assert misses
 
 
-@pytest.mark.parametrize("which", ["high", "low"])
-def test_a_halved_min_pulse_width_is_caught(cell, cell_text, tmp_path, which):
-    value = dict(zip(("high", "low"), pulse_values(cell_text)))[which]
+def scaled_pulse_misses(tmp_path, cell, which, scale):
+    body = confirm.cell_text(LIB.read_text(), cell)
+    value = dict(zip(("high", "low"), pulse_values(body)))[which]
     path = lib_with(tmp_path, CORNER, cell, [
         (f"min_pulse_width_{which} : {liberty._num(value)};",
-         f"min_pulse_width_{which} : {liberty._num(value / 2)};")])
-    misses = confirm.confirm_min_pulse(path, cell, CORNER, netlist(cell), tmp_path / "run", ROOT)
-    assert len(misses) == 1 and misses[0].startswith(which)
+         f"min_pulse_width_{which} : {liberty._num(value * scale)};")])
+    return confirm.confirm_min_pulse(path, cell, CORNER, netlist(cell), tmp_path / "run", ROOT)
+
+
+@pytest.mark.parametrize("cell", VIEWS, scope="module")
+@pytest.mark.parametrize("which", ["high", "low"])
+def test_a_halved_min_pulse_width_is_caught(cell, tmp_path, which):
+    misses = scaled_pulse_misses(tmp_path, cell, which, 0.5)
+    assert len(misses) == 1 and misses[0].startswith(f"{which} pulse of 1.1 x")
 
 
 def widths_lib(high, low, slew=0.6):
@@ -420,6 +464,79 @@ def test_a_corner_whose_shorter_pulse_is_within_the_input_edge_is_left_out(slew,
     assert swap_corner("x", libs) == expected
 
 
+def test_the_pulse_point_is_read_from_the_characterisation():
+    assert confirm.pulse_point(BUFFER, CORNER, ROOT) == pytest.approx((9.91989e-12, 100e-15),
+                                                                      rel=1e-5)
+    assert confirm.pulse_point("nu_lc_tcm", CORNER, ROOT) == pytest.approx((8.05007e-9, 10e-15),
+                                                                          rel=1e-5)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "No such file"),
+    ("garbled", "not JSON"),
+    ("other cell", "not the characterisation of nu_clkbuf_x8"),
+    ("no corner", f"no corner {CORNER}"),
+    ("no load", f"corner {CORNER} has no pulse_load_f"),
+    ("zero load", "pulse_load_f of .* is 0, not a positive number"),
+    ("text slew", "pulse_slew_s of .* is '1e-11', not a positive number")])
+def test_a_missing_or_garbled_pulse_point_fails(tmp_path, change, message):
+    built = ROOT / "build" / "char" / f"{BUFFER}.json"
+    data = json.loads(built.read_text())
+    point = data["corners"][CORNER]
+    path = tmp_path / "build" / "char" / built.name
+    path.parent.mkdir(parents=True)
+    text = None
+    if change == "garbled":
+        text = built.read_text()[:-40]
+    elif change == "other cell":
+        data["cell"] = "nu_lc_tcm"
+    elif change == "no corner":
+        del data["corners"][CORNER]
+    elif change == "no load":
+        del point["pulse_load_f"]
+    elif change == "zero load":
+        point["pulse_load_f"] = 0
+    elif change == "text slew":
+        point["pulse_slew_s"] = "1e-11"
+    if change != "missing":
+        path.write_text(text if text is not None else json.dumps(data))
+    with pytest.raises(ConfirmError, match=message):
+        confirm.pulse_point(BUFFER, CORNER, tmp_path)
+
+
+@pytest.mark.parametrize("share, fails", [(0.9e-5, False), (1.1e-5, True),
+                                          (-0.9e-5, False), (-1.1e-5, True)])
+def test_a_pulse_slew_that_is_not_the_liberty_fastest_fails(share, fails):
+    """The characterisation and the Liberty must come from the same run; the Liberty holds six
+    digits."""
+    body = confirm.cell_text(LIB.read_text(), BUFFER)
+    fastest = confirm.table(body, "cell_rise").slews[0] * 1e-9
+    if fails:
+        with pytest.raises(ConfirmError, match="not the Liberty's fastest slew"):
+            confirm.pulse_edge(body, fastest * (1 + share), CORNER)
+    else:
+        assert confirm.pulse_edge(body, fastest * (1 + share), CORNER) == \
+            pytest.approx(fastest / 0.8)
+
+
+@pytest.mark.parametrize("swing, load, message", [
+    ("vddh", 1e-13, "no supply level 'vddh'; IN swings to vdd or vddl"),
+    ("vdd", 0.0, "a load of 0 F is not positive"),
+    ("vddl", -1e-14, "a load of -1e-14 F is not positive")])
+def test_a_pulse_bench_on_an_unknown_level_or_without_a_load_fails(swing, load, message):
+    bench = (ROOT / confirm.BENCH).read_text()
+    with pytest.raises(ConfirmError, match=message):
+        confirm.pulse_bench(bench, "high", 1e-10, 1e-11, 1e-9, 1e-12, swing, load)
+
+
+def test_the_pulse_bench_takes_in_and_the_load_from_its_param_line():
+    bench = (ROOT / confirm.BENCH).read_text()
+    assert re.search(r"(?m)^CL out 0 \{cl\}$", bench)
+    assert re.search(r"(?m)^VIN in 0 PULSE\(\{v0\} \{v1\} ", bench)
+    text = confirm.pulse_bench(bench, "low", 1e-10, 1e-11, 1e-9, 1e-12, "vdd", 1e-13)
+    assert re.search(r"(?m)^\.param width=1e-10 vin=\{vdd\} cl=1e-13 v0=\{vin\} v1=0 ", text)
+
+
 def test_a_bench_without_its_one_dut_line_or_a_bad_cell_name_fails():
     bench = (ROOT / confirm.BENCH).read_text()
     assert confirm.with_cell(bench, "nu_lc_pccm4").count("XDUT in out vddh vddl 0 nu_lc_pccm4\n") == 1
@@ -444,7 +561,7 @@ def test_input_capacitance_agrees_with_a_second_simulation(input_cap):
     assert confirm.point_misses(input_cap, unit="pF") == []
 
 
-def test_input_capacitance_is_charge_over_vddl_at_the_fastest_slew_and_lightest_load(
+def test_input_capacitance_is_charge_over_its_swing_at_the_fastest_slew_and_lightest_load(
         cell, characterised, input_cap):
     data = characterised["corners"][CORNER]
     assert input_cap["rise_capacitance"][0] == pytest.approx(data["input_cap_rise_f"] * 1e12,
@@ -548,11 +665,11 @@ def test_cycles_that_still_differ_after_the_last_doubling_fail(monkeypatch, tmp_
     assert len(halves) == confirm.SETTLE_DOUBLINGS + 1
 
 
-def test_pin_capacitance_is_the_larger_edge_in_either_order(characterised):
+def test_pin_capacitance_is_the_larger_edge_in_either_order(cell, characterised):
     for rise, fall in ((0.020, 0.019), (0.019, 0.020)):
-        cell = liberty.converter(characterised, CORNER)
-        cell.input_cap_rise_pf, cell.input_cap_fall_pf = rise, fall
-        corner = liberty.Corner(CORNER, "tt", 25, 1.2, 0.25, cells=[cell])
+        view = liberty.converter(characterised, CORNER, SUPPLIES[cell])
+        view.input_cap_rise_pf, view.input_cap_fall_pf = rise, fall
+        corner = liberty.Corner(CORNER, "tt", 25, 1.2, 0.25, cells=[view])
         text = liberty.write(corner, ["t"])
         assert "      capacitance : 0.02;" in text
         assert f"rise_capacitance : {rise:g};" in text and f"fall_capacitance : {fall:g};" in text
@@ -583,3 +700,148 @@ def test_an_input_cap_run_without_a_positive_slew_load_or_edge_fails(tmp_path, s
     with pytest.raises(ConfirmError, match="must all be positive"):
         confirm.simulate_input_cap("nu_lc_tcm", CORNER, NETLIST, tmp_path / "run", slew, load,
                                    edge, ROOT)
+
+
+# the VDDH buffer: its grid, its attributes, its repeated corners and one point off its grid
+
+@pytest.fixture(scope="module")
+def buffer_char():
+    return json.loads((ROOT / "build" / "char" / f"{BUFFER}.json").read_text())
+
+
+def test_the_buffers_grid_has_slews_at_most_1p78_apart_and_loads_of_5_to_500_ff(buffer_char):
+    for name, data in buffer_char["corners"].items():
+        slews, loads = data["slews_s"], data["loads_f"]
+        assert all(a < b <= 1.78 * a for a, b in zip(slews, slews[1:])), name
+        assert (loads[0], loads[-1]) == (pytest.approx(5e-15), pytest.approx(500e-15)), name
+        assert len(loads) >= 5, name
+    tt = buffer_char["corners"][CORNER]["slews_s"]
+    assert tt[0] == pytest.approx(10e-12, rel=0.02) and tt[-1] == pytest.approx(1e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("corner", list(spice.corners(LIMITS)))
+def test_each_cell_carries_its_own_max_capacitance(corner):
+    text = built_lib(corner).read_text()
+    for cell, expected in ((BUFFER, 0.5), ("nu_lc_tcm", 0.05)):
+        out = confirm.pin_text(confirm.cell_text(text, cell), "OUT")
+        assert confirm.attribute(out, "max_capacitance") == pytest.approx(expected)
+
+
+def test_a_max_load_off_the_grid_fails(buffer_char):
+    broken = copy.deepcopy(buffer_char)
+    broken["max_load_f"] = 50e-15
+    with pytest.raises(LibertyError, match="not the largest load"):
+        liberty.converter(broken, CORNER, SUPPLIES[BUFFER])
+
+
+def one_cell_lib(cell):
+    return liberty.write(liberty.Corner(CORNER, "tt", 25, 1.2, 0.25, cells=[cell]), ["t"])
+
+
+def test_the_intent_not_the_cell_makes_a_level_shifter(buffer_char):
+    """The TCM's figures written as a VDDH buffer and the buffer's as a converter."""
+    tcm = json.loads((ROOT / "build" / "char" / "nu_lc_tcm.json").read_text())
+    for char, supplies, shifter in ((tcm, {"IN": "VDDH", "OUT": "VDDH"}, False),
+                                    (buffer_char, {"IN": "VDDL", "OUT": "VDDH"}, True)):
+        text = one_cell_lib(liberty.converter(char, CORNER, supplies))
+        body = confirm.cell_text(text, char["cell"])
+        assert related_power(body) == supplies
+        assert ("is_level_shifter : true;" in body) is shifter
+        assert ("level_shifter_data_pin" in body) is shifter
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ({"IN": "VDDH", "OUT": "VDDL"}, "IN on VDDH and OUT on VDDL"),
+    ({"IN": "VSS", "OUT": "VDDH"}, "IN on VSS and OUT on VDDH"),
+    ({"IN": "VDDH"}, "no supply for pin OUT")])
+def test_pins_on_supplies_no_cell_of_the_library_has_fail(buffer_char, supplies, message):
+    with pytest.raises(LibertyError, match=message):
+        one_cell_lib(liberty.converter(buffer_char, CORNER, supplies))
+
+
+def test_pin_supplies_come_from_the_intent(tmp_path):
+    assert liberty.pin_supplies(BUFFER, ROOT) == {"IN": "VDDH", "OUT": "VDDH"}
+    assert liberty.pin_supplies("nu_lc_tcm", ROOT) == {"IN": "VDDL", "OUT": "VDDH"}
+    with pytest.raises(LibertyError, match=r"nu_clkbuf_x8\.spice: missing"):
+        liberty.pin_supplies(BUFFER, tmp_path)
+
+
+REPEATS = {"tt_025C_1v20_vddl0v50": "tt_025C_1v20_vddl0v25",
+           "ss_m40C_1v08_vddl0v50": "ss_m40C_1v08_vddl0v25",
+           "ss_125C_1v08_vddl0v50": "ss_125C_1v08_vddl0v25"}
+
+
+def test_the_buffer_is_simulated_once_for_each_process_vddh_and_temperature(buffer_char):
+    found = {name: data["repeat_of"] for name, data in buffer_char["corners"].items()
+             if "repeat_of" in data}
+    assert found == REPEATS
+
+
+@pytest.mark.parametrize("corner, source", list(REPEATS.items()))
+def test_a_repeated_corner_has_the_same_tables_and_says_so(corner, source):
+    own, simulated = (confirm.cell_text(built_lib(name).read_text(), BUFFER)
+                      for name in (corner, source))
+    for kind in confirm.TIMING_TABLES + confirm.POWER_TABLES:
+        assert confirm.table(own, kind) == confirm.table(simulated, kind), kind
+    for name in ("capacitance", "min_pulse_width_high", "min_pulse_width_low",
+                 "cell_leakage_power"):
+        assert confirm.attribute(own, name) == confirm.attribute(simulated, name), name
+    assert f"repeat {source}, simulated at VDDL = 0.25 V" in own
+    assert "repeat" not in simulated
+    assert "repeat" not in confirm.cell_text(built_lib(corner).read_text(), "nu_lc_tcm")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("drop", "repeats tt_025C_1v20_vddl0v25, which the characterisation lacks"),
+    ("table", "but its delay_rise_s differ"),
+    ("temp", "whose temp is 25.0, not 26.0"),
+    ("chain", "itself a repeat of ss_m40C_1v08_vddl0v25")])
+def test_a_repeat_without_its_simulated_pair_fails(buffer_char, change, message):
+    broken = copy.deepcopy(buffer_char)
+    corners = broken["corners"]
+    repeat, source = "tt_025C_1v20_vddl0v50", "tt_025C_1v20_vddl0v25"
+    if change == "drop":
+        del corners[source]
+    elif change == "table":
+        corners[repeat]["delay_rise_s"][0][0] *= 1.01
+    elif change == "temp":
+        corners[repeat]["temp"] = 26.0
+    else:
+        corners[source]["repeat_of"] = "ss_m40C_1v08_vddl0v25"
+    with pytest.raises(LibertyError, match=message):
+        liberty.converter(broken, repeat, SUPPLIES[BUFFER])
+
+
+@pytest.mark.parametrize("which", ["high", "low"])
+def test_a_doubled_min_pulse_width_of_the_buffer_is_caught(tmp_path, which):
+    misses = scaled_pulse_misses(tmp_path, BUFFER, which, 2)
+    assert len(misses) == 1 and misses[0].startswith(f"{which} pulse of 0.9 x")
+
+
+def test_an_input_supply_without_a_pulse_step_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(confirm, "STEPS_PER_PULSE", {"VDDL": 400})
+    with pytest.raises(ConfirmError, match="no pulse bench step for an input on VDDH"):
+        confirm.confirm_min_pulse(LIB, BUFFER, CORNER, netlist(BUFFER), tmp_path / "run", ROOT)
+    assert not (tmp_path / "run").exists()
+
+
+# A repeated corner, so the bench runs at the VDDL of 0.5 V that the characteriser left out;
+# 130 ps and 150 fF lie between the grid's 97 and 173 ps and its 100 and 200 fF there.
+BUFFER_POINT_CORNER = "ss_125C_1v08_vddl0v50"
+BUFFER_POINT_SLEW_NS, BUFFER_POINT_LOAD_PF = 0.13, 0.15
+
+
+def test_the_buffers_tables_between_grid_points_agree_with_a_second_simulation(tmp_path):
+    body = confirm.cell_text(built_lib(BUFFER_POINT_CORNER).read_text(), BUFFER)
+    grid = confirm.table(body, "cell_rise")
+    below = [s for s in grid.slews if s < BUFFER_POINT_SLEW_NS][-1]
+    assert below == pytest.approx(0.0973, rel=0.01)
+    assert [c for c in grid.loads if c < BUFFER_POINT_LOAD_PF][-1] == pytest.approx(0.1)
+    errors = confirm.confirm_point(BUFFER, body, BUFFER_POINT_CORNER, netlist(BUFFER),
+                                   tmp_path / "run", BUFFER_POINT_SLEW_NS, BUFFER_POINT_LOAD_PF,
+                                   ROOT)
+    assert set(errors) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert confirm.point_misses(errors) == []
+    # IN swung to VDDH, not to the 0.5 V of VDDL
+    deck = (tmp_path / "run" / "half_20_delays" / "run.sp").read_text()
+    assert re.search(r"(?m)^\.param tr=\S+ cl=\S+ half=\S+ tmax=\S+ vin=\{vdd\}$", deck)

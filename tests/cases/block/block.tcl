@@ -1,4 +1,4 @@
-# A row of three nushift cells in a small block, routed as the kit's OpenROAD platform does.
+# A row of five nushift cells in a small block, routed as the kit's OpenROAD platform does.
 # Run by tests/test_block.py (BLOCK_LEF_DIR, and BLOCK_EXTRA for a planted fault).
 
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -12,12 +12,13 @@ set block [odb::dbBlock_create [odb::dbChip_create $db $tech] row]
 
 # die and row
 # The die is the row's width, so a net from below to above the row has to cross it. The row
-# starts on the track origin, so the cells sit in the 0, 80 and 160 um slots of a ring.
+# starts on the track origin, so the cells sit in the first five slots of a ring. The two
+# clock buffers at the end make a chain, OUT of one to IN of the next across the row.
 set pitch 80000
 set row_y 16800
-$block setDieArea [odb::new_Rect 0 0 [expr {3 * $pitch}] 63840]
+$block setDieArea [odb::new_Rect 0 0 [expr {5 * $pitch}] 63840]
 set slot 0
-foreach {name master orient} {c0 nu_lc_tcm R0 c1 nu_lc_pccm4 MY c2 nu_lc_ptsm R0} {
+foreach {name master orient} {c0 nu_lc_tcm R0 c1 nu_lc_pccm4 MY c2 nu_lc_ptsm R0 c3 nu_clkbuf_x8 MY c4 nu_clkbuf_x8 R0} {
   set inst [odb::dbInst_create $block [$db findMaster $master] $name]
   $inst setOrient $orient
   $inst setLocation [expr {$slot * $pitch}] $row_y
@@ -57,7 +58,9 @@ proc add_port {net name side x} {
 add_port [add_net a {c0 IN}] a bottom 6720
 add_net n01 {c0 OUT c1 IN}
 add_net n12 {c1 OUT c2 IN}
-add_port [add_net y {c2 OUT}] y top 196980
+add_net n23 {c2 OUT c3 IN}
+add_net n34 {c3 OUT c4 IN}
+add_port [add_net y {c4 OUT}] y top 336840
 
 # Each crossing net has its ports in line with a device region, so the straight way runs over
 # it: x 13.02 um lies inside c0's rings and 144.90 um inside c1's.

@@ -36,5 +36,5 @@ weak = ["x", "y"]
 
 # IN enters at the bottom edge, OUT leaves at the top, on Metal2 (0.48 um grid).
 [pins]
-IN = { x_um = 24.00, edge = "bottom" }
-OUT = { x_um = 40.32, edge = "top" }
+IN = { x_um = 24.00, edge = "bottom", supply = "VDDL" }
+OUT = { x_um = 40.32, edge = "top", supply = "VDDH" }

@@ -43,5 +43,5 @@ weak = ["x", "y"]
 # (IN 4.80 to 9.60 um, OUT 13.44 to 16.32 um) it gave the least wire (150.56 um), and pins far
 # to the right stretched every region. The coupling-aware layout keeps it.
 [pins]
-IN = { x_um = 6.72, edge = "bottom" }
-OUT = { x_um = 14.40, edge = "top" }
+IN = { x_um = 6.72, edge = "bottom", supply = "VDDL" }
+OUT = { x_um = 14.40, edge = "top", supply = "VDDH" }

@@ -23,5 +23,5 @@ weak = []
 reason = "a small cell for the supply router; its nets have no coupling study"
 
 [pins]
-IN = { x_um = 6.72, edge = "bottom" }
-OUT = { x_um = 14.40, edge = "top" }
+IN = { x_um = 6.72, edge = "bottom", supply = "VDDH" }
+OUT = { x_um = 14.40, edge = "top", supply = "VDDH" }

@@ -1,9 +1,11 @@
 # Characterisation
 
 Both converters of the library, nu_lc_tcm and nu_lc_pccm4, are characterised (the Makefile's
-`CHARACTERISED`), and each corner's Liberty holds the two cells. A cell is characterised on
-exactly the netlist that signoff simulates, `build/extracted/CELL.spice` from `signoff extract`,
-with the kit's models (`cornerMOSlv.lib`, section `mos_tt` or `mos_ss`).
+`CHARACTERISED`), and each corner's Liberty holds the two cells. The same code characterises the
+clock buffer nu_clkbuf_x8, whose input is on VDDH (section "A cell whose input is on VDDH"
+below). A cell is characterised on exactly the netlist that signoff simulates,
+`build/extracted/CELL.spice` from `signoff extract`, with the kit's models (`cornerMOSlv.lib`,
+section `mos_tt` or `mos_ss`).
 `python -m nushift.characterise CELL` writes `build/char/CELL.json`, and
 `python -m nushift.liberty CELL ...` turns the JSON files into one Liberty file a corner,
 `build/lib/nushift_CORNER.lib`, and a Verilog model a cell, `build/verilog/CELL.v`. The Makefile
@@ -21,8 +23,8 @@ The converters' edges span four decades, from about a nanosecond at 0.5 V to ten
 microseconds at ss, -40 C, 250 mV. As in the edge bench (study "Edge bench: period and step per
 corner"), each corner's time scale is an expected edge: 2 fC over the current of the weaker of
 two reference devices (1 um of `sg13_lv_nmos` and of `sg13_lv_pmos` at |Vgs| = |Vds| = VDDL),
-and at least 20 ns. It belongs to the corner, not to the cell, so both converters have the same
-input slews.
+and at least 20 ns. It belongs to the corner and to the supply of IN, not to the cell, so both
+converters have the same input slews.
 
 | corner | expected edge | input slews in the tables |
 |---|---|---|
@@ -87,17 +89,18 @@ how far.
 
 | figure | how it is measured |
 |---|---|
-| delay | IN at 50 % of VDDL to OUT at 50 % of VDDH |
+| delay | IN at 50 % of its supply (VDDL on a converter) to OUT at 50 % of VDDH |
 | output slew | 10 % to 90 % of VDDH; `slew_derate_from_library` is 1 |
-| input slew | 10 % to 90 % of VDDL, on a straight ramp (the full ramp lasts slew / 0.8) |
+| input slew | 10 % to 90 % of IN's supply, on a straight ramp (the full ramp lasts slew / 0.8) |
 | internal energy | energy from VDDH and VDDL over the run, less the static power of the states before and after IN's 50 % point, less C VDDH^2 of the load on a rising edge |
-| input capacitance | charge delivered by the IN source over a whole edge, over VDDL, at the fastest slew and the lightest load, for rise and fall separately. IN's `capacitance` in the Liberty is the larger of the two |
-| leakage | DC power from VDDH and VDDL with IN held at 0 and at VDDL; `cell_leakage_power` is their mean |
-| min_pulse_width_high, _low | the shortest IN pulse, between its 50 % points, after which OUT passes 90 % (10 %) of VDDH and returns; bisection over 12 halvings from zero to four times the slowest delay, at the fastest table slew and 10 fF |
+| input capacitance | charge delivered by the IN source over a whole edge, over IN's supply, at the fastest slew and the lightest load, for rise and fall separately. IN's `capacitance` in the Liberty is the larger of the two |
+| leakage | DC power from VDDH and VDDL with IN held at 0 and at its supply; `cell_leakage_power` is their mean |
+| min_pulse_width_high, _low | the shortest IN pulse, between its 50 % points, after which OUT passes 90 % (10 %) of VDDH and returns; bisection over 12 halvings from zero to four times the slowest delay, at the fastest table slew and the middle load (10 fF on a converter's grid) |
 
-Liberty thresholds are given in percent of each pin's own swing, with IN related to VDDL and
-OUT to VDDH. The library declares VDDH, VDDL and VSS with `voltage_map`, and each converter
-carries `is_level_shifter`, `level_shifter_type : LH` and `level_shifter_data_pin` on IN.
+Liberty thresholds are given in percent of each pin's own swing, and each pin is related to the
+supply that its intent names (IN of a converter to VDDL, every other pin to VDDH). The library
+declares VDDH, VDDL and VSS with `voltage_map`, and each converter carries `is_level_shifter`,
+`level_shifter_type : LH` and `level_shifter_data_pin` on IN.
 The units are ns, pF, V, uA, nW, and pJ for internal energy.
 
 The Verilog model is `OUT = IN` with a specify delay. Its rise and fall values are the
@@ -117,8 +120,8 @@ the converter, so the slower PCCM4 keeps the same point.
 ## Checks on the figures
 
 signoff's `arcs` check simulates delays, slews, capacitance, leakage and energy again at chosen
-grid points. The project checks these figures itself, for every characterised cell unless
-named:
+grid points. The project checks these figures itself, for both converters unless named (the
+buffer's checks close the next section):
 
 - A delay on the grid: `benches/edges.sp`, a separate deck with a PULSE source measured on its
   second cycle, is run with its edge set to the table's fastest slew and 10 fF at
@@ -169,10 +172,91 @@ named:
   ss_125C_1v08_vddl0v50 for the PCCM4).
 
 The benches `min_pulse.sp` and `table_point.sp` name nu_lc_tcm on their `XDUT` line, and
-`nushift.confirm` puts the checked cell there for each run.
+`nushift.confirm` puts the checked cell there for each run. It also sets IN's high level in
+both benches (`vin`) to the supply that the cell's intent names. In `min_pulse.sp` the load on
+OUT (`cl`) and the input slew are those of the characteriser's pulse search, `pulse_load_f` and
+`pulse_slew_s` in `build/char/CELL.json` (10 fF for a converter, 100 fF for the buffer). The
+slew must equal the Liberty's fastest slew, so a Liberty and a characterisation from different
+runs stop the check.
 
 The characteriser itself is tested against an ideal switched-RC converter
 (`tests/cases/characterise/rc_converter.sp`) whose delays are R C ln 2, slews R C ln 9,
 shortest pulses R C ln 10, and whose internal energies are C_OUT VDDH^2 on the rise and
 C_VDDL VDDL^2 on the fall. Rise and fall use different resistors, so a swapped edge fails
 (`tests/test_characterise.py`).
+
+## A cell whose input is on VDDH
+
+nu_clkbuf_x8 is a non-inverting clock buffer of two inverters on VDDH. Its IN swings to VDDH,
+and its VDDL port is only the strap that passes through the cell. The intent says so
+(`supply = "VDDH"` on IN in `[pins]`), and the characteriser, the Liberty writer and the checks
+take IN's levels, the time scale and the grid from that key. Nothing in the code picks the cell
+by its name.
+
+The reference devices run at |Vgs| = |Vds| = VDDH, and the expected edge is 70 fC over the
+weaker current, without the 20 ns floor that the VDDL core needs. The input slews are nine
+multiples of that edge, four a decade from 0.03 to 3, so neighbouring slews are 1.78 times
+apart. At tt they run from 10 ps to 1 ns, around the ring's clock edge of 50 to 150 ps. The
+loads are 5, 20, 50, 100, 200 and 500 fF, the clock nets that the buffer serves, and 500 fF is
+its max_capacitance. Each transient settles for four expected edges after the ramp, not
+twelve, and the step is again a fiftieth of an edge.
+
+| corners | expected edge | input slews in the tables |
+|---|---|---|
+| tt_025C_1v20_vddl0v25 and _vddl0v50 | 331 ps | 9.92 ps to 992 ps |
+| ss_m40C_1v08_vddl0v25 and _vddl0v50 | 555 ps | 16.6 ps to 1.66 ns |
+| ss_125C_1v08_vddl0v25 and _vddl0v50 | 577 ps | 17.3 ps to 1.73 ns |
+
+(from `build/char/nu_clkbuf_x8.json`.)
+
+No device of the buffer is on VDDL, so its figures do not depend on VDDL. The characteriser
+simulates the first corner of each process, VDDH and temperature in the limits file (the
+250 mV corners) and copies its figures to the 500 mV corner, whose entry in the JSON names the
+simulated corner as `repeat_of`. `nushift.liberty` refuses such an entry unless the named
+corner is there, was simulated itself, has the same process, VDDH and temperature and the same
+figures. The repeated cell's Liberty starts with a comment that names the corner and its VDDL.
+The only figure that VDDL reaches at all is its share of the internal energy, through the
+strap's coupling capacitance: 0.08 fC an edge at tt, so at most 0.1 % of the energy at 500 mV.
+Leakage is the power from VDDH and VDDL, as for the converters. With IN held at VDDH, the IN
+source also delivers 78.9 pW of gate leakage at tt. signoff's arcs check counts it and reads
+773.4 pW against the Liberty's 694.5 pW, inside its factor of 1.35 (the IN source's power was
+printed from the characteriser's leakage deck, run once by hand).
+
+Six corners took 42.7 s and 36.4 s wall in two runs with 2 ngspice runs at once, because only
+three are simulated. Each of those needs a reference run, a leakage run, two table runs of 54
+transients and two pulse searches of 14 runs (`python -m nushift.characterise nu_clkbuf_x8 -j 2`,
+2026-12-21, while other engineers' runs shared the machine at a load average of 0.6 and 2.0).
+
+The Liberty writes the buffer as a plain cell, without `is_level_shifter`,
+`level_shifter_type`, `input_signal_level`, `level_shifter_data_pin` or `output_signal_level`,
+and relates IN to VDDH. VDDL remains a `pg_pin`, which the LEF's strap pin needs, with
+`std_cell_main_rail : false`. The Verilog's table entry (3, 2) is 0.17 expected edges (56 ps)
+and 50 fF on this grid, and gives 85.8 ps rising and 85.1 ps falling
+(`python -m nushift.liberty nu_lc_tcm nu_lc_pccm4 nu_clkbuf_x8`).
+
+The checks on the buffer are these:
+
+- The characteriser runs on an ideal VDDH stand-in (`tests/cases/characterise/rc_buffer.sp`)
+  at tt_025C_1v20_vddl0v25, where a swing to VDDL would never reach the switches' VDDH / 2.
+  Delays, slews, energies, shortest pulses and input capacitance agree with the closed forms
+  within 0.5 % (`tests/test_characterise.py`).
+- `benches/table_point.sp` at ss_125C_1v08_vddl0v50, 130 ps and 150 fF, between grid points
+  of a repeated corner, so the bench runs at a VDDL that the characteriser did not use. The
+  four timing tables agree with it within 0.34 %
+  (`python -m nushift.confirm nu_clkbuf_x8 ss_125C_1v08_vddl0v50 --point 0.13 150`).
+- Input capacitance in the same bench at tt_025C_1v20_vddl0v25, as for the converters. The
+  Liberty's 13.72 fF agrees with it within 0.04 %
+  (`python -m nushift.confirm nu_clkbuf_x8 tt_025C_1v20_vddl0v25 --input-cap`).
+- min_pulse_width, which signoff does not simulate: `benches/min_pulse.sp`, as for the
+  converters, with IN swinging to VDDH at the fastest slew and 100 fF on OUT. In CI this runs
+  at tt_025C_1v20_vddl0v25, where a copy of the Liberty with either value halved or doubled
+  must fail too. OUT passes the 90 % and 10 % thresholds by 71 mV or more at 1.1 times each
+  value and misses them by 105 mV or more at 0.9 times
+  (`python -m nushift.confirm nu_clkbuf_x8 tt_025C_1v20_vddl0v25`). The run's step is a
+  hundredth of the longest pulse, where the converters take a 400th. No swap is checked,
+  because the two values lie within 1.6 % of each other at every corner.
+- `signoff run` with `--only liberty,logic,arcs -j 2` passed every item of the buffer at all
+  six corners: 31 liberty, 12 logic and 54 arcs items, among them delays and slews within
+  0.5 %, IN's capacitance within 0.1 % and the energy within 0.04 %. It was run on a copy of
+  `signoff/nushift.toml` named `nushift_clkbuf`, so that the run left `build/signoff/nushift`
+  alone.

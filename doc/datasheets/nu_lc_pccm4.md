@@ -48,7 +48,7 @@ The outline and straps are the library's cell template, and the pins sit where t
 | IN pin | Metal2 head 0.68 um wide at x 6.72 um, bottom edge; antenna gate area 1.6250 um² |
 | OUT pin | Metal2 head 0.68 um wide at x 16.80 um, top edge; antenna diffusion area 1.3392 um² |
 
-From `build/lef/nu_lc_pccm4.lef` (623203a61e60e481), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (32ae452d8a59b1cc) and the cell template.
+From `build/lef/nu_lc_pccm4.lef` (623203a61e60e481), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (823e7edbe75814bb) and the cell template.
 
 ## Timing
 
@@ -71,7 +71,7 @@ From `build/char/nu_lc_pccm4.json` (cce9147cbb668cf9).
 
 ## Edge matching
 
-The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
+The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
 
 | corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 12.4 ns | 5.44 ns | 78.0 % | 520 ps | 483 ps | 7.36 % |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.7 % |
 
-ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
 
 ## Delay against the VDDL logic
 
@@ -109,7 +109,7 @@ A converter sits at the end of a path of VDDL logic, so its delay is also given 
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 10.9 ns | 5.40 ns | 3.27 |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 2.49 ns | 3.90 ns | 4.37 ns | 1.66 |
 
-ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
 
 ## Input capacitance and pulse width
 
@@ -145,7 +145,7 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 310 fJ | 100 % | 100 % | 2.24 nW | 429 nW |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
 
 ## Sizing
 
@@ -172,11 +172,11 @@ Every device is sg13_lv_nmos or sg13_lv_pmos. A device wider than one finger is 
 | XMN4 | output stage | x1 output inverter yb to OUT, pull-down | nmos | 0.74 | 0.13 | 1 | 0.74 |
 | XMP4 | output stage | x1 output inverter yb to OUT, pull-up | pmos | 1.12 | 0.13 | 1 | 1.12 |
 
-From `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (36423f5e0ff08010), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (32ae452d8a59b1cc).
+From `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (36423f5e0ff08010), `cells/nu_lc_pccm4/nu_lc_pccm4.toml` (823e7edbe75814bb).
 
 ## Beside the study
 
-Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCCM4 at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core has the study's 14 devices, with two diodes in the reference stack where the textbook cascode has five, and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (fc0a354b29855719).
+Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCCM4 at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core has the study's 14 devices, with two diodes in the reference stack where the textbook cascode has five, and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
 
 | figure | study, PCCM4 | nu_lc_pccm4, tt_025C_1v20_vddl0v25 | limit |
 |---|---|---|---|
