@@ -530,13 +530,16 @@ def largest_moves(reference: dict[str, dict[str, float]],
     lacks is an error."""
     if not reference:
         raise SizingError("no corner to compare")
-    if list(reference) != list(other):
+    if set(reference) != set(other):
         raise SizingError(f"corners {', '.join(reference)} against {', '.join(other)}")
     names = list(next(iter(reference.values())))
     for corner in reference:
         for side in (reference, other):
             if set(side[corner]) != set(names):
                 raise SizingError(f"{corner}: the two runs print different figures")
+            bad = [name for name, value in side[corner].items() if not math.isfinite(value)]
+            if bad:
+                raise SizingError(f"{corner}: {', '.join(bad)} is not a number")
     rows = []
     for name in names:
         best = None

@@ -298,6 +298,8 @@ def test_a_corner_or_figure_that_one_run_lacks_fails():
         script.largest_moves(a, {"tt": a["tt"], "hot": {"x_s": 1.0}})
     with pytest.raises(SizingError, match="no corner"):
         script.largest_moves({}, {})
+    with pytest.raises(SizingError, match="hot: y_s is not a number"):
+        script.largest_moves(a, {"tt": a["tt"], "hot": {"x_s": 1.0, "y_s": math.nan}})
 
 
 def test_as_built_needs_a_finished_build(tmp_path, monkeypatch):

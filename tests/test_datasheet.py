@@ -1165,7 +1165,7 @@ CHAINS = {BUFFER: (0, 1), KIT: (1, 0)}
 def test_clock_bench_of_the_case_and_of_the_real_deck():
     assert ds.clock_bench(CASES / "clock_chain.sp", CHAINS) == ds.ClockBench(40e-12, 2e-9,
                                                                             50e-15, 3)
-    assert ds.clock_bench(ROOT / ds.CLKBUF_BENCH, CHAINS) == ds.ClockBench(50e-12, 4e-9,
+    assert ds.clock_bench(ROOT / ds.CLKBUF_BENCH, CHAINS) == ds.ClockBench(50e-12, 2e-9,
                                                                           100e-15, 4)
 
 

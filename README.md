@@ -109,7 +109,7 @@ limits file is locked).
 | static | `benches/static.sp` | IN held at 0 and at VDDL, one instance each | power from VDDH and VDDL together in each state |
 | tcm_parasitics | `benches/tcm_parasitics.py` | the extracted TCM beside its schematic, 1 MHz | energy and delay ratios, extracted over schematic |
 | fo4 | `benches/fo4.sp` | IN driven by a stage of a fan-out-of-4 chain of the kit's sg13g2_inv_1 on VDDL, 10 fF on OUT | delay over the chain's stage delay, each edge and slew |
-| clkbuf_edges | `benches/clkbuf_edges.sp` | a chain of four nu_clkbuf_x8 from a 0 to VDDH clock with 50 ps edges and a 4 ns period, 100 fF on every OUT; the same chain of the kit's sg13g2_buf_8 beside it | the third buffer's delays, slews and their mismatch, duty-cycle distortion through the four, each mismatch over the kit buffer's; the kit's own set-up (sg13g2_buf_2 driving the cell) for the datasheet |
+| clkbuf_edges | `benches/clkbuf_edges.sp` | a chain of four nu_clkbuf_x8 from a 0 to VDDH clock with 50 ps edges and a 2 ns period, 100 fF on every OUT; the same chain of the kit's sg13g2_buf_8 beside it | the third buffer's delays, slews and their mismatch, duty-cycle distortion through the four, each mismatch over the kit buffer's; the kit's own set-up (sg13g2_buf_2 driving the cell) for the datasheet |
 
 The clock buffer is not a converter and has a bench of its own. The rows judge the third
 buffer of its chain, whose IN carries the edge that the ring's own clock buffer makes, and the

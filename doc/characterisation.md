@@ -220,7 +220,7 @@ strap's coupling capacitance: 0.08 fC an edge at tt, so at most 0.1 % of the ene
 Leakage is the power from VDDH and VDDL, as for the converters. With IN held at VDDH, the IN
 source also delivers 78.9 pW of gate leakage at tt. signoff's arcs check counts it and reads
 773.4 pW against the Liberty's 694.5 pW, inside its factor of 1.35 (the IN source's power was
-printed from the characteriser's leakage deck, run once by hand).
+printed by one extra run of the characteriser's leakage deck, outside any test).
 
 Six corners took 42.7 s and 36.4 s wall in two runs with 2 ngspice runs at once, because only
 three are simulated. Each of those needs a reference run, a leakage run, two table runs of 54

@@ -113,7 +113,7 @@ Through nushift.spice, as here, both kit cells are the kit's schematic netlist. 
 | ss_125C_1v08 | leakage, IN low | 6.45 nW | 4.20 nW | - |
 | ss_125C_1v08 | leakage, IN high | 3.74 nW | 2.47 nW | - |
 
-ngspice runs of `benches/clkbuf_edges.sp` (919e7c502451cdc3), one for each point, on `build/extracted/nu_clkbuf_x8.spice` (69d432e608aceb6b) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), made by `python -m nushift.datasheet nu_clkbuf_x8` in folders of their own under build/datasheets/runs/nu_clkbuf_x8/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/clkbuf_edges.sp` (919e7c502451cdc3), one for each point, on `build/extracted/nu_clkbuf_x8.spice` (69d432e608aceb6b) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), made by `python -m nushift.datasheet nu_clkbuf_x8` in folders of their own under build/datasheets/runs/nu_clkbuf_x8/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 The area of nu_clkbuf_x8 is the library's 80 um pad-pitch frame, which every cell of the library has whatever its devices need. That of sg13g2_buf_8 is its outline in the kit's stdcell rows.
 
@@ -161,7 +161,7 @@ The sign-off rows judge the third buffer of a chain of four nu_clkbuf_x8 driven 
 | ss_125C_1v08 | delay mismatch over the kit's | 0.269 | - | goal max 1 x at tt_025C_1v20_vddl0v25, ss_m40C_1v08_vddl0v25, ss_125C_1v08_vddl0v25 |
 | ss_125C_1v08 | slew mismatch over the kit's | 0.171 | - | goal max 1 x at tt_025C_1v20_vddl0v25, ss_m40C_1v08_vddl0v25, ss_125C_1v08_vddl0v25 |
 
-ngspice runs of `benches/clkbuf_edges.sp` (919e7c502451cdc3), one for each point, on `build/extracted/nu_clkbuf_x8.spice` (69d432e608aceb6b) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), made by `python -m nushift.datasheet nu_clkbuf_x8` in folders of their own under build/datasheets/runs/nu_clkbuf_x8/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/clkbuf_edges.sp` (919e7c502451cdc3), one for each point, on `build/extracted/nu_clkbuf_x8.spice` (69d432e608aceb6b) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), made by `python -m nushift.datasheet nu_clkbuf_x8` in folders of their own under build/datasheets/runs/nu_clkbuf_x8/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Input capacitance and pulse width
 

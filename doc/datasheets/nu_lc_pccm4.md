@@ -71,7 +71,7 @@ From `build/char/nu_lc_pccm4.json` (cce9147cbb668cf9).
 
 ## Edge matching
 
-The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
+The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_pccm4 and one for nu_lc_tcm, from the same ngspice run, so the converters can be compared.
 
 | corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 12.4 ns | 5.44 ns | 78.0 % | 520 ps | 483 ps | 7.36 % |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.7 % |
 
-ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Delay against the VDDL logic
 
@@ -109,7 +109,7 @@ A converter sits at the end of a path of VDDL logic, so its delay is also given 
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 10.9 ns | 5.40 ns | 3.27 |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 2.49 ns | 3.90 ns | 4.37 ns | 1.66 |
 
-ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Input capacitance and pulse width
 
@@ -145,7 +145,7 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 310 fJ | 100 % | 100 % | 2.24 nW | 429 nW |
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 
-ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Sizing
 
@@ -176,7 +176,7 @@ From `cells/nu_lc_pccm4/nu_lc_pccm4.spice` (36423f5e0ff08010), `cells/nu_lc_pccm
 
 ## Beside the study
 
-Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCCM4 at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core has the study's 14 devices, with two diodes in the reference stack where the textbook cascode has five, and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+Table I of "Level Converters for Ultra Low Power IoT Applications" gives the PCCM4 at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core has the study's 14 devices, with two diodes in the reference stack where the textbook cascode has five, and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 | figure | study, PCCM4 | nu_lc_pccm4, tt_025C_1v20_vddl0v25 | limit |
 |---|---|---|---|

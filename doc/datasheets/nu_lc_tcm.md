@@ -69,7 +69,7 @@ From `build/char/nu_lc_tcm.json` (2092bf3189e67bd3).
 
 ## Edge matching
 
-The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_tcm and one for nu_lc_pccm4, from the same ngspice run, so the converters can be compared.
+The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns from 10 % to 90 %), with 10.0 fF on OUT, at every corner. Its mismatches are the figures that the [[spec]] rows of `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a) judge, and the figures that `signoff/pending` gives for a corner that misses come from the same bench. Delays, slews and mismatches are measured as in the table above. Each corner has a row for nu_lc_tcm and one for nu_lc_pccm4, from the same ngspice run, so the converters can be compared.
 
 | corner | cell | rise delay | fall delay | delay mismatch (max 10 %) | rise slew | fall slew | slew mismatch (max 20 %) |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The edge bench drives IN with a 10.0 ns ramp from 0 to VDDL and back (8.00 ns fr
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.10 ns | 4.40 ns | 14.8 % | 223 ps | 197 ps | 12.7 % |
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 12.4 ns | 5.44 ns | 78.0 % | 520 ps | 483 ps | 7.36 % |
 
-ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/edges.sp` (6fec026f7c59c902) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Delay against the VDDL logic
 
@@ -107,7 +107,7 @@ A converter sits at the end of a path of VDDL logic, so its delay is also given 
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 2.49 ns | 3.90 ns | 4.37 ns | 1.66 |
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 2.49 ns | 10.9 ns | 5.40 ns | 3.27 |
 
-ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/fo4.sp` (6f892f1d4598b427) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966) and the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (e9d9d5f58f118326), limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Input capacitance and pulse width
 
@@ -143,7 +143,7 @@ Energy per cycle is drawn from VDDH and VDDL together over one period of a 1 MHz
 | ss_125C_1v08_vddl0v50 | nu_lc_tcm | 5.21 pJ | 100 % | 100 % | 2.77 nW | 10.3 uW |
 | ss_125C_1v08_vddl0v50 | nu_lc_pccm4 | 310 fJ | 100 % | 100 % | 2.24 nW | 429 nW |
 
-ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+ngspice runs of `benches/energy.sp` (9472957203607cff), `benches/static.sp` (c34f2872c0dfcb9e) on `build/extracted/nu_lc_tcm.spice` (73e458f70444cab7), `build/extracted/nu_lc_pccm4.spice` (b279d27e1eb11966), one run folder each under build/datasheets/runs/, limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 ## Sizing
 
@@ -166,7 +166,7 @@ From `cells/nu_lc_tcm/nu_lc_tcm.spice` (e7776f6bc28c064e), `cells/nu_lc_tcm/nu_l
 
 ## Beside the study
 
-Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core is the study's circuit and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (54f630236c89602e).
+Table I of "Level Converters for Ultra Low Power IoT Applications" gives the TCM at VDDL 250 mV, VDDH 1.0 V, 1 MHz, 45 nm. The cell is built in another process and runs from a higher VDDH, so the row is context for the tt_025C_1v20_vddl0v25 figures and sets no limit. The cell's core is the study's circuit and its output stage is added. The limit column holds the project's own limits from `signoff/nushift.limits.toml` (be7cbef5d2c83da8), `signoff/nushift.added.limits.toml` (19c786ce491a399a).
 
 | figure | study, TCM | nu_lc_tcm, tt_025C_1v20_vddl0v25 | limit |
 |---|---|---|---|

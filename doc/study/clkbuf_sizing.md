@@ -30,13 +30,27 @@ through the chain of four is 1.3 to 4.1 ps. The kit's sg13g2_buf_8 in the same r
 
 `benches/clkbuf_edges.sp` holds, in one ngspice run, a chain of four nu_clkbuf_x8 and a chain
 of four sg13g2_buf_8, both driven by an ideal clock from 0 to VDDH with 50 ps edges and a
-4 ns period, with 100 fF on every OUT beside the next IN. The row figures are those of the
+2 ns period, with 100 fF on every OUT beside the next IN. The row figures are those of the
 third buffer, whose IN carries the edge that the buffer itself makes. Driving the cell from
 an ideal ramp would judge it on an edge that no clock in the ring has. The high time of the
 fourth OUT against that of the clock gives the duty-cycle distortion (DCD) through four
-buffers. The second cycle is measured. At ss, -40 C the slowest edge of this study, with
-500 fF on every OUT, crosses 50 % 0.43 ns after its input with a 0.37 ns slew (load table
-below), well inside the 2 ns half period.
+buffers.
+
+The second cycle is measured, the rising edges from its start (t0) and the falling edges from
+half a period later (t1). An edge must therefore pass the whole chain within the 1 ns half
+period. At 100 fF it reaches the fourth OUT 0.68 ns after the clock at ss, and 0.87 ns after
+it with the halved-PMOS fault (last section), from the run logs of `--period 4n` and
+`--extracted --as-built`. A slower chain is still passing the first cycle's fall at t0, so a
+fall measured from t0 would take that edge and read a negative delay, and the delay mismatch
+a negative percentage, which a max row passes. Measured from t1, the fall lies past the end
+of the run, and its measures fail. The bench's test holds this on stand-ins whose third OUT
+falls 1.03 ns after the clock.
+
+The sweep's cells of four inverters (about 0.35 ns each at ss) and the chain at 500 fF
+(0.43 ns a buffer at ss -40 C, load table below) are that slow, so the script runs both at a
+4 ns period. We ran one deck of each at 2 ns at ss -40 C, outside the script's options
+(build/study/clkbuf_sizing/check_2n), and both failed their fall measures. The script's reader
+also refuses a delay or high time at or under zero.
 
 Beside the chains the deck holds the issue's anchor set-up, sg13g2_buf_2 on the clock driving
 one cell with 100 fF, for each of the two cells. Each anchor cell has supplies of its own, so
@@ -66,8 +80,50 @@ are the fastest, from `python benches/clkbuf_sizing.py --step sf_m40C_1v32_vddl0
 | nu_clkbuf_x8_delay_mismatch_pct | 0.563 | 0.563 | +0.000 |
 | nu_clkbuf_x8_slew_mismatch_pct | 12.924 | 12.935 | -0.011 |
 | nu_clkbuf_x8_dcd_chain4_ps | 1.331 | 1.330 | +0.000 |
-| anchor_nu_clkbuf_x8_energy_per_transition_fj | 64.623 | 64.623 | -0.000 |
-| ngspice analysis (s) | 14.6 | 55.7 |  |
+| anchor_nu_clkbuf_x8_energy_per_transition_fj | 64.622 | 64.622 | -0.000 |
+| ngspice analysis (s) | 9.1 | 37.3 |  |
+
+### The clock period
+
+The deck ran at 4 ns until CI came within a few minutes of its limit. At 2 ns the transient
+is half as long, and no figure that a row judges moves. `python benches/clkbuf_sizing.py
+--period 4n` runs the extracted cell through the deck and through the same deck at 4 ns, at
+tt, ss -40 C, ss 125 C and sf, and holds every time to 0.05 ps and every percentage to
+0.05 points. Every delay, slew and DCD in ps, of both chains and both anchors, printed the same
+digits at both periods. The largest moves, 2 ns less 4 ns:
+
+| figure | corner | 4 ns | 2 ns | move |
+|---|---|---|---|---|
+| nu_clkbuf_x8_slew_mismatch_pct | ss 125 C 1.08 V | 3.24981 | 3.24980 | -0.00001 points |
+| anchor_sg13g2_buf_8_delay_mismatch_pct | tt 25 C 1.20 V | 0.584725 | 0.584726 | +0.000001 points |
+| every delay, slew and DCD in ps | all four | | | none |
+| anchor_nu_clkbuf_x8_energy_per_transition_fj | ss 125 C 1.08 V | 43.1613 | 43.1562 | -0.0051 fJ |
+| anchor_sg13g2_buf_8_energy_per_transition_fj | ss 125 C 1.08 V | 25.6394 | 25.6361 | -0.0033 fJ |
+| nu_clkbuf_x8_input_cap_ff | ss 125 C 1.08 V | 13.3033 | 13.3032 | -0.0001 fF |
+| nu_clkbuf_x8_dcd_chain4_pct | ss 125 C 1.08 V | 0.103 | 0.206 | doubled |
+
+The energy takes the anchor's VDDH charge over one whole period, so at 2 ns it holds 2 ns less
+leakage, 0.005 fJ at ss 125 C where the leakage is greatest. The DCD in percent of the period
+doubles at every corner, because the same picoseconds now stand over half the period. No row
+judges it, since nu_clkbuf_x8_dcd_chain4 is in ps.
+
+The ngspice analysis time per corner, 4 ns / 2 ns:
+
+| corner | through `nushift.spice`, kit stdcell netlist (s) | signoff's decks, kit buffers extracted (s) |
+|---|---|---|
+| tt 25 C 1.20 V | 16.3 / 8.6 | 51.6 / 26.9 |
+| ss -40 C 1.08 V | 24.1 / 12.0 | 56.8 / 34.3 |
+| ss 125 C 1.08 V | 24.7 / 10.0 | 59.0 / 35.8 |
+| sf -40 C 1.32 V | 19.1 / 8.4 | not run |
+
+The first column is from the `--period 4n` run, two runs at once. The second is the decks that
+`signoff sim signoff/nushift.toml clkbuf_edges -j 2` wrote at 4 ns (build/study/clkbuf_signoff_sim)
+and at 2 ns (build/study/clkbuf_signoff_sim_2n), run again one at a time with `ngspice -b run.sp`
+in copies of their folders (build/study/clkbuf_period_times/serial). The machine was shared
+with a running build, and the same decks run two at a time took 47.8 to 67.0 s and 22.9 to
+36.0 s. A corner under signoff therefore takes 39 to 48 % less, not half. The transient has
+half the points (4330 against 8330 at tt), but the two operating points and the set-up before
+it do not depend on the period.
 
 ## Drawing the sweep's cells in fingers
 
@@ -90,7 +146,7 @@ The fingered schematic comes within 1.6 points of the extracted cell at tt and s
 2.6 points at sf, where the committed form is off by up to 10.5 points. Note that
 `signoff sim --schematic` simulates the committed form, so its mismatch figures for this cell
 would read 3.0 to 8.8 % where the layout has under 3.3 % at the library corners. From
-`python benches/clkbuf_sizing.py --chosen` and `--extracted`.
+`python benches/clkbuf_sizing.py --chosen` and `--extracted --as-built`.
 
 ## The sweep
 
@@ -100,8 +156,9 @@ The P/N ratio of the output stage sets the output slews and that of the first st
 balance of the two delays, so both are swept at a taper of 3, then in finer steps where both
 matched. The taper (2 and 4) and a chain of four inverters follow around the best pair. A
 sizing is judged on the greater of its delay and slew mismatch at the worst of tt, ss -40 C
-and ss 125 C, and the least such figure is chosen. Table from `python benches/clkbuf_sizing.py`
-(3 min 22 s with 2 ngspice runs at once), schematics drawn in fingers, mismatch signed:
+and ss 125 C, and the least such figure is chosen. The copies run at a 4 ns period (see The
+bench). Table from `python benches/clkbuf_sizing.py` (3 min 33 s with 2 ngspice runs at once),
+schematics drawn in fingers, mismatch signed:
 
 | sizing | widths, stage by stage, N / P (um) | corner | rise / fall delay (ps) | rise / fall slew (ps) | delay mismatch (%) | slew mismatch (%) | DCD, chain of four (ps) | worst (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -211,19 +268,19 @@ delay (216 ps at tt), which a ring of such buffers would add up, so the cell kee
 The whole sign-off deck with the chosen sizing drawn in fingers, the kit cells from the kit's
 stdcell SPICE netlist, from `python benches/clkbuf_sizing.py --chosen`:
 
-| corner | rise / fall delay (ps) | rise / fall slew (ps) | delay mismatch (%) | slew mismatch (%) | IN slew rise / fall (ps) | DCD, chain of four (ps, % of 4 ns) | sg13g2_buf_8 delay / slew mismatch (%), DCD (ps) | ours over the kit's, delay / slew |
+| corner | rise / fall delay (ps) | rise / fall slew (ps) | delay mismatch (%) | slew mismatch (%) | IN slew rise / fall (ps) | DCD, chain of four (ps, % of 2 ns) | sg13g2_buf_8 delay / slew mismatch (%), DCD (ps) | ours over the kit's, delay / slew |
 |---|---|---|---|---|---|---|---|---|
-| tt 25 C 1.20 V, VDDL 0.25 V | 114.0 / 113.8 | 74.4 / 73.3 | +0.12 | +1.53 | 74.4 / 73.3 | 1.8, 0.045 | +3.55 / +24.10, 7.5 | 0.03 / 0.06 |
-| ss -40 C 1.08 V, VDDL 0.25 V | 178.8 / 177.9 | 102.7 / 104.5 | +0.47 | -1.69 | 102.7 / 104.5 | 0.0, 0.001 | +3.78 / +18.84, 12.2 | 0.12 / 0.09 |
-| ss 125 C 1.08 V, VDDL 0.25 V | 181.3 / 180.9 | 114.4 / 116.4 | +0.25 | -1.73 | 114.4 / 116.3 | 0.1, 0.003 | +2.77 / +18.97, 8.3 | 0.09 / 0.09 |
-| sf -40 C 1.32 V, VDDL 0.25 V | 90.9 / 91.5 | 55.8 / 61.9 | -0.62 | -10.28 | 55.8 / 61.9 | 2.0, 0.051 | -0.32 / +8.75, 5.4 | 1.94 / 1.17 |
+| tt 25 C 1.20 V, VDDL 0.25 V | 114.0 / 113.8 | 74.4 / 73.3 | +0.12 | +1.53 | 74.4 / 73.3 | 1.8, 0.090 | +3.55 / +24.10, 7.5 | 0.03 / 0.06 |
+| ss -40 C 1.08 V, VDDL 0.25 V | 178.8 / 177.9 | 102.7 / 104.5 | +0.47 | -1.69 | 102.7 / 104.5 | 0.0, 0.002 | +3.78 / +18.84, 12.2 | 0.12 / 0.09 |
+| ss 125 C 1.08 V, VDDL 0.25 V | 181.3 / 180.9 | 114.4 / 116.4 | +0.25 | -1.73 | 114.4 / 116.3 | 0.1, 0.006 | +2.77 / +18.97, 8.3 | 0.09 / 0.09 |
+| sf -40 C 1.32 V, VDDL 0.25 V | 90.9 / 91.5 | 55.8 / 61.9 | -0.62 | -10.28 | 55.8 / 61.9 | 2.0, 0.101 | -0.32 / +8.75, 5.4 | 1.94 / 1.17 |
 
 | corner | anchor rise / fall delay (ps) | anchor delay / slew mismatch (%) | sg13g2_buf_8 anchor rise / fall delay, rise / fall slew (ps) | energy per transition, ours / kit (fJ) | input capacitance, ours / kit (fF) | leakage IN low / high, ours (nW) | leakage IN low / high, kit (nW) | ngspice analysis (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt 25 C 1.20 V, VDDL 0.25 V | 105.8 / 102.7 | +2.94 / +2.16 | 94.1 / 94.7, 86.5 / 69.6 | 54.0 / 32.9 | 13.66 / 9.69 | 1.02 / 0.735 | 0.762 / 0.484 | 14.1 |
-| ss -40 C 1.08 V, VDDL 0.25 V | 164.7 / 159.4 | +3.25 / -1.00 | 146.5 / 148.6, 123.6 / 104.2 | 43.2 / 25.9 | 12.98 / 9.14 | 0.0326 / 0.0388 | 0.0242 / 0.0222 | 15.2 |
-| ss 125 C 1.08 V, VDDL 0.25 V | 167.2 / 161.8 | +3.29 / -0.89 | 147.7 / 149.0, 133.0 / 112.2 | 42.8 / 25.6 | 12.97 / 9.11 | 6.46 / 3.75 | 4.2 / 2.47 | 15.2 |
-| sf -40 C 1.32 V, VDDL 0.25 V | 84.8 / 82.4 | +2.93 / -8.00 | 73.6 / 76.2, 63.2 / 58.7 | 65.9 / 40.2 | 13.95 / 9.88 | 0.434 / 0.557 | 0.322 / 0.326 | 13.9 |
+| tt 25 C 1.20 V, VDDL 0.25 V | 105.8 / 102.7 | +2.94 / +2.16 | 94.1 / 94.7, 86.5 / 69.6 | 54.0 / 32.9 | 13.66 / 9.69 | 1.02 / 0.735 | 0.762 / 0.484 | 6.9 |
+| ss -40 C 1.08 V, VDDL 0.25 V | 164.7 / 159.4 | +3.25 / -1.00 | 146.5 / 148.6, 123.6 / 104.2 | 43.2 / 25.9 | 12.98 / 9.14 | 0.0326 / 0.0388 | 0.0242 / 0.0222 | 8.5 |
+| ss 125 C 1.08 V, VDDL 0.25 V | 167.2 / 161.8 | +3.29 / -0.89 | 147.7 / 149.0, 133.0 / 112.2 | 42.8 / 25.6 | 12.97 / 9.11 | 6.46 / 3.75 | 4.2 / 2.47 | 7.5 |
+| sf -40 C 1.32 V, VDDL 0.25 V | 84.8 / 82.4 | +2.93 / -8.00 | 73.6 / 76.2, 63.2 / 58.7 | 65.9 / 40.2 | 13.95 / 9.88 | 0.434 / 0.557 | 0.322 / 0.326 | 7.4 |
 
 The cell draws 54 fJ per transition at tt against 33 fJ for sg13g2_buf_8, and its IN is
 13.7 fF against 9.7 fF. Both follow from the wider PMOS that matches the edges.
@@ -238,7 +295,8 @@ matched edge that it makes itself. A datasheet that shows the anchor figures sho
 A drive-8 clock buffer serves 20 fF to 500 fF. With the same load on every OUT of the chain,
 the third buffer's IN carries the edges below, which are the edges of the ring's own clock at
 that load (39 / 37 ps at 20 fF, 74 / 73 ps at 100 fF and 260 / 260 ps at 500 fF at tt).
-Same command, drawn in fingers:
+Same command, drawn in fingers, at a 4 ns period for both loads because the chain at 500 fF
+is slower than the 2 ns deck allows (see The bench):
 
 | load | corner | rise / fall delay (ps) | rise / fall slew (ps) | delay mismatch (%) | slew mismatch (%) | IN slew rise / fall (ps) | DCD, chain of four (ps) | ours over the kit's, delay / slew |
 |---|---|---|---|---|---|---|---|---|
@@ -261,40 +319,48 @@ The chosen widths and finger counts are written into the cell's schematic and in
 which `make build/extracted/nu_clkbuf_x8.spice` builds the layout and extracts it. The script
 lays out and extracts the same sizing in a copy of the project, checks that the netlist is the
 same, and runs it through the sign-off deck at every corner with the kit cells from the kit's
-stdcell SPICE netlist, from `python benches/clkbuf_sizing.py --extracted`:
+stdcell SPICE netlist (`python benches/clkbuf_sizing.py --extracted`).
 
-| corner | rise / fall delay (ps) | rise / fall slew (ps) | delay mismatch (%) | slew mismatch (%) | IN slew rise / fall (ps) | DCD, chain of four (ps, % of 4 ns) | sg13g2_buf_8 delay / slew mismatch (%), DCD (ps) | ours over the kit's, delay / slew |
+The tables below are from `python benches/clkbuf_sizing.py --extracted --as-built`, which
+runs the netlists of the script's last build in its copy without building again, because the
+project's own build was running at the time. The chosen netlist is still the same as the
+project's. Sources elsewhere in the project have changed since that build, so the script
+reports both netlists as built from older sources, and the halved cell was not laid out again.
+
+| corner | rise / fall delay (ps) | rise / fall slew (ps) | delay mismatch (%) | slew mismatch (%) | IN slew rise / fall (ps) | DCD, chain of four (ps, % of 2 ns) | sg13g2_buf_8 delay / slew mismatch (%), DCD (ps) | ours over the kit's, delay / slew |
 |---|---|---|---|---|---|---|---|---|
-| tt 25 C 1.20 V, VDDL 0.25 V | 111.0 / 110.1 | 75.0 / 75.0 | +0.86 | -0.05 | 75.0 / 75.0 | 1.8, 0.046 | +3.55 / +24.10, 7.5 | 0.24 / 0.00 |
-| tt 25 C 1.20 V, VDDL 0.50 V | 111.0 / 110.1 | 75.0 / 75.0 | +0.86 | -0.05 | 75.0 / 75.0 | 1.8, 0.046 | +3.55 / +24.10, 7.5 | 0.24 / 0.00 |
-| ss -40 C 1.08 V, VDDL 0.25 V | 176.4 / 174.7 | 104.1 / 107.2 | +0.97 | -2.86 | 104.1 / 107.2 | 3.9, 0.098 | +3.77 / +18.84, 12.2 | 0.26 / 0.15 |
-| ss -40 C 1.08 V, VDDL 0.50 V | 176.4 / 174.7 | 104.1 / 107.2 | +0.97 | -2.86 | 104.1 / 107.2 | 3.9, 0.098 | +3.77 / +18.84, 12.2 | 0.26 / 0.15 |
-| ss 125 C 1.08 V, VDDL 0.25 V | 178.9 / 177.6 | 116.0 / 119.8 | +0.75 | -3.25 | 116.0 / 119.8 | 4.1, 0.103 | +2.77 / +18.97, 8.3 | 0.27 / 0.17 |
-| ss 125 C 1.08 V, VDDL 0.50 V | 178.9 / 177.6 | 116.0 / 119.8 | +0.75 | -3.25 | 116.0 / 119.8 | 4.1, 0.103 | +2.77 / +18.97, 8.3 | 0.27 / 0.17 |
-| sf -40 C 1.32 V, VDDL 0.25 V | 87.8 / 88.3 | 55.7 / 63.4 | -0.56 | -12.92 | 55.7 / 63.4 | 1.3, 0.033 | -0.32 / +8.77, 5.4 | 1.76 / 1.47 |
+| tt 25 C 1.20 V, VDDL 0.25 V | 111.0 / 110.1 | 75.0 / 75.0 | +0.86 | -0.05 | 75.0 / 75.0 | 1.8, 0.092 | +3.55 / +24.10, 7.5 | 0.24 / 0.00 |
+| tt 25 C 1.20 V, VDDL 0.50 V | 111.0 / 110.1 | 75.0 / 75.0 | +0.86 | -0.05 | 75.0 / 75.0 | 1.8, 0.092 | +3.55 / +24.10, 7.5 | 0.24 / 0.00 |
+| ss -40 C 1.08 V, VDDL 0.25 V | 176.4 / 174.7 | 104.1 / 107.2 | +0.97 | -2.86 | 104.1 / 107.2 | 3.9, 0.197 | +3.77 / +18.84, 12.2 | 0.26 / 0.15 |
+| ss -40 C 1.08 V, VDDL 0.50 V | 176.4 / 174.7 | 104.1 / 107.2 | +0.97 | -2.86 | 104.1 / 107.2 | 3.9, 0.197 | +3.77 / +18.84, 12.2 | 0.26 / 0.15 |
+| ss 125 C 1.08 V, VDDL 0.25 V | 178.9 / 177.6 | 116.0 / 119.8 | +0.75 | -3.25 | 116.0 / 119.8 | 4.1, 0.206 | +2.77 / +18.97, 8.3 | 0.27 / 0.17 |
+| ss 125 C 1.08 V, VDDL 0.50 V | 178.9 / 177.6 | 116.0 / 119.8 | +0.75 | -3.25 | 116.0 / 119.8 | 4.1, 0.206 | +2.77 / +18.97, 8.3 | 0.27 / 0.17 |
+| sf -40 C 1.32 V, VDDL 0.25 V | 87.8 / 88.3 | 55.7 / 63.4 | -0.56 | -12.92 | 55.7 / 63.4 | 1.3, 0.067 | -0.32 / +8.77, 5.4 | 1.76 / 1.47 |
 
 | corner | anchor rise / fall delay (ps) | anchor delay / slew mismatch (%) | sg13g2_buf_8 anchor rise / fall delay, rise / fall slew (ps) | energy per transition, ours / kit (fJ) | input capacitance, ours / kit (fF) | leakage IN low / high, ours (nW) | leakage IN low / high, kit (nW) | ngspice analysis (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt 25 C 1.20 V, VDDL 0.25 V | 103.2 / 98.6 | +4.60 / +0.68 | 94.1 / 94.7, 86.5 / 69.6 | 53.4 / 32.9 | 13.72 / 9.69 | 0.995 / 0.695 | 0.762 / 0.484 | 20.1 |
-| tt 25 C 1.20 V, VDDL 0.50 V | 103.2 / 98.6 | +4.60 / +0.68 | 94.1 / 94.7, 86.5 / 69.6 | 53.4 / 32.9 | 13.72 / 9.69 | 0.995 / 0.695 | 0.762 / 0.484 | 25.1 |
-| ss -40 C 1.08 V, VDDL 0.25 V | 163.4 / 155.4 | +5.00 / -2.16 | 146.5 / 148.6, 123.6 / 104.2 | 43.3 / 25.9 | 13.35 / 9.14 | 0.0302 / 0.0346 | 0.0242 / 0.0222 | 24.6 |
-| ss -40 C 1.08 V, VDDL 0.50 V | 163.4 / 155.4 | +5.00 / -2.16 | 146.5 / 148.6, 123.6 / 104.2 | 43.3 / 25.9 | 13.35 / 9.14 | 0.0302 / 0.0346 | 0.0242 / 0.0222 | 24.8 |
-| ss 125 C 1.08 V, VDDL 0.25 V | 165.5 / 157.8 | +4.78 / -2.31 | 147.7 / 149.0, 133.0 / 112.2 | 43.2 / 25.6 | 13.30 / 9.11 | 6.45 / 3.74 | 4.2 / 2.47 | 24.2 |
-| ss 125 C 1.08 V, VDDL 0.50 V | 165.5 / 157.8 | +4.78 / -2.31 | 147.7 / 149.0, 133.0 / 112.2 | 43.2 / 25.6 | 13.30 / 9.11 | 6.45 / 3.74 | 4.2 / 2.47 | 21.5 |
-| sf -40 C 1.32 V, VDDL 0.25 V | 82.0 / 78.9 | +3.85 / -10.58 | 73.6 / 76.2, 63.2 / 58.7 | 64.6 / 40.2 | 13.88 / 9.88 | 0.401 / 0.493 | 0.322 / 0.326 | 20.7 |
+| tt 25 C 1.20 V, VDDL 0.25 V | 103.2 / 98.6 | +4.60 / +0.68 | 94.1 / 94.7, 86.5 / 69.6 | 53.4 / 32.9 | 13.72 / 9.69 | 0.995 / 0.695 | 0.762 / 0.484 | 13.0 |
+| tt 25 C 1.20 V, VDDL 0.50 V | 103.2 / 98.6 | +4.60 / +0.68 | 94.1 / 94.7, 86.5 / 69.6 | 53.4 / 32.9 | 13.72 / 9.69 | 0.995 / 0.695 | 0.762 / 0.484 | 8.4 |
+| ss -40 C 1.08 V, VDDL 0.25 V | 163.4 / 155.4 | +5.00 / -2.16 | 146.5 / 148.6, 123.6 / 104.2 | 43.3 / 25.9 | 13.35 / 9.14 | 0.0302 / 0.0346 | 0.0242 / 0.0222 | 10.8 |
+| ss -40 C 1.08 V, VDDL 0.50 V | 163.4 / 155.4 | +5.00 / -2.16 | 146.5 / 148.6, 123.6 / 104.2 | 43.3 / 25.9 | 13.35 / 9.14 | 0.0302 / 0.0346 | 0.0242 / 0.0222 | 14.2 |
+| ss 125 C 1.08 V, VDDL 0.25 V | 165.5 / 157.8 | +4.78 / -2.31 | 147.7 / 149.0, 133.0 / 112.2 | 43.2 / 25.6 | 13.30 / 9.11 | 6.45 / 3.74 | 4.2 / 2.47 | 13.7 |
+| ss 125 C 1.08 V, VDDL 0.50 V | 165.5 / 157.8 | +4.78 / -2.31 | 147.7 / 149.0, 133.0 / 112.2 | 43.2 / 25.6 | 13.30 / 9.11 | 6.45 / 3.74 | 4.2 / 2.47 | 12.9 |
+| sf -40 C 1.32 V, VDDL 0.25 V | 82.0 / 78.9 | +3.85 / -10.58 | 73.6 / 76.2, 63.2 / 58.7 | 64.6 / 40.2 | 13.88 / 9.88 | 0.401 / 0.493 | 0.322 / 0.326 | 12.2 |
 
-`signoff sim signoff/nushift.toml clkbuf_edges -j 2 --out build/study/clkbuf_signoff_sim`,
+`signoff sim signoff/nushift.toml clkbuf_edges -j 2 --out build/study/clkbuf_signoff_sim_2n`,
 which extracts sg13g2_buf_2 and sg13g2_buf_8 from the kit's stdcell layout, gives the same
 figures of our cell to 0.01 points (delay mismatch 0.86, 0.97 and 0.75 %, slew mismatch 0.06,
-2.86 and 3.25 %, DCD 1.84, 3.93 and 4.13 ps at tt, ss -40 C and ss 125 C, each the same at
-both VDDL). Its kit buffer differs a little from the kit's schematic: 4.02 / 22.85 %,
-3.78 / 17.49 % and 3.04 / 17.66 % delay / slew mismatch in the chain, and 95.9 / 96.0 ps anchor
-delay at tt. The `--out` folder keeps the run away from the project's own sign-off folder.
+2.86 and 3.25 %, DCD 1.84, 3.93 and 4.13 ps at tt, ss -40 C and ss 125 C). It runs the three
+0.25 V corners only, the ones that the rows name. Its kit buffer differs a little from the
+kit's schematic: 4.02 / 22.85 %, 3.78 / 17.49 % and 3.04 / 17.66 % delay / slew mismatch in the
+chain, and 95.9 / 96.0 ps anchor delay at tt. The `--out` folder keeps the run away from the
+project's own sign-off folder.
 
 ## Proposed limits
 
 The reasons quote the extracted cell's figures above, from
-`python benches/clkbuf_sizing.py --extracted` and the `signoff sim` run.
+`python benches/clkbuf_sizing.py --extracted --as-built` and the `signoff sim` run. The 2 ns
+period left every one of them as it was at 4 ns.
 
 | row | figure | limit | reason |
 |---|---|---|---|
@@ -338,16 +404,20 @@ Laid out and extracted in a copy of the project, from
 
 ## Run times
 
+The bench runs at a 2 ns period, the sweep and the load range at 4 ns. Every run was on the
+machine that the project's build shared at the time.
+
 | run | time | how it was run |
 |---|---|---|
-| the sign-off deck, ngspice analysis per corner, through `nushift.spice` with the kit's stdcell SPICE netlist | 20.1 to 25.1 s | `python benches/clkbuf_sizing.py --extracted`, 2 runs at once |
-| the same under signoff, which extracts the kit buffers from their layout (22 devices in each sg13g2_buf_8) | 44.2 to 50.9 s a corner, 2 min 40 s wall for the six corners | `signoff sim signoff/nushift.toml clkbuf_edges -j 2 --out build/study/clkbuf_signoff_sim` on the shared machine |
-| the sweep, 30 sizings at three corners | 3 min 22 s wall | `python benches/clkbuf_sizing.py`, 2 runs at once |
-| the chosen sizing, both forms, the load range and the fault | 2 min 39 s wall | `python benches/clkbuf_sizing.py --chosen` |
-| the extracted cell and fault at every corner, with both builds | 2 min 50 s wall | `python benches/clkbuf_sizing.py --extracted` |
-| the step check at sf, one run after the other | 1 min 13 s wall | `python benches/clkbuf_sizing.py --step sf_m40C_1v32_vddl0v25` |
-| `tests/test_clkbuf_edges_bench.py` and `tests/test_clkbuf_sizing.py` | 19.8 s | `.venv/bin/python -m pytest tests/test_clkbuf_edges_bench.py tests/test_clkbuf_sizing.py` |
+| the sign-off deck, ngspice analysis per corner, through `nushift.spice` with the kit's stdcell SPICE netlist | 8.4 to 14.2 s (20.1 to 25.1 s at 4 ns) | `python benches/clkbuf_sizing.py --extracted --as-built`, 2 runs at once |
+| the same under signoff, which extracts the kit buffers from their layout (22 devices in each sg13g2_buf_8) | 28.0 to 31.7 s a corner, 1 min 8 s wall for the three 0.25 V corners (44.2 to 50.9 s a corner at 4 ns, and 2 min 40 s for six corners) | `signoff sim signoff/nushift.toml clkbuf_edges -j 2 --out build/study/clkbuf_signoff_sim_2n` |
+| the period check, four corners at each period | 1 min 11 s wall | `python benches/clkbuf_sizing.py --period 4n`, 2 runs at once |
+| the sweep, 30 sizings at three corners | 3 min 33 s wall | `python benches/clkbuf_sizing.py`, 2 runs at once |
+| the chosen sizing, both forms, the load range and the fault | 1 min 52 s wall | `python benches/clkbuf_sizing.py --chosen` |
+| the extracted cell and fault at every corner, not built again | 1 min 49 s wall | `python benches/clkbuf_sizing.py --extracted --as-built` |
+| the step check at sf, one run after the other | 50 s wall | `python benches/clkbuf_sizing.py --step sf_m40C_1v32_vddl0v25` |
+| `tests/test_clkbuf_edges_bench.py` and `tests/test_clkbuf_sizing.py` | 17.8 s | `.venv/bin/python -m pytest tests/test_clkbuf_edges_bench.py tests/test_clkbuf_sizing.py` |
 
 The bench's figures at the VDDL 0.50 V corners equal those at 0.25 V, because no device of the
-deck runs from VDDL. Rows that name the three 0.25 V corners, with that reason, would halve the
-bench's sign-off time without losing a figure.
+deck runs from VDDL. The rows therefore name the three 0.25 V corners only, with that reason,
+and `signoff sim` now runs the bench at those three instead of six.
