@@ -1,10 +1,9 @@
-"""Shared fixtures: one build of each library cell per test session, in a temporary folder."""
+"""Shared fixtures: the library's cells, their built layouts and the pending list."""
 
 from pathlib import Path
 
 import pytest
 
-from nushift import layout
 
 ROOT = Path(__file__).resolve().parents[1]
 # the library's cells, and those with Liberty and Verilog views (the Makefile's CHARACTERISED)
@@ -13,14 +12,12 @@ CHARACTERISED = ["nu_lc_tcm", "nu_lc_pccm4", "nu_clkbuf_x8"]
 
 
 @pytest.fixture(scope="session")
-def built_gds(tmp_path_factory) -> dict[str, Path]:
-    """cell -> GDS written by the generator from the committed sources."""
-    out = tmp_path_factory.mktemp("gds")
-    paths = {}
-    for cell in CELLS:
-        lay, _, _ = layout.build(cell, ROOT)
-        paths[cell] = out / f"{cell}.gds"
-        layout.write_gds(lay, paths[cell])
+def built_gds() -> dict[str, Path]:
+    """cell -> GDS that `make layouts` wrote before the tests, read and never rebuilt."""
+    paths = {cell: ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing: make layouts builds them")
     return paths
 
 

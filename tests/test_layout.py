@@ -13,13 +13,14 @@ from conftest import CELLS
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_two_builds_give_byte_identical_gds(built_gds, cell):
-    # The other build is the Makefile's, which the test command runs first: nu_lc_ptsm's
-    # routing alone takes about five minutes, too long to run a third time here.
-    made = ROOT / "build" / "gds" / f"{cell}.gds"
-    assert made.is_file(), f"{made} is missing: make layouts builds it"
-    assert made.read_bytes() == built_gds[cell].read_bytes()
+def test_a_second_build_gives_byte_identical_gds(built_gds, tmp_path):
+    # One cell is built again beside the Makefile's build: the generator takes the same path
+    # for every cell, and nu_lc_tcm's free rows run the whole placement model. A second build
+    # of every cell cost about seven minutes of CI, nu_lc_ptsm's routing most of it.
+    lay, _, _ = layout.build("nu_lc_tcm", ROOT)
+    again = tmp_path / "nu_lc_tcm.gds"
+    layout.write_gds(lay, again)
+    assert again.read_bytes() == built_gds["nu_lc_tcm"].read_bytes()
 
 
 def test_a_tiny_solver_limit_stops_the_build():

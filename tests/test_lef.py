@@ -88,7 +88,7 @@ def _abstracts():
 
 
 def test_every_cell_has_a_committed_lef():
-    assert [p.stem for p in LEF_FILES] == sorted(["nu_lc_tcm", "nu_lc_pccm4", "nu_lc_ptsm"])
+    assert [p.stem for p in LEF_FILES] == sorted(CELLS)
 
 
 def test_only_a_flip_about_the_y_axis_is_allowed():
