@@ -18,7 +18,7 @@ from nushift import kit as kitmod  # noqa: E402
 from nushift import spice  # noqa: E402
 from nushift.kit import KitError  # noqa: E402
 from nushift.spice import SpiceError  # noqa: E402
-from sizing import SF_NAME, SizingError, markdown  # noqa: E402
+from sizing import FINGER_MAX_UM, SF_NAME, SizingError, added, markdown  # noqa: E402
 
 CELL = "nu_clkbuf_x8"
 KIT_CELL = "sg13g2_buf_8"
@@ -29,7 +29,6 @@ EXTRACTED = REPO / "build" / "extracted" / f"{CELL}.spice"
 TOP = REPO / "build" / "study" / "clkbuf_sizing"
 COMMAND = "python benches/clkbuf_sizing.py"
 
-FINGER_MAX_UM = 3.0
 FINGER_MIN_UM = 0.30
 GRID_NM = 5
 LENGTH_UM = 0.13
@@ -203,18 +202,6 @@ def four_stage(taper: float, ratio: float, output_ratio: float,
         n_um = foldable(max(output_n / taper ** k, FINGER_MIN_UM))
         out.append((n_um, foldable(ratio * n_um)))
     return out + [(foldable(output_n), foldable(output_ratio * output_n))]
-
-
-def added(sizings: dict, rows: dict) -> dict:
-    """sizings followed by rows, less any row sized exactly as an earlier one; a name used
-    twice is an error."""
-    out = dict(sizings)
-    for name, stages in rows.items():
-        if name in out:
-            raise SizingError(f"sizing {name} is named twice")
-        if stages not in out.values():
-            out[name] = stages
-    return out
 
 
 # The P/N ratio of the output stage sets the output slews and that of the first stage the

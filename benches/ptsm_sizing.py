@@ -18,7 +18,7 @@ from nushift import kit as kitmod  # noqa: E402
 from nushift import spice  # noqa: E402
 from nushift.kit import KitError  # noqa: E402
 from nushift.spice import SpiceError  # noqa: E402
-from sizing import SF_NAME, SizingError, number  # noqa: E402
+from sizing import SF_NAME, SizingError, added, number  # noqa: E402
 
 CELL = "nu_lc_ptsm"
 TCM = "nu_lc_tcm"
@@ -173,18 +173,6 @@ def grid(axes: dict[str, list], base: dict = FIRST) -> dict[str, dict]:
             tags.append(f"{axis}-{value[0]:g}@{value[1]:g}" if isinstance(value, tuple)
                         else f"{axis}-{value:g}")
         out["_".join(tags)] = sizing
-    return out
-
-
-def added(sizings: dict[str, dict], rows: dict[str, dict]) -> dict[str, dict]:
-    """sizings followed by rows, less any row that sizes every device as an earlier one does;
-    a name used twice is an error."""
-    out = dict(sizings)
-    for name, sizing in rows.items():
-        if name in out:
-            raise SizingError(f"sizing {name} is named twice")
-        if sizing not in out.values():
-            out[name] = sizing
     return out
 
 

@@ -216,6 +216,18 @@ def described(schematic: str, intent: str, devices: list[str]) -> dict[str, tupl
     return out
 
 
+def added(sizings: dict, rows: dict) -> dict:
+    """sizings followed by rows, less any row sized exactly as an earlier one; a name used
+    twice is an error."""
+    out = dict(sizings)
+    for name, sizing in rows.items():
+        if name in out:
+            raise SizingError(f"sizing {name} is named twice")
+        if sizing not in out.values():
+            out[name] = sizing
+    return out
+
+
 def grid(converter: Converter, axes: dict[str, list], base: dict | None = None) -> dict[str, dict]:
     """Every combination of the axes' widths (or (width, length) pairs) over base, the first
     sizing, named by its sizes; a width over one finger gets as few fingers as the finger

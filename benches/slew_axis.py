@@ -40,14 +40,15 @@ def run(job, kit):
 
 def sweep(name, corner, kit, folder, pool):
     """(edge, fine slews, loads, {(kind, edge, i, j): value})"""
-    edge_s = char.reference_edge_s(corner, kit, folder / "reference")
+    edge_s = char.reference_edge_s(corner, kit, folder / "reference", "VDDL")
     slews = [edge_s * 0.03 * 100 ** (k / (FINE - 1)) for k in range(FINE)]
     loads = list(char.LOADS_F)
     futures = {}
     for edge in ("rise", "fall"):
         for first in range(0, FINE, SLEWS_PER_DECK):
             part = slews[first:first + SLEWS_PER_DECK]
-            job = char.table_deck("nu_lc_tcm", corner, kit, NETLIST, edge, edge_s, part, loads)
+            job = char.table_deck("nu_lc_tcm", corner, kit, NETLIST, edge, edge_s, part, loads,
+                                  "VDDL")
             job.folder = folder / f"{edge}_{first:02d}"
             futures[(edge, first, len(part))] = pool.submit(run, job, kit)
     values = {}

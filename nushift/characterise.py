@@ -125,7 +125,7 @@ def _dut(cell: str) -> list[str]:
 
 # expected edge
 
-def reference_edge_s(corner: dict, kit, folder: Path, supply: str = "VDDL") -> float:
+def reference_edge_s(corner: dict, kit, folder: Path, supply: str) -> float:
     """The grid's charge over the weaker reference device's current at the supply, at least the
     grid's floor."""
     level = grid_of(supply).level
@@ -147,7 +147,7 @@ def reference_edge_s(corner: dict, kit, folder: Path, supply: str = "VDDL") -> f
     return expected_edge_s(found["iref_n_a"], found["iref_p_a"], supply)
 
 
-def expected_edge_s(iref_n: float, iref_p: float, supply: str = "VDDL") -> float:
+def expected_edge_s(iref_n: float, iref_p: float, supply: str) -> float:
     scale = grid_of(supply)
     iref = min(iref_n, iref_p)
     if not iref > 0:
@@ -155,7 +155,7 @@ def expected_edge_s(iref_n: float, iref_p: float, supply: str = "VDDL") -> float
     return max(scale.charge_c / iref, scale.floor_s)
 
 
-def grid(edge_s: float, supply: str = "VDDL") -> list[float]:
+def grid(edge_s: float, supply: str) -> list[float]:
     """Input slews (10-90 % of IN's swing) of the table, in seconds."""
     return [edge_s * f for f in grid_of(supply).slew_factors]
 
@@ -169,7 +169,7 @@ def ramp_points(v0: float, v1: float, start_s: float, slew_s: float) -> list[flo
 
 
 def table_deck(cell: str, corner: dict, kit, netlist: Path, edge: str, edge_s: float,
-               slews: list[float], loads: list[float], supply: str = "VDDL") -> Job:
+               slews: list[float], loads: list[float], supply: str) -> Job:
     """One run for one OUT edge: a transient from the DC point at every grid point."""
     vdd, swing = corner["vdd"], corner[grid_of(supply).level]
     v0, v1 = (0.0, swing) if edge == "rise" else (swing, 0.0)
@@ -209,7 +209,7 @@ def table_deck(cell: str, corner: dict, kit, netlist: Path, edge: str, edge_s: f
     return Job(Path(), "\n".join(lines), names)
 
 
-def leakage_deck(cell: str, corner: dict, kit, netlist: Path, supply: str = "VDDL") -> Job:
+def leakage_deck(cell: str, corner: dict, kit, netlist: Path, supply: str) -> Job:
     """DC power from both supplies with IN held low and held high."""
     lines = [_header(corner, kit, netlist, f"nushift leakage of {cell}")]
     lines += _dut(cell)
@@ -229,7 +229,7 @@ def leakage_deck(cell: str, corner: dict, kit, netlist: Path, supply: str = "VDD
 
 
 def pulse_deck(cell: str, corner: dict, kit, netlist: Path, level: str, width_s: float,
-               slew_s: float, edge_s: float, load_f: float, supply: str = "VDDL") -> Job:
+               slew_s: float, edge_s: float, load_f: float, supply: str) -> Job:
     """One IN pulse of width_s between its 50 % points, high (from low) or low (from high);
     prints OUT's extreme during the run and its value at the end."""
     swing = corner[grid_of(supply).level]
@@ -383,6 +383,7 @@ def check_netlist(path: Path, cell: str) -> str:
 
 
 def input_supply(cell: circuit.Cell) -> str:
+    """The supply IN swings to, one that has a grid."""
     supply = cell.pin("IN").supply
     grid_of(supply)
     return supply

@@ -157,11 +157,9 @@ def table(text: str, kind: str) -> Table:
 def input_supply(cell: str, root: Path) -> str:
     """The supply IN swings to, from the cell's intent."""
     try:
-        supply = circuit.load(cell, root).pin("IN").supply
-        characterise.grid_of(supply)
+        return characterise.input_supply(circuit.load(cell, root))
     except (circuit.CircuitError, characterise.CharError) as err:
         raise ConfirmError(str(err)) from None
-    return supply
 
 
 def corner_of(root: Path, name: str) -> dict:
@@ -328,7 +326,7 @@ def slew_axis_misses(lib_text: str) -> list[str]:
 # a table point off the grid
 
 def point_bench(bench_text: str, slew_s: float, load_f: float, half_s: float,
-                step_s: float, level: str = "vddl") -> str:
+                step_s: float, level: str) -> str:
     """The bench with its input edge set for a 10-90 % slew of slew_s, its load, and IN's high
     level, the corner parameter of IN's supply (vddl or vdd)."""
     edge = slew_s * 100 / 80
@@ -500,7 +498,7 @@ def input_cap_errors(cell_body: str,
     return {name: (lib, sim, 100 * (lib / sim - 1)) for name, (lib, sim) in out.items()}
 
 
-def expected_edge_ns(cell_body: str, supply: str = "VDDL") -> float:
+def expected_edge_ns(cell_body: str, supply: str) -> float:
     """The corner's expected edge, from the tables' fastest input slew."""
     return table(cell_body, "cell_rise").slews[0] / characterise.grid_of(supply).slew_factors[0]
 

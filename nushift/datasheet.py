@@ -223,41 +223,62 @@ def spice_number(text: str) -> float:
     return float(Decimal(m[1]).scaleb(SPICE_POWERS.get(m[2], 0)))
 
 
+def deck_statements(path: Path) -> list[tuple[int, str]]:
+    """(line number, line in lower case) of each statement of a deck after its title line,
+    leaving out blank lines, comments and the .control block."""
+    out, in_control = [], False
+    for lineno, raw in enumerate(_read(path).splitlines()[1:], 2):
+        lower = raw.strip().lower()
+        if lower.startswith(".control"):
+            in_control = True
+        elif lower.startswith(".endc"):
+            in_control = False
+        if not (in_control or not lower or lower.startswith("*")):
+            out.append((lineno, lower))
+    return out
+
+
+def deck_value(path: Path, params: dict[str, str], lineno: int, text: str) -> float:
+    """A number of a deck line: a SPICE number, or a lone {name} of a .param."""
+    m = re.fullmatch(r"\{(\w+)\}", text)
+    if m:
+        if m[1] not in params:
+            raise DatasheetError(f"{path}:{lineno}: no .param {m[1]}")
+        text = params[m[1]]
+    try:
+        return spice_number(text)
+    except DatasheetError as err:
+        raise DatasheetError(f"{path}:{lineno}: {err}") from None
+
+
+def _params(lower: str, params: dict[str, str]) -> None:
+    for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", lower[6:]):
+        params[name] = value
+
+
 def bench_drive(path: Path, cell: str) -> Drive:
     """How the deck drives the cell's one instance: the rise and fall of the PULSE source on
     the instance's IN net, each a number or a lone .param, and the one capacitor from its OUT
     net to ground. The instance's first two nodes are IN and OUT."""
     params: dict[str, str] = {}
     pulses, loads, instances = [], [], []
-    in_control = False
-    lines = _read(path).splitlines()[1:]
-    for lineno, raw in enumerate(lines, 2):
+    for raw in _read(path).splitlines()[1:]:
         words = raw.split()
         if raw[:1].lower() == "x" and len(words) > 3 and words[-1] == cell:
             instances.append(words)
     if len(instances) != 1:
         raise DatasheetError(f"{path}: {len(instances)} instances of {cell}, expected one")
     in_net, out_net = instances[0][1].lower(), instances[0][2].lower()
-    for lineno, raw in enumerate(lines, 2):
-        line = raw.strip()
-        lower = line.lower()
-        if lower.startswith(".control"):
-            in_control = True
-        elif lower.startswith(".endc"):
-            in_control = False
-        if in_control or not line or line.startswith("*"):
-            continue
-        words = line.split()
+    for lineno, lower in deck_statements(path):
+        words = lower.split()
         if lower.startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
-                params[name.lower()] = value
-        elif lower[0] == "v" and len(words) > 2 and words[1].lower() == in_net:
+            _params(lower, params)
+        elif lower[0] == "v" and len(words) > 2 and words[1] == in_net:
             m = re.search(r"pulse\s*\(([^)]*)\)", lower)
             if m is None:
                 raise DatasheetError(f"{path}:{lineno}: the source on IN is not a PULSE")
             pulses.append((lineno, m[1].split()))
-        elif (lower[0] == "c" and len(words) == 4
-              and {words[1].lower(), words[2].lower()} == {out_net, "0"}):
+        elif lower[0] == "c" and len(words) == 4 and {words[1], words[2]} == {out_net, "0"}:
             loads.append((lineno, words[3]))
     if len(pulses) != 1 or len(loads) != 1:
         raise DatasheetError(f"{path}: {len(pulses)} PULSE sources on {cell}'s IN and "
@@ -265,15 +286,7 @@ def bench_drive(path: Path, cell: str) -> Drive:
                              "of each")
 
     def value(lineno: int, text: str) -> float:
-        m = re.fullmatch(r"\{(\w+)\}", text)
-        if m:
-            if m[1] not in params:
-                raise DatasheetError(f"{path}:{lineno}: no .param {m[1]}")
-            text = params[m[1]]
-        try:
-            return spice_number(text)
-        except DatasheetError as err:
-            raise DatasheetError(f"{path}:{lineno}: {err}") from None
+        return deck_value(path, params, lineno, text)
 
     lineno, args = pulses[0]
     if len(args) < 5:
@@ -1234,20 +1247,10 @@ def clock_bench(path: Path, chains: dict[str, tuple[int, int]]) -> ClockBench:
     capacitor of the deck is a load from a net to ground, and all of them are equal."""
     params: dict[str, str] = {}
     pulses, loads, instances = [], [], []
-    in_control = False
-    for lineno, raw in enumerate(_read(path).splitlines()[1:], 2):
-        line = raw.strip()
-        lower = line.lower()
-        if lower.startswith(".control"):
-            in_control = True
-        elif lower.startswith(".endc"):
-            in_control = False
-        if in_control or not line or line.startswith("*"):
-            continue
+    for lineno, lower in deck_statements(path):
         fields = lower.split()
         if lower.startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", lower[6:]):
-                params[name] = value
+            _params(lower, params)
         elif lower[0] == "v" and "pulse" in lower:
             m = re.search(r"pulse\s*\(([^)]*)\)", lower)
             if m is None or len(fields) < 3:
@@ -1262,15 +1265,7 @@ def clock_bench(path: Path, chains: dict[str, tuple[int, int]]) -> ClockBench:
             instances.append((lineno, fields))
 
     def value(lineno: int, text: str) -> float:
-        m = re.fullmatch(r"\{(\w+)\}", text)
-        if m:
-            if m[1] not in params:
-                raise DatasheetError(f"{path}:{lineno}: no .param {m[1]}")
-            text = params[m[1]]
-        try:
-            return spice_number(text)
-        except DatasheetError as err:
-            raise DatasheetError(f"{path}:{lineno}: {err}") from None
+        return deck_value(path, params, lineno, text)
 
     if len(pulses) != 1:
         raise DatasheetError(f"{path}: {len(pulses)} PULSE sources, expected the clock alone")

@@ -185,7 +185,7 @@ def test_a_cell_on_vddl_is_simulated_at_every_corner():
 
 
 def test_slews_run_from_0p03_to_3_edges_at_most_2_apart():
-    slews = char.grid(1.0)
+    slews = char.grid(1.0, "VDDL")
     assert slews[0] == pytest.approx(0.03) and slews[-1] == pytest.approx(3.0)
     assert all(a < b <= 2 * a for a, b in zip(slews, slews[1:]))
 
@@ -262,16 +262,16 @@ def test_failed_measure_in_a_control_block_is_an_error():
 # the time scale
 
 def test_expected_edge_follows_the_weaker_device_in_either_order():
-    assert char.expected_edge_s(10e-9, 5e-9) == pytest.approx(2e-15 / 5e-9)
-    assert char.expected_edge_s(5e-9, 10e-9) == pytest.approx(2e-15 / 5e-9)
+    assert char.expected_edge_s(10e-9, 5e-9, "VDDL") == pytest.approx(2e-15 / 5e-9)
+    assert char.expected_edge_s(5e-9, 10e-9, "VDDL") == pytest.approx(2e-15 / 5e-9)
 
 
 def test_expected_edge_is_never_under_20_ns():
     just_over = 2e-15 / 20e-9 * 1.01
-    assert char.expected_edge_s(just_over, 1.0) == pytest.approx(20e-9)
-    assert char.expected_edge_s(just_over / 1.02, 1.0) > 20e-9
+    assert char.expected_edge_s(just_over, 1.0, "VDDL") == pytest.approx(20e-9)
+    assert char.expected_edge_s(just_over / 1.02, 1.0, "VDDL") > 20e-9
 
 
 def test_no_reference_current_is_an_error():
     with pytest.raises(CharError, match="reference"):
-        char.expected_edge_s(0.0, 1e-9)
+        char.expected_edge_s(0.0, 1e-9, "VDDL")

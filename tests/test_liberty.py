@@ -313,9 +313,9 @@ def test_the_point_bench_needs_its_param_line_and_a_half_period_past_the_edge():
     bench = (ROOT / confirm.POINT_BENCH).read_text()
     with pytest.raises(ConfirmError, match="0 '.param tr='"):
         confirm.point_bench(bench.replace(".param tr=", ".param edge="), 35e-9, 35e-15, 1e-6,
-                            1e-10)
+                            1e-10, "vddl")
     with pytest.raises(ConfirmError, match="no longer than the edge"):
-        confirm.point_bench(bench, 35e-9, 35e-15, 40e-9, 1e-10)
+        confirm.point_bench(bench, 35e-9, 35e-15, 40e-9, 1e-10, "vddl")
 
 
 @pytest.mark.parametrize("name", ["out_before_rise", "out_before_fall", "out_end"])
