@@ -1,13 +1,13 @@
 Design review
 =============
 
-One row per finding of every review of the nushift plan. O, L and B are the first round
-(ordinary operation, limits and budgets), C1 to C3 are the cases of the second review, and
-N1 to N5 are the third round, which read the plan for the converters after the TCM. P1 is
-the placer's reach, found by a probe while the PCCM4 was planned. R1 to R5 are the fourth round
-(block integration, the row against the VDDL logic's gate delay, the lock and the clock buffer),
-and U1 and U2 were found by using the landed library as a block designer would (issue 14). Issue
-numbers are those of the project's issue list, and what is not built yet also stands in
+One row per finding of every review of the nushift plan. O, L and B are the first round (ordinary
+operation, limits and budgets), C1 to C3 are the cases of the second review, and N1 to N5 are the
+third round, which read the plan for the converters after the TCM. P1 is the placer's reach, found
+by a probe while the PCCM4 was planned. R1 to R5 are the fourth round (block integration, the row
+against the VDDL logic's gate delay, the lock and the clock buffer), U1 and U2 were found by using
+the landed library as a block designer would (issue 14), and U3 by runs off the corners (issue 31).
+Issue numbers are those of the project's issue list, and what is not built yet also stands in
 ``signoff/pending``.
 
 Severity is high for a false pass, or for a sign-off or CI run that cannot finish; medium for a
@@ -354,3 +354,8 @@ the repository.
      - ``tests/test_lef.py::test_only_a_flip_about_the_y_axis_is_allowed`` on every committed LEF;
        ``tests/test_block.py::test_the_straps_join_by_abutment``, with the middle cell of the
        row flipped about the y axis, and ``test_an_orientation_that_moves_the_straps_is_refused``.
+   * - U3
+     - Converter sheets let figures between the VDDL ends read as bounded, and set no IN edge.
+     - medium
+     - Supplies: rows judged at the ends alone, failures between. Function: IN from logic.
+     - ``tests/test_datasheet.py`` Supplies tests.

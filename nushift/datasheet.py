@@ -325,6 +325,9 @@ class Sheet:
     study_corner: str
     # how the cell's core stands to the study's circuit
     core_note: str
+    # where the rows fail between the two VDDL of the corners, ending the Supplies section's
+    # sentence "Between the two its figures are not bounded by those at the ends:"
+    between_ends: str
     # what a user of the timing tables must know beyond them, if anything
     timing_note: str = ""
 
@@ -366,6 +369,10 @@ SHEETS = {
                        "0.21", "111", "15.1"),
         study_corner="tt_025C_1v20_vddl0v25",
         core_note="The cell's core is the study's circuit and its output stage is added.",
+        between_ends="at ss, -40 C the delay and the slew mismatch fail their rows from "
+                     "0.30 to 0.45 V, and OUT does not follow 1 MHz at 0.30 and 0.35 V; at tt "
+                     "and at ss, 125 C the energy per cycle and the static power with IN high "
+                     "fail their rows from 0.40 V.",
     ),
     "nu_lc_pccm4": Sheet(
         description="Current-mirror level converter with four cascode current limiters "
@@ -395,6 +402,9 @@ SHEETS = {
         core_note="The cell's core has the study's 14 devices, with two diodes in the "
                   "reference stack where the textbook cascode has five, and its output stage "
                   "is added.",
+        between_ends="at tt and at ss, 125 C no VDDL from 0.30 to 0.45 V meets both edge "
+                     "rows, and at ss, -40 C the slew mismatch fails its row from 0.30 to "
+                     "0.45 V and OUT does not follow 1 MHz at 0.30 and 0.35 V.",
         timing_note="The tables start from the DC point. After IN falls, node x recovers over "
                     "tens of microseconds, so a rise that follows a fall within a few "
                     "microseconds comes earlier than the tables give, and the edge bench's "
@@ -828,10 +838,23 @@ def unused_supplies(circ: circuit.Cell) -> list[str]:
 
 
 def supply_lines(lef: lefmod.Lef, circ: circuit.Cell, corners: dict[str, dict],
-                 sources: str) -> list[str]:
-    out = ["## Supplies", "",
-           "Each supply is a Metal5 strap across the full width, so abutted cells continue "
-           "the buses. The ranges are those the cell is characterised over.", ""]
+                 sources: str, between_ends: str | None) -> list[str]:
+    """between_ends: a converter's rows between the two VDDL of the corners; None for a cell
+    whose figures do not depend on VDDL."""
+    text = ("Each supply is a Metal5 strap across the full width, so abutted cells continue "
+            "the buses.")
+    if between_ends is None:
+        text += " The ranges are those the cell is characterised over."
+    else:
+        ends = sorted({c["vddl"] for c in corners.values()})
+        if len(ends) != 2:
+            raise DatasheetError(f"{LIMITS}: the corners put VDDL at "
+                                 f"{', '.join(f'{v:.2f}' for v in ends)} V, and the Supplies "
+                                 "section speaks of two ends")
+        text += (f" The cell is characterised, and its rows are judged, at VDDL {ends[0]:.2f} "
+                 f"and {ends[1]:.2f} V alone. Between the two its figures are not bounded by "
+                 f"those at the ends: {between_ends}")
+    out = ["## Supplies", "", text, ""]
     for name in unused_supplies(circ):
         out[-2] += (f" No device connects to {name}, whose strap only carries the bus through "
                     "the cell.")
@@ -945,9 +968,12 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
     # function and pins
     out += ["## Function", "",
             "OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell "
-            "needs both supplies and has no enable.", ""]
+            "needs both supplies and has no enable. IN is to be driven by logic. At 125 C "
+            "with VDDL of 0.35 V or more, an IN edge far slower than the Liberty's input slews "
+            "makes OUT switch several times for one IN edge, and IN held at its switching "
+            "point makes OUT oscillate.", ""]
     out += pin_lines(char, lef, circ, source(lef_path, char_path))
-    out += supply_lines(lef, circ, corners, source(lef_path))
+    out += supply_lines(lef, circ, corners, source(lef_path), sheet.between_ends)
     out += frame_lines(cell, lef, frame, circ, limits, source(lef_path, intent_path))
 
     # timing
@@ -1382,7 +1408,7 @@ def render_buffer(cell: str, sheet: BufferSheet, char: dict, lef: lefmod.Lef,
     out += ["", f"From {source(char_path, str(LIMITS))}.", ""]
 
     out += pin_lines(char, lef, circ, source(lef_path, char_path), where)
-    out += supply_lines(lef, circ, corners, source(lef_path))
+    out += supply_lines(lef, circ, corners, source(lef_path), None)
     out += frame_lines(cell, lef, frame, circ, limits, source(lef_path, intent_path))
 
     # timing

@@ -6,7 +6,7 @@ Current-mirror level converter with four cascode current limiters (PCCM4) from t
 
 ## Function
 
-OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell needs both supplies and has no enable.
+OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell needs both supplies and has no enable. IN is to be driven by logic. At 125 C with VDDL of 0.35 V or more, an IN edge far slower than the Liberty's input slews makes OUT switch several times for one IN edge, and IN held at its switching point makes OUT oscillate.
 
 ## Pins
 
@@ -22,7 +22,7 @@ From `build/lef/nu_lc_pccm4.lef` (623203a61e60e481), `build/char/nu_lc_pccm4.jso
 
 ## Supplies
 
-Each supply is a Metal5 strap across the full width, so abutted cells continue the buses. The ranges are those the cell is characterised over.
+Each supply is a Metal5 strap across the full width, so abutted cells continue the buses. The cell is characterised, and its rows are judged, at VDDL 0.25 and 0.50 V alone. Between the two its figures are not bounded by those at the ends: at tt and at ss, 125 C no VDDL from 0.30 to 0.45 V meets both edge rows, and at ss, -40 C the slew mismatch fails its row from 0.30 to 0.45 V and OUT does not follow 1 MHz at 0.30 and 0.35 V.
 
 | supply | strap, y | range |
 |---|---|---|

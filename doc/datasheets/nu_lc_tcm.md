@@ -6,7 +6,7 @@ Current-mirror level converter (TCM) from the VDDL domain to VDDH, non-inverting
 
 ## Function
 
-OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell needs both supplies and has no enable.
+OUT = IN. IN swings between VSS and VDDL, OUT between VSS and VDDH. The cell needs both supplies and has no enable. IN is to be driven by logic. At 125 C with VDDL of 0.35 V or more, an IN edge far slower than the Liberty's input slews makes OUT switch several times for one IN edge, and IN held at its switching point makes OUT oscillate.
 
 ## Pins
 
@@ -22,7 +22,7 @@ From `build/lef/nu_lc_tcm.lef` (8dfd6a3ec73b3dfb), `build/char/nu_lc_tcm.json` (
 
 ## Supplies
 
-Each supply is a Metal5 strap across the full width, so abutted cells continue the buses. The ranges are those the cell is characterised over.
+Each supply is a Metal5 strap across the full width, so abutted cells continue the buses. The cell is characterised, and its rows are judged, at VDDL 0.25 and 0.50 V alone. Between the two its figures are not bounded by those at the ends: at ss, -40 C the delay and the slew mismatch fail their rows from 0.30 to 0.45 V, and OUT does not follow 1 MHz at 0.30 and 0.35 V; at tt and at ss, 125 C the energy per cycle and the static power with IN high fail their rows from 0.40 V.
 
 | supply | strap, y | range |
 |---|---|---|
