@@ -837,24 +837,30 @@ def unused_supplies(circ: circuit.Cell) -> list[str]:
     return [name for name in circ.supplies if name not in used]
 
 
+def vddl_values(corners: dict[str, dict]) -> list[float]:
+    """The VDDL values of the corners, each once, lowest first."""
+    return sorted({c["vddl"] for c in corners.values()})
+
+
+def vddl_ends(corners: dict[str, dict], between_ends: str) -> str:
+    """A converter's Supplies sentence on the ranges: its rows are judged at the corners' two
+    VDDL values, and between_ends names where they fail between them."""
+    ends = vddl_values(corners)
+    if len(ends) != 2:
+        raise DatasheetError(f"{LIMITS}: the corners put VDDL at "
+                             f"{', '.join(f'{v:.2f}' for v in ends)} V, and the Supplies "
+                             "section speaks of two ends")
+    return (f"The cell is characterised, and its rows are judged, at VDDL {ends[0]:.2f} and "
+            f"{ends[1]:.2f} V alone. Between the two its figures are not bounded by those at "
+            f"the ends: {between_ends}")
+
+
 def supply_lines(lef: lefmod.Lef, circ: circuit.Cell, corners: dict[str, dict],
-                 sources: str, between_ends: str | None) -> list[str]:
-    """between_ends: a converter's rows between the two VDDL of the corners; None for a cell
-    whose figures do not depend on VDDL."""
-    text = ("Each supply is a Metal5 strap across the full width, so abutted cells continue "
-            "the buses.")
-    if between_ends is None:
-        text += " The ranges are those the cell is characterised over."
-    else:
-        ends = sorted({c["vddl"] for c in corners.values()})
-        if len(ends) != 2:
-            raise DatasheetError(f"{LIMITS}: the corners put VDDL at "
-                                 f"{', '.join(f'{v:.2f}' for v in ends)} V, and the Supplies "
-                                 "section speaks of two ends")
-        text += (f" The cell is characterised, and its rows are judged, at VDDL {ends[0]:.2f} "
-                 f"and {ends[1]:.2f} V alone. Between the two its figures are not bounded by "
-                 f"those at the ends: {between_ends}")
-    out = ["## Supplies", "", text, ""]
+                 sources: str, ranges: str) -> list[str]:
+    """ranges: what the table's ranges of the supplies stand for."""
+    out = ["## Supplies", "",
+           "Each supply is a Metal5 strap across the full width, so abutted cells continue "
+           f"the buses. {ranges}", ""]
     for name in unused_supplies(circ):
         out[-2] += (f" No device connects to {name}, whose strap only carries the bus through "
                     "the cell.")
@@ -973,7 +979,8 @@ def render(cell: str, sheet: Sheet, char: dict, lef: lefmod.Lef, frame: template
             "makes OUT switch several times for one IN edge, and IN held at its switching "
             "point makes OUT oscillate.", ""]
     out += pin_lines(char, lef, circ, source(lef_path, char_path))
-    out += supply_lines(lef, circ, corners, source(lef_path), sheet.between_ends)
+    out += supply_lines(lef, circ, corners, source(lef_path),
+                        vddl_ends(corners, sheet.between_ends))
     out += frame_lines(cell, lef, frame, circ, limits, source(lef_path, intent_path))
 
     # timing
@@ -1387,7 +1394,7 @@ def render_buffer(cell: str, sheet: BufferSheet, char: dict, lef: lefmod.Lef,
     out = header_lines(cell, sheet)
 
     # function
-    vddls = sorted({corners[name]["vddl"] for name in corners})
+    vddls = vddl_values(corners)
     out += ["## Function", "",
             "OUT = IN. IN and OUT swing between VSS and VDDH, and the cell has no enable. No "
             "device connects to VDDL, whose strap passes through the cell so that the ring's "
@@ -1408,7 +1415,8 @@ def render_buffer(cell: str, sheet: BufferSheet, char: dict, lef: lefmod.Lef,
     out += ["", f"From {source(char_path, str(LIMITS))}.", ""]
 
     out += pin_lines(char, lef, circ, source(lef_path, char_path), where)
-    out += supply_lines(lef, circ, corners, source(lef_path), None)
+    out += supply_lines(lef, circ, corners, source(lef_path),
+                        "The ranges are those the cell is characterised over.")
     out += frame_lines(cell, lef, frame, circ, limits, source(lef_path, intent_path))
 
     # timing

@@ -278,7 +278,8 @@ def test_supply_range_in_either_order(values):
 @pytest.mark.parametrize("values", [(0.5, 0.25), (0.25, 0.5)])
 def test_a_converter_sheet_names_the_two_vddl_ends_in_either_order(tcm, values):
     corners = {str(i): {"vdd": 1.2, "vddl": v} for i, v in enumerate(values)}
-    text = ds.supply_lines(ds.read_lef(LEF, CELL), tcm, corners, "x", "between.")[2]
+    text = ds.supply_lines(ds.read_lef(LEF, CELL), tcm, corners, "x",
+                           ds.vddl_ends(corners, "between."))[2]
     assert "at VDDL 0.25 and 0.50 V alone" in text
     assert text.endswith("not bounded by those at the ends: between.")
     assert "the ranges are those" not in text.lower()
@@ -286,17 +287,10 @@ def test_a_converter_sheet_names_the_two_vddl_ends_in_either_order(tcm, values):
 
 @pytest.mark.parametrize("values, words", [((0.25, 0.4, 0.5), "0.25, 0.40, 0.50 V"),
                                            ((0.25, 0.25), "0.25 V")])
-def test_corners_at_other_than_two_vddl_fail(tcm, values, words):
+def test_corners_at_other_than_two_vddl_fail(values, words):
     corners = {str(i): {"vdd": 1.2, "vddl": v} for i, v in enumerate(values)}
     with pytest.raises(ds.DatasheetError, match=f"VDDL at {words}, and"):
-        ds.supply_lines(ds.read_lef(LEF, CELL), tcm, corners, "x", "between.")
-
-
-def test_the_buffer_sheet_keeps_its_supplies_text(tcm):
-    corners = {str(i): {"vdd": 1.2, "vddl": v} for i, v in enumerate((0.25, 0.4, 0.5))}
-    text = ds.supply_lines(ds.read_lef(LEF, CELL), tcm, corners, "x", None)[2]
-    assert "The ranges are those the cell is characterised over." in text
-    assert "alone" not in text
+        ds.vddl_ends(corners, "between.")
 
 
 # broken inputs
@@ -1034,6 +1028,8 @@ def test_buffer_sheet_states_the_repeat_of_each_vddl_corner(tmp_path, fake_bench
         ("ss_125C_1v08", "ss_125C_1v08_vddl0v25", "ss_125C_1v08_vddl0v50")]
     assert "figures therefore do not depend on VDDL" in text
     assert "No device connects to VDDL" in text
+    assert "The ranges are those the cell is characterised over." in text
+    assert "Between the two its figures" not in text
     timing = {r["point"]: r for r in table_rows(text, "Timing")}
     assert list(timing) == [r["point"] for r in points]
     i, j = ds.SPECIFY_POINT
