@@ -210,6 +210,8 @@ test. `python -m nushift.layout CELL` prints the solver times on every build, an
 | FO4 bench (`benches/fo4.sp`), ngspice analysis time per corner | 26 to 37 s, 3 min 29 s wall for the six corners one at a time | `signoff sim signoff/nushift.toml fo4 -j 1` while other builds shared the machine, 2026-12-20 |
 | one datasheet (edge, energy, static and FO4 benches at six corners) | 133.5 s wall, of which the six FO4 runs take 27 to 32 s each; 26.9 s before the FO4 section | `python -m nushift.datasheet nu_lc_pccm4 -j 2` with and without the FO4 section, while other builds shared the machine, 2026-12-20 |
 | `tests/test_fo4_bench.py` (two runs of the FO4 bench and one stopped at its operating point) | 45 s wall | `.venv/bin/python -m pytest tests/test_fo4_bench.py`, same day |
+| `.ci/run` stages on a clean clone held to two cores, four cells, three of them characterised, against the plan's budget (nushift architecture, section 10) | install 58 s (budget 1 min), layouts 345 s (5 min), characterisation and datasheets 812 s (7 min for two converters, a buffer and their datasheets), tests and sign-off 1525 s (pytest 1176 s, 1239 tests, against 12 min; signoff run and the bench times 349 s, against 15 min), 45.7 min in all; over budget in layouts, characterisation and tests, each a row of `signoff/pending` | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of a939520, 2026-12-21, while the run below held the other six cores of this 8-core machine |
+| the same on six cores | install 53 s, layouts 340 s, characterisation and datasheets 289 s, tests and sign-off 1349 s (pytest 1169 s), 33.9 min in all | `taskset -c 2-7`, the same commit, beside the run above |
 | `.ci/run` stages on a clean clone held to two cores, four cells, three of them characterised | install 46 s, layouts 350 s, characterisation and datasheets 774 s, tests and sign-off 1741 s (pytest 1317 s, 1235 tests, then signoff run and the bench times 424 s), 48.5 min in all | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of a896449, 2026-12-21, while the run below held the other six cores of this 8-core machine |
 | the same on six cores | install 47 s, layouts 306 s, characterisation and datasheets 259 s, tests and sign-off 1391 s (pytest 1212 s), 33.4 min in all | `taskset -c 2-7`, the same commit, beside the run above |
 | `.ci/run` stages on a clean clone | install 43 s, layouts 23 s, characterisation and datasheets 211 s, tests and sign-off 1188 s (pytest 1093 s, 916 tests), 24.4 min in all | `HOME=$(mktemp -d) bash .ci/run` on this 8-core machine with nothing else running, 2026-12-20, with both converters characterised and the FO4 bench |
